@@ -1,0 +1,35 @@
+* jewdac bench fixture: the DAC with its sensor load, reference source and code sources.
+* Included by the benches after they set .param rng_v (0 = 16 uA range, vdd = 64 uA range) and define the
+* code source vcode (node code; a DC value, and a PWL where a bench steps it).
+* Data bits are B-sources of one code source (vcode) and trim bits of one trim source (vtrim), so that a
+* single .dc walks all codes on one loaded circuit (F3). Bit k = floor((c+0.5)/2^k) - 2 floor((c+0.5)/2^(k+1)).
+.include $ROOT/cells/jewdac_vtoi.spice
+.include $ROOT/cells/jewdac.spice
+.options reltol=1e-6
+xdut vdd 0 vref rng t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump jewdac
+vdd vdd 0 {vdd}
+* Reference: 0.400 V through the specified 10 kOhm source resistance.
+vrefs vrefs 0 0.4
+rrefs vrefs vref 10k
+vrng rng 0 {rng_v}
+* Sensor model: 4 kOhm || 5 pF, its current sensed by vsense (i(vsense) = output current).
+vsense out outl 0
+rload outl 0 4k
+cload outl 0 5p
+* Dump held at ground through its own sense source (i(vdump) = dump current).
+vdump dump 0 0
+bd0 d0 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+bd1 d1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bd2 d2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bd3 d3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bd4 d4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bd5 d5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bd6 d6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+bd7 d7 0 v = {vdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+vtrim trim 0 28
+bt0 t0 0 v = {vdd}*(floor((v(trim)+0.5)/1) - 2*floor((v(trim)+0.5)/2))
+bt1 t1 0 v = {vdd}*(floor((v(trim)+0.5)/2) - 2*floor((v(trim)+0.5)/4))
+bt2 t2 0 v = {vdd}*(floor((v(trim)+0.5)/4) - 2*floor((v(trim)+0.5)/8))
+bt3 t3 0 v = {vdd}*(floor((v(trim)+0.5)/8) - 2*floor((v(trim)+0.5)/16))
+bt4 t4 0 v = {vdd}*(floor((v(trim)+0.5)/16) - 2*floor((v(trim)+0.5)/32))
+bt5 t5 0 v = {vdd}*(floor((v(trim)+0.5)/32) - 2*floor((v(trim)+0.5)/64))

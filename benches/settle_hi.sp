@@ -1,0 +1,10 @@
+jewdac settle_hi: code 127 to 128 on transistors, 64 uA range, trimmed at 27 C
+.param rng_v = {vdd}
+vcode code 0 dc 127 pwl(0 127 200n 127 200.2n 128)
+.include $ROOT/benches/fixture.inc
+.control
+set fsnom = 64e-6
+.endc
+.include $ROOT/benches/trim27.inc
+.include $ROOT/benches/settle.inc
+.end

@@ -1,0 +1,10 @@
+jewdac sweep_hi: 256-code DC sweep of the whole DAC on transistors, 64 uA range, trimmed at 27 C
+.param rng_v = {vdd}
+vcode code 0 0
+.include $ROOT/benches/fixture.inc
+.control
+set fsnom = 64e-6
+.endc
+.include $ROOT/benches/trim27.inc
+.include $ROOT/benches/sweep.inc
+.end

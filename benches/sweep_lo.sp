@@ -1,0 +1,10 @@
+jewdac sweep_lo: 256-code DC sweep of the whole DAC on transistors, 16 uA range, trimmed at 27 C
+.param rng_v = 0
+vcode code 0 0
+.include $ROOT/benches/fixture.inc
+.control
+set fsnom = 16e-6
+.endc
+.include $ROOT/benches/trim27.inc
+.include $ROOT/benches/sweep.inc
+.end
