@@ -15,7 +15,7 @@ set fsnom = 64e-6
 .control
 let fs27 = $trimerr
 echo "fs27_err_lsb = $&fs27"
-if abs(fs27) > 1
+if abs(fs27) gt 1
   echo "compliance: the 27 C trim leaves I(255) $&fs27 LSB from 64 uA, outside 1 LSB"
   quit 1
 end
@@ -24,7 +24,7 @@ alter rhold = 1e-3
 dc vhold 0 0.7 0.05
 let iout = i(vsense)
 let n = length(iout)
-if n < 15
+if n lt 15
   echo "compliance: only $&n of 15 output voltages converged"
   quit 1
 end

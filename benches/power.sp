@@ -4,6 +4,9 @@ jewdac power: static supply power less the array current to out and dump, both r
 * the row takes the worse range. Each range is trimmed at 27 C before it is measured.
 .param rng_v = 0
 vcode code 0 128
+* Gear integration: trapezoidal rings on the charge of the large gates and leaves a standing
+* offset of ~0.2 % of iref (failure notes, V-to-I start-up bench).
+.options method=gear
 .include $ROOT/benches/fixture.inc
 .control
 set fsnom = 16e-6
@@ -12,10 +15,10 @@ set fsnom = 16e-6
 .control
 alter vcode dc = 128
 tran 10n 2u 0 10n
-meas tran vsup avg v(vdd) from=1u to=2u
-meas tran isup avg i(vdd) from=1u to=2u
-meas tran iout avg i(vsense) from=1u to=2u
-meas tran idump avg i(vdump) from=1u to=2u
+meas tran vsup avg v(vdd) from=1u to=2u > /dev/null
+meas tran isup avg i(vdd) from=1u to=2u > /dev/null
+meas tran iout avg i(vsense) from=1u to=2u > /dev/null
+meas tran idump avg i(vdump) from=1u to=2u > /dev/null
 let p_lo = vsup * (-isup - iout - idump) * 1e6
 set p_lo = "$&p_lo"
 set vsup = "$&vsup"
@@ -27,10 +30,10 @@ set fsnom = 64e-6
 .control
 alter vcode dc = 128
 tran 10n 2u 0 10n
-meas tran vsup avg v(vdd) from=1u to=2u
-meas tran isup avg i(vdd) from=1u to=2u
-meas tran iout avg i(vsense) from=1u to=2u
-meas tran idump avg i(vdump) from=1u to=2u
+meas tran vsup avg v(vdd) from=1u to=2u > /dev/null
+meas tran isup avg i(vdd) from=1u to=2u > /dev/null
+meas tran iout avg i(vsense) from=1u to=2u > /dev/null
+meas tran idump avg i(vdump) from=1u to=2u > /dev/null
 let p_hi = vsup * (-isup - iout - idump) * 1e6
 echo "power_hi_uw = $&p_hi"
 let p_lo = $p_lo

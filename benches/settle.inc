@@ -15,9 +15,9 @@ set vfinal = "$&vfinal"
 tran 0.2n 2.7u 0 1n
 let iload = v(outl) / 4000
 let dev = abs(iload - $ifinal) / lsbnom
-meas tran v127 find v(outl) at=199e-9
-meas tran tlast when dev=0.5 cross=last
-if tlast < tedge
+meas tran v127 find v(outl) at=199e-9 > /dev/null
+meas tran tlast when dev=0.5 cross=last > /dev/null
+if tlast lt tedge
   echo "settle: no crossing of the 0.5 LSB band after the edge"
   quit 1
 end

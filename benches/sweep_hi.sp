@@ -1,6 +1,7 @@
 jewdac sweep_hi: 256-code DC sweep of the whole DAC on transistors, 64 uA range, trimmed at 27 C
 .param rng_v = {vdd}
 vcode code 0 0
+.save i(vsense) i(vdump) v(code)
 .include $ROOT/benches/fixture.inc
 .control
 set fsnom = 64e-6

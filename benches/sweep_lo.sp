@@ -1,6 +1,7 @@
 jewdac sweep_lo: 256-code DC sweep of the whole DAC on transistors, 16 uA range, trimmed at 27 C
 .param rng_v = 0
 vcode code 0 0
+.save i(vsense) i(vdump) v(code)
 .include $ROOT/benches/fixture.inc
 .control
 set fsnom = 16e-6

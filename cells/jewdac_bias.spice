@@ -5,7 +5,7 @@
 * of the n = 32 switch-cell cascode. The units' gate vbp is the iref node, so the reference
 * units settle at the VSG that carries 1 LSB each, and every array unit copies it.
 * vbc puts the units' VSD at VSG(XMB) - VSG(XMC): 0.45 V (ss_cold) to 0.63 V (ff_hot) in the
-* high range, 0.31 to 0.42 V in the low: >= 186 mV above VDsat (array stack bench, 4 corners).
+* high range, 0.31 to 0.42 V in the low: >= 181 mV above VDsat (oppoint bench, whole DAC, ss_cold).
 .subckt jewdac_bias vdd vss iref er vbp vbc
 * iref and vbp are one node, joined by a metal-1 strap (W 1 / L 2, 0.25 Ohm). No series R:
 * vbp holds the array's ~45 pF of gate capacitance, and a resistor would leave the iref node

@@ -120,17 +120,18 @@ def netlist(sites):
         *art,
         f".subckt jewdac_array {ports}",
     ]
-    for element in ELEMENTS + ["dummy"]:
+    for element in ELEMENTS:
         group = sorted(rc for rc, e in sites.items() if e == element)
-        if element == "dummy":
-            out.append(f"* dummies, every terminal on vdd, units: {len(group)}")
-        else:
-            out.append(f"* element {net(element)}, units: {len(group)}")
+        out.append(f"* element {net(element)}, units: {len(group)}")
         for row, col in group:
-            if element == "dummy":
-                out.append(f"{name(row, col, element)} vdd vdd vdd vdd {DEVICE} {UNIT}")
-            else:
-                out.append(f"{name(row, col, element)} {net(element)} vbp vdd vdd {DEVICE} {UNIT}")
+            out.append(f"{name(row, col, element)} {net(element)} vbp vdd vdd {DEVICE} {UNIT}")
+    dummies = sorted(rc for rc, e in sites.items() if e == "dummy")
+    out += [
+        f"* dummies: {len(dummies)} sites ('..' in the map), every terminal on vdd. They carry no",
+        "* current and touch no other node, so one instance with m= stands for all of them: each",
+        "* separate instance would only add its model set-up and its Newton load to every run.",
+        f"Xdum vdd vdd vdd vdd {DEVICE} {UNIT} m={len(dummies)}",
+    ]
     out.append(".ends jewdac_array")
     return "\n".join(out) + "\n"
 

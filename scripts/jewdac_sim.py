@@ -43,12 +43,86 @@ def deck(title, rng, control, code=0, trim=K0, extra=""):
         f"vcode code 0 {code}",
         extra,
         fixture_text(),
-        f".control\nset num_threads=1\nset numdgt=12\nalter vtrim dc = {trim}",
+        f".control\nset num_threads=1\nset numdgt=12\noptran 1 1 1 0 10u 0\nalter vtrim dc = {trim}",
         control,
         ".endc",
         ".end",
         "",
     ])
+
+
+class Session:
+    """One ngspice process in pipe mode on one loaded circuit: the deck is read once (one mismatch
+    draw), then commands are sent one batch at a time. Every batch ends with an echoed marker, so
+    its output is known to be complete; an error line or a dead process raises SimError."""
+
+    MARK = "@@jewdac-batch-done@@"
+
+    def __init__(self, name, text):
+        workdir = Path(env("SIGNOFF_DIR"))
+        self.path = workdir / f"{name}.sp"
+        self.path.write_text(text)
+        self.log = open(workdir / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", str(self.path)], cwd=workdir,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send("set numdgt=12")
+
+    def send(self, commands):
+        """Runs the commands (a string, one per line) and returns their output lines."""
+        self.proc.stdin.write(commands.rstrip("\n") + f"\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        lines = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip().endswith(self.MARK) and not line.lstrip().startswith("ngspice"):
+                break
+            lines.append(line.rstrip("\n"))
+        else:
+            self.log.flush()
+            raise SimError(f"ngspice stopped during: {commands.splitlines()[0]!r} (log {self.log.name})")
+        self.log.flush()
+        errors = [l for l in lines if re.search(r"\berror\b", l, re.I)
+                  or "simulation(s) aborted" in l or "Timestep too small" in l]
+        if errors:
+            raise SimError(f"ngspice failed on {commands.splitlines()[0]!r}: "
+                           + "; ".join(errors[:3]) + f" (log {self.log.name})")
+        return lines
+
+    def scalar(self, commands, expr):
+        """Runs the commands, then returns the value of the expression expr (one number)."""
+        out = self.send(commands + f"\nlet jewdac_value = {expr}\nprint jewdac_value")
+        for line in reversed(out):
+            m = re.match(r"\s*(?:ngspice \d+ -> )?jewdac_value\s*=\s*(\S+)\s*$", line)
+            if m:
+                return float(m.group(1))
+        raise SimError(f"no value of {expr!r} in the output (log {self.log.name})")
+
+    def vector_file(self, commands, vectors, name):
+        """Runs the commands, writes the vectors with wrdata and returns the rows of numbers."""
+        path = Path(env("SIGNOFF_DIR")) / name
+        if path.exists():
+            path.unlink()
+        self.send(commands + f"\nwrdata {path} {vectors}")
+        if not path.is_file():
+            raise SimError(f"wrdata wrote no {path}")
+        rows = []
+        for line in path.read_text().splitlines():
+            if line.strip():
+                try:
+                    rows.append([float(x) for x in line.split()])
+                except ValueError as exc:
+                    raise SimError(f"unparsed line in {path}: {line!r}") from exc
+        return rows
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.proc.wait(timeout=60)
+        self.log.close()
 
 
 def run(name, text):

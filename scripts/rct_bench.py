@@ -1,0 +1,88 @@
+"""rct bench (command bench of rct_lo and rct_hi): the reduced-code linearity test against the full
+256-code sweep, both on transistors, in one ngspice session on one loaded circuit (design review, F3).
+
+    python3 scripts/rct_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
+
+At the untrimmed code 28 (where the product runs rct, before its trim), the session
+  1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged),
+  2. then solves the 23 rct codes one by one (an operating point each, MSB transitions first),
+and both are written as measurement files with corner, range, trim and seed in their headers and
+read back through rct's checks (F7). The 23 shared codes must agree within 0.01 LSB, or the bench
+fails before any figure. Then rct rebuilds all 256 codes from its 23 and the figure is
+    inl_err_lsb = max over codes of |INL rebuilt by rct - INL of the full sweep|.
+Also printed: shared_max_lsb (largest disagreement of the shared codes), rct_inl_lsb, sweep_inl_lsb,
+sweep_dnl_lsb, rct_dnl_lsb.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rct import core  # noqa: E402
+from scripts import jewdac_sim as js  # noqa: E402
+
+SHARED_LIMIT_LSB = 0.01
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
+    a = ap.parse_args(argv)
+    rng = a.rng
+    one = core.lsb(rng)
+    hdr = js.header_fields(rng, core.K0)
+    seed = None if hdr["seed"] == "none" else int(hdr["seed"])
+    workdir = Path(js.env("SIGNOFF_DIR"))
+
+    s = js.Session(f"rct_{rng}", js.deck(f"rct_{rng}: sweep and rct in one session", rng, "",
+                                         code=0, trim=core.K0,
+                                         extra=".save i(vsense) v(code)"))
+    try:
+        # 1. the full sweep, downward (the same points; fewer Newton iterations on this circuit)
+        rows = s.vector_file("dc vcode 255 0 -1", "i(vsense)", f"sweep_{rng}.txt")
+        if len(rows) != core.NCODES:
+            raise js.SimError(f"the sweep converged on {len(rows)} of {core.NCODES} codes")
+        sweep = {int(round(r[0])): r[1] for r in rows}
+        if sorted(sweep) != list(range(core.NCODES)):
+            raise js.SimError("the sweep's code column is not 0..255")
+        # 2. the 23 rct codes, one operating point each, MSB transitions first
+        measured = {}
+        for code in core.rct_codes():
+            measured[code] = s.scalar(f"alter vcode dc = {code}\nop", "i(vsense)")
+    finally:
+        s.close()
+
+    sweep_file = workdir / f"sweep_{rng}.meas"
+    rct_file = workdir / f"rct_{rng}.meas"
+    core.write_measurement(sweep_file, sweep, hdr["corner"], rng, core.K0, seed)
+    core.write_measurement(rct_file, measured, hdr["corner"], rng, core.K0, seed)
+    expect = {"corner": hdr["corner"], "range": rng, "trim": core.K0, "seed": hdr["seed"]}
+    full = core.read_measurement(sweep_file, expect, kind="sweep")
+    red = core.read_measurement(rct_file, expect, kind="rct")
+
+    shared = max(abs(red.currents[c] - full.currents[c]) for c in core.rct_codes()) / one
+    print(f"shared_max_lsb = {shared:.6g}")
+    if not shared <= SHARED_LIMIT_LSB:
+        print(f"rct bench: the 23 shared codes disagree by {shared:.4g} LSB, more than "
+              f"{SHARED_LIMIT_LSB} LSB: the sweep and rct did not see one circuit (F3)", file=sys.stderr)
+        return 1
+    i256 = np.array([full.currents[c] for c in range(core.NCODES)])
+    dnl, inl = core.linearity(i256)
+    rb = core.rebuild(red.currents, rng)
+    print(core.format_map(), file=sys.stderr)
+    print(f"sweep_dnl_lsb = {np.max(np.abs(dnl)):.6g}")
+    print(f"sweep_inl_lsb = {np.max(np.abs(inl)):.6g}")
+    print(f"rct_dnl_lsb = {np.max(np.abs(rb.dnl)):.6g}")
+    print(f"rct_inl_lsb = {np.max(np.abs(rb.inl)):.6g}")
+    print(f"inl_err_lsb = {np.max(np.abs(rb.inl - inl)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (js.SimError, core.RctError) as exc:
+        print(f"rct bench: error: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,75 @@
+"""Trim bench (command bench of fs_trim, untrimmed and drift, each range): the product's trim flow
+on transistors, in one ngspice session on one loaded circuit at 27 C.
+
+    python3 scripts/trim_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
+
+  1. rct at the untrimmed code 28: the 23 codes, written as a measurement file (corner, range, trim,
+     seed) and read back through rct's checks (F7); rct rebuilds I(255), the full-scale estimate.
+  2. untrimmed_pct: full scale simulated at code 255 and trim 28, in % of nominal.
+  3. The trim search of F8 (rct.trim_search): the code predicted from the estimate and the
+     geometric law, then the walk to the sign change, each visited code simulated at code 255.
+     fs_err_lsb: full-scale error at the chosen code, in LSB of the range.
+  4. drift_lsb: with that code kept, full scale at -40 C and 85 C; the larger move from 27 C, in LSB.
+Also printed: trim_code, fs_est_err_lsb (rct's estimate less the simulated untrimmed full scale).
+"""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rct import core  # noqa: E402
+from scripts import jewdac_sim as js  # noqa: E402
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
+    a = ap.parse_args(argv)
+    rng = a.rng
+    one = core.lsb(rng)
+    nominal = core.nominal_fs(rng)
+    hdr = js.header_fields(rng, core.K0)
+    seed = None if hdr["seed"] == "none" else int(hdr["seed"])
+    workdir = Path(js.env("SIGNOFF_DIR"))
+    temp = float(js.env("SIGNOFF_TEMP"))
+    if temp != 27.0:
+        raise js.SimError(f"the trim rows are judged at 27 C, and this run is at {temp} C")
+
+    s = js.Session(f"trim_{rng}", js.deck(f"trim_{rng}: rct, trim search and drift", rng, "",
+                                          code=255, trim=core.K0, extra=".save i(vsense)"))
+    try:
+        measured = {c: s.scalar(f"alter vcode dc = {c}\nop", "i(vsense)") for c in core.rct_codes()}
+        rct_file = workdir / f"rct_{rng}.meas"
+        core.write_measurement(rct_file, measured, hdr["corner"], rng, core.K0, seed)
+        red = core.read_measurement(rct_file, {"corner": hdr["corner"], "range": rng,
+                                               "trim": core.K0, "seed": hdr["seed"]})
+        fs_est = float(core.rebuild(red.currents, rng).currents[-1])
+
+        def fs(k):
+            return s.scalar(f"alter vcode dc = 255\nalter vtrim dc = {k}\nop", "i(vsense)")
+
+        fs_k0 = fs(core.K0)
+        result = core.trim_search(fs_est, fs, rng=rng)
+        s.send(f"alter vtrim dc = {result.code}\nalter vcode dc = 255")
+        moves = []
+        for t in (-40, 85):
+            ft = s.scalar(f"dc vcode 255 255 1 temp {t} {t} 1", "i(vsense)")
+            moves.append(abs(ft - result.fs) / one)
+    finally:
+        s.close()
+
+    print(f"untrimmed_pct = {(fs_k0 / nominal - 1) * 100:.6g}")
+    print(f"fs_est_err_lsb = {(fs_est - fs_k0) / one:.6g}")
+    print(f"trim_code = {result.code}")
+    print(f"trim_visited = {len(result.visited)}")
+    print(f"fs_err_lsb = {result.error_lsb:.6g}")
+    print(f"drift_lsb = {max(moves):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (js.SimError, core.RctError) as exc:
+        print(f"trim bench: error: {exc}", file=sys.stderr)
+        sys.exit(1)

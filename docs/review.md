@@ -17,4 +17,4 @@ that will. Rows named here are rows of `signoff/jewdac.toml`; figures are in the
 | F9 V-to-I loop stability | phase margin >= 60 deg at trim 0, 28, 63, both ranges, every corner | `loop` bench, row `loop_pm` | see results |
 | F10 array supply drop | vdd mesh, computed drop <= 0.1 mV printed by `make layout` | stage 2 (array layout) | not built yet (pending) |
 | second review, case 1 | compliance at the trimmed 64 uA, not the untrimmed ~55 uA | `compliance` trims at 27 C first and stops unless I(255) at 27 C is within 1 LSB of 64 uA; row `compliance_fs27`; sweeps and settling are trimmed at 27 C the same way | built |
-| second review, case 2 | rct plausibility on the rebuilt full scale, not on single steps | `rct.core` plausibility check; test `test_low_gain_part_with_dnl_accepted`; rct rows at the slow corners run an untrimmed part at low gain | built |
+| second review, case 2 | rct plausibility on the rebuilt full scale, not on single steps | `rct.core` plausibility check; test `test_good_untrimmed_part_accepted`; rct rows at the slow corners run an untrimmed part at low gain | built |
