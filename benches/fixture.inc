@@ -2,7 +2,12 @@
 * Included by the benches after they set .param rng_v (0 = 16 uA range, vdd = 64 uA range) and define the
 * code source vcode (node code; a DC value, and a PWL where a bench steps it).
 * Data bits are B-sources of one code source (vcode) and trim bits of one trim source (vtrim), so that a
-* single .dc walks all codes on one loaded circuit (F3). Bit k = floor((c+0.5)/2^k) - 2 floor((c+0.5)/2^(k+1)).
+* single .dc walks all codes on one loaded circuit (F3). Data bit k is the code's bit k at every integer code,
+* and moves from one level to the other in straight lines over codes c+0.25 .. c+0.75 between the codes
+* c and c+1 that it changes between, so a code step in a transient gives every bit a finite edge at the same
+* moment (a floor() of a ramp is a jump that the transient cannot pass). With p = (c + 0.5 + 2^(k-1)) mod 2^(k+1):
+*   bit k = 1 - ramp(p - 2^(k-1)) + ramp(p - 3 * 2^(k-1)),  ramp(x) = min(max(2 x + 0.5, 0), 1).
+* Trim bits are constant in every bench: bit k = floor((t+0.5)/2^k) - 2 floor((t+0.5)/2^(k+1)).
 .include $ROOT/cells/jewdac_vtoi.spice
 .include $ROOT/cells/jewdac.spice
 .options reltol=1e-6
@@ -18,14 +23,14 @@ rload outl 0 4k
 cload outl 0 5p
 * Dump held at ground through its own sense source (i(vdump) = dump current).
 vdump dump 0 0
-bd0 d0 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-bd1 d1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-bd2 d2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-bd3 d3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-bd4 d4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-bd5 d5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-bd6 d6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
-bd7 d7 0 v = {vdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+bd0 d0 0 v = {vdd}*(1 - min(max((((v(code)+1 - 2*floor((v(code)+1)/2))) - 0.5)*2 + 0.5, 0), 1) + min(max((((v(code)+1 - 2*floor((v(code)+1)/2))) - 1.5)*2 + 0.5, 0), 1))
+bd1 d1 0 v = {vdd}*(1 - min(max((((v(code)+1.5 - 4*floor((v(code)+1.5)/4))) - 1)*2 + 0.5, 0), 1) + min(max((((v(code)+1.5 - 4*floor((v(code)+1.5)/4))) - 3)*2 + 0.5, 0), 1))
+bd2 d2 0 v = {vdd}*(1 - min(max((((v(code)+2.5 - 8*floor((v(code)+2.5)/8))) - 2)*2 + 0.5, 0), 1) + min(max((((v(code)+2.5 - 8*floor((v(code)+2.5)/8))) - 6)*2 + 0.5, 0), 1))
+bd3 d3 0 v = {vdd}*(1 - min(max((((v(code)+4.5 - 16*floor((v(code)+4.5)/16))) - 4)*2 + 0.5, 0), 1) + min(max((((v(code)+4.5 - 16*floor((v(code)+4.5)/16))) - 12)*2 + 0.5, 0), 1))
+bd4 d4 0 v = {vdd}*(1 - min(max((((v(code)+8.5 - 32*floor((v(code)+8.5)/32))) - 8)*2 + 0.5, 0), 1) + min(max((((v(code)+8.5 - 32*floor((v(code)+8.5)/32))) - 24)*2 + 0.5, 0), 1))
+bd5 d5 0 v = {vdd}*(1 - min(max((((v(code)+16.5 - 64*floor((v(code)+16.5)/64))) - 16)*2 + 0.5, 0), 1) + min(max((((v(code)+16.5 - 64*floor((v(code)+16.5)/64))) - 48)*2 + 0.5, 0), 1))
+bd6 d6 0 v = {vdd}*(1 - min(max((((v(code)+32.5 - 128*floor((v(code)+32.5)/128))) - 32)*2 + 0.5, 0), 1) + min(max((((v(code)+32.5 - 128*floor((v(code)+32.5)/128))) - 96)*2 + 0.5, 0), 1))
+bd7 d7 0 v = {vdd}*(1 - min(max((((v(code)+64.5 - 256*floor((v(code)+64.5)/256))) - 64)*2 + 0.5, 0), 1) + min(max((((v(code)+64.5 - 256*floor((v(code)+64.5)/256))) - 192)*2 + 0.5, 0), 1))
 vtrim trim 0 28
 bt0 t0 0 v = {vdd}*(floor((v(trim)+0.5)/1) - 2*floor((v(trim)+0.5)/2))
 bt1 t1 0 v = {vdd}*(floor((v(trim)+0.5)/2) - 2*floor((v(trim)+0.5)/4))

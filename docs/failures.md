@@ -24,8 +24,15 @@ done. Block design notes with their figures are in `docs/notes_vtoi.md`, `docs/n
    (c) Sweep order through the code source's B-sources: each code twice (ngspice's DC sweep
    extrapolates every device's voltages from the last two points) and Gray order: no gain;
    downward (255 to 0): about half the iterations. (d) The 93 dummy units, which carry no current,
-   became one instance with m=93. Kept: downward sweep and merged dummies. The measured time is in
-   the README and the miss is on `signoff/pending`.
+   became one instance with m=93. (e) The sign-off's start-up file puts ngspice in its HSPICE
+   compatibility mode (`ngbehavior=hsa`) for this kit; in that mode the same downward sweep fell
+   into gmin stepping 116 times instead of 34. The kit's models evaluate the same without it (six
+   full-scale codes agree to 3e-11 of their value), so the configuration's `[spice] init` unsets it.
+   (f) Dynamic gmin stepping in larger steps (gminfactor 100 and 1000) or an earlier fall-back
+   (itl2 20): 37,003, 38,362 and 31,910 iterations, no real gain.
+   Kept: downward sweep, merged dummies, no compatibility mode: 34,269 iterations and 34 gmin
+   steppings for the 256 codes at tt. The measured time is in the README; the miss of the 60 s
+   budget is on `signoff/pending`.
 2. **A trim sweep of all 64 codes at code 255 cost 55,000 Newton iterations** (every point a
    gmin stepping). Fix: the 27 C trim in the deck benches is the walk of F8 (code 28, the code
    the geometric law predicts, then windows of three codes to the sign change): 2 to 3 short
