@@ -8,11 +8,14 @@ with one thread; a failed run raises, so the bench exits non-zero.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NOMINAL_FS = {"lo": 16e-6, "hi": 64e-6}
-K0 = 28  # untrimmed (unity-gain) trim code
+sys.path.insert(0, str(ROOT))
+from rct import core  # noqa: E402
+
+K0 = core.K0  # untrimmed (unity-gain) trim code
 
 
 class SimError(RuntimeError):
@@ -125,35 +128,6 @@ class Session:
         self.log.close()
 
 
-def run(name, text):
-    """Runs one deck in $SIGNOFF_DIR and returns its output; raises on any ngspice error."""
-    workdir = Path(env("SIGNOFF_DIR"))
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                          capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(out)
-    errors = [l for l in out.splitlines() if re.search(r"\berror\b", l, re.I)]
-    if proc.returncode != 0 or errors:
-        raise SimError(f"ngspice run {name} failed (exit {proc.returncode}): "
-                       + "; ".join(errors[:3]) + f" (log {path.with_suffix('.log')})")
-    return out
-
-
-def values(out, tag):
-    """Lines 'tag a b' printed by a control block, as a list of float tuples."""
-    rows = []
-    for line in out.splitlines():
-        parts = line.split()
-        if parts and parts[0] == tag:
-            try:
-                rows.append(tuple(float(p) for p in parts[1:]))
-            except ValueError as exc:
-                raise SimError(f"unparsed line from ngspice: {line!r}") from exc
-    return rows
-
-
 def header_fields(rng, trim):
     """The measurement-file header for this run."""
     return {
@@ -162,3 +136,39 @@ def header_fields(rng, trim):
         "trim": str(trim),
         "seed": os.environ.get("SIGNOFF_SEED") or "none",
     }
+
+
+def rct_measurement(session, rng):
+    """rct's 23 codes on the session's circuit (an operating point each, MSB transitions first, at
+    the trim code the session holds, K0), written as a measurement file with this run's header in
+    $SIGNOFF_DIR and read back through rct's checks (F7)."""
+    measured = {c: session.scalar(f"alter vcode dc = {c}\nop", "i(vsense)") for c in core.rct_codes()}
+    return measurement_file(f"rct_{rng}", measured, rng, "rct")
+
+
+def measurement_file(name, currents, rng, kind):
+    """Writes currents (code -> amps) as NAME.meas in $SIGNOFF_DIR with this run's header at trim
+    K0 and reads it back through rct's checks of that kind ("rct" or "sweep")."""
+    hdr = header_fields(rng, K0)
+    seed = None if hdr["seed"] == "none" else int(hdr["seed"])
+    path = Path(env("SIGNOFF_DIR")) / f"{name}.meas"
+    core.write_measurement(path, currents, hdr["corner"], rng, K0, seed)
+    expect = {"corner": hdr["corner"], "range": rng, "trim": K0, "seed": hdr["seed"]}
+    return core.read_measurement(path, expect, kind=kind)
+
+
+def range_argument(doc):
+    """The command line of a bench: --range lo|hi."""
+    import argparse
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
+    return ap.parse_args().rng
+
+
+def bench_main(main, what):
+    """Runs a bench's main(); a simulation or rct error is printed and exits 1."""
+    try:
+        sys.exit(main())
+    except (SimError, core.RctError) as exc:
+        print(f"{what}: error: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -13,7 +13,6 @@ fails before any figure. Then rct rebuilds all 256 codes from its 23 and the fig
 Also printed: shared_max_lsb (largest disagreement of the shared codes), rct_inl_lsb, sweep_inl_lsb,
 sweep_dnl_lsb, rct_dnl_lsb.
 """
-import argparse
 import sys
 from pathlib import Path
 
@@ -26,16 +25,9 @@ from scripts import jewdac_sim as js  # noqa: E402
 SHARED_LIMIT_LSB = 0.01
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
-    a = ap.parse_args(argv)
-    rng = a.rng
+def main():
+    rng = js.range_argument(__doc__)
     one = core.lsb(rng)
-    hdr = js.header_fields(rng, core.K0)
-    seed = None if hdr["seed"] == "none" else int(hdr["seed"])
-    workdir = Path(js.env("SIGNOFF_DIR"))
-
     s = js.Session(f"rct_{rng}", js.deck(f"rct_{rng}: sweep and rct in one session", rng, "",
                                          code=0, trim=core.K0,
                                          extra=".save i(vsense) v(code)"))
@@ -48,19 +40,10 @@ def main(argv=None):
         if sorted(sweep) != list(range(core.NCODES)):
             raise js.SimError("the sweep's code column is not 0..255")
         # 2. the 23 rct codes, one operating point each, MSB transitions first
-        measured = {}
-        for code in core.rct_codes():
-            measured[code] = s.scalar(f"alter vcode dc = {code}\nop", "i(vsense)")
+        red = js.rct_measurement(s, rng)
     finally:
         s.close()
-
-    sweep_file = workdir / f"sweep_{rng}.meas"
-    rct_file = workdir / f"rct_{rng}.meas"
-    core.write_measurement(sweep_file, sweep, hdr["corner"], rng, core.K0, seed)
-    core.write_measurement(rct_file, measured, hdr["corner"], rng, core.K0, seed)
-    expect = {"corner": hdr["corner"], "range": rng, "trim": core.K0, "seed": hdr["seed"]}
-    full = core.read_measurement(sweep_file, expect, kind="sweep")
-    red = core.read_measurement(rct_file, expect, kind="rct")
+    full = js.measurement_file(f"sweep_{rng}", sweep, rng, "sweep")
 
     shared = max(abs(red.currents[c] - full.currents[c]) for c in core.rct_codes()) / one
     print(f"shared_max_lsb = {shared:.6g}")
@@ -81,8 +64,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (js.SimError, core.RctError) as exc:
-        print(f"rct bench: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    js.bench_main(main, "rct bench")

@@ -12,7 +12,6 @@ on transistors, in one ngspice session on one loaded circuit at 27 C.
   4. drift_lsb: with that code kept, full scale at -40 C and 85 C; the larger move from 27 C, in LSB.
 Also printed: trim_code, fs_est_err_lsb (rct's estimate less the simulated untrimmed full scale).
 """
-import argparse
 import sys
 from pathlib import Path
 
@@ -21,16 +20,10 @@ from rct import core  # noqa: E402
 from scripts import jewdac_sim as js  # noqa: E402
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
-    a = ap.parse_args(argv)
-    rng = a.rng
+def main():
+    rng = js.range_argument(__doc__)
     one = core.lsb(rng)
     nominal = core.nominal_fs(rng)
-    hdr = js.header_fields(rng, core.K0)
-    seed = None if hdr["seed"] == "none" else int(hdr["seed"])
-    workdir = Path(js.env("SIGNOFF_DIR"))
     temp = float(js.env("SIGNOFF_TEMP"))
     if temp != 27.0:
         raise js.SimError(f"the trim rows are judged at 27 C, and this run is at {temp} C")
@@ -38,15 +31,14 @@ def main(argv=None):
     s = js.Session(f"trim_{rng}", js.deck(f"trim_{rng}: rct, trim search and drift", rng, "",
                                           code=255, trim=core.K0, extra=".save i(vsense)"))
     try:
-        measured = {c: s.scalar(f"alter vcode dc = {c}\nop", "i(vsense)") for c in core.rct_codes()}
-        rct_file = workdir / f"rct_{rng}.meas"
-        core.write_measurement(rct_file, measured, hdr["corner"], rng, core.K0, seed)
-        red = core.read_measurement(rct_file, {"corner": hdr["corner"], "range": rng,
-                                               "trim": core.K0, "seed": hdr["seed"]})
+        red = js.rct_measurement(s, rng)
         fs_est = float(core.rebuild(red.currents, rng).currents[-1])
+        simulated = {}  # trim code -> full scale: the untrimmed code is not simulated twice
 
         def fs(k):
-            return s.scalar(f"alter vcode dc = 255\nalter vtrim dc = {k}\nop", "i(vsense)")
+            if k not in simulated:
+                simulated[k] = s.scalar(f"alter vcode dc = 255\nalter vtrim dc = {k}\nop", "i(vsense)")
+            return simulated[k]
 
         fs_k0 = fs(core.K0)
         result = core.trim_search(fs_est, fs, rng=rng)
@@ -68,8 +60,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (js.SimError, core.RctError) as exc:
-        print(f"trim bench: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    js.bench_main(main, "trim bench")
