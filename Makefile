@@ -1,34 +1,61 @@
-# jewdac: make sim | rct | trim [CORNER=tt|ss|ff|<corner>] [RANGE=lo|hi], full-sweep, test.
+# jewdac: `make` alone lists the targets. The main ones:
+#   make sim | rct | trim [CORNER=tt|ss|ff|<corner>] [RANGE=lo|hi], make full-sweep, make test,
+#   make layout, make pex.
 # ss and ff stand for the configuration's corners ss_cold and ff_hot.
 CONFIG ?= signoff/jewdac.toml
 CORNER ?= tt
 RANGE ?= hi
 PYTHON ?= python3
+CORNERS := tt ss_cold ss_hot ff_hot
 
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 
-.PHONY: sim rct trim full-sweep test pytest signoff layout pex model datasheet check-range
+.DEFAULT_GOAL := help
+.PHONY: help sim rct trim full-sweep test pytest signoff layout pex model datasheet check-range check-corner
+
+help:
+	@echo "jewdac: make TARGET [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [RANGE=lo|hi]"
+	@echo "  sim         256-code DC sweep of the whole DAC on transistors; writes its currents as a"
+	@echo "              measurement file (build/sim/) that python3 -m rct reads"
+	@echo "  rct         reduced-code measurement (23 codes) against the full sweep; prints the code map"
+	@echo "  trim        trim search at 27 C from rct's full-scale estimate; full-scale error and drift"
+	@echo "  full-sweep  256 codes x 20 mismatch runs in both ranges at tt; writes doc/full_sweep.md"
+	@echo "  layout      draws the unit array (build/layout/jewdac_array.gds), prints area, vdd drop, gradients"
+	@echo "  pex         capacitance-only extraction of the drawn array (build/extracted/jewdac_array.spice)"
+	@echo "  test        the Python tests, then the sign-off (signoff run signoff/jewdac.toml)"
+	@echo "  model, datasheet: not built yet (see signoff/pending)"
+	@exit 2
 
 check-range:
 	@case "$(RANGE)" in lo|hi) ;; *) echo "RANGE must be lo or hi, not '$(RANGE)'"; exit 2;; esac
 
-# Transistor DC sweep of the whole DAC (256 codes) at one corner, no mismatch.
-sim: check-range
-	signoff sim $(CONFIG) sweep_$(RANGE) --corner $(corner_name) --samples 0
+check-corner:
+	@case " $(CORNERS) " in *" $(corner_name) "*) ;; *) echo "CORNER must be one of $(CORNERS), or ss (ss_cold) or ff (ff_hot); not '$(CORNER)'"; exit 2;; esac
 
-# Reduced-code measurement (23 codes) against the full sweep in one session.
-rct: check-range
-	signoff sim $(CONFIG) rct_$(RANGE) --corner $(corner_name) --samples 0
+# Transistor DC sweep of the whole DAC (256 codes) at one corner, no mismatch, trimmed at 27 C first.
+sim: check-range check-corner
+	@echo "make sim: 256-code DC sweep of the whole DAC on transistors at $(corner_name), range $(RANGE), one thread"
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) sweep_$(RANGE) --corner $(corner_name) --samples 0 --out build/sim/sweep_$(RANGE)_$(corner_name) || exit 1; \
+	$(PYTHON) scripts/sim_report.py sweep build/sim/sweep_$(RANGE)_$(corner_name) --range $(RANGE) --corner $(corner_name) \
+	    -o build/sim/sweep_$(RANGE)_$(corner_name).meas || exit 1; \
+	echo "make sim: took $$(( $$(date +%s) - start )) s (netlist load, the 27 C trim walk and the sweep)"
+
+# Reduced-code measurement (23 codes) against the full sweep in one session; prints the code map.
+rct: check-range check-corner
+	@echo "make rct: rct's 23 codes and the full sweep in one ngspice session at $(corner_name), range $(RANGE)"
+	@signoff sim $(CONFIG) rct_$(RANGE) --corner $(corner_name) --samples 0 --out build/sim/rct_$(RANGE)_$(corner_name) || exit 1; \
+	$(PYTHON) scripts/sim_report.py rct build/sim/rct_$(RANGE)_$(corner_name) --range $(RANGE) --corner $(corner_name)
 
 # Trim search from rct's full-scale estimate (at 27 C), then full-scale error and drift.
-trim: check-range
-	signoff sim $(CONFIG) trim_$(RANGE) --corner $(corner_name) --samples 0
+trim: check-range check-corner
+	signoff sim $(CONFIG) trim_$(RANGE) --corner $(corner_name) --samples 0 --out build/sim/trim_$(RANGE)_$(corner_name)
 
-# 256 codes x 20 mismatch runs in both ranges at tt; writes docs/full_sweep.md.
+# 256 codes x 20 mismatch runs in both ranges at tt; writes doc/full_sweep.md.
 full-sweep:
 	signoff sim $(CONFIG) sweep_lo --corner tt --samples 20
 	signoff sim $(CONFIG) sweep_hi --corner tt --samples 20
-	$(PYTHON) scripts/full_sweep_summary.py build/signoff/jewdac.sim.sweep_lo build/signoff/jewdac.sim.sweep_hi > docs/full_sweep.md
+	$(PYTHON) scripts/full_sweep_summary.py build/signoff/jewdac.sim.sweep_lo build/signoff/jewdac.sim.sweep_hi > doc/full_sweep.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -38,8 +65,28 @@ signoff:
 
 test: pytest signoff
 
-layout pex:
-	@echo "make $@: not built yet (the unit array's layout and extraction are stage 2; see signoff/pending)"; exit 1
+# The unit array's layout: regenerates cells/jewdac_array.spice from the site map, draws
+# build/layout/jewdac_array.gds with layout/array.tcl (Magic, batch), prints the area, the vdd drop
+# (F10) and the gradients' INL/DNL (R3), computed from the drawn metal and the site map, and
+# renders doc/img/jewdac_array.png (needs a Python with the klayout module: KLAYOUT_PYTHON).
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/layout doc/img
+	$(PYTHON) scripts/gen_array.py
+	@rm -f build/layout/jewdac_array.gds build/layout/jewdac_array.geom
+	PYTHON=$(PYTHON) $(MAGIC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/jewdac_array.gds || { echo "make layout: Magic wrote no GDS (build/layout/magic.log)"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/array_report.py build/layout/jewdac_array.geom
+	$(KLAYOUT_PYTHON) layout/array_png.py build/layout/jewdac_array.gds doc/img/jewdac_array.png
+
+build/layout/jewdac_array.gds: layout/array.tcl scripts/gen_array.py
+	$(MAKE) layout
+
+# Capacitance-only extraction of the drawn array (signoff's Magic run): build/extracted/jewdac_array.spice.
+pex: build/layout/jewdac_array.gds
+	signoff extract signoff/array.toml
 
 model:
 	@echo "make model: not built yet (the Verilog-A model is stage 3; see signoff/pending)"; exit 1

@@ -11,17 +11,18 @@ names the bench and corner that printed it (schematic, kit models through `signo
 generator and run it, never the netlist). 287 identical pfet_01v8 units, W 1.5 / L 18 (W/L 1/12,
 27 um2), each its own instance so each draws its own mismatch, gates on vbp, sources and bulk on
 vdd. Drains: eb0..eb4 = 1, 2, 4, 8, 16 units, eu1..eu7 = 32 each, er = 32 reference units (exact
-copies of the unit, F6). 93 dummy units (every terminal on vdd): a ring of 92 and one spare site.
+copies of the unit, F6). 145 dummy units (every terminal on vdd, one `m=145` instance in the
+netlist): the ring of 120 round the active sites and 25 spare sites inside it.
 
-Site map, for the common-centroid layout: 8 x 36 active sites inside the dummy ring (grid
-10 x 38, rows 0..9, columns 0..37). Instance names carry the site: `X<net>_r<row>c<col>`, and
-the netlist's header draws the map. Quadrant 0 (rows 1..4, columns 1..18) is filled and mirrored
-about the centre in columns, rows and both, so every element of 2 or more units has its centroid
-exactly on the centre (the generator asserts it). Binary elements fill the central 4 x 8 block:
-per quadrant b4 x 4, b3 x 2, b2 x 1; the four sites touching the centre hold b1 (two, diagonal),
-b0 and the spare dummy, so b0 is half a site off centre. u1..u7 and er share the other 64 sites
-of each quadrant, 8 each, dealt in turn along the rows. The layout script imports `site_map()`
-from the generator: `{(row, col): element}` with elements b0..b4, u1..u7, r and `dummy`.
+Site map, for the common-centroid layout: 6 x 52 active sites inside the dummy ring (grid 8 x 54,
+rows 0..7, columns 0..53, row 0 at the top). Instance names carry the site: `X<net>_r<row>c<col>`,
+and the netlist's header draws the map. Quadrant 0 is a table mirrored about the centre, so every
+element of 2 or more units has its centroid on the centre; r and u1..u7 have equal second moments
+and 12 units each on the outer active ring (review R3); b4, b3 and b2 are spread over the four
+quadrants with the unary elements' second moment per unit, and b1 and b0 sit at the sites round
+the centre (b0 half a site off). The layout (`layout/array.tcl`) and its report read the map from
+`gen_array.py --sites`. Why the binary elements are not at the centre, the search that found the
+map and its figures: doc/notes_layout.md.
 
 **Switch cell** (`cells/jewdac_swcell.spice`, parameter `n`). Per unit: a pfet_01v8_lvt cascode
 finger W 1 / L 1 (gate vbc, source on the element net, well on its source) over a pfet_01v8_lvt
@@ -133,8 +134,9 @@ current is 1 LSB within 0.5 % in every run (unit_hi_lsb, unit_lo_lsb).
 
 - Probe nodes: `vbp` (= iref), `vbc`, `er`, element nets `eb0..eb4`, `eu1..eu7` (unit drains),
   `xsw_<e>.x` (cascode drain / switch sources), in the bias `xbias.n1` (NMOS mirror gate).
-- Devices for op-point rows: units `xarr.X<net>_r<row>c<col>` (e.g. `xarr.xeu7_r01c05`,
-  `xarr.xer_r01c01`), cascodes `xsw_<e>.xmc` and `xbias.xmc`, switches `xsw_<e>.xms` / `.xmd`.
+- Devices for op-point rows: units `xarr.X<net>_r<row>c<col>` (e.g. `xarr.xeu7_r01c09`,
+  `xarr.xer_r01c06`; one unit of each element is named in doc/notes_layout.md), cascodes
+  `xsw_<e>.xmc` and `xbias.xmc`, switches `xsw_<e>.xms` / `.xmd`.
 - The array netlist is generated: regenerate it with `python3 scripts/gen_array.py` after any
   change to the generator; the unit and dummy counts and the centroids are asserted there.
 - The V-to-I must sink iref at vbp as low as 0.245 V (ss_cold, high range, array_stack) and as
