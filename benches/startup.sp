@@ -1,7 +1,11 @@
-jewdac_vtoi: start-up from a supply ramp (F7)
+jewdac_vtoi: start-up of the V-to-I alone from a supply ramp, iref pin held at 0.25 V (part of F7)
+* What runs: the V-to-I cell only. Its iref pin is held at 0.25 V by a source, so the bias generator and
+* the array (vbp, ~45 pF) are not simulated and the pin does not rise with them: this shows that the
+* op-amp's bias, the loop, the fold and the mirror's regulator come up to their DC state from a ramped
+* supply, not that the DAC does. The whole DAC's power-up is another bench (review finding R7).
 * Supply ramps from 0 to {vdd} in 1 us and in 100 us, then 20 us to settle; both ranges, trim 0
 * and 63. vref is 0.400 V through 10 kOhm throughout (the reference is up before the supply);
-* logic inputs follow the supply; the iref pin is held at 0.25 V.
+* logic inputs follow the supply.
 * For each case, iref at the end of ramp + settle against iref from .op at the full supply:
 * startup_<range>_k<code>_<ramp>_pct, and startup_err_pct, the largest |difference| in % of
 * the .op value (F7: <= 0.5); startup_settle_us, over the cases, the time from the end of the

@@ -5,10 +5,11 @@ jewdac_vtoi: iref against trim code and range, supply current
 * and 63 in both ranges; vbp_<range>_v is the pin voltage at code 28.
 * Figures: iref_<range>_k<code>_ua, untrimmed error vs 8.03 / 2.008 uA (err_<range>_k28_pct),
 * span ratio iref(63)/iref(0) (law: 1.5), block supply current at code 28 (idd_<range>_ua,
-* the op-amp, the follower and the fold; the 32 units' current, iref, is left out),
-* and the op-amp's own share (opamp_ua, high range, code 28). Over all 64 codes: the largest
-* departure of the + input (xvtoi.tp) from alpha(k) vref_pin (tap_law_err_pct, in %) and the
-* number of codes whose tap is not above the previous one (tap_nonmono_count).
+* the op-amp, the follower, the fold and the mirror's regulator; the 32 units' current, iref, is
+* left out), and the op-amp's and the regulator's own shares (opamp_ua, reg_ua: high range,
+* code 28). Over all 64 codes: the largest departure of the + input (xvtoi.tp) from alpha(k)
+* vref_pin (tap_law_err_pct, in %) and the number of codes whose tap is not above the previous
+* one (tap_nonmono_count).
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsrc vsrc 0 0.4
@@ -48,8 +49,10 @@ echo "iref_hi_k28_ua = $&ia"
 echo "err_hi_k28_pct = $&err"
 echo "idd_hi_ua = $&ic"
 let ifold = (@m.xvtoi.xmf.msky130_fd_pr__nfet_01v8[id] + @m.xvtoi.xmnd0.msky130_fd_pr__nfet_01v8[id] + @m.xvtoi.xmnd1.msky130_fd_pr__nfet_01v8[id] + @m.xvtoi.xmnd2.msky130_fd_pr__nfet_01v8[id] + @m.xvtoi.xmnd3.msky130_fd_pr__nfet_01v8[id])*1e6
-let ioa = ic - ifold
+let ireg = (abs(@m.xvtoi.xet0.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xvtoi.xet1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xvtoi.xeu.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
+let ioa = ic - ifold - ireg
 echo "opamp_ua = $&ioa"
+echo "reg_ua = $&ireg"
 set ihk28 = "$&ia"
 echo "vbp_hi_v = $&v(iref)"
 alter @vt5[dc] = vh

@@ -45,10 +45,13 @@ XM4 x y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=
 XM6 out x vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- compensation: Cc 2 pF (MIM, 2 fF/um2) sets the loop's unity gain at 0.4 .. 0.7 MHz, below
-* the long input pair's fT; Rz ~31 kOhm (~1 / gm of XM6) moves the zero to the left half plane.
-* Phase margin 71 .. 81 degrees over corners, trims and ranges (loop bench).
-XRZ x cz vss sky130_fd_pr__res_high_po w=0.35 l=32
+* ---- compensation: Cc 2 pF (MIM, 2 fF/um2) sets the loop's unity gain at 0.36 .. 0.75 MHz, below
+* the long input pair's fT. Rz ~62 kOhm (res_high_po 0.35 x 64), about twice 1 / gm of XM6, puts
+* the zero in the left half plane near the unity gain: with every load in place (loop bench, Tian's
+* injection) the phase margin was 58.7 deg at ff_hot, low range, trim 0 with Rz ~31 kOhm (= 1 / gm6,
+* the zero at infinity); with 62 kOhm it is 70.2 .. 91.8 deg over corners, trims and ranges, gain
+* margin >= 12 dB. Both Rz and the bias resistor are res_high_po, so Rz gm6 holds over corners.
+XRZ x cz vss sky130_fd_pr__res_high_po w=0.35 l=64
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends jewdac_opamp

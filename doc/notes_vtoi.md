@@ -2,9 +2,10 @@
 
 Cells: `jewdac_opamp` (leaf, hand-written) and `jewdac_vtoi` (written by `scripts/gen_vtoi.py`;
 it instantiates `jewdac_opamp`, so a configuration lists only `jewdac_opamp` and the decks
-`.include $ROOT/cells/jewdac_vtoi.spice`). Benches: `vtoi`, `oppoint_ref`, `loop`, `startup`.
-The plan followed is the architecture's section "V-to-I (full-scale accuracy)" and review
-findings F1, F7 and F9.
+`.include $ROOT/cells/jewdac_vtoi.spice`). Benches: `vtoi`, `oppoint_ref`, `loop`, `startup`, and
+on the whole DAC `fs_supply_lo`, `fs_supply_hi` (shared `fs_supply.inc`) and `oppoint`; `array_stack`
+is the array's. The plan followed is the architecture's section "V-to-I (full-scale accuracy)" and
+review findings F1, F7, F9 and, from the review of the first landing, R1, R4, R5 and R7.
 
 ## What is built
 
@@ -18,50 +19,109 @@ findings F1, F7 and F9.
   (`rng`: to `r4`; `rngb`: to `r16`) -> R_set string of 16 equal 10 kOhm units (nodes `r1`..`r16`);
   R_H = 4 units (high range), R_L = 16 units = 4 R_H (low range). Sense switches take `r4` or `r16`
   to `fb`, the op-amp's - input, and carry no current.
-- Fold: follower drain `fd` -> pfet_01v8_lvt 1:1 mirror (8 fingers W 4 L 8 a side) -> NMOS diode
-  `nd` -> NMOS sink (4 fingers W 10 L 16 a side) at the `iref` pin.
+- Fold: follower drain `fd` -> pfet_01v8_lvt 1:1 mirror (8 fingers W 4 L 8 a side) -> node `nd`,
+  the drain of the NMOS mirror's input `XMND` -> NMOS sink `XMNS` (4 fingers W 10 L 16 a side, gates
+  on `ng`) at the `iref` pin.
+- Regulated mirror (R1). `XMND` is not diode-connected: a 5-transistor OTA drives the mirror's gate
+  `ng` so that `nd` sits at the iref pin's voltage (+ input `nd`, - input `iref`). Input and sink run
+  at one VDS, vbp, so the mirror copies 1:1 whatever vbp does with vdd, and the fold's output runs
+  at VSD = vdd - vbp, one unit VSG at 1 LSB, which does not follow vdd either. Nothing is stacked
+  under the sink, so its margin at ss_cold stays what it was (a cascode would need ~2 VDsat + 100 mV
+  of vbp's 0.23 V). OTA: tail `XET0`, `XET1` (two more fingers of the fold diode: iref / 4, 2.0 uA
+  high, 0.5 uA low), pfet_01v8_lvt pair `XEA` (gate nd) / `XEB` (gate iref) W 2 L 2, wells at vdd,
+  nfet_01v8_lvt mirror load `XEL1`, `XEL2` W 2 L 4; Miller compensation from `ng` to `nd` around the
+  mirror input: `XRZE` (res_high_po 0.35 x 64, ~60 kOhm) in series with `XCE` (MIM 32 x 32, ~2 pF),
+  node `cze`. Start-up pull-up `XEU` (pfet_01v8_lvt W 0.42 L 16, gate fd: ~iref / 150 into ng).
+  The regulator draws 2.0 uA at tt high range (vtoi bench, reg_ua).
 - Op-amp: lvt pair W 24 L 16 (wells at vdd), nfet_01v8_lvt load W 4 L 16, nfet_01v8_lvt second
   stage (4 x W 2 L 8) with a pfet_01v8 load, Cc 2 pF MIM (`sky130_fd_pr__cap_mim_m3_1`, loads in
-  the kit header used by signoff) with Rz ~31 kOhm; bias from 1.12 MOhm of res_high_po into a
+  the kit header used by signoff) with Rz ~62 kOhm (res_high_po 0.35 x 64; was ~31 kOhm, see
+  failures); bias from 1.12 MOhm of res_high_po into a
   diode NMOS. Nodes: `nb`, `pb`, `tail`, `x` (first-stage output), `y`, `cz`.
 - Probe from the top: `xvtoi.tp`, `xvtoi.fb`, `xvtoi.oa`, `xvtoi.s`, `xvtoi.fd`, `xvtoi.nd`,
-  `xvtoi.xoa.x`, `xvtoi.xoa.tail`.
+  `xvtoi.ng`, `xvtoi.et` (OTA tail), `xvtoi.xoa.x`, `xvtoi.xoa.tail`.
+- The generator also writes the loop bench's probe copy: the same lines as `jewdac_vtoi_probe`,
+  with the two loops opened onto ports (fb | inn, nd | ndg) for Tian's injections.
 
-## Figures (schematic, `signoff sim signoff/dev_vtoi.toml BENCH --corner C`)
+## Figures (schematic, `signoff sim signoff/dev_vtoi.toml BENCH --corner C --out build/h_vtoi/BENCH`)
+
+Runs of this cell and `jewdac_opamp` as they stand in this change (fs_supply_* with `--at temp=27`;
+at 27 C the ss_cold and ss_hot corners are one process, ss with high res, so their columns agree).
 
 | figure | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| iref high, code 28, uA | vtoi | 7.794 | 6.967 | 6.683 | 8.857 |
-| untrimmed error high, % | vtoi | -2.94 | -13.23 | -16.78 | +10.30 |
-| iref low, code 28, uA | vtoi | 1.983 | 1.758 | 1.698 | 2.268 |
-| untrimmed error low, % | vtoi | -1.24 | -12.44 | -15.46 | +12.95 |
-| iref high, code 0 / 63, uA | vtoi | 6.521 / 9.741 | 5.826 / 8.702 | 5.596 / 8.344 | 7.416 / 11.06 |
-| iref low, code 0 / 63, uA | vtoi | 1.661 / 2.476 | 1.470 / 2.199 | 1.423 / 2.119 | 1.902 / 2.827 |
-| span ratio high / low (law 1.5) | vtoi | 1.494 / 1.490 | 1.494 / 1.496 | 1.491 / 1.489 | 1.491 / 1.487 |
+| iref high, code 28, uA | vtoi | 7.852 | 7.167 | 6.756 | 8.828 |
+| untrimmed error high, % | vtoi | -2.22 | -10.74 | -15.87 | +9.93 |
+| iref low, code 28, uA | vtoi | 1.971 | 1.800 | 1.695 | 2.218 |
+| untrimmed error low, % | vtoi | -1.83 | -10.37 | -15.58 | +10.45 |
+| iref high, code 0 / 63, uA | vtoi | 6.560 / 9.831 | 5.986 / 8.977 | 5.648 / 8.454 | 7.377 / 11.05 |
+| iref low, code 0 / 63, uA | vtoi | 1.647 / 2.467 | 1.504 / 2.253 | 1.418 / 2.120 | 1.854 / 2.775 |
+| span ratio high / low (law 1.5) | vtoi | 1.499 / 1.498 | 1.500 / 1.498 | 1.497 / 1.496 | 1.498 / 1.497 |
 | taps against the law, worst %, all 64 codes | vtoi | 0.006 | 0.063 | 0.127 | 0.015 |
 | non-monotonic taps | vtoi | 0 | 0 | 0 | 0 |
-| block supply high / low, uA (iref excluded) | vtoi | 23.15 / 11.45 | 19.79 / 9.12 | 19.16 / 9.08 | 27.67 / 14.44 |
-| op-amp supply, uA | vtoi | 7.52 | 5.55 | 5.70 | 10.07 |
-| vbp at the pin (32 units), high / low, V | vtoi | 0.517 / 0.677 | 0.265 / 0.397 | 0.415 / 0.586 | 0.756 / 0.942 |
-| ref_margin_mv (F1: >= 50) | oppoint_ref | 316 | 110 | 195 | 256 |
-| follower / lvt mirror / sink margin, mV | oppoint_ref | 531 / 452 / 316 | 228 / 670 / 110 | 360 / 418 / 195 | 814 / 256 / 439 |
-| opamp_headroom_mv (F1: >= 200) | oppoint_ref | 703 | 465 | 543 | 928 |
+| block supply high / low, uA (iref excluded) | vtoi | 25.16 / 11.94 | 21.64 / 9.59 | 20.88 / 9.51 | 29.93 / 15.01 |
+| op-amp / regulator supply, uA (high) | vtoi | 7.52 / 2.00 | 5.55 / 1.81 | 5.70 / 1.71 | 10.08 / 2.26 |
+| supply power, worse range, uW (150 uW row; 60.8 before) | power (lead's bench, run as is) | 64.3 | - | - | - |
+| vbp at the pin (32 units), high / low, V | vtoi | 0.516 / 0.678 | 0.261 / 0.395 | 0.414 / 0.586 | 0.757 / 0.944 |
+| ref_margin_mv (F1: >= 50), V-to-I alone | oppoint_ref | 279 | 102 | 188 | 256 |
+| follower / lvt / sink / regulator margin, mV | oppoint_ref | 531 / 452 / 310 / 279 | 227 / 670 / 102 / 259 | 360 / 418 / 188 / 221 | 814 / 256 / 504 / 290 |
+| regulation error, largest v(nd) - v(iref), mV | oppoint_ref | 3.9 | 2.0 | 2.9 | 6.0 |
+| opamp_headroom_mv (F1: >= 200) | oppoint_ref | 703 | 465 | 542 | 928 |
 | op-amp devices' VDS - VDsat, smallest, mV | oppoint_ref | 292 | 240 | 261 | 163 |
-| pm_min_deg (F9: >= 60) | loop | 75.7 | 80.2 | 76.6 | 71.1 |
-| loop unity gain, MHz | loop | 0.58 .. 0.62 | 0.52 .. 0.54 | 0.37 .. 0.40 | 0.68 .. 0.73 |
-| startup_err_pct (F7: <= 0.5) | startup | 0.0002 | 0.0002 | 0.0001 | 0.0001 |
-| startup_settle_us (after the ramp, to 1 %) | startup | 2.4 | 2.9 | 3.0 | 2.0 |
+| ref_margin_mv, whole DAC (row at ss_cold) | oppoint | 279 | 101 | 188 | 256 |
+| stack_margin_mv (units / cascodes), whole DAC | oppoint | 227 (227 / 371) | 180 (180 / 282) | 163 (226 / 163) | 261 (261 / 421) |
+| opamp_headroom_mv, whole DAC | oppoint | 703 | 465 | 542 | 928 |
+| vbp lowest, whole DAC, V | oppoint | 0.479 | 0.230 | 0.374 | 0.714 |
+| pm_min_deg (F9, R5: >= 60), both loops | loop | 75.0 | 77.5 | 74.9 | 70.2 |
+| main loop: smallest pm, deg / unity gain, MHz | loop | 78.0 / 0.58 .. 0.64 | 86.3 / 0.52 .. 0.57 | 78.8 / 0.37 .. 0.41 | 70.2 / 0.66 .. 0.75 |
+| regulator loop: smallest pm, deg / unity gain, MHz | loop | 75.0 / 0.22 .. 0.91 | 77.5 / 0.22 .. 0.84 | 74.9 / 0.16 .. 0.63 | 72.1 / 0.24 .. 0.92 |
+| gain margin main / regulator, dB | loop | 12.1 / 16.8 | 12.2 / 16.8 | 15.4 / 17.7 | 12.3 / 18.3 |
+| startup_err_pct (F7: <= 0.5), iref pin held | startup | 0.00004 | 0.0002 | 0.0001 | 0.0004 |
+| startup_settle_us (after the ramp, to 1 %) | startup | 9.3 | 11.4 | 11.4 | 7.5 |
+| fs_move_lsb low (R1: <= 0.5) | fs_supply_lo | 0.016 | 0.017 | 0.017 | 0.014 |
+| FS error low at 1.62 / 1.80 / 1.98 V, LSB | fs_supply_lo | +0.24 / +0.26 / +0.27 | -0.83 / -0.81 / -0.79 | as ss_cold | +0.27 / +0.28 / +0.30 |
+| supply coefficient low, LSB/V | fs_supply_lo | +0.083 | +0.092 | +0.092 | +0.074 |
+| fs_move_lsb high (R1: <= 0.5) | fs_supply_hi | 0.0065 | 0.0073 | 0.0073 | 0.0059 |
+| FS error high at 1.62 / 1.80 / 1.98 V, LSB | fs_supply_hi | +0.79 / +0.79 / +0.79 | -0.14 / -0.14 / -0.14 | as ss_cold | +0.66 / +0.66 / +0.67 |
+| supply coefficient high, LSB/V | fs_supply_hi | +0.016 | +0.012 | +0.012 | +0.032 |
+| 27 C trim code low / high (found at 1.80 V) | fs_supply_* | 31 / 32 | 49 / 50 | 49 / 50 | 8 / 9 |
 
-Mismatch, tt, 20 runs (`--samples 20`, vtoi bench): untrimmed error high -3.70 .. -1.94 %
-(sigma 0.50 %), low -2.45 .. +0.32 % (sigma 0.79 %); span ratio sigma 0.002. From a scratch deck
-on the same cell, 20 runs: op-amp offset sigma 0.83 mV (0.3 % of S at code 28), follower-to-iref
-gain sigma 0.52 %.
+Before the change (the same fs_supply decks on the previous cell, a scratch copy of the fixture that
+included it, tt): full-scale error -3.15 / +0.10 / +3.31 LSB (low) and -1.92 / +0.47 / +2.46 LSB
+(high) at 1.62 / 1.80 / 1.98 V, 18.0 and 12.2 LSB/V: the review's figures. Over the same supply
+step the V-to-I alone moved iref by 1.7 % (high); the follower's current moved by 1e-5 and the
+op-amp's offset by 1 uV (scratch deck, tt), so the whole move was the fold output and the sink,
+as the review said. After: 0.012 % (high), 0.002 % (low).
 
-Trim span left at the extremes (vtoi bench): ss_hot high, code 63 gives +3.9 % over nominal;
-ff_hot low, code 0 gives -5.3 % under nominal. These are the V-to-I alone (array and bias errors
-come on top); the trim row is judged at 27 C, where the ss figures lie between ss_cold and ss_hot.
-Centring at tt is -2.9 % (high) and -1.2 % (low): the fold's gain differs by 1.7 % between the
-ranges (current density and vbp), which one unit resistor cannot split.
+The fs_err figures include the trim's residual (up to 0.82 LSB by the geometric law); the supply
+moves it by at most 0.018 LSB. The trim codes found put the whole DAC's untrimmed full scale at
+about -2.6 % (high) and -2.0 % (low) at tt; the span left at 27 C is 8 or 9 codes at ff (5.2 to 5.8 %)
+and 13 or 14 at ss (8.4 to 9.0 %). The V-to-I alone at the temperature extremes: ss_hot high, code 63
+gives +5.3 % over nominal; ff_hot low, code 0 gives -7.7 % under.
+
+Mismatch figures (op-amp offset sigma 0.83 mV, untrimmed error sigma 0.50 % high, 0.79 % low, tt,
+20 runs) were taken before this change and not run again.
+
+`array_stack` (bias, array and switch cells, ideal sink; margins from node voltages against replicas,
+R4): stack_margin_mv 232 / 184 / 176 / 265 mV (tt / ss_cold / ss_hot / ff_hot), delta_lsb at most
+0.031. The replicas agree with device reads within 0.2 mV where both could be run (oppoint, ss_cold:
+units 179.61 / 179.60 mV, cascodes 282.30 / 282.15 mV; array_stack at tt repeats the array notes'
+284 / 232 / 420 / 653 mV).
+
+## How the benches read the circuit (R4, R5)
+
+- `oppoint` and `array_stack` read no array device: a unit's VSD is vdd - v(element net), a
+  cascode's is v(element net) - v(xsw_<e>.x) (the bias generator's copy: v(er) - v(iref)), each
+  against the VDsat of a replica in the bench at that bias (a unit W 1.5 L 18, gate at vbp, drain at
+  the element net; one cascode finger W 1 L 1, source at the element net, gate vbc, drain at x),
+  driven by VCVS copies of the DAC's nodes and fed from a copy of vdd. They run unchanged on the
+  extracted array. The V-to-I's devices are read by name from their op values: the V-to-I is
+  included by path and stays a schematic.
+- `loop` keeps both loops closed at DC and every load in place (Tian's two injections at one break,
+  the iref pin on the bias generator and the whole array). The formula was checked on a bilateral
+  toy loop against its amplifier's return ratio (equal to 1e-14), and on the V-to-I by moving the
+  main loop's break from the op-amp's - input to its output: the six phase margins agreed to 1e-4 deg
+  (tt, scratch deck).
 
 ## Design failures met (cause, fix)
 
@@ -99,8 +159,53 @@ ranges (current density and vbp), which one unit resistor cannot split.
 9. **Vectors made with `let` after one `op` are hidden by the next `op`'s plot.** Fix: loop state
    and running minima are kept in `set` variables (`$&vec` to store, `$name` to use).
 
+10. **Full scale followed the supply: -3.15 / +3.31 LSB (low), -1.92 / +2.46 LSB (high) at 1.62 /
+    1.98 V after one trim at 1.80 V** (review R1; reproduced by `fs_supply_*` on the previous cell).
+    Cause: the NMOS sink's drain is vbp, one unit VSG below vdd, and the fold's output drain sat at the
+    NMOS diode's VGS, so both VDS moved one for one with vdd. A cascode under vbp does not fit: at
+    ss_cold vbp is 0.23 V and the sink alone needs ~130 mV of it. Fix: the regulated mirror (above):
+    0.007 .. 0.018 LSB at every corner.
+11. **The first op of `oppoint_ref` at ss_cold did not converge** (gmin and source stepping failed;
+    source stepping stopped at vdd 1.01 V with ng floating at 0.2 V). Cause: with the iref pin high
+    the regulator's XEB is cut off, the mirror gate ng hangs on leakage and the op has nothing to pull
+    it up; at a hot corner that state could also stand, balanced on leakage. Fix: the pull-up XEU
+    (~iref / 150 into ng from a fold copy); every op at every corner converges since. Cutting the
+    OTA's gain instead (shorter loads) converged in two scratch variants and failed in a third (the
+    pair shortened too): no cure, dropped.
+12. **Regulator start-up slew: iref took 16.5 us to settle after power-up in the low range** (startup
+    bench, tt; 2.4 us before). Cause: the fold pulls nd to vdd before the mirror turns on, and the
+    Miller capacitor lets the OTA bring nd down only at tail / C (0.25 uA / 2 pF). A clamp diode from
+    nd to the pin (lvt PMOS) made it worse: it held nd, so the Miller capacitor no longer pumped ng up
+    and ng slewed alone. Fix: the tail doubled to two fold fingers: 9.3 us at tt, 11.4 us at ss (low
+    range, pin held); on the way iref overshoots (+23 % at tt, low range, trim 0, 1 us ramp: scratch
+    probe of the startup deck).
+13. **Regulator phase margin 62.6 deg** with the doubled tail (tt, loop bench). Cause: the OTA's gm
+    doubled against the same non-dominant pole (the mirror input's gm over ng's ~7 pF of gates).
+    Fix: ~60 kOhm in series with the Miller capacitor, above 1 / gm of the mirror input in both
+    ranges: 72 .. 78 deg over corners.
+14. **Main loop phase margin 58.7 deg at ff_hot, low range, trim 0** once every load stayed in place
+    (review R5; the old bench, opened through 1 GH and 1 F at the - input, reported 71.1 deg).
+    Cause: the old bench hung the op-amp's own input gate on the driven side, and Rz (~31 kOhm, =
+    1 / gm6) left the compensation zero at infinity. Fix: the Tian loop bench, and Rz ~62 kOhm in the
+    op-amp: 70.2 deg at ff_hot, 78 .. 86 elsewhere.
+15. **The previous `array_stack` read units by site name; after the array was re-dealt, every unit read
+    failed and the bench printed unit_margin_mv = 1000** (its start value) with the errors in the log:
+    a stack margin made of the cascodes alone (found running the previous deck on the current array).
+    Fix: replicas read from node voltages (R4), and a missing op value stops the run (quit 1).
+16. **The regulated mirror costs Newton iterations**: the 256-code low-range sweep at tt took 46,776
+    iterations against 36,128 with the diode mirror (same deck, `rusage totiter`), about 29 % more run
+    time; gmin stepping set in about as often (33 against 34 points). A 96-code scratch sweep put the
+    cost on the regulated node itself: an ideal regulator (a B-source) costs as much as the OTA, and
+    the OTA idling beside a diode mirror costs nothing. Not fixed: the sweep's run time is open (see
+    below).
+
 ## Open points
 
-- The start-up bench holds the iref pin at 0.25 V; the whole DAC's start-up (pin at vbp rising
-  with the bias generator) is a top-level run.
-- Gate area: lvt fold 512 um2, NMOS mirror 1280 um2, op-amp pair 768 um2.
+- The start-up bench is the V-to-I alone with its iref pin held at 0.25 V (review R7: it does not
+  show that the DAC starts); the whole DAC's power-up (pin at vbp rising with the bias generator,
+  ~45 pF) belongs to the power-up bench.
+- Sweep run time: the regulated mirror adds ~29 % of Newton iterations to the 256-code sweep
+  (failure 16).
+- The mismatch runs (op-amp offset, untrimmed spread) were not repeated on the new cell.
+- Gate area: lvt fold 512 um2 (+ 64 um2 of regulator tail), NMOS mirror 1280 um2, op-amp pair
+  768 um2; regulator ~2 pF MIM (1024 um2) and ~60 kOhm of res_high_po.
