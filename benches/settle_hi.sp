@@ -1,5 +1,5 @@
 jewdac settle_hi: code 127 to 128 on transistors, 64 uA range, trimmed at 27 C
-.param rng_v = {vdd}
+.param rng_sel = 1
 vcode code 0 dc 127 pwl(0 127 200n 127 200.2n 128)
 * Gear integration: trapezoidal rings on the charge of the large gates and leaves a standing
 * offset of ~0.2 % of iref (failure notes, V-to-I start-up bench).
