@@ -3,7 +3,7 @@ jewdac compliance: 64 uA range, code 255, output held from 0 to 0.7 V, trimmed a
 * second round, case 1), so the stack is judged at the full scale it runs at, not the untrimmed ~55 uA.
 * The hold source vhold reaches the load node through rhold: 1 TOhm while trimming (the load is the sensor
 * model), 1 mOhm while the output is held.
-.param rng_v = {vdd}
+.param rng_sel = 1
 vcode code 0 255
 rhold outl hold 1e12
 vhold hold 0 0

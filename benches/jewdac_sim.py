@@ -35,17 +35,32 @@ def fixture_text():
     return text.replace("$ROOT", str(ROOT))
 
 
-def deck(title, rng, control, code=0, trim=K0, extra=""):
-    """A whole deck: header, leaf cells, fixture at range rng, then the control block lines."""
-    rng_v = "{vdd}" if rng == "hi" else "0"
+# The code node: the code source vcode (node cset) plus rct's 23 codes in their order, walked by vridx
+# (node ridx) from 0 to 22; at rest (ridx = -1) the code is v(cset). One .dc of vridx measures the 23
+# codes, each point a DC solution from the one before.
+RCT_ORDER = ("vridx ridx 0 -1\nbcode code 0 v = v(cset) + pwl(v(ridx), -1, 0, "
+             + ", ".join(f"{i}, {c}" for i, c in enumerate(core.rct_codes())) + ")")
+
+
+def deck(title, rng, control, code=0, trim=K0, extra="", hold=False):
+    """A whole deck: header, leaf cells, fixture at range rng, then the control block lines. With
+    hold, the sweep's holding source of the load node (benches/load_hold.inc, open until a sweep
+    closes rhold) is added; see held_sweep."""
+    rng_sel = 1 if rng == "hi" else 0
+    hold_text = ""
+    if hold:
+        hold_text = (f".param fsnom_hold = {core.nominal_fs(rng):g}\n"
+                     + (ROOT / "benches" / "load_hold.inc").read_text())
     return "\n".join([
         f"* jewdac {title}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
-        f".param rng_v = {rng_v}",
-        f"vcode code 0 {code}",
+        f".param rng_sel = {rng_sel}",
+        f"vcode cset 0 {code}",
+        RCT_ORDER,
         extra,
         fixture_text(),
+        hold_text,
         f".control\nset num_threads=1\nset numdgt=12\noptran 1 1 1 0 10u 0\nalter vtrim dc = {trim}",
         control,
         ".endc",
@@ -128,6 +143,45 @@ class Session:
         self.log.close()
 
 
+HOLD_RESIDUAL_LSB = 1e-3     # largest current in the holding source at a sweep point, LSB
+PASS_DIFF_LSB = 0.01         # largest difference of the two passes (one circuit, one mismatch draw)
+
+
+def held_sweep(session, rng, trim, name):
+    """The 256-code sweep of benches/sweep.inc in a session whose deck has hold=True: pass 1 with the
+    load node held on the nominal straight line, pass 2 held at 4 kOhm x each code's pass-1 current
+    (alterparam, then reset, which keeps the circuit and its mismatch), both from code 255 down to 0.
+    Returns {code: current} of pass 2 and the largest holding current in LSB; raises SimError when a
+    point does not converge, when the holding source carries more than HOLD_RESIDUAL_LSB, or when
+    the passes differ by more than PASS_DIFF_LSB. Leaves the hold open (rhold 1 TOhm) and vcode at 255."""
+    one = core.lsb(rng)
+    sweep = "alter vcode dc = 255\nalter rhold = 1e-3\ndc vcode 255 0 -1"
+    rows1 = session.vector_file(sweep, "i(vsense)", f"{name}_pass1.txt")
+    if len(rows1) != core.NCODES:
+        raise SimError(f"the first pass converged on {len(rows1)} of {core.NCODES} codes")
+    pass1 = {int(round(r[0])): r[1] for r in rows1}
+    if sorted(pass1) != list(range(core.NCODES)):
+        raise SimError("the first pass's code column is not 0..255")
+    alters = "\n".join(f"alterparam vh{c} = {4000.0 * pass1[c]:.12e}" for c in range(core.NCODES))
+    again = f"{alters}\nreset\nalter vtrim dc = {trim}\n{sweep}"
+    rows2 = session.vector_file(again, "i(vsense) i(vhs)", f"{name}_pass2.txt")
+    if len(rows2) != core.NCODES:
+        raise SimError(f"the second pass converged on {len(rows2)} of {core.NCODES} codes")
+    # wrdata's columns: code, i(vsense), code, i(vhs)
+    pass2 = {int(round(r[0])): r[1] for r in rows2}
+    if sorted(pass2) != list(range(core.NCODES)):
+        raise SimError("the second pass's code column is not 0..255")
+    residual = max(abs(r[3]) for r in rows2) / one
+    diff = max(abs(pass2[c] - pass1[c]) for c in range(core.NCODES)) / one
+    if not residual <= HOLD_RESIDUAL_LSB:
+        raise SimError(f"the holding source carries {residual:.3g} LSB: the points are not solutions "
+                       "of the loaded DAC")
+    if not diff <= PASS_DIFF_LSB:
+        raise SimError(f"the two passes differ by {diff:.3g} LSB: they did not see one circuit")
+    session.send("alter rhold = 1e12")
+    return pass2, residual
+
+
 def header_fields(rng, trim):
     """The measurement-file header for this run."""
     return {
@@ -139,10 +193,20 @@ def header_fields(rng, trim):
 
 
 def rct_measurement(session, rng):
-    """rct's 23 codes on the session's circuit (an operating point each, MSB transitions first, at
-    the trim code the session holds, K0), written as a measurement file with this run's header in
-    $SIGNOFF_DIR and read back through rct's checks (F7)."""
-    measured = {c: session.scalar(f"alter vcode dc = {c}\nop", "i(vsense)") for c in core.rct_codes()}
+    """rct's 23 codes on the session's circuit, the load node free (the sensor model alone), at the
+    trim code the session holds (K0), in rct's order (MSB transitions first): one .dc of vridx over
+    the 23 codes, every point converged; written as a measurement file with this run's header in
+    $SIGNOFF_DIR and read back through rct's checks (F7). Leaves vcode at 0 and vridx at rest."""
+    codes = core.rct_codes()
+    rows = session.vector_file(f"alter vcode dc = 0\ndc vridx 0 {len(codes) - 1} 1",
+                               "v(code) i(vsense)", f"rct_{rng}_codes.txt")
+    if len(rows) != len(codes):
+        raise SimError(f"rct's codes converged on {len(rows)} of {len(codes)}")
+    # wrdata's columns: ridx, v(code), ridx, i(vsense)
+    got = [int(round(r[1])) for r in rows]
+    if got != codes:
+        raise SimError(f"rct's code walk visited {got}, not {codes}")
+    measured = {c: r[3] for c, r in zip(codes, rows)}
     return measurement_file(f"rct_{rng}", measured, rng, "rct")
 
 

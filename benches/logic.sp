@@ -11,7 +11,8 @@
 *   glitch_frac the largest excursion of a decoder output that must stay still (u1..u3, u5..u7)
 *               across 127 <-> 128, share of vdd; glitch_sw_frac the same on those drivers' sw, swb
 *   meas_missing the measures that found no event (0 expected)
-* Load on every sw and swb: the gate of a pfet_01v8_lvt switch W 16 L 0.5, source at 1.0 V (node X),
+* Load on every sw and swb: the gate of a pfet_01v8_lvt switch W 16 L 0.5 (a little more than the W 16 L 0.35
+* of u1..u7's switches, and up to 32 times b0's), source at 1.0 V (node X),
 * drain at 0.3 V, body at vdd, as in the switch cell.
 
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ jewdac power: static supply power less the array current to out and dump, both r
 * Taken from a transient (a failed operating point would silently become a transient one), averaged over
 * its last microsecond at code 128. Power = VDD x (supply current - out current - dump current);
 * the row takes the worse range. Each range is trimmed at 27 C before it is measured.
-.param rng_v = 0
+.param rng_sel = 0
 vcode code 0 128
 * Gear integration: trapezoidal rings on the charge of the large gates and leaves a standing
 * offset of ~0.2 % of iref (failure notes, V-to-I start-up bench).
@@ -23,7 +23,7 @@ let p_lo = vsup * (-isup - iout - idump) * 1e6
 set p_lo = "$&p_lo"
 set vsup = "$&vsup"
 echo "power_lo_uw = $p_lo"
-alter vrng dc = $vsup
+alter vrng dc = 1
 set fsnom = 64e-6
 .endc
 .include $ROOT/benches/trim27.inc

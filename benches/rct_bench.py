@@ -1,11 +1,13 @@
 """rct bench (command bench of rct_lo and rct_hi): the reduced-code linearity test against the full
 256-code sweep, both on transistors, in one ngspice session on one loaded circuit (design review, F3).
 
-    python3 scripts/rct_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
+    python3 benches/rct_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
 
 At the untrimmed code 28 (where the product runs rct, before its trim), the session
-  1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged),
-  2. then solves the 23 rct codes one by one (an operating point each, MSB transitions first),
+  1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged), in the
+     two passes with the load node held of benches/sweep.inc (jewdac_sim.held_sweep),
+  2. then solves the 23 rct codes one by one (an operating point each, MSB transitions first, the
+     load node free: the 4 kOhm || 5 pF model alone),
 and both are written as measurement files with corner, range, trim and seed in their headers and
 read back through rct's checks (F7). The 23 shared codes must agree within 0.01 LSB, or the bench
 fails before any figure. Then rct rebuilds all 256 codes from its 23 and the figure is
@@ -20,7 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rct import core  # noqa: E402
-from scripts import jewdac_sim as js  # noqa: E402
+import jewdac_sim as js  # noqa: E402
 
 SHARED_LIMIT_LSB = 0.01
 
@@ -29,23 +31,19 @@ def main():
     rng = js.range_argument(__doc__)
     one = core.lsb(rng)
     s = js.Session(f"rct_{rng}", js.deck(f"rct_{rng}: sweep and rct in one session", rng, "",
-                                         code=0, trim=core.K0,
-                                         extra=".save i(vsense) v(code)"))
+                                         code=0, trim=core.K0, hold=True,
+                                         extra=".save i(vsense) v(code) i(vhs)"))
     try:
-        # 1. the full sweep, downward (the same points; fewer Newton iterations on this circuit)
-        rows = s.vector_file("dc vcode 255 0 -1", "i(vsense)", f"sweep_{rng}.txt")
-        if len(rows) != core.NCODES:
-            raise js.SimError(f"the sweep converged on {len(rows)} of {core.NCODES} codes")
-        sweep = {int(round(r[0])): r[1] for r in rows}
-        if sorted(sweep) != list(range(core.NCODES)):
-            raise js.SimError("the sweep's code column is not 0..255")
-        # 2. the 23 rct codes, one operating point each, MSB transitions first
+        # 1. the full sweep, downward, in the two held passes of benches/sweep.inc
+        sweep, residual = js.held_sweep(s, rng, core.K0, f"sweep_{rng}")
+        # 2. the 23 rct codes, one operating point each, MSB transitions first, the load node free
         red = js.rct_measurement(s, rng)
     finally:
         s.close()
     full = js.measurement_file(f"sweep_{rng}", sweep, rng, "sweep")
 
     shared = max(abs(red.currents[c] - full.currents[c]) for c in core.rct_codes()) / one
+    print(f"hold_residual_lsb = {residual:.6g}")
     print(f"shared_max_lsb = {shared:.6g}")
     if not shared <= SHARED_LIMIT_LSB:
         print(f"rct bench: the 23 shared codes disagree by {shared:.4g} LSB, more than "

@@ -1,7 +1,7 @@
 """Trim bench (command bench of fs_trim, untrimmed and drift, each range): the product's trim flow
 on transistors, in one ngspice session on one loaded circuit at 27 C.
 
-    python3 scripts/trim_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
+    python3 benches/trim_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
 
   1. rct at the untrimmed code 28: the 23 codes, written as a measurement file (corner, range, trim,
      seed) and read back through rct's checks (F7); rct rebuilds I(255), the full-scale estimate.
@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rct import core  # noqa: E402
-from scripts import jewdac_sim as js  # noqa: E402
+import jewdac_sim as js  # noqa: E402
 
 
 def main():
@@ -29,7 +29,7 @@ def main():
         raise js.SimError(f"the trim rows are judged at 27 C, and this run is at {temp} C")
 
     s = js.Session(f"trim_{rng}", js.deck(f"trim_{rng}: rct, trim search and drift", rng, "",
-                                          code=255, trim=core.K0, extra=".save i(vsense)"))
+                                          code=255, trim=core.K0, extra=".save i(vsense) v(code)"))
     try:
         red = js.rct_measurement(s, rng)
         fs_est = float(core.rebuild(red.currents, rng).currents[-1])

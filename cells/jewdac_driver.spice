@@ -18,9 +18,12 @@
 * INV); one turning off has sw rise three stages after in (NAND, NAND, INV): the turn-on and
 * turn-off edges of different elements meet at out within 26 to 51 ps (logic bench, four corners);
 * the dump side takes the overlap.
-* Load assumed on each of sw and swb: the gate of one pfet_01v8_lvt switch, W 16 um L 0.5 um,
-* about 30 fF, up to about 70 fF with its channel on (Cox 8.4 fF/um2 x 8 um2); the logic bench
-* loads every output with that device itself, source at 1.0 V.
+* Load on each of sw and swb: the switch gates of the element this driver steers, n fingers of
+* pfet_01v8_lvt W 0.5 / L 0.35 (jewdac_swcell): n = 1 for b0 up to 32 for u1..u7, W 0.5 to 16 um
+* of gate, up to about 47 fF with the channel on (Cox 8.4 fF/um2 x 5.6 um2). The sizes above are set
+* for the largest (u1..u7); the logic bench loads every output with a little more than that, one
+* W 16 / L 0.5 switch gate (about 70 fF on), source at 1.0 V; its figures are for that load, and
+* b0..b4's lighter loads are not benched on their own (the whole DAC's settling benches drive them).
 .subckt jewdac_driver vdd vss in sw swb
 XI1N   ab in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ reference
 XI1P   ab in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ reference

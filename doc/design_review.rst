@@ -3,7 +3,7 @@ Design review: cases that held
 
 Cases from the second review of the plan (jewdac plan, second review) that were confirmed by a
 simulation or a test of this project, in short. The review table with every finding of the first
-review and the bench that covers each is ``docs/review.md``.
+review and the bench that covers each is ``doc/review.md``.
 
 Case 1: compliance was judged at the untrimmed full scale
 ---------------------------------------------------------

@@ -2,6 +2,18 @@
 the worst DNL and INL and the full-scale estimate. With --sweep, FILE holds all 256 codes: the
 sweep's own linearity is printed too, and rct's rebuild from the same file is compared with it."""
 
+FILE_FORMAT = """measurement file (plain UTF-8 text): four header lines, then one line a code
+  # corner = tt          the corner's name (tt, ss_cold, ss_hot, ff_hot, ...)
+  # range = hi           lo (16 uA) or hi (64 uA)
+  # trim = 28            the trim code the part ran at, 0..63
+  # seed = 1             the mismatch seed, or none
+  255 6.4001234e-05      code (0..255) and output current in amperes
+An rct file holds exactly the 23 rct codes (u7..u1 at 32j-1 and 32j, then b4..b0 at 2^k-1 and
+2^k); a sweep file (--sweep) holds all 256. `make sim` and `make rct` write such files.
+--corner accepts the short names ss (ss_cold) and ff (ff_hot)."""
+
+SHORT_CORNERS = {"ss": "ss_cold", "ff": "ff_hot"}
+
 import argparse
 import sys
 
@@ -11,7 +23,8 @@ from . import core
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m rct", description=__doc__)
+    ap = argparse.ArgumentParser(prog="python3 -m rct", description=__doc__, epilog=FILE_FORMAT,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("file")
     ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
     ap.add_argument("--corner")
@@ -20,6 +33,8 @@ def main(argv=None) -> int:
     ap.add_argument("--sweep", action="store_true", help="FILE is a full 256-code sweep")
     ap.add_argument("--no-map", action="store_true", help="leave out the 255-line code map")
     a = ap.parse_args(argv)
+    if a.corner is not None:
+        a.corner = SHORT_CORNERS.get(a.corner, a.corner)
     expect = {"range": a.rng}
     for key in ("corner", "trim", "seed"):
         if getattr(a, key) is not None:

@@ -296,44 +296,51 @@ def read_measurement(path, expect: Optional[Mapping[str, object]] = None,
     if kind not in ("rct", "sweep"):
         raise RctError(f"kind must be 'rct' or 'sweep', not {kind!r}")
     p = os.fspath(path)
+    if os.path.isdir(p):
+        raise MeasurementError(f"{p}: is a folder, not a measurement file")
     if not os.path.isfile(p):
         raise MeasurementError(f"{p}: no such measurement file")
+    try:
+        with open(p, encoding="utf-8") as f:
+            text = f.read()
+    except UnicodeDecodeError as exc:
+        raise MeasurementError(f"{p}: not a text file (byte {exc.start} is not UTF-8); "
+                               "a measurement file is plain text") from None
     header: Dict[str, object] = {}
     currents: Dict[int, float] = {}
-    with open(p) as f:
-        for n, raw in enumerate(f, 1):
-            line = raw.strip()
-            where = f"{p}:{n}"
-            if not line:
-                continue
-            if line.startswith("#"):
-                if "=" not in line:
-                    continue                      # a free comment
-                m = _HEADER_RE.match(line)
-                if not m:
-                    raise MeasurementError(f"{where}: garbled header line {line!r}")
-                key = m.group(1).lower()
-                if key not in HEADER_KEYS:
-                    raise MeasurementError(f"{where}: unknown header key {key!r}")
-                if key in header:
-                    raise MeasurementError(f"{where}: header {key} given twice")
-                header[key] = _header_value(key, m.group(2), where)
-                continue
-            fields = line.split()
-            if len(fields) != 2 or not re.fullmatch(r"\d+", fields[0]):
-                raise MeasurementError(f"{where}: garbled line {line!r} (want 'code current_amps')")
-            code = int(fields[0])
-            try:
-                amps = float(fields[1])
-            except ValueError:
-                raise MeasurementError(f"{where}: garbled current in {line!r}") from None
-            if not 0 <= code < NCODES:
-                raise MeasurementError(f"{where}: code {code} outside 0..255")
-            if not math.isfinite(amps):
-                raise MeasurementError(f"{where}: non-finite current in {line!r}")
-            if code in currents:
-                raise MeasurementError(f"{where}: code {code} given twice")
-            currents[code] = amps
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        where = f"{p}:{n}"
+        if not line:
+            continue
+        if line.startswith("#"):
+            if "=" not in line:
+                continue                      # a free comment
+            m = _HEADER_RE.match(line)
+            if not m:
+                raise MeasurementError(f"{where}: garbled header line {line!r}")
+            key = m.group(1).lower()
+            if key not in HEADER_KEYS:
+                raise MeasurementError(f"{where}: unknown header key {key!r}")
+            if key in header:
+                raise MeasurementError(f"{where}: header {key} given twice")
+            header[key] = _header_value(key, m.group(2), where)
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"\d+", fields[0]):
+            raise MeasurementError(f"{where}: garbled line {line!r} (want 'code current_amps')")
+        code = int(fields[0])
+        try:
+            amps = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{where}: garbled current in {line!r}") from None
+        if not 0 <= code < NCODES:
+            raise MeasurementError(f"{where}: code {code} outside 0..255")
+        if not math.isfinite(amps):
+            raise MeasurementError(f"{where}: non-finite current in {line!r}")
+        if code in currents:
+            raise MeasurementError(f"{where}: code {code} given twice")
+        currents[code] = amps
     absent = [k for k in HEADER_KEYS if k not in header]
     if absent:
         raise MeasurementError(f"{p}: header lacks {', '.join(absent)}")
@@ -348,6 +355,12 @@ def read_measurement(path, expect: Optional[Mapping[str, object]] = None,
         check_plausible(currents[0], currents[NCODES - 1], rng)
     else:
         _need(currents, rct_codes(), f"rct file {p}")
+        extra = sorted(set(currents) - set(rct_codes()))
+        if extra:
+            shown = ", ".join(str(c) for c in extra[:12]) + (" ..." if len(extra) > 12 else "")
+            raise MeasurementError(
+                f"{p}: code(s) {shown} are not among the {len(rct_codes())} rct codes; a full "
+                "256-code sweep is read with --sweep")
         rebuild(currents, rng)
     return Measurement(header, currents)
 

@@ -355,3 +355,40 @@ def test_cli_fails_on_a_dead_dac(tmp_path):
     assert p.returncode != 0 and "implausible" in p.stderr
     p = run_cli(tmp_path / "none.txt", "--range", "hi")
     assert p.returncode != 0 and "no such" in p.stderr
+
+
+# ---- what a new user may hand the command line (review of the first landing, N4) ----------------
+
+def test_cli_refuses_a_binary_file(tmp_path):
+    f = tmp_path / "b.txt"
+    f.write_bytes(b"# corner = tt\n\xff\xfe\x00 garbage\n")
+    p = run_cli(f, "--range", "hi")
+    assert p.returncode == 1 and "not a text file" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_cli_refuses_a_folder(tmp_path):
+    p = run_cli(tmp_path, "--range", "hi")
+    assert p.returncode == 1 and "is a folder" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_extra_code_in_an_rct_file_fails(tmp_path):
+    truth = dac(unequal_weights(), 0.0)
+    codes = rct.rct_codes() + [100]
+    f = write(tmp_path / "r.txt", lines_of(by_code(truth), codes))
+    with pytest.raises(rct.MeasurementError, match="not among the 23 rct codes"):
+        rct.read_measurement(f, kind="rct")
+    p = run_cli(f, "--range", "hi")
+    assert p.returncode == 1 and "100" in p.stderr
+
+
+def test_cli_knows_the_short_corner_names(tmp_path):
+    truth = dac(unequal_weights(), 0.0)
+    f = write(tmp_path / "r.txt", lines_of(by_code(truth), rct.rct_codes()), corner="ss_cold")
+    assert run_cli(f, "--range", "hi", "--corner", "ss", "--no-map").returncode == 0
+    p = run_cli(f, "--range", "hi", "--corner", "ff", "--no-map")
+    assert p.returncode == 1 and "expected ff_hot" in p.stderr
+
+
+def test_cli_help_describes_the_file():
+    p = run_cli("--help")
+    assert p.returncode == 0 and "# corner = " in p.stdout and "23 rct codes" in p.stdout

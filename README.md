@@ -81,11 +81,11 @@ The main job, a transistor DC sweep of all 256 codes of the whole DAC at one cor
 
 (`CORNER` is a corner of `signoff/jewdac.toml`; `ss` and `ff` stand for `ss_cold` and `ff_hot`;
 `RANGE` is `lo` or `hi`.) One sweep takes about two minutes on one thread, not the 60 s that the architecture
-budgets (listed in `signoff/pending`; cause and attempts in `docs/failures.md`, entry 1): `make sim
+budgets (listed in `signoff/pending`; cause and attempts in `doc/failures.md`, entry 1): `make sim
 CORNER=tt RANGE=hi` took 119 s on an otherwise idle machine on 2026-12-20 (netlist load, the 27 C
 trim and the sweep: 34,269 Newton iterations). `make rct` runs the reduced-code measurement
 against the full sweep, `make trim` the trim search, `make full-sweep` all 256 codes over 20
-mismatch runs in both ranges (summary in `docs/full_sweep.md`). `make layout pex`, `make model`
+mismatch runs in both ranges (summary in `doc/full_sweep.md`). `make layout pex`, `make model`
 and `make datasheet` are not built yet and say so.
 
 The tests:
@@ -102,6 +102,6 @@ met or not built yet is listed, with its reason and figure, in `signoff/pending`
 The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
-Documents: `docs/review.md` (the design review's findings and what covers each),
-`doc/design_review.rst` (cases of the second review that held), `docs/failures.md` (design
-failures met, cause and fix), `docs/notes_*.md` (block design notes with their figures).
+Documents: `doc/review.md` (the design review's findings and what covers each),
+`doc/design_review.rst` (cases of the second review that held), `doc/failures.md` (design
+failures met, cause and fix), `doc/notes_*.md` (block design notes with their figures).

@@ -1,8 +1,9 @@
 # jewdac: design failures met, with cause and fix
 
 Each entry is a failure seen in a simulation or a run of this project, what caused it and what was
-done. Block design notes with their figures are in `docs/notes_vtoi.md`, `docs/notes_array.md` and
-`docs/notes_logic.md`.
+done. Block design notes with their figures are in `doc/notes_vtoi.md`, `doc/notes_array.md` and
+`doc/notes_logic.md`; stage 2 added `doc/notes_layout.md` and `doc/notes_dynamics.md`, where the longer
+accounts of entries 26 to 41 stand.
 
 ## Whole DAC and benches
 
@@ -33,6 +34,46 @@ done. Block design notes with their figures are in `docs/notes_vtoi.md`, `docs/n
    Kept: downward sweep, merged dummies, no compatibility mode: 34,269 iterations and 34 gmin
    steppings for the 256 codes at tt. The measured time is in the README; the miss of the 60 s
    budget is on `signoff/pending`.
+   Second round (stage 2, the design review's R6), on the whole sweep (256 codes, high range, trim
+   code 28, tt unless named), plain ngspice runs, each comparison between runs of one circuit:
+   (g) where the time goes: a point that converges takes about 10 Newton iterations (40 points
+   switching b0 or u1 back and forth at code 0 or 255); a point that fails its 50 iterations falls
+   back to ngspice's operating-point ladder, which restarts from scratch (junction initial
+   values, then dynamic gmin stepping from 1e-3 S) and costs about 1,300 to 1,500 iterations, 5 to 7 s.
+   The fall-backs are the run time: 19 to 39 of them a sweep. (h) Visiting the codes so that one
+   element switches per point (the thermometer level stepping at the ends of rows of 32, the binary
+   elements walking the reflected Gray code in a snake, through a B-source permutation of a sweep
+   index): 51,055 iterations against 53,936 for the downward sweep of the same circuit, and the
+   count of fall-backs moves by a factor of two between two runs of one deck (ngspice's runs of one
+   deck differ here), so no gain that stands out of that spread; not kept. (i) itl2 400, and itl1 400: both
+   stopped (after 7 and 4 minutes) with 22 fall-backs, more than the plain run at that point. (j) The operating-point ladder with source
+   stepping in place of gmin stepping (`optran 1 0 1`): three fall-backs in 40 points that switch u7
+   at full scale, against 39 with gmin stepping, but source stepping from scratch failed the first
+   point of the sweep in three of five runs, so a sweep cannot rest on it;
+   spice3 gmin stepping in three steps before it failed the same way. (k) `.options gshunt=1e-12`
+   (ngspice leaves its diagonal gmin at gshunt after gmin stepping, and at gmin after source
+   stepping, for the rest of the session: seen on a 1e14 Ohm node, 990 V instead of 1e5 V):
+   28,022 iterations against 26,072 without, no gain. (l) Device bypass (`.options bypass=1`): a third less time an
+   iteration, but more iterations and a failed gmin stepping; not used. (m) KLU: aborted after 14
+   points. (n) At ff, 1.98 V, -40 C (R6, a scratch corner): 33 and 34 fall-backs in the first
+   7 minutes for both orders, 79 after 13 minutes with the element order; the budget of 5 minutes
+   is out of reach with these means.
+   Where the element order and the downward sweep ran on one circuit, the codes both visited agree
+   within 5e-7 LSB. Nothing of (h) to (m) is kept; no solver option is changed.
+   (o) Kept: the load node held. With a source holding the 4 kOhm || 5 pF node at 4 kOhm x the
+   straight-line current, the same downward sweep took 11,327 iterations and 3 fall-backs against
+   51,718 and 36 with the node free (tt, high range, trim 32, the regulated V-to-I). The benches now
+   sweep twice (benches/load_hold.inc, written by scripts/gen_hold.py): pass 1 held on the nominal
+   straight line, pass 2 held at 4 kOhm x each code's pass-1 current (alterparam, then ngspice's reset,
+   which reloads the circuit with its mismatch). Each pass-2 point is a DC solution of the DAC into
+   its sensor model to the extent that the holding source carries no current; the benches print that
+   current (hold_residual_lsb) and fail above 1e-3 LSB, and fail when the passes differ by more than
+   0.01 LSB. Against the free sweep of the same circuit, every one of the 256 currents agreed within
+   4e-7 LSB (the print's precision). The 23 rct codes are measured with the node free, as one .dc
+   over the codes in rct's order rather than 23 operating points from scratch (each about 5 s of
+   gmin stepping). A held sweep bench takes about 190 s on an idle machine (netlist load 25 s twice,
+   the 27 C trim walk about 20 s, two passes of about 55 s), so the 60 s budget is still missed;
+   the budget and the fast, cold case stay on `signoff/pending` with these attempts.
 2. **A trim sweep of all 64 codes at code 255 cost 55,000 Newton iterations** (every point a
    gmin stepping). Fix: the 27 C trim in the deck benches is the walk of F8 (code 28, the code
    the geometric law predicts, then windows of three codes to the sign change): 2 to 3 short
@@ -105,3 +146,65 @@ done. Block design notes with their figures are in `docs/notes_vtoi.md`, `docs/n
     held elements' sw and swb move at most 0.18 % of vdd).
 24. **`pwl(... -{vdd} ...)` fails in ngspice.** Fix: `{-vdd}`.
 25. **ngspice's control language has no `sum()`.** Fix: `mean(v) * length(v)`.
+
+## Stage 2: the V-to-I's supply rejection, loop and margin benches
+
+26. **Full scale followed the supply** (review R1): -3.15 / +3.31 LSB (low range) and -1.92 / +2.46
+    LSB (high) at 1.62 / 1.98 V after one trim at 1.80 V, tt (fs_supply benches on the previous cell).
+    Cause: the NMOS sink's drain is vbp, one unit VSG below vdd, and the fold output's drain sat at the
+    NMOS diode's VGS, so both VDS moved one for one with vdd; a cascode under vbp does not fit (vbp is
+    0.23 V at ss_cold). Fix: a regulated mirror (an OTA holds the mirror input's drain at the iref pin):
+    0.006 to 0.018 LSB at every corner (doc/notes_vtoi.md, item 10).
+27. **The regulated mirror could rest on leakage**: the first op of `oppoint_ref` at ss_cold did not
+    converge, with the mirror gate ng floating near 0.2 V while the regulator's input pair was cut
+    off. Fix: a small pull-up (a long fold copy, about iref / 150) into ng (notes_vtoi, item 11).
+28. **The regulator slowed the V-to-I's start-up** (16.5 us to settle in the low range, pin held;
+    2.4 us before): the Miller capacitor let the OTA pull the mirror's drain down only at tail / C.
+    Fix: tail doubled: 9.3 us at tt, 11.4 us at ss; iref overshoots 23 % on the way (notes_vtoi, 12).
+29. **Regulator phase margin 62.6 deg** once its tail doubled. Fix: about 60 kOhm in series with its
+    Miller capacitor: 72 to 78 deg over corners (notes_vtoi, item 13).
+30. **Main loop phase margin 58.7 deg at ff_hot** once every load stayed in place (review R5; the
+    old bench reported 71.1). Cause: the old bench hung the op-amp's own input gate on the driven side,
+    and the nulling resistor (about 1 / gm) left the compensation zero at infinity. Fix: Tian's
+    injection in the loop bench, and the op-amp's Rz doubled to about 62 kOhm: 70.2 deg at ff_hot
+    (notes_vtoi, item 14).
+31. **`array_stack` passed silently on names that no longer existed**: after the array was re-dealt,
+    every unit read by site name failed and the bench printed its start value (1000 mV) as the unit
+    margin, the errors only in the log. Fix: margins from node voltages against replicas in the bench
+    (review R4), and a missing op value stops the run (notes_vtoi, item 15).
+32. **The regulated mirror costs the sweep Newton iterations**: 46,776 against 36,128 for the
+    low-range sweep at tt (same deck), the cost in the regulated node itself (an ideal regulator costs
+    the same). Not fixed in the circuit; the sweeps hold the load node instead (entry 1).
+
+## Stage 2: the unit array's layout
+
+33. **Equal outer-ring counts were impossible on an 8 x 36 active area** (84 ring sites for 8
+    elements). Fix: 6 x 52 active sites, spare sites for the rest (doc/notes_layout.md).
+34. **A whole-array integer program and an annealer found no deal** of the sites with exact moments
+    (a parity that the fixed spares made unreachable). Fix: mirror quadrant 0, fix each element's row
+    counts first, then two small integer programs (`python3 scripts/gen_array.py --search`, ~10 s).
+35. **The 1 % bowl gave 0.074 / 0.085 LSB INL / DNL against the 0.05 aimed at.** Cause: the 31 binary
+    units at the centre, where a bowl is least, so their second moment per unit fell far below the
+    unary elements'. Fix: b4, b3 and b2 spread over the quadrants at the unary second moment per unit:
+    0.011 / 0.013 LSB (`make layout`). This departs from the architecture's "binary elements at the
+    centre" (b0 and b1 stay there), for that reason.
+36. **DRC, first pass: six rule groups** (li at the tap strips' ends, metal-1 and metal-2 enclosures of
+    vias on narrow stubs; the kit's KLayout deck names m3 in a message whose check is on metal 2). Fix:
+    longer li, 0.32 um metal-1 pads round every via1, 0.38 um metal-2 pads under via2.
+37. **`signoff run signoff/array.toml` stopped at "no binding row is measured by a bench"**: an analog
+    configuration needs a bench row, and the area comes from lvs. Fix: the array_match bench and its row.
+
+## Stage 2: dynamic benches
+
+38. **A 32-code trim step costs about 4,000 time points**: the fixture's trim bits follow one trim
+    source, so the step passes through every code between (63 bit edges). Fix: one 32-code step, the
+    slower direction, in the bench (doc/notes_dynamics.md, D1); a source that switches only the bits
+    that differ would make it one edge (open).
+39. **A trim step that never happened**: a PWL time written as an expression inside
+    `alter @vtrim[pwl] = [...]` was not read as meant; the band check failed the run. Fix: compute the
+    time with `let` and pass the number (D2).
+40. **Six digits moved the glitch by 0.4 pV*s**: a value carried in a control variable keeps 6
+    significant digits. Fix: operating points kept as vectors in the const plot (D3). The same trap met
+    the two-pass sweep's alterparam values (`set numdgt=12` there).
+41. **A transient starts at the PWL's value at t = 0, not at the last `op`**: harmless in settle.inc, but
+    silent. Fix: the bench checks the output at 150 ns against the operating point at 127 (D4).

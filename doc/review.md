@@ -1,8 +1,10 @@
 # jewdac: review table
 
-Each finding of the plan's design review (jewdac design review of the architecture plan, F1 to F10) and
-the second review of the plan (cases 1 and 2), with the bench, test or run that covers it here, or the stage
-that will. Rows named here are rows of `signoff/jewdac.toml`; figures are in the README's results table.
+Each finding of the plan's design review (jewdac design review of the architecture plan, F1 to F10), of
+the second review of the plan (cases 1 and 2) and of the review of the first landing (R1 to R7, and the
+new user's findings N1 to N5), with the bench, test or run that covers it here, or the stage that will.
+Rows named here are rows of `signoff/jewdac.toml` (or `signoff/array.toml` where said); figures are in
+the README's results table.
 
 | finding | what it needs | covered by | state |
 |---|---|---|---|
@@ -12,9 +14,21 @@ that will. Rows named here are rows of `signoff/jewdac.toml`; figures are in the
 | F4 array stack set by the switch's 0 V gate | lvt switch and cascode; unit and cascode VSD - VDsat >= 50 mV at ss_cold, hi, code 255, out 0.7 V | `oppoint` bench on the whole DAC, row `stack_margin` (ss_cold); `array_stack` block bench | see results |
 | F5 unit matching | unit area >= 27 um2, sigma(I)/I <= 1.5 % | `unit_mismatch` bench (20 runs), row `unit_sigma_lo`; sweep rows | see results |
 | F6 reference geometry | reference = 32 exact unit copies in the array, cascode matched to the switch cells' | `jewdac_array` (32 `er` units), `jewdac_bias`; rows `untrimmed_lo`, `untrimmed_hi`; sweeps print full scale | built |
-| F7 dead DAC parsed as data | one-state op-amp bias; every DC point converges; rct rejects implausible files | `startup` bench, row `startup`; sweeps stop when a point fails, and no DC bench lets a failed point fall back to a transient (`optran` step 0); test `test_dead_dac_rejected` | see results |
+| F7 dead DAC parsed as data | one-state op-amp bias; every DC point converges; rct rejects implausible files | the whole DAC's power-up: `powerup` bench (supply ramp, the output must settle to its operating point); the V-to-I alone with its iref pin held: `startup` bench, row `startup`; sweeps stop when a point fails, and no DC bench lets a failed point fall back to a transient (`optran` step 0); test `test_dead_dac_rejected` | see results |
 | F8 trim search off the ends | clamp, walk to the sign change, "out of span" with the end code's error | `rct.trim_search`; tests at +-19.9 %, +-20.5 %, +-30 % and a saturating law | built |
 | F9 V-to-I loop stability | phase margin >= 60 deg at trim 0, 28, 63, both ranges, every corner | `loop` bench, row `loop_pm` | see results |
-| F10 array supply drop | vdd mesh, computed drop <= 0.1 mV printed by `make layout` | stage 2 (array layout) | not built yet (pending) |
+| F10 array supply drop | vdd mesh, computed drop <= 0.1 mV printed by `make layout` | `make layout` (layout/array_report.py: the drop at full scale from the drawn metal, computed, not simulated; metal-4 mesh fed on all four sides) | see results |
 | second review, case 1 | compliance at the trimmed 64 uA, not the untrimmed ~55 uA | `compliance` trims at 27 C first and stops unless I(255) at 27 C is within 1 LSB of 64 uA; row `compliance_fs27`; sweeps and settling are trimmed at 27 C the same way | built |
 | second review, case 2 | rct plausibility on the rebuilt full scale, not on single steps | `rct.core` plausibility check; test `test_good_untrimmed_part_accepted`; rct rows at the slow corners run an untrimmed part at low gain | built |
+| R1 full scale follows the supply | the sink's and the fold output's drains no longer follow vdd; trimmed once at 1.80 V, <= 0.5 LSB at 1.62 and 1.98 V | regulated NMOS mirror in `jewdac_vtoi` (an OTA holds the mirror input's drain at the iref pin, so both run at VDS = vbp, and the fold output at VSD = vdd - vbp); `fs_supply_lo`, `fs_supply_hi` benches (27 C, each process), rows `fs_supply_lo`, `fs_supply_hi`, reported `fs_supply_coef_lo`, `fs_supply_coef_hi` | see results |
+| R2 dynamic figures | glitch beyond the ideal load response and its charge; settling fails when the last 200 ns leave the band; range change, trim steps and power-up settling reported | `settle_lo`, `settle_hi` (glitch_pvs as the area beyond the ideal 4 kOhm \|\| 5 pF response, glitch charge, end-window check); `range_step`, `trim_step`, `powerup` benches with reported rows | see results |
+| R3 site map balances first moments only | equal first and second moments and outer-ring counts for u1..u7 and r; gradients' INL and DNL printed; vdd mesh fed on all sides | `scripts/gen_array.py` asserts all three (tests/test_gen_array.py); `make layout` prints the INL and DNL of a 1 %/mm linear gradient (worst direction), a 1 % bowl and the vdd drop's share, computed from the site map | see results |
+| R4 probes by device name | margins from node voltages against one-unit replicas | `oppoint` (rows `stack_margin`, `ref_margin`, `opamp_headroom`) and `array_stack` read the array and the cascodes by node voltages against replicas in the bench; no row needs `--schematic`; the sign-off simulates the extracted array | see results |
+| R5 loop bench leaves out a load | break with every load in place; pm >= 60 deg at every corner | `loop` bench: Tian's two injections on the main loop and on the mirror regulator's loop, every load in place; row `loop_pm` | see results |
+| R6 sweep convergence at a fast, cold corner | the sweep-time work, judged at ff, 1.98 V, -40 C too | attempts recorded in the design failure notes, entry 1; `sweep-time` on `signoff/pending` | open (pending) |
+| R7 claims that runs contradict | each claim true by a run or reworded | driver load per element (cells/jewdac_driver.spice header: n fingers W 0.5 L 0.35; the logic bench's load said as it is); the DAC's own start-up is the `powerup` bench, `startup` says it is the V-to-I alone; I(0) worded as ngspice's figure (doc/full_sweep.md); the unit sigma with its measured figures (scripts/gen_array.py header) | done |
+| N1 Python packages | README names them; CI installs what is imported | README "Use"; `.ci/run` installs numpy, scipy (the site-map search and the mesh solve in layout/), pytest | done |
+| N2 `make sim` silent, `make rct` map in a log | progress, time, a measurement file; the map on the terminal | `make sim` (scripts/sim_report.py writes build/sim/*.meas for `python3 -m rct`), `make rct` prints the map | done |
+| N3 `make` with no target, empty CORNER | targets listed and non-zero exit; a clear corner message | Makefile `help` (the default goal, exit 2), `check-corner` | done |
+| N4 `python3 -m rct` on bad input | clear errors for a non-UTF-8 file, a folder, an extra code; short corner names; the file format in the help | tests `test_cli_refuses_a_binary_file`, `test_cli_refuses_a_folder`, `test_extra_code_in_an_rct_file_fails`, `test_cli_knows_the_short_corner_names`, `test_cli_help_describes_the_file` | done |
+| N5 README's table and documents | table from a run of the commit it describes, its source named; one documents folder | README "Results" (from `spec/table.md`, which `signoff run signoff/jewdac.toml` writes); `doc/` only; command benches in `benches/` | done |
