@@ -143,43 +143,39 @@ class Session:
         self.log.close()
 
 
-HOLD_RESIDUAL_LSB = 1e-3     # largest current in the holding source at a sweep point, LSB
-PASS_DIFF_LSB = 0.01         # largest difference of the two passes (one circuit, one mismatch draw)
+HOLD_ERROR_LSB = 1e-3        # largest difference the held load node may make to a current, LSB
+CODE255_AGREE_LSB = 1e-3     # the sweep's code 255 against the conductance step's first point
 
 
-def held_sweep(session, rng, trim, name):
-    """The 256-code sweep of benches/sweep.inc in a session whose deck has hold=True: pass 1 with the
-    load node held on the nominal straight line, pass 2 held at 4 kOhm x each code's pass-1 current
-    (alterparam, then reset, which keeps the circuit and its mismatch), both from code 255 down to 0.
-    Returns {code: current} of pass 2 and the largest holding current in LSB; raises SimError when a
-    point does not converge, when the holding source carries more than HOLD_RESIDUAL_LSB, or when
-    the passes differ by more than PASS_DIFF_LSB. Leaves the hold open (rhold 1 TOhm) and vcode at 255."""
+def held_sweep(session, rng, name):
+    """The 256-code sweep of benches/sweep.inc in a session whose deck has hold=True: from code 255
+    down to 0 with the load node held on the nominal straight line, then the output conductance g
+    at code 255 from a 10 mV step of the hold. Returns {code: current} and the bound
+    g R / (1 + g R) x max |i_hold| in LSB (R = 4 kOhm) on how far the hold can move any code's
+    current from the one into the sensor model alone; raises SimError when a point does not
+    converge or the bound exceeds HOLD_ERROR_LSB. Leaves the hold open (rhold 1 TOhm)."""
     one = core.lsb(rng)
-    sweep = "alter vcode dc = 255\nalter rhold = 1e-3\ndc vcode 255 0 -1"
-    rows1 = session.vector_file(sweep, "i(vsense)", f"{name}_pass1.txt")
-    if len(rows1) != core.NCODES:
-        raise SimError(f"the first pass converged on {len(rows1)} of {core.NCODES} codes")
-    pass1 = {int(round(r[0])): r[1] for r in rows1}
-    if sorted(pass1) != list(range(core.NCODES)):
-        raise SimError("the first pass's code column is not 0..255")
-    alters = "\n".join(f"alterparam vh{c} = {4000.0 * pass1[c]:.12e}" for c in range(core.NCODES))
-    again = f"{alters}\nreset\nalter vtrim dc = {trim}\n{sweep}"
-    rows2 = session.vector_file(again, "i(vsense) i(vhs)", f"{name}_pass2.txt")
-    if len(rows2) != core.NCODES:
-        raise SimError(f"the second pass converged on {len(rows2)} of {core.NCODES} codes")
+    rows = session.vector_file("alter vcode dc = 255\nalter rhold = 1e-3\ndc vcode 255 0 -1",
+                               "i(vsense) i(vhs)", f"{name}.txt")
+    if len(rows) != core.NCODES:
+        raise SimError(f"the sweep converged on {len(rows)} of {core.NCODES} codes")
     # wrdata's columns: code, i(vsense), code, i(vhs)
-    pass2 = {int(round(r[0])): r[1] for r in rows2}
-    if sorted(pass2) != list(range(core.NCODES)):
-        raise SimError("the second pass's code column is not 0..255")
-    residual = max(abs(r[3]) for r in rows2) / one
-    diff = max(abs(pass2[c] - pass1[c]) for c in range(core.NCODES)) / one
-    if not residual <= HOLD_RESIDUAL_LSB:
-        raise SimError(f"the holding source carries {residual:.3g} LSB: the points are not solutions "
-                       "of the loaded DAC")
-    if not diff <= PASS_DIFF_LSB:
-        raise SimError(f"the two passes differ by {diff:.3g} LSB: they did not see one circuit")
-    session.send("alter rhold = 1e12")
-    return pass2, residual
+    sweep = {int(round(r[0])): r[1] for r in rows}
+    if sorted(sweep) != list(range(core.NCODES)):
+        raise SimError("the sweep's code column is not 0..255")
+    ihold = max(abs(r[3]) for r in rows)
+    step = session.vector_file("alter vdh dc = 0\ndc vdh 0 0.01 0.01", "i(vsense)", f"{name}_g.txt")
+    if len(step) != 2:
+        raise SimError("the output-conductance step did not converge")
+    g = abs(step[0][1] - step[1][1]) / 0.01
+    bound = 4000.0 * g / (1.0 + 4000.0 * g) * ihold / one
+    agree = abs(step[0][1] - sweep[255]) / one
+    if not bound <= HOLD_ERROR_LSB:
+        raise SimError(f"holding the load node may move a current by {bound:.3g} LSB")
+    if not agree <= CODE255_AGREE_LSB:
+        raise SimError(f"code 255 reads {agree:.3g} LSB apart in the sweep and the conductance step")
+    session.send("alter vdh dc = 0\nalter rhold = 1e12")
+    return sweep, bound
 
 
 def header_fields(rng, trim):

@@ -5,7 +5,7 @@
 
 At the untrimmed code 28 (where the product runs rct, before its trim), the session
   1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged), in the
-     two passes with the load node held of benches/sweep.inc (jewdac_sim.held_sweep),
+     load node held as in benches/sweep.inc (jewdac_sim.held_sweep),
   2. then solves the 23 rct codes one by one (an operating point each, MSB transitions first, the
      load node free: the 4 kOhm || 5 pF model alone),
 and both are written as measurement files with corner, range, trim and seed in their headers and
@@ -34,8 +34,8 @@ def main():
                                          code=0, trim=core.K0, hold=True,
                                          extra=".save i(vsense) v(code) i(vhs)"))
     try:
-        # 1. the full sweep, downward, in the two held passes of benches/sweep.inc
-        sweep, residual = js.held_sweep(s, rng, core.K0, f"sweep_{rng}")
+        # 1. the full sweep, downward, with the load node held as in benches/sweep.inc
+        sweep, hold_error = js.held_sweep(s, rng, f"sweep_{rng}")
         # 2. the 23 rct codes, one operating point each, MSB transitions first, the load node free
         red = js.rct_measurement(s, rng)
     finally:
@@ -43,7 +43,7 @@ def main():
     full = js.measurement_file(f"sweep_{rng}", sweep, rng, "sweep")
 
     shared = max(abs(red.currents[c] - full.currents[c]) for c in core.rct_codes()) / one
-    print(f"hold_residual_lsb = {residual:.6g}")
+    print(f"hold_error_lsb = {hold_error:.6g}")
     print(f"shared_max_lsb = {shared:.6g}")
     if not shared <= SHARED_LIMIT_LSB:
         print(f"rct bench: the 23 shared codes disagree by {shared:.4g} LSB, more than "

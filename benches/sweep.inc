@@ -3,39 +3,15 @@
 * and refuses a DAC that does not work (F2): I(255) within 25 % of nominal, I(0) below 0.5 LSB.
 * The sweep runs from code 255 down to 0: the same points, and on this circuit fewer Newton iterations
 * than the upward sweep. Vectors are therefore ordered 255 .. 0: index j is code 255 - j.
-* The load node is held in two passes (benches/load_hold.inc, written by scripts/gen_hold.py): pass 1
-* on the nominal straight line, pass 2 at 4 kOhm x each code's pass-1 current. The figures come from
-* pass 2, whose points are DC solutions of the DAC into its sensor model as far as the holding source
-* carries no current: the run prints that current's largest value (hold_residual_lsb) and fails above
-* 1e-3 LSB, and fails when the two passes differ by more than 0.01 LSB (they must see one circuit, one
-* mismatch draw, across ngspice's reset). Why the hold: see the design failure notes, entry 1.
+* The load node is held on the nominal straight line during the sweep (benches/load_hold.inc); the
+* output conductance g at code 255 is then measured by stepping the hold by 10 mV, and the run prints
+* hold_error_lsb = g R / (1 + g R) x max |i_hold| (R = 4 kOhm), the largest difference the hold can make
+* to any code's current against the sensor model alone, and fails above 1e-3 LSB.
 * The currents go to sweep_currents.txt in the run's folder (columns: sweep, code, sweep, current in A),
 * which `make sim` turns into a measurement file for `python3 -m rct`.
 .control
 let lsbnom = $fsnom / 255
-* ---- pass 1: the load node held on the nominal straight line
-alter vcode dc = 255
-alter rhold = 1e-3
-dc vcode 255 0 -1
-let i1 = i(vsense)
-let n = length(i1)
-if n lt 256
-  echo "sweep: only $&n of 256 codes converged in the first pass"
-  quit 1
-end
-set p1 = "$curplot"
-* ---- pass 2: each code held at 4 kOhm x its pass-1 current; reset keeps the circuit and its mismatch
-* (12 digits: the value goes to alterparam as text)
-set numdgt=12
-let j = 0
-while j lt 256
-  let k = 255 - j
-  let vv = 4000 * i1[j]
-  alterparam vh$&k = $&vv
-  let j = j + 1
-end
-reset
-alter vtrim dc = $trimk
+* ---- the sweep, the load node held on the nominal straight line
 alter vcode dc = 255
 alter rhold = 1e-3
 dc vcode 255 0 -1
@@ -43,21 +19,39 @@ let iout = i(vsense)
 let code = v(code)
 let n = length(iout)
 if n lt 256
-  echo "sweep: only $&n of 256 codes converged in the second pass"
+  echo "sweep: only $&n of 256 codes converged"
   quit 1
 end
-let hres = vecmax(abs(i(vhs))) / lsbnom
-let d12 = vecmax(abs(iout - {$p1}.i1)) / lsbnom
-echo "hold_residual_lsb = $&hres"
-echo "pass_diff_lsb = $&d12"
-if hres gt 1e-3
-  echo "sweep: the holding source carries $&hres LSB: the points are not solutions of the loaded DAC"
+set p1 = "$curplot"
+set numdgt=12
+let ihmax = vecmax(abs(i(vhs)))
+set ihmax = "$&ihmax"
+let i255 = iout[0]
+set ifull = "$&i255"
+* ---- the output conductance at code 255: the hold stepped by 10 mV (two points, one circuit)
+alter vdh dc = 0
+dc vdh 0 0.01 0.01
+let ig = i(vsense)
+if length(ig) lt 2
+  echo "sweep: the output-conductance step did not converge"
   quit 1
 end
-if d12 gt 0.01
-  echo "sweep: the two passes differ by $&d12 LSB: they did not see one circuit"
+let gout = (ig[0] - ig[1]) / 0.01
+let herr = 4000 * abs(gout) / (1 + 4000 * abs(gout)) * $ihmax / lsbnom
+let gdiff = abs(ig[0] - $ifull) / lsbnom
+let rout_mohm = 1e-6 / abs(gout)
+echo "rout_fs_mohm = $&rout_mohm"
+echo "hold_error_lsb = $&herr"
+if herr gt 1e-3
+  echo "sweep: holding the load node may move a current by $&herr LSB, more than 1e-3 LSB"
   quit 1
 end
+if gdiff gt 1e-3
+  echo "sweep: code 255 reads $&gdiff LSB apart in the sweep and in the conductance step"
+  quit 1
+end
+alter vdh dc = 0
+setplot $p1
 * the currents for `make sim`'s measurement file (scripts/sim_report.py): columns sweep, code, sweep, A
 wrdata sweep_currents.txt v(code) i(vsense)
 let ifs = iout[0]

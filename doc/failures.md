@@ -62,18 +62,19 @@ accounts of entries 26 to 41 stand.
    within 5e-7 LSB. Nothing of (h) to (m) is kept; no solver option is changed.
    (o) Kept: the load node held. With a source holding the 4 kOhm || 5 pF node at 4 kOhm x the
    straight-line current, the same downward sweep took 11,327 iterations and 3 fall-backs against
-   51,718 and 36 with the node free (tt, high range, trim 32, the regulated V-to-I). The benches now
-   sweep twice (benches/load_hold.inc, written by scripts/gen_hold.py): pass 1 held on the nominal
-   straight line, pass 2 held at 4 kOhm x each code's pass-1 current (alterparam, then ngspice's reset,
-   which reloads the circuit with its mismatch). Each pass-2 point is a DC solution of the DAC into
-   its sensor model to the extent that the holding source carries no current; the benches print that
-   current (hold_residual_lsb) and fail above 1e-3 LSB, and fail when the passes differ by more than
-   0.01 LSB. Against the free sweep of the same circuit, every one of the 256 currents agreed within
-   4e-7 LSB (the print's precision). The 23 rct codes are measured with the node free, as one .dc
-   over the codes in rct's order rather than 23 operating points from scratch (each about 5 s of
-   gmin stepping). A held sweep bench takes about 190 s on an idle machine (netlist load 25 s twice,
-   the 27 C trim walk about 20 s, two passes of about 55 s), so the 60 s budget is still missed;
-   the budget and the fast, cold case stay on `signoff/pending` with these attempts.
+   51,718 and 36 with the node free (tt, high range, trim 32, the regulated V-to-I), and every one of
+   the 256 currents agreed with the free sweep's within 4e-7 LSB (the print's precision). The sweeps
+   now hold the node on the nominal straight line (benches/load_hold.inc); where the holding source
+   carries i_hold, a code's current differs from the one into the sensor model alone by
+   g R / (1 + g R) x i_hold (R = 4 kOhm, g the output conductance), so the benches measure g at code 255
+   (every element on the output) with a 10 mV step of the hold and print that bound over all codes
+   (hold_error_lsb), failing above 1e-3 LSB. A first version swept twice, the second pass held at
+   4 kOhm x each code's first-pass current (alterparam and ngspice's reset, which reloads the circuit
+   and keeps its mismatch: the passes agreed within 5e-6 LSB in 20 mismatch runs); the bound made the
+   second pass and its reload (25 s) unnecessary. The 23 rct codes are measured with the node free, as
+   one .dc over the codes in rct's order rather than 23 operating points from scratch (each about 5 s
+   of gmin stepping). The 60 s budget is still missed (the netlist load alone is 25 s, the 27 C trim
+   walk about 20 s); the budget and the fast, cold case stay on `signoff/pending` with these attempts.
 2. **A trim sweep of all 64 codes at code 255 cost 55,000 Newton iterations** (every point a
    gmin stepping). Fix: the 27 C trim in the deck benches is the walk of F8 (code 28, the code
    the geometric law predicts, then windows of three codes to the sign change): 2 to 3 short
@@ -205,6 +206,6 @@ accounts of entries 26 to 41 stand.
     time with `let` and pass the number (D2).
 40. **Six digits moved the glitch by 0.4 pV*s**: a value carried in a control variable keeps 6
     significant digits. Fix: operating points kept as vectors in the const plot (D3). The same trap met
-    the two-pass sweep's alterparam values (`set numdgt=12` there).
+    the sweep's figures passed between plots (`set numdgt=12` there).
 41. **A transient starts at the PWL's value at t = 0, not at the last `op`**: harmless in settle.inc, but
     silent. Fix: the bench checks the output at 150 ns against the operating point at 127 (D4).
