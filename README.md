@@ -10,98 +10,153 @@ first, from which DNL and INL of all 255 transitions are rebuilt.
 
 ```
  vref 0.400 V --10k--> V-to-I: geometric trim divider --tap tree--> op-amp --> NMOS follower --> R_set (range)
-                       follower drain --> lvt PMOS mirror --> NMOS sink --iref (32 LSB)--+
-                                                                                        v
+                       follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --iref (32 LSB)--+
+                       (an OTA holds the mirror input's drain at the iref pin: no VDS follows vdd)    v
  bias: lvt cascode over the 32 reference units (er); vbp = iref node; vbc for the cascodes
- unit array: 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets
+ unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets
  d[7:0] --> decoder (3->7 thermometer, 5 binary) --> 12 drivers --> 12 switch cells --> out (4k || 5p)
                                                                                    \--> dump
 ```
 
-Blocks, one hand-written SPICE subcircuit a file in `cells/`: `jewdac` (top), `jewdac_vtoi`,
-`jewdac_opamp`, `jewdac_bias`, `jewdac_array` (written by `scripts/gen_array.py`), `jewdac_swcell`,
-`jewdac_decoder`, `jewdac_driver`. Benches are plain ngspice decks in `benches/`; the trim and rct
-benches are Python command benches in `scripts/`; the rct and trim routines are the `rct` package.
+Blocks, one hand-written SPICE subcircuit a file in `cells/`: `jewdac` (top), `jewdac_vtoi` (written
+by `scripts/gen_vtoi.py`), `jewdac_opamp`, `jewdac_bias`, `jewdac_array` (written by
+`scripts/gen_array.py` from its site map), `jewdac_swcell`, `jewdac_decoder`, `jewdac_driver`.
+The unit array is drawn: `layout/array.tcl` (Magic Tcl on the kit's pfet_01v8 generator) places the
+generator's site map, and the sign-off simulates its capacitance-only extraction. Benches are plain
+ngspice decks in `benches/`, with the Python command benches for rct and the trim search
+(`benches/rct_bench.py`, `benches/trim_bench.py`); the rct and trim routines are the `rct` package.
 
 ## Results
 
-From `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of commit b8d418a on
-2026-12-20 (`signoff run signoff/jewdac.toml`, 8 cores, 41 min; verdict SIGNOFF OPEN: only the model rows,
-not built yet, are open). All blocks are simulated from their schematics; the unit array is not
-drawn yet, so the rows that the specification judges on the extracted array are met on the
-schematic only. Mismatch rows are 20 runs (5 for rct) at the typical corner.
+From `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of commit 242d185 on
+2026-12-21 (`signoff run signoff/jewdac.toml`, 8 cores; `.ci/run` exited 0 after 2,544 s, with the
+layout, the array's own sign-off and one low-priority scratch sweep beside it; verdict SIGNOFF OPEN: only
+the model rows, not built yet, are open). `spec/table.md` is build output, written by that command; the
+commits after 242d185 change documents only. Every bench simulates the unit array from its
+capacitance-only extraction; the other blocks are simulated from their schematics, which is why
+signoff's Status column reads "on the schematic". Mismatch rows are 20 runs (5 for rct) at the typical
+corner. The array's own checks (`signoff run signoff/array.toml`, same run): SIGNOFF PASS, drc (Magic
+and KLayout) and lvs clean, array_dnl_lo 0.270 LSB worst of 20 mismatch runs, area 26,367 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst \|DNL\| of the 255 transitions, low range, worst of 20 mismatch runs, unit array extracted once drawn | at most 0.6 | 0.28038 | LSB | tt sample 15 | 0.086367 | 0.28038 | met on the schematic |
-| worst \|DNL\| of the 255 transitions, high range, worst of 20 mismatch runs, unit array extracted once drawn | at most 0.6 | 0.15944 | LSB | tt sample 15 | 0.04985 | 0.15944 | met on the schematic |
-| worst \|endpoint INL\|, low range, worst of 20 mismatch runs | at most 1 | 0.28688 | LSB | tt sample 4 | 0.12224 | 0.28688 | met on the schematic |
-| worst \|endpoint INL\|, high range, worst of 20 mismatch runs | at most 1 | 0.16376 | LSB | tt sample 4 | 0.069683 | 0.16376 | met on the schematic |
-| worst \|endpoint INL\|, low range, at every corner | at most 1 | 0.0001399 | LSB | ss_cold | 9.8266e-05 | 0.0001399 | met on the schematic |
-| worst \|endpoint INL\|, high range, at every corner | at most 1 | 0.000362 | LSB | ss_cold | 0.00025674 | 0.000362 | met on the schematic |
-| stretch: low-range endpoint INL within 0.5 LSB, worst of 20 mismatch runs | at most 0.5 | 0.28688 | LSB | tt sample 4 | 0.12224 | 0.28688 | met on the schematic (stretch) |
-| full-scale error after trim, low range, at 27 C at each process and supply corner | at least -1, at most 1 | 0.50134 | LSB | ff_hot temp=27 | 0.10464 | 0.50134 | met on the schematic |
-| full-scale error after trim, high range, at 27 C at each process and supply corner | at least -1, at most 1 | -0.6165 | LSB | ff_hot temp=27 | -0.6165 | 0.46775 | met on the schematic |
-| full-scale error before trim (trim at its unity-gain code), low range: inside the +-20% trim span | at least -20, at most 20 | 15.864 | % | ff_hot temp=27 | -13.561 | 15.864 | met on the schematic |
-| full-scale error before trim (trim at its unity-gain code), high range: inside the +-20% trim span | at least -20, at most 20 | -14.713 | % | ss_cold temp=27 | -14.713 | 13.308 | met on the schematic |
-| reported: largest full-scale move from its 27 C value at -40 C and 85 C, trim set at 27 C, low range | no limit | 6.0815 | LSB | tt temp=27 | 5.7353 | 6.181 | measured on the schematic (stretch) |
-| reported: largest full-scale move from its 27 C value at -40 C and 85 C, trim set at 27 C, high range | no limit | 6.6659 | LSB | tt temp=27 | 6.2933 | 6.6659 | measured on the schematic (stretch) |
-| high range, code 255: largest move of the output current as the output goes from 0 to 0.7 V | at most 0.5 | 0.0073728 | LSB | ss_cold | 0.0073728 | 0.0073728 | met on the schematic |
-| code 127 to 128, low range: time from the input edge until the output stays within 0.5 LSB of its final value | at most 2000 | 16.233 | ns | ss_hot | 15.772 | 16.233 | met on the schematic |
-| code 127 to 128, high range: time from the input edge until the output stays within 0.5 LSB of its final value | at most 2000 | 16.185 | ns | ss_hot | 15.687 | 16.185 | met on the schematic |
-| reported: midscale (127 to 128) glitch area at the output, low range | no limit | 5.6837 | pV*s | tt | 5.5643 | 5.7377 | measured on the schematic (stretch) |
-| reported: midscale (127 to 128) glitch area at the output, high range | no limit | 22.901 | pV*s | tt | 22.493 | 23.07 | measured on the schematic (stretch) |
-| supply power less VDD times the array current sent to out or dump, worse of the two ranges, static | at most 150 | 60.76 | uW | tt | 60.76 | 60.76 | met on the schematic |
-| largest \|INL rebuilt by rct - INL of the full sweep\| over all codes, low range, at every corner | at most 0.1 | 0.00012626 | LSB | ss_cold | 8.8979e-05 | 0.00012626 | met on the schematic |
-| largest \|INL rebuilt by rct - INL of the full sweep\| over all codes, high range, at every corner | at most 0.1 | 0.00035918 | LSB | ff_hot | 0.00021374 | 0.00035918 | met on the schematic |
-| as rct_lo, on five mismatch runs at typical | at most 0.1 | 0.00011549 | LSB | tt sample 1 | 0.00010189 | 0.00011549 | met on the schematic |
-| as rct_hi, on five mismatch runs at typical | at most 0.1 | 0.00027195 | LSB | tt sample 1 | 0.00024192 | 0.00027195 | met on the schematic |
+| worst \|DNL\| of the 255 transitions, low range, worst of 20 mismatch runs, unit array extracted once drawn | at most 0.6 | 0.26695 | LSB | tt sample 20 | 0.10126 | 0.26695 | met on the schematic |
+| worst \|DNL\| of the 255 transitions, high range, worst of 20 mismatch runs, unit array extracted once drawn | at most 0.6 | 0.15237 | LSB | tt sample 20 | 0.057767 | 0.15237 | met on the schematic |
+| worst \|endpoint INL\|, low range, worst of 20 mismatch runs | at most 1 | 0.34159 | LSB | tt sample 4 | 0.096221 | 0.34159 | met on the schematic |
+| worst \|endpoint INL\|, high range, worst of 20 mismatch runs | at most 1 | 0.19495 | LSB | tt sample 4 | 0.054617 | 0.19495 | met on the schematic |
+| worst \|endpoint INL\|, low range, at every corner | at most 1 | 0.00013769 | LSB | ss_cold | 0.00010176 | 0.00013769 | met on the schematic |
+| worst \|endpoint INL\|, high range, at every corner | at most 1 | 0.0003536 | LSB | ss_cold | 0.00026609 | 0.0003536 | met on the schematic |
+| stretch: low-range endpoint INL within 0.5 LSB, worst of 20 mismatch runs | at most 0.5 | 0.34159 | LSB | tt sample 4 | 0.096221 | 0.34159 | met on the schematic (stretch) |
+| full-scale error after trim, low range, at 27 C at each process and supply corner | at least -1, at most 1 | 0.80885 | LSB | ss_cold temp=27 | 0.25516 | 0.80885 | met on the schematic |
+| full-scale error after trim, high range, at 27 C at each process and supply corner | at least -1, at most 1 | 0.78604 | LSB | tt temp=27 | -0.13933 | 0.78604 | met on the schematic |
+| full-scale error before trim (trim at its unity-gain code), low range: inside the +-20% trim span | at least -20, at most 20 | 13.835 | % | ff_hot temp=27 | -12.871 | 13.835 | met on the schematic |
+| full-scale error before trim (trim at its unity-gain code), high range: inside the +-20% trim span | at least -20, at most 20 | 13.3 | % | ff_hot temp=27 | -13.216 | 13.3 | met on the schematic |
+| reported: largest full-scale move from its 27 C value at -40 C and 85 C, trim set at 27 C, low range | no limit | 7.7826 | LSB | tt temp=27 | 7.395 | 7.9794 | measured on the schematic (stretch) |
+| reported: largest full-scale move from its 27 C value at -40 C and 85 C, trim set at 27 C, high range | no limit | 7.7954 | LSB | tt temp=27 | 7.5221 | 7.9112 | measured on the schematic (stretch) |
+| high range, code 255: largest move of the output current as the output goes from 0 to 0.7 V | at most 0.5 | 0.0074239 | LSB | ss_cold | 0.0074239 | 0.0074239 | met on the schematic |
+| code 127 to 128, low range: time from the input edge until the output stays within 0.5 LSB of its final value | at most 2000 | 16.433 | ns | tt | 16.12 | 16.433 | met on the schematic |
+| code 127 to 128, high range: time from the input edge until the output stays within 0.5 LSB of its final value | at most 2000 | 16.443 | ns | ss_cold | 15.938 | 16.443 | met on the schematic |
+| reported: midscale (127 to 128) glitch area at the output, low range | no limit | 0.74418 | pV*s | tt | 0.53727 | 0.85866 | measured on the schematic (stretch) |
+| reported: midscale (127 to 128) glitch area at the output, high range | no limit | 2.8597 | pV*s | tt | 2.4194 | 3.4089 | measured on the schematic (stretch) |
+| supply power less VDD times the array current sent to out or dump, worse of the two ranges, static | at most 150 | 64.311 | uW | tt | 64.311 | 64.311 | met on the schematic |
+| largest \|INL rebuilt by rct - INL of the full sweep\| over all codes, low range, at every corner | at most 0.1 | 0.00014308 | LSB | ss_cold | 0.00010643 | 0.00014308 | met on the schematic |
+| largest \|INL rebuilt by rct - INL of the full sweep\| over all codes, high range, at every corner | at most 0.1 | 0.00036305 | LSB | ss_cold | 0.00026643 | 0.00036305 | met on the schematic |
+| as rct_lo, on five mismatch runs at typical | at most 0.1 | 0.00013771 | LSB | tt sample 4 | 0.00010759 | 0.00013771 | met on the schematic |
+| as rct_hi, on five mismatch runs at typical | at most 0.1 | 0.00032224 | LSB | tt sample 4 | 0.00025998 | 0.00032224 | met on the schematic |
 | largest \|model INL - transistor INL\| over all codes, low range, model parameters from block simulations at the same corner | at most 0.15 |  | LSB |  |  |  | not measured |
 | largest \|model INL - transistor INL\| over all codes, high range, model parameters from block simulations at the same corner | at most 0.15 |  | LSB |  |  |  | not measured |
-| endpoint INL of the 256-code sweep, low range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00011305 | LSB | tt | 0.00011305 | 0.00011305 | met on the schematic |
-| endpoint INL of the 256-code sweep, high range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00026859 | LSB | tt | 0.00026859 | 0.00026859 | met on the schematic |
-| worst \|DNL\| of the 256-code sweep, low range, nominal devices | at most 0.6 | 2.6966e-06 | LSB | tt | 2.6966e-06 | 2.6966e-06 | met on the schematic |
-| worst \|DNL\| of the 256-code sweep, high range, nominal devices | at most 0.6 | 4.6859e-06 | LSB | tt | 4.6859e-06 | 4.6859e-06 | met on the schematic |
-| full-scale error at 27 C after the 27 C trim, in the compliance run; the bench also stops on a miss | at least -1, at most 1 | -0.060637 | LSB | ss_cold | -0.060637 | -0.060637 | met on the schematic |
-| smallest VSD - VDsat of the units and cascodes, code 255, out at 0.7 V, both ranges, trim 0 and 63 | at least 50 | 179.31 | mV | ss_cold | 179.31 | 179.31 | met on the schematic |
-| smallest VDS - VDsat of the follower, the lvt fold mirror and the NMOS sink, both ranges, trim 0 and 63 | at least 50 | 109.58 | mV | ss_cold | 109.58 | 109.58 | met on the schematic |
+| endpoint INL of the 256-code sweep, low range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00011278 | LSB | tt | 0.00011278 | 0.00011278 | met on the schematic |
+| endpoint INL of the 256-code sweep, high range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00026798 | LSB | tt | 0.00026798 | 0.00026798 | met on the schematic |
+| worst \|DNL\| of the 256-code sweep, low range, nominal devices | at most 0.6 | 2.7907e-06 | LSB | tt | 2.7907e-06 | 2.7907e-06 | met on the schematic |
+| worst \|DNL\| of the 256-code sweep, high range, nominal devices | at most 0.6 | 4.7341e-06 | LSB | tt | 4.7341e-06 | 4.7341e-06 | met on the schematic |
+| full-scale error at 27 C after the 27 C trim, in the compliance run; the bench also stops on a miss | at least -1, at most 1 | -0.13933 | LSB | ss_cold | -0.13933 | -0.13933 | met on the schematic |
+| smallest VSD - VDsat of the units and cascodes, code 255, out at 0.7 V, both ranges, trim 0 and 63, from node voltages against one-unit replicas (review finding R4) | at least 50 | 179.61 | mV | ss_cold | 179.61 | 179.61 | met on the schematic |
+| smallest VDS - VDsat of the follower, the lvt fold mirror, the NMOS sink mirror and its regulator, both ranges, trim 0 and 63 | at least 50 | 101.36 | mV | ss_cold | 101.36 | 101.36 | met on the schematic |
 | smallest VDD - V(op-amp output) of the V-to-I, both ranges, trim 0 and 63 | at least 200 | 465.24 | mV | ss_cold | 465.24 | 465.24 | met on the schematic |
-| iref 20 us after supply ramps of 1 us and 100 us, against its DC value, both ranges, trim 0 and 63 (review finding F7) | at most 0.5 | 0.00031886 | % | ss_hot | 0.00020917 | 0.00031886 | met on the schematic |
-| smallest phase margin of the V-to-I loop at trim 0, 28 and 63, both ranges (review finding F9) | at least 60 | 71.133 | deg | ff_hot | 71.133 | 80.173 | met on the schematic |
-| sigma(I)/I of 64 unit copies on the low range's vbp, in every one of 20 mismatch runs (review finding F5) | at most 1.5 | 1.4982 | % | tt sample 12 | 1.0411 | 1.4982 | met on the schematic |
-| reported: sigma(I)/I of 64 unit copies on the high range's vbp, 20 mismatch runs | no limit | 0.72289 | % | tt sample 1 | 0.59401 | 0.83708 | measured on the schematic (stretch) |
+| iref 20 us after supply ramps of 1 us and 100 us, against its DC value, both ranges, trim 0 and 63 (review finding F7) | at most 0.5 | 0.00036164 | % | ff_hot | 4.4954e-05 | 0.00036164 | met on the schematic |
+| smallest phase margin of the V-to-I's main loop and its mirror regulator's loop, Tian's injection with every load in place, trim 0, 28 and 63, both ranges (review findings F9, R5) | at least 60 | 70.232 | deg | ff_hot | 70.232 | 77.639 | met on the schematic |
+| sigma(I)/I of 64 unit copies on the low range's vbp, in every one of 20 mismatch runs (review finding F5) | at most 1.5 | 1.4809 | % | tt sample 17 | 1.1453 | 1.4809 | met on the schematic |
+| reported: sigma(I)/I of 64 unit copies on the high range's vbp, 20 mismatch runs | no limit | 0.76692 | % | tt sample 1 | 0.60428 | 0.81853 | measured on the schematic (stretch) |
 | decoder and drivers at DC over all 256 codes: outputs not within 10 % of vdd of their logic level | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | where sw and swb cross on every switching edge, as a share of vdd: low, so both switches conduct at the crossing (make before break) | at most 0.2 | 0.11816 | of vdd | ff_hot | 0.044463 | 0.11816 | met on the schematic |
+| low range, trimmed once at 1.80 V and 27 C: the larger move of full scale at 1.62 or 1.98 V from its 1.80 V value, logic at the supply the part sees, each corner's process (review finding R1) | at most 0.5 | 0.017438 | LSB | ss_cold temp=27 | 0.01391 | 0.017438 | met on the schematic |
+| as fs_supply_lo, high range (review finding R1) | at most 0.5 | 0.0072503 | LSB | ss_cold temp=27 | 0.0058623 | 0.0072503 | met on the schematic |
+| reported: full-scale supply coefficient, low range, trimmed at 1.80 V; fs_err_162_lsb and fs_err_198_lsb are printed beside it | no limit | 0.083245 | LSB/V | tt temp=27 | 0.073871 | 0.092427 | measured on the schematic (stretch) |
+| reported: as fs_supply_coef_lo, high range | no limit | 0.016244 | LSB/V | tt temp=27 | 0.012035 | 0.032043 | measured on the schematic (stretch) |
+| reported: charge delivered to the load beyond an ideal current step from I127 to I128 at the input edge, low range (signed; design review R2) | no limit | -0.15024 | fC | tt | -0.18298 | -0.10498 | measured on the schematic (stretch) |
+| reported: charge delivered to the load beyond an ideal current step from I127 to I128 at the input edge, high range (signed; design review R2) | no limit | -0.56196 | fC | tt | -0.69784 | -0.48121 | measured on the schematic (stretch) |
+| reported: range change high to low at code 255, trim code changing with the range (each range at its 27 C code): time from the edge until the output stays within 0.5 LSB of the low range's operating point (design review R2) | no limit | 9.2163 | us | tt | 7.8029 | 10.283 | measured on the schematic (stretch) |
+| reported: range change low to high at code 255, trim code changing with the range: time from the edge until the output stays within 0.5 LSB of the high range's operating point (design review R2) | no limit | 4.9342 | us | tt | 4.2789 | 5.4734 | measured on the schematic (stretch) |
+| reported: one-code trim step at code 255, low range, the slower of 28 to 29 and 29 to 28: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 2.2297 | us | tt | 2.0399 | 2.5079 | measured on the schematic (stretch) |
+| reported: 32-code trim step 60 to 28 (the slower direction) at code 255, low range: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 7.1952 | us | tt | 6.5374 | 8.3152 | measured on the schematic (stretch) |
+| reported: supply ramp 0 to vdd in 1 us, low range, code 255, trimmed at 27 C: time from the end of the ramp until the output stays within 0.5 LSB of its operating point; the bench fails if it is not there 60 us after the ramp (F7, design review R2) | no limit | 27.445 | us | tt | 25.263 | 34.393 | measured on the schematic (stretch) |
+| reported: largest output current during the power-up of powerup_settle, in % of its operating point (the sensor sees it; design review R2, F7) | no limit | 287.91 | % | tt | 246 | 355.78 | measured on the schematic (stretch) |
+
+Mode changes, for the controller's wait times (the rows above, worst corner; the whole DAC on
+transistors, nominal devices): a range change settles to 0.5 LSB in 10.3 us (high to low) and 5.5 us
+(low to high), a one-code trim step in 2.5 us, a 32-code trim step in 8.3 us, and power-up (a 1 us supply
+ramp) in 34.4 us after the ramp. On the way up the output peaks at 2.5 to 3.6 times its full scale
+(powerup_peak, low range, code 255): a finding, on `signoff/pending`. The supply coefficient after one
+trim at 1.80 V is 0.07 to 0.09 LSB/V (low range) and 0.012 to 0.032 LSB/V (high range).
+
+The array, from `make layout` in the same run (computed from the drawn metal and the site map, not
+simulated): vdd drop at 64 uA 0.0042 mV (F10: <= 0.1 mV); a 1 %/mm linear gradient in the worst
+direction 0.0001 LSB INL and DNL; a 1 % bowl from centre to corner 0.011 LSB INL, 0.013 LSB DNL.
+
+![unit array](doc/img/jewdac_array.png)
 
 ## Use
 
-The main job, a transistor DC sweep of all 256 codes of the whole DAC at one corner:
+The tools: ngspice, Magic, KLayout's Python module (`$PYTHON_EXE`), `signoff` (the sign-off tool of this
+workplace) and the sky130A kit under `$PDK_ROOT`, all on the machine. The Python packages that the
+project imports are numpy (rct, the benches, the scripts), scipy (the site-map search and the vdd mesh
+in `layout/`) and pytest (the tests):
+
+    python3 -m pip install numpy scipy pytest
+
+`make` alone lists the targets. The main job, a transistor DC sweep of all 256 codes of the whole DAC
+at one corner:
 
     make sim CORNER=tt RANGE=hi
 
-(`CORNER` is a corner of `signoff/jewdac.toml`; `ss` and `ff` stand for `ss_cold` and `ff_hot`;
-`RANGE` is `lo` or `hi`.) One sweep takes about two minutes on one thread, not the 60 s that the architecture
-budgets (listed in `signoff/pending`; cause and attempts in `doc/failures.md`, entry 1): `make sim
-CORNER=tt RANGE=hi` took 119 s on an otherwise idle machine on 2026-12-20 (netlist load, the 27 C
-trim and the sweep: 34,269 Newton iterations). `make rct` runs the reduced-code measurement
-against the full sweep, `make trim` the trim search, `make full-sweep` all 256 codes over 20
-mismatch runs in both ranges (summary in `doc/full_sweep.md`). `make layout pex`, `make model`
-and `make datasheet` are not built yet and say so.
+(`CORNER` is a corner of `signoff/jewdac.toml`, tt, ss_cold, ss_hot or ff_hot; `ss` and `ff` stand for
+`ss_cold` and `ff_hot`; `RANGE` is `lo` or `hi`.) It says what it runs and how long it took, and writes
+the 256 currents as a measurement file under `build/sim/` that `python3 -m rct FILE --range hi --sweep`
+reads. `make sim CORNER=tt RANGE=hi` took 132 s on 2026-12-21 on a machine otherwise idle but for
+one other ngspice run, the array's extraction included; a plain ngspice run of the same deck with
+time stamps on its output lines took 122 s: netlist load 24 s, the 27 C trim walk 32 s, the 256-code
+.dc 56.5 s, the output-conductance check 9 s. The same for the low range's deck took 143 s, its .dc
+79 s, over the architecture's 60 s budget (on `signoff/pending`, attempts in `doc/failures.md`, entry 1). The sweep
+holds the load node on the straight line and prints the bound on what that can move
+(`hold_error_lsb`, at most 2.2e-4 LSB in the sign-off run). At the fast, cold case of the design review's
+R6 (ff, 1.98 V, -40 C, a scratch corner of a configuration copied from signoff/jewdac.toml) the
+high-range sweep bench had not finished when its 30 minutes ran out on 2026-12-21: 261 gmin
+fall-backs (pending, as `sweep-fast-cold`). `make rct` runs the reduced-code measurement against the full sweep in one
+session and prints the code-to-element map, `make trim` the trim search, `make full-sweep` all 256
+codes over 20 mismatch runs in both ranges (summary in `doc/full_sweep.md`; the committed one is
+written from the sign-off run of commit 242d185, which runs the same 40 sweeps). `make layout` draws the
+unit array and prints its area, the vdd drop (F10) and the gradients' INL and DNL (R3), computed from
+the drawn metal and the site map; `make pex` extracts it. `make model` and `make datasheet` are not
+built yet and say so.
 
 The tests:
 
     make test
 
-runs the rct tests (pytest), then the sign-off, `signoff run signoff/jewdac.toml`.
+runs the Python tests (pytest: rct, the trim search, the site map), then the sign-off,
+`signoff run signoff/jewdac.toml`. CI (`.ci/run`) first draws the array (`make layout`) and signs it
+off alone (`signoff run signoff/array.toml`: drc, lvs, pex and its own rows), then runs `make test`,
+prints `signoff/pending` and its own elapsed time.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, and ngspice with the sky130A kit
-under `$PDK_ROOT`. Every locked row of the specification is in `signoff/jewdac.toml`; what is not
-met or not built yet is listed, with its reason and figure, in `signoff/pending`, which CI prints.
-The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+Every locked row of the specification is in `signoff/jewdac.toml`, which simulates the unit array from
+its extraction (capacitance only) and the other blocks from their schematics; the array's layout checks
+are in `signoff/array.toml`. What is not met or not built yet is listed, with its reason and figure, in
+`signoff/pending`, which CI prints. The last line of `signoff run` is the verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Documents: `doc/review.md` (the design review's findings and what covers each),
-`doc/design_review.rst` (cases of the second review that held), `doc/failures.md` (design
-failures met, cause and fix), `doc/notes_*.md` (block design notes with their figures).
+Documents, all in `doc/`: `review.md` (every review finding, F1 to F10, R1 to R7 and N1 to N5, and
+what covers it), `design_review.rst` (cases of the second review that held), `failures.md` (design
+failures met, cause and fix), `notes_*.md` (block design notes with their figures: V-to-I, array,
+layout, logic, dynamics), `full_sweep.md` (the 20 mismatch runs of the sweep), `img/` (the layout).

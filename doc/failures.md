@@ -56,8 +56,9 @@ accounts of entries 26 to 41 stand.
    28,022 iterations against 26,072 without, no gain. (l) Device bypass (`.options bypass=1`): a third less time an
    iteration, but more iterations and a failed gmin stepping; not used. (m) KLU: aborted after 14
    points. (n) At ff, 1.98 V, -40 C (R6, a scratch corner): 33 and 34 fall-backs in the first
-   7 minutes for both orders, 79 after 13 minutes with the element order; the budget of 5 minutes
-   is out of reach with these means.
+   7 minutes for both orders, 79 after 13 minutes with the element order; with the load node held
+   (o), the high-range sweep bench had not finished when its 30 minutes ran out (261 fall-backs).
+   The budget of 5 minutes is out of reach with these means.
    Where the element order and the downward sweep ran on one circuit, the codes both visited agree
    within 5e-7 LSB. Nothing of (h) to (m) is kept; no solver option is changed.
    (o) Kept: the load node held. With a source holding the 4 kOhm || 5 pF node at 4 kOhm x the
@@ -73,8 +74,10 @@ accounts of entries 26 to 41 stand.
    and keeps its mismatch: the passes agreed within 5e-6 LSB in 20 mismatch runs); the bound made the
    second pass and its reload (25 s) unnecessary. The 23 rct codes are measured with the node free, as
    one .dc over the codes in rct's order rather than 23 operating points from scratch (each about 5 s
-   of gmin stepping). The 60 s budget is still missed (the netlist load alone is 25 s, the 27 C trim
-   walk about 20 s); the budget and the fast, cold case stay on `signoff/pending` with these attempts.
+   of gmin stepping). At tt the sweep's .dc now takes 56.5 s in the high range and 79 s in the low
+   (three fall-backs), the whole bench about 2 minutes (netlist load 24 s, the 27 C trim walk 20 to
+   32 s); the low range still misses the 60 s budget, and the budget and the fast, cold case stay on
+   `signoff/pending` with these attempts.
 2. **A trim sweep of all 64 codes at code 255 cost 55,000 Newton iterations** (every point a
    gmin stepping). Fix: the 27 C trim in the deck benches is the walk of F8 (code 28, the code
    the geometric law predicts, then windows of three codes to the sign change): 2 to 3 short
