@@ -4,10 +4,10 @@
     python3 benches/rct_bench.py --range lo|hi      (run by signoff: needs SIGNOFF_HEADER, ...)
 
 At the untrimmed code 28 (where the product runs rct, before its trim), the session
-  1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged), in the
-     load node held as in benches/sweep.inc (jewdac_sim.held_sweep),
-  2. then solves the 23 rct codes one by one (an operating point each, MSB transitions first, the
-     load node free: the 4 kOhm || 5 pF model alone),
+  1. sweeps all 256 codes in one .dc of the code source (reltol 1e-6, every point converged), with
+     the load node held as in benches/sweep.inc (jewdac_sim.held_sweep),
+  2. then measures the 23 rct codes with the load node free (the 4 kOhm || 5 pF model alone), in
+     one .dc that walks them in rct's order, MSB transitions first (jewdac_sim.rct_measurement),
 and both are written as measurement files with corner, range, trim and seed in their headers and
 read back through rct's checks (F7). The 23 shared codes must agree within 0.01 LSB, or the bench
 fails before any figure. Then rct rebuilds all 256 codes from its 23 and the figure is
@@ -36,7 +36,7 @@ def main():
     try:
         # 1. the full sweep, downward, with the load node held as in benches/sweep.inc
         sweep, hold_error = js.held_sweep(s, rng, f"sweep_{rng}")
-        # 2. the 23 rct codes, one operating point each, MSB transitions first, the load node free
+        # 2. the 23 rct codes in one .dc walk, MSB transitions first, the load node free
         red = js.rct_measurement(s, rng)
     finally:
         s.close()
