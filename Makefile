@@ -1,6 +1,6 @@
 # jewdac: `make` alone lists the targets. The main ones:
 #   make sim | rct | trim [CORNER=tt|ss|ff|<corner>] [RANGE=lo|hi], make full-sweep, make test,
-#   make layout, make pex.
+#   make layout, make pex, make model, make rtl-bench, make flow, make datasheet.
 # ss and ff stand for the configuration's corners ss_cold and ff_hot.
 CONFIG ?= signoff/jewdac.toml
 CORNER ?= tt
@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 
 .DEFAULT_GOAL := help
-.PHONY: help sim rct trim full-sweep test pytest signoff layout pex model datasheet check-range check-corner
+.PHONY: help sim rct trim full-sweep test pytest signoff layout pex model rtl-bench flow flow-bench datasheet check-range check-corner
 
 help:
 	@echo "jewdac: make TARGET [CORNER=tt|ss|ff|ss_cold|ss_hot|ff_hot] [RANGE=lo|hi]"
@@ -23,7 +23,11 @@ help:
 	@echo "  layout      draws the unit array (build/layout/jewdac_array.gds), prints area, vdd drop, gradients"
 	@echo "  pex         capacitance-only extraction of the drawn array (build/extracted/jewdac_array.spice)"
 	@echo "  test        the Python tests, then the sign-off (signoff run signoff/jewdac.toml)"
-	@echo "  model, datasheet: not built yet (see signoff/pending)"
+	@echo "  model       compiles the Verilog-A model (model/jewdac.va) with OpenVAF: build/model/jewdac.osdi"
+	@echo "  rtl-bench   the controller's Icarus bench (rtl/tb_jewdac_ctrl.sv) against its reference model"
+	@echo "  flow        the controller's OpenROAD flow on sky130hd, RTL to GDS (build/flow); flow-bench"
+	@echo "              runs it from scratch with the KLayout DRC and prints slacks, violations, unrouted nets"
+	@echo "  datasheet   doc/datasheet.md and doc/img/ds_*.png from the last sign-off run (build/signoff/jewdac)"
 	@exit 2
 
 check-range:
@@ -88,8 +92,33 @@ build/layout/jewdac_array.gds: layout/array.tcl scripts/gen_array.py
 pex: build/layout/jewdac_array.gds
 	signoff extract signoff/array.toml
 
-model:
-	@echo "make model: not built yet (the Verilog-A model is stage 3; see signoff/pending)"; exit 1
+# The behavioural model: model/jewdac.va compiled by OpenVAF into build/model/jewdac.osdi (load it in
+# ngspice with `pre_osdi build/model/jewdac.osdi`; the model bench compiles its own copy in its run folder).
+OPENVAF ?= openvaf
+model: build/model/jewdac.osdi
 
+build/model/jewdac.osdi: model/jewdac.va
+	@command -v $(OPENVAF) >/dev/null 2>&1 || { echo "make model: OpenVAF ($(OPENVAF)) is not on PATH: it compiles model/jewdac.va"; exit 1; }
+	@mkdir -p build/model
+	$(OPENVAF) model/jewdac.va -o $@
+	@echo "make model: wrote $@"
+
+# The controller's OpenROAD flow on sky130hd (flow/config.mk): RTL to GDS under build/flow, 3 threads.
+# make flow-bench runs it from scratch with the KLayout DRC and prints its figures (the sign-off's
+# bench "flow"). The flow's own `make lvs` fails as installed on sky130hd (see flow/config.mk).
+FLOW_HOME ?= /opt/orfs/flow
+ORFS = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
+flow:
+	$(ORFS)
+
+flow-bench:
+	$(PYTHON) flow/flow_bench.py --dir build/flow
+
+# The controller's Icarus bench against its reference model (prints rtl_failures).
+rtl-bench:
+	$(PYTHON) benches/rtl_bench.py
+
+# The datasheet: doc/datasheet.md and doc/img/ds_*.png from the last sign-off run (build/signoff/jewdac:
+# spec/values.csv, report.json and the benches' curve files); fails with a message where there is none.
 datasheet:
-	@echo "make datasheet: not built yet (stage 3; see signoff/pending)"; exit 1
+	$(PYTHON) scripts/datasheet.py --run . -o doc/datasheet.md --img doc/img

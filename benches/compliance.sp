@@ -28,6 +28,9 @@ if n lt 15
   echo "compliance: only $&n of 15 output voltages converged"
   quit 1
 end
+* The curve for the datasheet, in the run's folder: columns hold voltage, output current (A), hold
+* voltage, load-node voltage (V).
+wrdata compliance_iv.txt iout v(outl)
 let delta_lsb = vecmax(abs(iout - iout[0])) / (64e-6/255)
 let ifs0_ua = iout[0] * 1e6
 echo "ifs0_ua = $&ifs0_ua"

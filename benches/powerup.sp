@@ -11,7 +11,8 @@ jewdac powerup: start-up of the whole DAC from a supply ramp, code 255, low rang
 * 0.5 LSB (nominal low-range LSB) of its operating point at the full supply; the run fails if the
 * output is outside that band anywhere in the last 200 ns of the 60 us after the ramp.
 * Figures: powerup_us, powerup_peak_pct (the largest output current during start-up, in % of the
-* operating point); the 27 C trim code trim_lo.
+* operating point); the 27 C trim code trim_lo; then the same ramp at code 0 (the controller's reset
+* code): powerup_peak0_lsb, the largest output current on the way up, and powerup_end0_lsb at the end.
 .param rng_sel = 0
 vcode code 0 255
 * Gear integration: trapezoidal rings on the charge of the large gates and leaves a standing
@@ -56,5 +57,13 @@ let powerup_peak_pct = vecmax(v(outl)) / 4000 / k_ifin * 100
 echo "end_lsb = $&end_lsb"
 echo "powerup_us = $&powerup_us"
 echo "powerup_peak_pct = $&powerup_peak_pct"
+* ---- The same power-up at code 0, the controller's reset code (rtl/jewdac_ctrl.sv): every element
+* steered to dump. The figure is the largest current that reaches the sensor on the way up, in LSB.
+alter vcode dc = 0
+tran 1n 61u 0 40n
+let powerup_peak0_lsb = vecmax(v(outl)) / 4000 / (16e-6 / 255)
+let powerup_end0_lsb = v(outl)[length(v(outl)) - 1] / 4000 / (16e-6 / 255)
+echo "powerup_peak0_lsb = $&powerup_peak0_lsb"
+echo "powerup_end0_lsb = $&powerup_end0_lsb"
 .endc
 .end

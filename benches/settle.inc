@@ -57,6 +57,21 @@ let glitch_pvs = garea[nend] * 1e12
 let glitch_signed_pvs = gsign[nend] * 1e12
 let glitch_charge_fc = (gsign[nend] / 4000 + 5e-12 * (gdev[nend] - gdev[0])) * 1e15
 let glitch_step_pvs = sarea[nend] * 1e12
+* The step for the datasheet (settle_step.txt in the run's folder), from 180 ns to 400 ns: columns
+* time (s), output current less I128 (LSB), time, the ideal response less I128 (LSB). Written from a
+* plot of its own (wrdata pairs every vector with its plot's scale); the transient's plot is restored.
+let ds_dev = (v(outl) / 4000 - k_i128) / lsbnom
+let ds_ideal = (videal / 4000 - k_i128) / lsbnom
+let ds_n0 = floor(mean(time lt 180e-9) * length(time) + 0.5)
+let ds_n1 = floor(mean(time le 400e-9) * length(time) + 0.5) - 1
+set ds_tran = $curplot
+setplot new
+let ds_time = {$ds_tran}.time[{$ds_tran}.ds_n0,{$ds_tran}.ds_n1]
+let ds_out = {$ds_tran}.ds_dev[{$ds_tran}.ds_n0,{$ds_tran}.ds_n1]
+let ds_ref = {$ds_tran}.ds_ideal[{$ds_tran}.ds_n0,{$ds_tran}.ds_n1]
+setscale ds_time
+wrdata settle_step.txt ds_out ds_ref
+setplot $ds_tran
 set band_what = "code 127 to 128"
 set band_t0 = 200.1e-9
 set band_t1 = 2.7e-6

@@ -1,6 +1,7 @@
 * The 256-code DC sweep (shared by sweep_lo and sweep_hi): one .dc of the code source on one loaded
 * circuit, every point must converge. Prints the specification's DNL and endpoint INL, I(0) and I(255),
-* and refuses a DAC that does not work (F2): I(255) within 25 % of nominal, I(0) below 0.5 LSB.
+* and the two figures of F2 (whether the DAC works at all: |I(0)| in LSB, I(255)'s error in % of nominal),
+* which the configuration's rows f2_* bound (below 0.5 LSB, within 25 %).
 * The sweep runs from code 255 down to 0: the same points, and on this circuit fewer Newton iterations
 * than the upward sweep. Vectors are therefore ordered 255 .. 0: index j is code 255 - j.
 * The load node is held on the nominal straight line during the sweep (benches/load_hold.inc); the
@@ -63,19 +64,15 @@ let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let i0_na = izero * 1e9
 let ifs_ua = ifs * 1e6
-let i0_lsb = izero / lsbnom
-let fs_rel = ifs / $fsnom
+let i0_lsb = abs(izero) / lsbnom
+let fs_err_pct = (ifs / $fsnom - 1) * 100
 echo "i0_na = $&i0_na"
 echo "ifs_ua = $&ifs_ua"
 echo "trim_code = $trimk"
-if i0_lsb gt 0.5
-  echo "sweep: the DAC does not work: I(0) = $&i0_na nA is above 0.5 LSB (F2)"
-  quit 1
-end
-if abs(fs_rel - 1) gt 0.25
-  echo "sweep: the DAC does not work: I(255) = $&ifs_ua uA is not within 25 % of nominal (F2)"
-  quit 1
-end
+* whether the DAC works at all (F2) is judged by its own rows on these two figures: I(0) below
+* 0.5 LSB, I(255) within 25 % of nominal; the linearity figures are printed in every case
+echo "i0_lsb = $&i0_lsb"
+echo "fs_err_pct = $&fs_err_pct"
 echo "dnl_lsb = $&dnl_lsb"
 echo "inl_lsb = $&inl_lsb"
 .endc

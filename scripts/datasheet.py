@@ -1,0 +1,1138 @@
+"""Writes jewdac's datasheet (Markdown) and its plots (PNG) from a sign-off run.
+
+    python3 scripts/datasheet.py --run ROOT -o doc/datasheet.md --img doc/img      (make datasheet)
+
+ROOT is the project root of the checkout in which `signoff run signoff/jewdac.toml` ran (`.` for this
+one). Read from it, each at the time of generation:
+  - the configuration (signoff/jewdac.toml and the limits file it includes): rows, limits, units;
+  - the sign-off run folder build/signoff/jewdac/: report.json (verdict, the sha256 of every input)
+    and spec/values.csv (every row's figure at every corner and mismatch run), or spec/values.csv
+    in ROOT where the run left it there;
+  - the benches' own output files in the run folders build/signoff/jewdac/spec/BENCH/POINT/:
+    sweep_currents.txt (sweep_lo, sweep_hi), compliance_iv.txt (compliance), settle_step.txt
+    (settle_lo, settle_hi), trim_walk.txt (trim_lo, trim_hi), trim_law_lo.txt and trim_law_hi.txt
+    (trim_law), and the fs_supply runs' logs;
+  - signoff/pending (the open items), cells/jewdac.spice (the pins), build/layout/jewdac_array.geom
+    (the drawn array's bounding box, written by `make layout`) and the git commit of ROOT.
+A figure that values.csv lacks is printed as "not in this run"; a curve whose bench file is missing is
+named as missing in the datasheet and drawn from what exists; a ds_*.png in the plot folder that
+this run cannot make is removed. A missing or unreadable run folder,
+report.json, values.csv or configuration, an unparsed line, or a sweep file that disagrees with the
+figure the sign-off recorded for it is an error: the script prints why and exits 1.
+"""
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+from rct import core  # noqa: E402
+
+PROG = "scripts/datasheet.py"
+CONFIG = "signoff/jewdac.toml"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NOT_IN_RUN = "not in this run"
+
+
+class DatasheetError(Exception):
+    """Anything that stops the datasheet from being written truthfully."""
+
+
+# ---- the rows, as the datasheet groups them ---------------------------------------------------
+# (row name, parameter, trim state). A row of the configuration that is not listed here is printed
+# under "Other rows"; a row listed here that the configuration lacks is printed as not in this run.
+AFTER = "after trim (27 C)"
+BEFORE = "before trim (code 28)"
+SECTIONS = [
+    ("Static linearity", [
+        ("dnl_lo", "DNL, low range, worst of 255 transitions", AFTER),
+        ("dnl_hi", "DNL, high range, worst of 255 transitions", AFTER),
+        ("inl_lo", "endpoint INL, low range, worst |INL|", AFTER),
+        ("inl_hi", "endpoint INL, high range, worst |INL|", AFTER),
+        ("inl_lo_stretch", "endpoint INL, low range (stretch limit)", AFTER),
+        ("inl_lo_corners", "endpoint INL, low range, nominal devices", AFTER),
+        ("inl_hi_corners", "endpoint INL, high range, nominal devices", AFTER),
+        ("function_lo_dnl", "DNL, low range, nominal devices", AFTER),
+        ("function_hi_dnl", "DNL, high range, nominal devices", AFTER),
+        ("function_lo", "endpoint INL, low range, nominal devices (working-DAC check)", AFTER),
+        ("function_hi", "endpoint INL, high range, nominal devices (working-DAC check)", AFTER),
+    ]),
+    ("Full scale, trim, drift and supply", [
+        ("untrimmed_lo", "full-scale error, low range", BEFORE),
+        ("untrimmed_hi", "full-scale error, high range", BEFORE),
+        ("fs_trim_lo", "full-scale error, low range", "after trim (27 C)"),
+        ("fs_trim_hi", "full-scale error, high range", "after trim (27 C)"),
+        ("compliance_fs27", "full-scale error, high range, in the compliance run", AFTER),
+        ("f2_fs_lo", "full-scale error in the 256-code sweep, low range, nominal devices", AFTER),
+        ("f2_fs_hi", "full-scale error in the 256-code sweep, high range, nominal devices", AFTER),
+        ("f2_fs_lo_mc", "full-scale error in the 256-code sweep, low range, mismatch runs", AFTER),
+        ("f2_fs_hi_mc", "full-scale error in the 256-code sweep, high range, mismatch runs", AFTER),
+        ("f2_i0_lo", "zero-code current |I(0)| (offset), low range, nominal devices", AFTER),
+        ("f2_i0_hi", "zero-code current |I(0)| (offset), high range, nominal devices", AFTER),
+        ("f2_i0_lo_mc", "zero-code current |I(0)| (offset), low range, mismatch runs", AFTER),
+        ("f2_i0_hi_mc", "zero-code current |I(0)| (offset), high range, mismatch runs", AFTER),
+        ("trim_span_lo", "trim search out of span, low range (1 = out of span)", "the trim search"),
+        ("trim_span_hi", "trim search out of span, high range (1 = out of span)", "the trim search"),
+        ("trim_law", "worst step of full scale between neighbouring trim codes, against the geometric "
+         "design step, both ranges, code 255", "all 64 trim codes"),
+        ("drift_lo", "full-scale drift, low range: largest move at -40 C or 85 C from 27 C",
+         "after trim (27 C code kept)"),
+        ("drift_hi", "full-scale drift, high range: largest move at -40 C or 85 C from 27 C",
+         "after trim (27 C code kept)"),
+        ("fs_supply_lo", "full-scale move at 1.62 V or 1.98 V from 1.80 V, low range",
+         "after one trim at 1.80 V, 27 C"),
+        ("fs_supply_hi", "full-scale move at 1.62 V or 1.98 V from 1.80 V, high range",
+         "after one trim at 1.80 V, 27 C"),
+        ("fs_supply_coef_lo", "full-scale supply coefficient, low range", "after one trim at 1.80 V, 27 C"),
+        ("fs_supply_coef_hi", "full-scale supply coefficient, high range", "after one trim at 1.80 V, 27 C"),
+    ]),
+    ("Output compliance and headroom", [
+        ("compliance_hi", "output current move, code 255, high range, output 0 to 0.7 V", AFTER),
+        ("stack_margin", "smallest VSD - VDsat of units and cascodes, code 255, out at 0.7 V",
+         "trim codes 0 and 63"),
+        ("ref_margin", "smallest VDS - VDsat in the reference branch", "trim codes 0 and 63"),
+        ("opamp_headroom", "VDD - V(op-amp output) of the V-to-I, smallest", "trim codes 0 and 63"),
+    ]),
+    ("Code step (127 to 128)", [
+        ("settle_lo", "settling to 0.5 LSB, low range", AFTER),
+        ("settle_hi", "settling to 0.5 LSB, high range", AFTER),
+        ("glitch_lo", "glitch area beyond the load's own response, low range", AFTER),
+        ("glitch_hi", "glitch area beyond the load's own response, high range", AFTER),
+        ("glitch_charge_lo", "glitch charge beyond an ideal current step (signed), low range", AFTER),
+        ("glitch_charge_hi", "glitch charge beyond an ideal current step (signed), high range", AFTER),
+    ]),
+    ("Mode changes and power-up (design review R2)", [
+        ("range_settle_hilo", "range change high to low, code 255, to 0.5 LSB", "27 C codes of each range"),
+        ("range_settle_lohi", "range change low to high, code 255, to 0.5 LSB", "27 C codes of each range"),
+        ("trim_settle_1", "one-code trim step, code 255, low range, to 0.5 LSB (slower direction)",
+         "trim 28 to 29 and back"),
+        ("trim_settle_32", "32-code trim step 60 to 28, code 255, low range, to 0.5 LSB", "trim 60 to 28"),
+        ("powerup_settle", "power-up: 1 us supply ramp to settled within 0.5 LSB, code 255, low range",
+         AFTER),
+        ("powerup_peak", "power-up: largest output current on the way up, in % of its operating point (code 255)",
+         AFTER),
+        ("powerup_peak_code0", "power-up at code 0 (the controller's reset code): largest output current, "
+         "in low-range LSB", AFTER),
+        ("startup", "iref 20 us after a 1 us or 100 us supply ramp, V-to-I alone, error",
+         "trim codes 0 and 63"),
+    ]),
+    ("Reference input", [
+        ("vref_rin", "input resistance of the vref pin", BEFORE),
+        ("vref_rs_gain", "full-scale change with the reference's source resistance, per kOhm", BEFORE),
+    ]),
+    ("Supply power", [
+        ("power", "static supply power less VDD x the array current (worse range)", AFTER),
+    ]),
+    ("Reduced-code test (rct) against the full sweep", [
+        ("rct_lo", "largest |INL by rct - INL of the full sweep|, low range", BEFORE),
+        ("rct_hi", "largest |INL by rct - INL of the full sweep|, high range", BEFORE),
+        ("rct_lo_mc", "as rct_lo, mismatch runs", BEFORE),
+        ("rct_hi_mc", "as rct_hi, mismatch runs", BEFORE),
+    ]),
+    ("Behavioural model against the transistors", [
+        ("model_lo", "largest |model INL - transistor INL|, low range", BEFORE),
+        ("model_hi", "largest |model INL - transistor INL|, high range", BEFORE),
+        ("model_lo_mc", "as model_lo, mismatch runs", BEFORE),
+        ("model_hi_mc", "as model_hi, mismatch runs", BEFORE),
+    ]),
+    ("Controller (synthesised logic on sky130hd)", [
+        ("rtl_failures", "controller bench failures against its reference model (Icarus)", "no trim"),
+        ("flow_setup_slack", "worst setup slack of the routed controller at 10 MHz", "no trim"),
+        ("flow_hold_slack", "worst hold slack of the routed controller", "no trim"),
+        ("flow_drc", "router design-rule violations left in the routed controller", "no trim"),
+        ("flow_klayout_drc", "KLayout DRC violations of the controller's GDS (the flow's deck)", "no trim"),
+        ("flow_unrouted", "unrouted signal nets of the routed controller", "no trim"),
+        ("flow_cells", "standard cells of the routed controller", "no trim"),
+        ("flow_core_area", "core area of the controller's die", "no trim"),
+    ]),
+    ("Internal checks (design review findings)", [
+        ("loop_pm", "phase margin, V-to-I main loop and mirror regulator, smallest", "trim codes 0, 28, 63"),
+        ("unit_sigma_lo", "unit current mismatch sigma(I)/I, 64 units on the low range's vbp", "no trim"),
+        ("unit_sigma_hi", "unit current mismatch sigma(I)/I, 64 units on the high range's vbp", "no trim"),
+        ("logic_errors", "decoder and driver outputs off their logic level, 256 codes", "no trim"),
+        ("driver_crossing", "sw / swb crossing, share of vdd (make before break)", "no trim"),
+    ]),
+]
+
+# The top cell's pins, as cells/jewdac.spice orders them (checked against it at every run).
+PINS = [
+    ("vdd", "supply", "1.62 to 1.98 V", "supply of every block; the logic inputs swing 0 to vdd"),
+    ("vss", "ground", "0 V", "ground"),
+    ("vref", "analog in", "0.400 V", "reference voltage; the benches drive it through 10 kOhm (the specified source resistance)"),
+    ("rng", "logic in", "0 / vdd", "range select: high = 64 uA full scale, low = 16 uA"),
+    ("t5 .. t0", "logic in", "0 / vdd", "6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code"),
+    ("d7 .. d0", "logic in", "0 / vdd", "data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones"),
+    ("out", "analog out", "0 to 0.7 V (compliance row)", "output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF)"),
+    ("dump", "analog out", "held at 0 V by the benches", "takes the current of the elements that are off; tie to ground"),
+]
+PIN_ORDER = ["vdd", "vss", "vref", "rng", "t5", "t4", "t3", "t2", "t1", "t0",
+             "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "out", "dump"]
+
+# Benches that simulate no SPICE: the controller's RTL bench and its flow.
+LOGIC_SOURCES = {"rtl_bench": "R", "flow": "L"}
+
+SOURCE_WORDS = {
+    "extraction": "unit array from its capacitance-only extraction, the other blocks from their schematics",
+    "schematic": "schematics only (the bench holds no unit array)",
+    "model": "the Verilog-A model against the transistor DAC (array extracted, other blocks schematic)",
+}
+
+
+# ---- reading the run ------------------------------------------------------------------------
+def fail(msg):
+    raise DatasheetError(msg)
+
+
+def load_config(root, rel):
+    path = root / rel
+    if not path.is_file():
+        fail(f"no configuration {path}")
+    try:
+        top = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        fail(f"{path}: {exc}")
+    parts = [top]
+    inc = top.get("include")
+    for name in ([inc] if isinstance(inc, str) else inc or []):
+        ipath = root / name
+        if not ipath.is_file():
+            fail(f"{path} includes {name}, which is missing")
+        try:
+            parts.append(tomllib.loads(ipath.read_text()))
+        except tomllib.TOMLDecodeError as exc:
+            fail(f"{ipath}: {exc}")
+    rows, benches, corners, cells = {}, {}, [], {}
+    # the limits file's rows first (the specification's order), then the project's own
+    for part in parts[1:] + parts[:1]:
+        for row in part.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                fail(f"a [[spec]] entry without name or figure in {path} or its include")
+            rows[row["name"]] = row
+        for bench in part.get("bench", []):
+            benches[bench["name"]] = bench
+        corners += part.get("corner", [])
+        for cell in part.get("cell", []):
+            cells[cell["name"]] = cell
+    name = top.get("name", path.stem)
+    return {"path": path, "name": name, "rows": rows, "benches": benches, "corners": corners,
+            "cells": cells}
+
+
+def run_folder(root, name):
+    """The sign-off output folder: ROOT/build/signoff/NAME, or ROOT itself if it is one."""
+    for cand in (root / "build" / "signoff" / name, root):
+        if (cand / ".signoff").exists() and (cand / "spec").is_dir():
+            return cand
+    fail(f"no sign-off run folder under {root} (looked for build/signoff/{name}/ with its spec/ "
+         f"folder): run `signoff run {CONFIG}` first")
+
+
+def values_file(root, out):
+    for cand in (out / "spec" / "values.csv", root / "spec" / "values.csv"):
+        if cand.is_file():
+            return cand
+    fail(f"no spec/values.csv in {out} or {root}: the sign-off run has not finished, or did not run")
+
+
+def read_values(path, rows):
+    """{row: [(where, value, netlist)]} from values.csv; an unparsed line or an unknown row is an error."""
+    found = {}
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        fail(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(VALUES_HEADER)}")
+    for n, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            fail(f"{path}, line {n}: unparsed line {line!r}")
+        row, where, value, unit, netlist = line
+        try:
+            number = float(value)
+        except ValueError:
+            fail(f"{path}, line {n}: unparsed value {value!r}")
+        if not math.isfinite(number):
+            fail(f"{path}, line {n}: value {value!r} is not a finite number")
+        if row not in rows:
+            fail(f"{path}, line {n}: row {row!r} is not in the configuration (another run's file?)")
+        if unit != rows[row].get("unit", ""):
+            fail(f"{path}, line {n}: row {row} in {unit!r}, the configuration says {rows[row].get('unit')!r}")
+        found.setdefault(row, []).append((where, number, netlist))
+    return found
+
+
+def read_report(out):
+    path = out / "report.json"
+    if not path.is_file():
+        fail(f"no report.json in {out}: the sign-off run has not finished, or did not run")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        fail(f"{path}: {exc}")
+    for key in ("verdict", "version", "inputs"):
+        if key not in report:
+            fail(f"{path}: no {key!r}")
+    report["_date"] = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return report
+
+
+def git(root, *args):
+    try:
+        res = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        fail("git is not on this machine: the datasheet must name the run's commit")
+    if res.returncode != 0:
+        fail(f"git {' '.join(args)} in {root}: {res.stderr.strip() or 'failed'}")
+    return res.stdout.strip()
+
+
+def provenance(root, report):
+    """The commit of ROOT, and how the run's inputs (report.json's sha256 of each) stand against it:
+    committed files that differ from the commit, and files outside the commit (built ones, such as
+    the array's GDS) that differ from what is on disk now."""
+    commit = git(root, "rev-parse", "HEAD")
+    date = git(root, "show", "-s", "--format=%cd", "--date=format:%Y-%m-%d %H:%M %z", "HEAD")
+    tracked = set(git(root, "ls-tree", "-r", "--name-only", "HEAD").splitlines())
+    differ, built, changed = [], [], []
+    for rel, digest in sorted(report["inputs"].items()):
+        if rel in tracked:
+            blob = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{rel}"], capture_output=True)
+            if blob.returncode != 0 or hashlib.sha256(blob.stdout).hexdigest() != digest:
+                differ.append(rel)
+        else:
+            built.append(rel)
+            path = root / rel
+            if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+                changed.append(rel)
+    return {"commit": commit, "date": date, "differ": differ, "built": built, "changed": changed,
+            "checked": len(report["inputs"])}
+
+
+def sanitize(where):
+    """signoff's folder name for a run point ("tt sample 3" -> tt_sample_3)."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def parse_where(where):
+    """(corner, sample or None, rest) of a values.csv 'where'."""
+    parts = where.split()
+    corner, sample, rest = parts[0], None, []
+    i = 1
+    while i < len(parts):
+        if parts[i] == "sample" and i + 1 < len(parts):
+            sample = int(parts[i + 1])
+            i += 2
+        else:
+            rest.append(parts[i])
+            i += 1
+    return corner, sample, " ".join(rest)
+
+
+def number_rows(path, ncols):
+    rows = []
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            vals = [float(x) for x in line.split()]
+        except ValueError:
+            fail(f"{path}, line {n}: unparsed line {line!r}")
+        if len(vals) != ncols:
+            fail(f"{path}, line {n}: {len(vals)} columns, {ncols} expected")
+        rows.append(vals)
+    if not rows:
+        fail(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_sweep(path):
+    """sweep_currents.txt (columns: sweep, code, sweep, current in A) -> 256 currents by code."""
+    data = number_rows(path, 4)
+    codes = np.rint(data[:, 1]).astype(int)
+    if sorted(codes.tolist()) != list(range(core.NCODES)):
+        fail(f"{path}: the codes are not 0..255 once each")
+    out = np.empty(core.NCODES)
+    out[codes] = data[:, 3]
+    return out
+
+
+# ---- what each bench simulated --------------------------------------------------------------
+def bench_source(cfg, out, bench):
+    """'extraction', 'schematic' or 'model' for a bench, from its run folders: the folder's cells.spice
+    says whether the unit array came from its extraction, and the bench's deck (run.sp) or its command
+    (its cell list) whether the circuit holds the array."""
+    if bench.startswith("model"):
+        return "model"
+    if bench in LOGIC_SOURCES:
+        return bench
+    folders = sorted(p for p in (out / "spec" / bench).glob("*") if p.is_dir())
+    if not folders:
+        return None
+    f = folders[0]
+    cells_text = (f / "cells.spice").read_text() if (f / "cells.spice").is_file() else ""
+    extracted = "jewdac_array, extracted" in cells_text
+    entry = cfg["benches"].get(bench, {})
+    if "command" in entry:
+        holds = "jewdac_array" in entry.get("cell", [])
+    else:
+        deck = (f / "run.sp").read_text() if (f / "run.sp").is_file() else ""
+        holds = bool(re.search(r"^\s*x\S*\s[^\n]*\bjewdac_array\s*$", deck, re.M | re.I))
+    return "extraction" if (holds and extracted) else "schematic"
+
+
+# ---- formatting -----------------------------------------------------------------------------
+def fmt(v):
+    if v is None:
+        return ""
+    if v == 0:
+        return "0"
+    a = abs(v)
+    if 1e-3 <= a < 1e5:
+        digits = max(0, 3 - int(math.floor(math.log10(a))))
+        s = f"{v:.{digits}f}"
+        return s
+    m, e = f"{v:.3e}".split("e")
+    return f"{m}e{int(e)}"
+
+
+def limit_words(row):
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}"
+    if hi is not None:
+        return f"<= {hi:g}"
+    if lo is not None:
+        return f">= {lo:g}"
+    return "reported"
+
+
+def cell(text):
+    """Text for a Markdown table cell."""
+    return str(text).replace("|", "\\|")
+
+
+def state(row, values):
+    if not values:
+        return NOT_IN_RUN
+    lo, hi = row.get("min"), row.get("max")
+    if lo is None and hi is None:
+        return "reported"
+    ok = all((lo is None or v >= lo) and (hi is None or v <= hi) for _, v, _ in values)
+    words = "met" if ok else "NOT MET"
+    return words + (" (stretch)" if row.get("stretch") else "")
+
+
+def conditions(values):
+    corners, samples, rests = [], set(), set()
+    for where, _, _ in values:
+        c, s, rest = parse_where(where)
+        if c not in corners:
+            corners.append(c)
+        if s is not None:
+            samples.add(s)
+        if rest:
+            rests.add(rest)
+    text = ", ".join(corners)
+    if samples:
+        text = f"{len(samples)} mismatch runs, {text}"
+    if rests:
+        text += " (" + "; ".join(sorted(rests)).replace("temp=", "") + (" C)" if all(r.startswith("temp=") for r in rests) else ")")
+    return text
+
+
+def typical(values):
+    tt = [v for w, v, _ in values if parse_where(w)[0] == "tt" and parse_where(w)[1] is None]
+    if tt:
+        return tt[0], ""
+    samples = [v for w, v, _ in values if parse_where(w)[1] is not None]
+    if samples:
+        return float(np.median(samples)), " (median)"
+    return None, ""
+
+
+# ---- the document -----------------------------------------------------------------------------
+class Sheet:
+    def __init__(self, args):
+        self.args = args
+        self.root = Path(args.run).resolve()
+        if not self.root.is_dir():
+            fail(f"the run folder {args.run} does not exist")
+        self.cfg = load_config(self.root, args.config)
+        self.out = run_folder(self.root, self.cfg["name"])
+        self.report = read_report(self.out)
+        self.values_path = values_file(self.root, self.out)
+        self.values = read_values(self.values_path, self.cfg["rows"])
+        self.prov = provenance(self.root, self.report)
+        self.md_path = Path(args.output).resolve()
+        self.img = Path(args.img).resolve()
+        self.lines = []
+        self.missing = []       # curves or figures that the run lacks, for the summary
+        self.lacking = {}       # (bench, file) -> run folders without that file
+        self.sources = {}
+
+    # helpers
+    def w(self, *lines):
+        self.lines.extend(lines)
+
+    def shown(self, path):
+        """A path of the run as the command line named the run's root (--run)."""
+        rel = Path(path).resolve().relative_to(self.root)
+        return str(Path(self.args.run) / rel) if self.args.run not in (".", "./") else str(rel)
+
+    def rel(self, path):
+        return os.path.relpath(path, self.md_path.parent)
+
+    def source(self, bench):
+        if bench not in self.sources:
+            self.sources[bench] = bench_source(self.cfg, self.out, bench)
+        return self.sources[bench]
+
+    def lack(self, bench, name, folder):
+        """A bench output file that a run folder lacks, gathered by bench and file for the summary."""
+        self.lacking.setdefault((bench, name), []).append(folder)
+
+    def corner_order(self, folder):
+        """Sort key of a run folder: the configuration's corner order, then the name."""
+        names = [c["name"] for c in self.cfg["corners"]]
+        first = next((i for i, n in enumerate(names) if folder == n or folder.startswith(n + "_")), len(names))
+        return (first, folder)
+
+    def points(self, name):
+        return self.values.get(name, [])
+
+    def figure(self, name):
+        """(least, typical, greatest) of a row, or None when the run lacks it."""
+        vals = self.points(name)
+        if not vals:
+            return None
+        nums = [v for _, v, _ in vals]
+        typ, _ = typical(vals)
+        return min(nums), typ, max(nums)
+
+    def worst(self, name):
+        """The row's worst value over its points, by its limits (greatest where it has none)."""
+        vals = self.points(name)
+        if not vals:
+            return None
+        row = self.cfg["rows"][name]
+        if row.get("min") is not None and row.get("max") is None:
+            return min(vals, key=lambda x: x[1])
+        if row.get("min") is not None and row.get("max") is not None:
+            mid = (row["min"] + row["max"]) / 2
+            return max(vals, key=lambda x: abs(x[1] - mid))
+        return max(vals, key=lambda x: x[1])
+
+    def say(self, name, digits=None, scale=1.0):
+        """A row's worst figure in words, or 'not in this run'."""
+        wv = self.worst(name)
+        if wv is None:
+            return NOT_IN_RUN
+        unit = self.cfg["rows"][name].get("unit", "")
+        return f"{fmt(wv[1] * scale)} {unit} ({wv[0]})"
+
+    def span(self, name):
+        f = self.figure(name)
+        if f is None:
+            return NOT_IN_RUN
+        unit = self.cfg["rows"][name].get("unit", "")
+        if f[0] == f[2]:
+            return f"{fmt(f[0])} {unit} ({self.points(name)[0][0]})"
+        return f"{fmt(f[0])} to {fmt(f[2])} {unit}"
+
+    # sections
+    def header(self):
+        cmd = "python3 " + PROG + " " + shlex.join(self.args.argv)
+        p = self.prov
+        rpt = self.report
+        self.w("# jewdac datasheet", "",
+               f"Generated by `{PROG}` (`{cmd}`); do not edit by hand.  ",
+               f"From the sign-off run in `{self.shown(self.out)}` (`signoff run {self.args.config}`, signoff "
+               f"{rpt['version']}; report.json written {rpt['_date']:%Y-%m-%d %H:%M} UTC, verdict "
+               f"SIGNOFF {rpt['verdict']}) of the checkout at commit {p['commit'][:12]} "
+               f"({p['date']}).  ",
+               f"Figures: `{self.shown(self.values_path)}`; curves: the benches' own files in the run's "
+               f"folders; open items: `signoff/pending` as it stood at generation.")
+        def some(names):
+            return ", ".join(names[:8]) + (f" and {len(names) - 8} more" if len(names) > 8 else "")
+        n_committed = p["checked"] - len(p["built"])
+        if p["differ"]:
+            self.w("", f"**The run's inputs are not all the committed files**: of the {n_committed} committed "
+                   f"input files whose sha256 report.json records, these differ from commit "
+                   f"{p['commit'][:12]}: {some(p['differ'])}. The figures are the run's, of the files it read.")
+        else:
+            self.w("", f"Each of the {n_committed} committed input files whose sha256 report.json records is "
+                   f"the file of commit {p['commit'][:12]}.")
+        if p["built"]:
+            words = (f"these have changed since: {some(p['changed'])}" if p["changed"]
+                     else "each is on disk as the run read it")
+            self.w(f"Inputs built, not committed: {some(p['built'])}; {words}.")
+        self.w("")
+
+    def intro(self):
+        self.w("## What it is", "",
+               "jewdac is an 8-bit segmented current-steering DAC for exciting resistive sensors, on SKY130 "
+               "(sky130A, 1.8 V devices). It sources 0 to 16 uA (low range) or 0 to 64 uA (high range) in "
+               "256 steps into a sensor modelled as 4 kOhm || 5 pF, from a 0.400 V reference. 255 unit PMOS "
+               "current sources in a common-centroid array are steered to `out` or to `dump` by 12 cascoded "
+               "switch cells: 5 binary elements (1 to 16 units) for d4..d0 and 7 unary elements of 32 units "
+               "for d7..d5 through a 3-to-7 thermometer decoder. A V-to-I converter (two-stage Miller op-amp, "
+               "NMOS follower, res_high_po ladder) sets the reference current with a 6-bit geometric gain trim "
+               "of +-20 %, set for each range from a reduced-code linearity measurement (rct): 23 codes, one "
+               "transition per element, from which DNL and INL of all 255 transitions and the full scale are "
+               "rebuilt.", "",
+               "| item | value |", "|---|---|",
+               "| resolution | 8 bits, 256 codes |",
+               "| full scale (nominal) | 16 uA (low range), 64 uA (high range) |",
+               f"| LSB | {core.lsb('lo') * 1e9:.2f} nA (low range), {core.lsb('hi') * 1e9:.1f} nA (high range): nominal full scale / 255 |",
+               "| elements | b0..b4 (1, 2, 4, 8, 16 units), u1..u7 (32 units each) |",
+               f"| gain trim | 6 bits, geometric: {(core.R_TRIM - 1) * 100:.3f} % a code, codes 0..63 span 0.833 to 1.25 of the untrimmed gain; untrimmed code {core.K0} |",
+               "| blocks | V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |",
+               "")
+
+    def pins(self):
+        spice = self.root / "cells" / "jewdac.spice"
+        if not spice.is_file():
+            fail(f"no {spice}: the pin table is checked against the top cell")
+        m = re.search(r"^\.subckt\s+jewdac\s+([^\n]*)$", spice.read_text(), re.M | re.I)
+        if not m:
+            fail(f"{spice}: no .subckt jewdac line")
+        ports = m.group(1).split()
+        if ports != PIN_ORDER:
+            fail(f"{spice}: the ports are {' '.join(ports)}; the datasheet's pin table describes "
+                 f"{' '.join(PIN_ORDER)}: update {PROG}")
+        self.w("## Pins", "",
+               f"The top cell `jewdac` (cells/jewdac.spice), ports in this order: `{' '.join(ports)}`.", "",
+               "| pin | direction | level | function |", "|---|---|---|---|")
+        for pin, d, level, what in PINS:
+            self.w(f"| `{pin}` | {d} | {level} | {what} |")
+        self.w("")
+
+    def conditions_section(self):
+        self.w("## Operating conditions", "",
+               "| condition | value | source |", "|---|---|---|",
+               "| supply vdd | 1.62 to 1.98 V | specification |",
+               "| temperature | -40 to 85 C | specification |",
+               "| load at `out` | 4 kOhm in parallel with 5 pF (sensor model) | specification |",
+               "| reference at `vref` | 0.400 V through 10 kOhm | benches (the architecture's reference source) |",
+               "| output voltage | 0 to 0.7 V (compliance row, high range) | specification |",
+               "| logic levels | 0 and vdd | benches |",
+               "")
+        self.w("Corners of the sign-off (each row says which it was run at):", "",
+               "| corner | process | vdd (V) | temperature (C) | resistors, capacitors |", "|---|---|---|---|---|")
+        for c in self.cfg["corners"]:
+            self.w(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | "
+                   f"{c.get('res', 'typical')}, {c.get('cap', 'typical')} |")
+        seeds = {parse_where(w)[1] for vals in self.values.values() for w, _, _ in vals} - {None}
+        if seeds:
+            self.w("", f"Mismatch runs are drawn at tt with fixed seeds: {min(seeds)} to {max(seeds)} in this run "
+                   "(each row says how many it took).", "")
+        else:
+            self.w("", "This run holds no mismatch run.", "")
+
+    def table(self):
+        self.w("## Electrical characteristics", "",
+               "From the sign-off run's spec/values.csv. Min and Max are the least and greatest of the row's "
+               "figure over every corner and mismatch run it was run at; Typ is its value at tt with nominal "
+               "devices, or the median of the mismatch runs (marked). Trim: whether the figure is taken before "
+               "the gain trim (at the untrimmed code 28) or after it. Source: what was simulated (X: the unit "
+               "array from its capacitance-only extraction and every other block from its schematic; "
+               "S: schematics only; M: the Verilog-A model against the transistors; R: the controller's RTL "
+               "in Icarus; L: the controller's routed layout, from its flow on sky130hd) and the bench, whose run "
+               "folders are build/signoff/jewdac/spec/BENCH/. A row that values.csv lacks reads "
+               f"\"{NOT_IN_RUN}\".", "")
+        listed = set()
+        for title, rows in SECTIONS:
+            self.w(f"### {title}", "",
+                   "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
+                   "|---|---|---|---|---|---|---|---|---|---|")
+            for name, words, trim in rows:
+                listed.add(name)
+                self.table_row(name, words, trim)
+            self.w("")
+        other = [n for n in self.cfg["rows"] if n not in listed]
+        if other:
+            self.w("### Other rows", "",
+                   "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
+                   "|---|---|---|---|---|---|---|---|---|---|")
+            for name in other:
+                self.table_row(name, self.cfg["rows"][name].get("about", name), "see the row")
+            self.w("")
+
+    def table_row(self, name, words, trim):
+        row = self.cfg["rows"].get(name)
+        if row is None:
+            self.missing.append(f"row {name}: not in the configuration")
+            self.w(f"| {cell(words)} (`{name}`) | | | | | | | {NOT_IN_RUN} (no such row in the configuration) | {trim} | |")
+            return
+        vals = self.points(name)
+        bench = row["figure"].split(".")[0]
+        unit = row.get("unit", "")
+        if not vals:
+            self.missing.append(f"row {name}: no figure in values.csv")
+            self.w(f"| {cell(words)} (`{name}`) | | | | | {cell(unit)} | {limit_words(row)} | {NOT_IN_RUN} | {trim} | `{bench}` |")
+            return
+        nums = [v for _, v, _ in vals]
+        typ, mark = typical(vals)
+        src = self.source(bench)
+        letter = {"extraction": "X", "schematic": "S", "model": "M", **LOGIC_SOURCES}.get(src, "?")
+        self.w(f"| {cell(words)} (`{name}`) | {conditions(vals)} | {fmt(min(nums))} | "
+               f"{fmt(typ) + mark if typ is not None else ''} | {fmt(max(nums))} | {cell(unit)} | "
+               f"{limit_words(row)} | {state(row, vals)} | {trim} | {letter}, `{bench}` |")
+
+    # curves
+    def sweep_runs(self, bench):
+        """[(seed, dnl, inl)] of the bench's mismatch runs, checked against values.csv's figures."""
+        folders = sorted((self.out / "spec" / bench).glob("tt_sample_*"),
+                         key=lambda p: int(p.name.rsplit("_", 1)[1]))
+        recorded = {}
+        for name, row in self.cfg["rows"].items():
+            if row["figure"] in (f"{bench}.dnl_lsb", f"{bench}.inl_lsb"):
+                for where, v, _ in self.points(name):
+                    c, s, _ = parse_where(where)
+                    if s is not None:
+                        recorded[(row["figure"].split(".")[1], s)] = v
+        runs, checked = [], 0
+        for f in folders:
+            seed = int(f.name.rsplit("_", 1)[1])
+            path = f / "sweep_currents.txt"
+            if not path.is_file():
+                self.lack(bench, "sweep_currents.txt", f.name)
+                continue
+            cur = read_sweep(path)
+            dnl, inl = core.linearity(cur)
+            for key, got in (("dnl_lsb", np.max(np.abs(dnl))), ("inl_lsb", np.max(np.abs(inl)))):
+                want = recorded.get((key, seed))
+                if want is None:
+                    continue
+                if abs(got - want) > 1e-4 * max(abs(want), 1e-3):
+                    fail(f"{path}: worst {key} {got:.6g} from the file, {want:.6g} in values.csv: "
+                         "the file is not the run's")
+                checked += 1
+            runs.append((seed, dnl, inl))
+        return runs, checked
+
+    def curves(self):
+        import ds_plots
+        self.img.mkdir(parents=True, exist_ok=True)
+        rows = self.cfg["rows"]
+        made = {}
+        # DNL and INL, 20 mismatch runs a range
+        for rng in ("lo", "hi"):
+            runs, checked = self.sweep_runs(f"sweep_{rng}")
+            if runs:
+                p = self.img / f"ds_linearity_{rng}.png"
+                ds_plots.linearity(p, rng, runs, rows.get(f"dnl_{rng}", {}).get("max"),
+                                   rows.get(f"inl_{rng}", {}).get("max"))
+                made[f"lin_{rng}"] = (p, len(runs), checked)
+            else:
+                self.missing.append(f"sweep_{rng}: no mismatch run with sweep_currents.txt: no DNL/INL plot")
+        # compliance at ss_cold
+        f = self.out / "spec" / "compliance" / "ss_cold" / "compliance_iv.txt"
+        if f.is_file():
+            d = number_rows(f, 4)
+            p = self.img / "ds_compliance.png"
+            ds_plots.compliance(p, "ss_cold", d[:, 3], d[:, 1], core.lsb("hi"),
+                                rows.get("compliance_hi", {}).get("max"))
+            made["compliance"] = (p, len(d))
+        else:
+            self.missing.append(f"compliance: no {f.relative_to(self.out)} (the compliance bench writes it "
+                                "from the change that added it on): no output-voltage curve")
+        # settling, every corner of each range
+        steps = {}
+        for rng in ("lo", "hi"):
+            found = []
+            folders = sorted((p for p in (self.out / "spec" / f"settle_{rng}").glob("*") if p.is_dir()),
+                             key=lambda p: self.corner_order(p.name))
+            for fo in folders:
+                path = fo / "settle_step.txt"
+                if path.is_file():
+                    d = number_rows(path, 4)
+                    found.append((fo.name, d[:, 0] - 200.1e-9, d[:, 1], d[:, 3]))
+                else:
+                    self.lack(f"settle_{rng}", "settle_step.txt", fo.name)
+            if found:
+                steps[rng] = found
+        if steps:
+            p = self.img / "ds_settle.png"
+            ds_plots.settling(p, steps, 0.5)
+            made["settle"] = (p, {r: [s[0] for s in v] for r, v in steps.items()})
+        # trim walk
+        walks = {}
+        for rng in ("lo", "hi"):
+            found = []
+            for fo in sorted((p for p in (self.out / "spec" / f"trim_{rng}").glob("*") if p.is_dir()),
+                             key=lambda p: self.corner_order(p.name)):
+                path = fo / "trim_walk.txt"
+                if not path.is_file():
+                    self.lack(f"trim_{rng}", "trim_walk.txt", fo.name)
+                    continue
+                text = path.read_text()
+                m = re.search(r"chosen code (\d+), untrimmed code (\d+)", text)
+                if not m:
+                    fail(f"{path}: no 'chosen code N, untrimmed code N' line")
+                d = number_rows(path, 3)
+                errs = {int(k): (fs / core.nominal_fs(rng) - 1) * 100 for k, t, fs in d if t == 27}
+                chosen = int(m.group(1))
+                if chosen not in errs:
+                    fail(f"{path}: the chosen code {chosen} has no 27 C point")
+                found.append((fo.name.split("_temp")[0], errs, chosen, int(m.group(2))))
+            if found:
+                walks[rng] = found
+        # the trim law: full scale at every trim code (trim_law bench), at each corner
+        laws = {}
+        for fo in sorted((p for p in (self.out / "spec" / "trim_law").glob("*") if p.is_dir()),
+                         key=lambda p: self.corner_order(p.name)):
+            for rng in ("lo", "hi"):
+                path = fo / f"trim_law_{rng}.txt"
+                if not path.is_file():
+                    self.lack("trim_law", path.name, fo.name)
+                    continue
+                d = number_rows(path, 2)
+                whole = np.abs(d[:, 0] - np.rint(d[:, 0])) < 1e-6
+                codes = np.rint(d[whole, 0]).astype(int)
+                if codes.tolist() != list(range(core.TRIM_MIN, core.TRIM_MAX + 1)):
+                    fail(f"{path}: the whole trim codes are not 0..63 once each")
+                laws.setdefault(rng, []).append((fo.name, codes, (d[whole, 1] / core.nominal_fs(rng) - 1) * 100))
+        if "trim_law" in self.cfg["benches"] and not (self.out / "spec" / "trim_law").is_dir():
+            self.missing.append("trim_law: no run folder: no full-scale curve over all trim codes")
+        if walks or laws:
+            p = self.img / "ds_trim.png"
+            ds_plots.trim_walk(p, walks, laws, 100 / 255)
+            made["trim"] = (p, walks, laws)
+        return made
+
+    def curve_section(self, made):
+        self.w("## Curves", "")
+        self.w("### DNL and INL against code", "")
+        for rng, words in (("lo", "low range"), ("hi", "high range")):
+            if f"lin_{rng}" in made:
+                p, n, checked = made[f"lin_{rng}"]
+                agree = (f"the worst \\|DNL\\| and \\|INL\\| of each run agree with values.csv ({checked} figures "
+                         "checked)" if checked else "values.csv holds no figure of these runs to check them against")
+                self.w(f"![DNL and INL, {words}]({self.rel(p)})", "",
+                       f"*{words.capitalize()}: DNL and endpoint INL of each of the {n} mismatch runs of "
+                       f"`sweep_{rng}` at tt (256-code DC sweep of the whole DAC, trimmed at 27 C; X), from "
+                       f"each run's sweep_currents.txt with the specification's definitions; {agree}.*", "")
+            else:
+                self.w(f"DNL and INL, {words}: no sweep currents in this run.", "")
+        self.w("### Full scale against trim code", "")
+        if "trim" in made:
+            p, walks, laws = made["trim"]
+            law_words = ("Lines: full scale at code 255 at every trim code, each corner at its own "
+                         "temperature (`trim_law`, untrimmed part; "
+                         + ", ".join(sorted({c for v in laws.values() for c, _, _ in v}, key=self.corner_order))
+                         + "). " if laws else
+                         "No bench of this run simulates all 64 trim codes, so there is no whole curve. ")
+            walk_words = ("Dots: the full-scale error at 27 C of every trim code that the trim search simulated "
+                          "(`trim_lo`, `trim_hi`, each corner's process and supply at 27 C): the untrimmed code "
+                          f"{core.K0}, the code predicted from rct's estimate and the walk to the sign change."
+                          if walks else "The trim benches of this run wrote no trim_walk.txt.")
+            self.w(f"![full scale against trim code]({self.rel(p)})", "",
+                   f"*{law_words}{walk_words} Source X.*", "")
+            if walks:
+                self.w("| range | corner | trim code: full-scale error at 27 C (LSB) | kept |", "|---|---|---|---|")
+                for rng, found in walks.items():
+                    for corner, errs, chosen, _ in found:
+                        pts = ", ".join(f"{k}: {fmt(e / 100 * 255)}" for k, e in sorted(errs.items()))
+                        self.w(f"| {rng} | {corner} | {pts} | {chosen} |")
+                self.w("")
+        else:
+            self.w("Not in this run: the trim benches of this run wrote no trim_walk.txt (they write it from "
+                   "the change that added it on), and no trim_law curve is in it.", "")
+        self.w("### Output current against output voltage", "")
+        if "compliance" in made:
+            p, n = made["compliance"]
+            self.w(f"![compliance]({self.rel(p)})", "",
+                   f"*High range, code 255, trimmed at 27 C, at ss_cold (1.62 V, -40 C, slow): the output "
+                   f"held at {n} voltages from 0 to 0.7 V (`compliance`; X). Compliance row: "
+                   f"{self.say('compliance_hi')}.*", "")
+        else:
+            self.w("Not in this run: the compliance bench of this run wrote no compliance_iv.txt. "
+                   f"Compliance row: {self.say('compliance_hi')}.", "")
+        self.w("### The 127 to 128 step", "")
+        if "settle" in made:
+            p, corners = made["settle"]
+            self.w(f"![settling]({self.rel(p)})", "",
+                   "*Output current less its value at code 128 after the input edge (`settle_lo`, "
+                   "`settle_hi`; X; corners: " + "; ".join(f"{r}: {', '.join(c)}" for r, c in corners.items())
+                   + "). Dotted: the load's own response to an ideal current step; the difference is the "
+                   "glitch. Settling rows: low " + self.span("settle_lo") + ", high " + self.span("settle_hi")
+                   + ".*", "")
+        else:
+            self.w("Not in this run: the settling benches of this run wrote no settle_step.txt. Settling: "
+                   f"low range {self.span('settle_lo')}, high range {self.span('settle_hi')}.", "")
+        self.w("### Layout", "")
+        own = self.root / "doc" / "img" / "jewdac_array.png"
+        beside = self.img / "jewdac_array.png"
+        if beside.is_file():
+            same = own.is_file() and own.read_bytes() == beside.read_bytes()
+            self.w(f"![unit array]({self.rel(beside)})", "",
+                   "*The drawn unit array (`make layout`)" + ("." if same else
+                   f"; this picture is the one beside the plots, not the run checkout's own "
+                   f"doc/img/jewdac_array.png, which " + ("differs." if own.is_file() else "is missing."))
+                   + "*", "")
+        elif own.is_file():
+            self.w(f"![unit array]({self.rel(own)})", "", "*The drawn unit array (`make layout`).*", "")
+        else:
+            self.missing.append("doc/img/jewdac_array.png: missing (made by make layout)")
+            self.w("The array's picture (doc/img/jewdac_array.png, made by `make layout`) is missing.", "")
+
+    def procedure(self):
+        codes = core.rct_codes()
+        self.w("## Power-up and trim procedure", "",
+               "The cell `jewdac` holds no sequencer: what drives `d`, `rng` and `t` (the controller, "
+               + ("rtl/jewdac_ctrl.sv in this checkout, " if (self.root / "rtl" / "jewdac_ctrl.sv").is_file()
+                  else "not in this checkout, ")
+               + "or the system) takes these steps and waits. The waits are the worst corner of "
+               "each mode-change row of this run (schematic, nominal devices, low range where the row says "
+               "so); give them a margin.", "",
+               f"1. Ramp vdd with the reference already up (as the benches do). Wait for power-up: after a "
+               f"1 us supply ramp the output is within "
+               f"0.5 LSB of its operating point after {self.say('powerup_settle')}. On the way up, at code "
+               f"255, the output peaks at {self.say('powerup_peak')} of its final value (an open item): "
+               "hold the sensor's reading until then. " + (
+                   f"At code 0 (the controller's reset code) the largest output on the way up is "
+                   f"{self.say('powerup_peak_code0')}." if self.points("powerup_peak_code0") else
+                   "Whether code 0 keeps the output quiet through power-up is not in this run."),
+               f"2. Select the range (`rng`) with the trim pins at the untrimmed code {core.K0}. A range "
+               f"change settles in {self.say('range_settle_hilo')} (high to low) and "
+               f"{self.say('range_settle_lohi')} (low to high).",
+               f"3. rct: measure the output current at these {len(codes)} codes, in this order (MSB "
+               "transitions first): " + ", ".join(str(c) for c in codes) + ". Each code step settles "
+               f"within {self.say('settle_lo')} (low range) and {self.say('settle_hi')} (high range). "
+               "`python3 -m rct FILE --range lo|hi` rebuilds the 12 element weights, DNL and INL of all 255 "
+               "transitions, the code-to-element map and the full-scale estimate I(255).",
+               f"4. Trim search: predict the code k = {core.K0} + round(ln(FS_nominal / I(255)) / "
+               f"ln({core.R_TRIM:.6f})), clamped to 0..63; write it, set code 255, measure the full scale; "
+               "step one trim code against the sign of the error until it changes sign between neighbours "
+               "and keep the code with the smaller |error|. Reaching 0 or 63 without a sign change is an "
+               "\"out of span\" failure. A one-code trim step settles in "
+               f"{self.say('trim_settle_1')}, a 32-code step in {self.say('trim_settle_32')}.",
+               "5. Repeat 2 to 4 for the other range and keep each range's code; write it with the range "
+               "(a range change then moves the trim code on the same edge, as the range-change rows ran).",
+               "",
+               f"In the sign-off this procedure is the trim benches (`trim_lo`, `trim_hi`): rct at code {core.K0}, "
+               f"the search on full scale simulated at code 255. Before trim: {self.span('untrimmed_lo')} "
+               f"(low range), {self.span('untrimmed_hi')} (high range); after trim at 27 C: "
+               f"{self.span('fs_trim_lo')} and {self.span('fs_trim_hi')}.", "")
+
+    def supply_temp(self):
+        self.w("## Supply and temperature after one trim", "",
+               f"- Supply (design review R1), trimmed once at 1.80 V and 27 C: full scale moves at most "
+               f"{self.say('fs_supply_lo')} (low range) and {self.say('fs_supply_hi')} (high range) at 1.62 or "
+               f"1.98 V; supply coefficient {self.span('fs_supply_coef_lo')} (low) and "
+               f"{self.span('fs_supply_coef_hi')} (high), over each corner's process at 27 C.")
+        self.fs_supply_detail()
+        self.w(f"- Temperature, with the 27 C trim code kept: the largest full-scale move at -40 C or 85 C "
+               f"is {self.span('drift_lo')} (low range) and {self.span('drift_hi')} (high range) over the "
+               "corners' process and supply (rows drift_lo, drift_hi). That is about "
+               + self.drift_pct() + " of full scale: a system that needs full scale within 1 LSB over "
+               "temperature re-runs the trim at its temperature.", "")
+
+    def drift_pct(self):
+        out = []
+        for rng in ("lo", "hi"):
+            f = self.figure(f"drift_{rng}")
+            if f is None:
+                out.append(NOT_IN_RUN)
+            else:
+                out.append(f"{f[2] / 255 * 100:.1f} % ({'low' if rng == 'lo' else 'high'} range)")
+        return " and ".join(out)
+
+    def fs_supply_detail(self):
+        """Full-scale error at 1.62 / 1.80 / 1.98 V from the fs_supply runs' logs, where printed."""
+        lines = []
+        for rng in ("lo", "hi"):
+            for fo in sorted((p for p in (self.out / "spec" / f"fs_supply_{rng}").glob("*") if p.is_dir()),
+                             key=lambda p: self.corner_order(p.name)):
+                log = fo / "run.log"
+                if not log.is_file():
+                    continue
+                found = dict(re.findall(r"^(fs_err_1[0-9]{2}_lsb) = (\S+)\s*$", log.read_text(), re.M))
+                if len(found) == 3:
+                    try:
+                        nums = [float(found[k]) for k in ("fs_err_162_lsb", "fs_err_180_lsb", "fs_err_198_lsb")]
+                    except (KeyError, ValueError):
+                        fail(f"{log}: unparsed fs_err figures {found}")
+                    lines.append(f"| {rng} | {fo.name} | " + " | ".join(fmt(v) for v in nums) + " |")
+        if lines:
+            self.w("", "  Full-scale error after that one trim, in LSB (the trim's own residual included; "
+                   "from each fs_supply run's log):", "",
+                   "  | range | run | 1.62 V | 1.80 V | 1.98 V |", "  |---|---|---|---|---|",
+                   *["  " + l for l in lines], "")
+
+    def reference(self):
+        self.w("## Reference input", "",
+               "From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded "
+               "circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the "
+               "op-amp's MOS gate through the tap tree):", "",
+               f"- Input resistance of the `vref` pin (`vref_rin`): {self.span('vref_rin')} over the corners "
+               "(the kit's sheet-resistance spread moves it with process).",
+               f"- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): "
+               f"{self.span('vref_rs_gain')} of full scale per kOhm. Every bench drives vref through the "
+               "specified 10 kOhm, so the trim at 27 C takes that share out; another source resistance "
+               "moves the trimmed full scale by this slope times its difference from 10 kOhm.", "")
+
+    def model(self):
+        self.w("## Behavioural model", "",
+               "The Verilog-A model (OpenVAF) with its parameters from block simulations at the same corner, "
+               "against the transistor DAC: largest |model INL - transistor INL| over all codes:", "")
+        for name, words in (("model_lo", "low range, every corner"), ("model_hi", "high range, every corner"),
+                            ("model_lo_mc", "low range, mismatch runs"), ("model_hi_mc", "high range, mismatch runs")):
+            self.w(f"- {words} (`{name}`): " + (self.span(name) if name in self.cfg["rows"] else
+                                                  f"{NOT_IN_RUN} (no such row in the configuration)"))
+        self.w("")
+
+    def area(self):
+        geom = self.root / "build" / "layout" / "jewdac_array.geom"
+        self.w("## Area", "")
+        if geom.is_file():
+            m = re.search(r"^bbox\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", geom.read_text(), re.M)
+            if not m:
+                fail(f"{geom}: no bbox line")
+            x0, y0, x1, y1 = (float(v) for v in m.groups())
+            w, h = x1 - x0, y1 - y0
+            self.w(f"- Unit array (drawn): {w:.1f} x {h:.1f} um = {w * h:,.0f} um2, the bounding box of the "
+                   "cell that `make layout` drew for this checkout (build/layout/jewdac_array.geom).")
+        else:
+            self.missing.append("build/layout/jewdac_array.geom: missing, no array area")
+            self.w(f"- Unit array: {NOT_IN_RUN} (no build/layout/jewdac_array.geom: run `make layout`).")
+        self.w("- The other blocks (V-to-I, bias, switch cells, decoder, drivers) are not drawn: no area.")
+        if "flow_core_area" in self.cfg["rows"]:
+            self.w(f"- Controller (routed on sky130hd, row flow_core_area): {self.say('flow_core_area')}.")
+        self.w("")
+
+    def pending(self):
+        path = self.root / "signoff" / "pending"
+        self.w("## Open items", "",
+               "Every row of `signoff/pending` at generation; each is still run and printed by the sign-off.", "")
+        if not path.is_file():
+            fail(f"no {path}")
+        n = 0
+        for line in path.read_text().splitlines():
+            if not line.strip() or line.lstrip().startswith("#"):
+                continue
+            parts = line.split(None, 1)
+            key, reason = parts[0], (parts[1].strip() if len(parts) > 1 else "")
+            if not reason:
+                fail(f"{path}: the row {key!r} gives no reason")
+            self.w(f"- **{key}**: {reason}")
+            n += 1
+        if n == 0:
+            self.w("None.")
+        self.w("")
+
+    def bench_figures(self):
+        """Figures that the sweeps print or write but no row holds: I(0) and the output resistance."""
+        self.w("### Figures from the benches' own output (no sign-off row)", "",
+               "| figure | range | least | greatest | unit | runs | trim | source |", "|---|---|---|---|---|---|---|---|")
+        for rng in ("lo", "hi"):
+            bench = f"sweep_{rng}"
+            folders = sorted(p for p in (self.out / "spec" / bench).glob("*") if p.is_dir())
+            i0, per_v, rout = [], [], []
+            vdd = {c["name"]: float(c["vdd"]) for c in self.cfg["corners"]}
+            for f in folders:
+                if (f / "sweep_currents.txt").is_file():
+                    i0.append(read_sweep(f / "sweep_currents.txt")[0] * 1e9)
+                    corner = next((c for c in vdd if f.name == c or f.name.startswith(c + "_")), None)
+                    if corner is None:
+                        fail(f"{f}: a run folder of no corner of the configuration")
+                    per_v.append(i0[-1] / vdd[corner])
+                log = f / "run.log"
+                if log.is_file():
+                    m = re.findall(r"^rout_fs_mohm = (\S+)\s*$", log.read_text(), re.M)
+                    if m:
+                        try:
+                            rout.append(float(m[-1]))
+                        except ValueError:
+                            fail(f"{log}: unparsed rout_fs_mohm {m[-1]!r}")
+            src = self.source(bench)
+            letter = {"extraction": "X", "schematic": "S"}.get(src, "?")
+            if i0:
+                self.w(f"| zero-code current I(0), as ngspice computes it ({fmt(min(per_v))} to "
+                       f"{fmt(max(per_v))} nA per volt of vdd): it includes the simulator's gmin "
+                       f"conductances (1e-12 S across junctions) and is not a leakage figure of the devices "
+                       f"| {rng} | "
+                       f"{fmt(min(i0))} | {fmt(max(i0))} | nA | {len(i0)} (corners and mismatch runs) | "
+                       f"{AFTER} | {letter}, `{bench}` sweep_currents.txt |")
+            else:
+                self.missing.append(f"{bench}: no sweep_currents.txt: no I(0)")
+                self.w(f"| zero-code current I(0) | {rng} | | | nA | {NOT_IN_RUN} | | `{bench}` |")
+            if rout:
+                self.w(f"| output resistance at code 255 (10 mV step of the held output) | {rng} | "
+                       f"{fmt(min(rout))} | {fmt(max(rout))} | MOhm | {len(rout)} | {AFTER} | "
+                       f"{letter}, `{bench}` run.log |")
+            else:
+                self.w(f"| output resistance at code 255 | {rng} | | | MOhm | {NOT_IN_RUN} | | `{bench}` |")
+        self.w("")
+
+    def run_summary(self):
+        self.w("## What this run lacks", "")
+        for (bench, name), folders in self.lacking.items():
+            self.missing.append(f"{bench}: no {name} in " + (f"any of its {len(folders)} run folders"
+                                if len(folders) > 1 else "its run folder") + f" ({', '.join(folders)})")
+        if self.missing:
+            self.w(*[f"- {m}" for m in self.missing])
+        else:
+            self.w("Nothing: every row and every curve named above is in this run.")
+        self.w("")
+
+    def build(self):
+        self.header()
+        self.intro()
+        self.pins()
+        self.conditions_section()
+        self.table()
+        self.bench_figures()
+        self.procedure()
+        self.supply_temp()
+        self.reference()
+        self.model()
+        made = self.curves()
+        # a plot of an earlier generation that this run cannot make must not stay beside the text
+        kept = {v[0].name for v in made.values()}
+        for old in self.img.glob("ds_*.png"):
+            if old.name not in kept:
+                old.unlink()
+        self.curve_section(made)
+        self.area()
+        self.pending()
+        self.run_summary()
+        return "\n".join(self.lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.splitlines()[0],
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--run", required=True, help="project root of the sign-off run (e.g. .)")
+    ap.add_argument("-o", "--output", required=True, help="the Markdown file to write")
+    ap.add_argument("--img", required=True, help="folder for the ds_*.png plots")
+    ap.add_argument("--config", default=CONFIG, help=f"configuration, relative to the run's root ({CONFIG})")
+    args = ap.parse_args(argv)
+    args.argv = argv
+    try:
+        text = Sheet(args).build()
+    except (DatasheetError, core.RctError) as exc:
+        print(f"{PROG}: error: {exc}", file=sys.stderr)
+        return 1
+    out = Path(args.output)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{PROG}: wrote {out} and the plots in {args.img}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

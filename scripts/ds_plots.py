@@ -1,0 +1,134 @@
+"""The datasheet's plots (scripts/datasheet.py): matplotlib, 800 x 500 px PNG files.
+
+Each function takes data that the generator read from a sign-off run's own output files and writes
+one picture; none of them computes a figure that the datasheet prints.
+"""
+import io
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402  (matplotlib's own dependency: no package beyond matplotlib)
+
+SIZE = (8.0, 5.0)   # inches at DPI: 800 x 500 px
+DPI = 100
+CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+RANGE_WORDS = {"lo": "low range (16 uA)", "hi": "high range (64 uA)"}
+
+
+def _colour(corner, i):
+    return CORNER_COLOURS.get(corner, f"C{i % 10}")
+
+
+def _save(fig, path):
+    """800 x 500 px, reduced to 64 colours (a few tens of kB for line plots)."""
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=DPI, format="png")
+    plt.close(fig)
+    buf.seek(0)
+    with Image.open(buf) as im:
+        im.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
+
+
+def linearity(path, rng, runs, dnl_limit, inl_limit):
+    """DNL and endpoint INL against code, one line per mismatch run. runs: [(seed, dnl[255], inl[256])]."""
+    fig, (ax_d, ax_i) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for seed, dnl, inl in runs:
+        ax_d.plot(np.arange(len(dnl)), dnl, lw=0.6, alpha=0.6)
+        ax_i.plot(np.arange(len(inl)), inl, lw=0.6, alpha=0.6)
+    for ax, lim, what in ((ax_d, dnl_limit, "DNL (LSB)"), (ax_i, inl_limit, "INL (LSB)")):
+        if lim is not None:
+            for s in (-1, 1):
+                ax.axhline(s * lim, color="k", ls="--", lw=0.8)
+        ax.set_ylabel(what)
+        ax.grid(alpha=0.3)
+    ax_i.set_xlabel("code")
+    ax_i.set_xlim(0, 255)
+    ax_d.set_title(f"{RANGE_WORDS[rng]}: {len(runs)} mismatch runs at tt, unit array extracted "
+                   f"(dashed: limits)", fontsize=10)
+    _save(fig, path)
+
+
+def compliance(path, corner, volts, amps, lsb, limit):
+    """Output current against output voltage (code 255, high range), as its move from the 0 V value."""
+    fig, ax = plt.subplots(figsize=SIZE)
+    move = (np.asarray(amps) - amps[0]) / lsb
+    ax.plot(volts, move, "o-", color=_colour(corner, 0), ms=4,
+            label=f"{corner}: I(0 V) = {amps[0] * 1e6:.3f} uA")
+    if limit is not None:
+        for s in (-1, 1):
+            ax.axhline(s * limit, color="k", ls="--", lw=0.8)
+    top = max(np.max(np.abs(move)) * 1.5, 1e-3)
+    if limit is not None and top < limit:
+        ax.text(0.01, 0.02, f"limit +-{limit:g} LSB is off this scale", transform=ax.transAxes,
+                fontsize=8)
+    ax.set_ylim(-top, top)
+    ax.set_xlabel("output voltage (V)")
+    ax.set_ylabel("I(V) - I(0 V)  (LSB = 251.0 nA)")
+    ax.set_title("high range, code 255, trimmed at 27 C: output current against output voltage",
+                 fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    _save(fig, path)
+
+
+def settling(path, steps, band):
+    """The 127 to 128 step: steps = {rng: [(corner, t_s, out_lsb, ideal_lsb)]}, each current less I128 in
+    LSB, time from the input edge. band: the settling band (LSB)."""
+    ranges = [r for r in ("lo", "hi") if steps.get(r)]
+    fig, axes = plt.subplots(1, len(ranges), figsize=SIZE, sharey=True, squeeze=False)
+    for ax, rng in zip(axes[0], ranges):
+        for i, (corner, t, out, ideal) in enumerate(steps[rng]):
+            ax.plot(np.asarray(t) * 1e9, out, color=_colour(corner, i), lw=1.0, label=corner)
+        corner, t, out, ideal = steps[rng][0]
+        ax.plot(np.asarray(t) * 1e9, ideal, color="k", lw=0.8, ls=":",
+                label=f"ideal current step into the load ({corner})")
+        for s in (-1, 1):
+            ax.axhline(s * band, color="k", ls="--", lw=0.6)
+        ax.set_xlim(-20, 110)
+        ax.set_xticks(range(-20, 101, 20))
+        ax.set_xlabel("time from the input edge (ns)")
+        ax.set_title(RANGE_WORDS[rng], fontsize=10)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, loc="lower right")
+    axes[0][0].set_ylabel("output current - I(128)  (LSB)")
+    fig.suptitle(f"code 127 to 128, trimmed at 27 C (dashed: +-{band:g} LSB)", fontsize=10)
+    _save(fig, path)
+
+
+def trim_walk(path, walks, laws, lsb_pct):
+    """Full-scale error against trim code at 27 C or at the corner: laws = {rng: [(corner, codes,
+    error in % of nominal)]}, the 64-code curves of the trim-law bench at each corner's own
+    temperature; walks = {rng: [(corner, {code: error in %}, chosen_code, untrimmed_code)]}, the codes
+    that the trim search simulated at 27 C. lsb_pct: 1 LSB in % of full scale."""
+    ranges = [r for r in ("lo", "hi") if walks.get(r) or laws.get(r)]
+    fig, axes = plt.subplots(1, len(ranges), figsize=SIZE, sharey=True, squeeze=False)
+    for ax, rng in zip(axes[0], ranges):
+        for i, (corner, codes, err) in enumerate(laws.get(rng, [])):
+            ax.plot(codes, err, "-", color=_colour(corner, i), lw=1.0, label=f"{corner}: all codes")
+        for i, (corner, errors, chosen, k0) in enumerate(walks.get(rng, [])):
+            codes = sorted(errors)
+            c = _colour(corner, i)
+            ax.plot(codes, [errors[k] for k in codes], "o", color=c, ms=4, mec="k", mew=0.4,
+                    label=f"{corner}: trim search, 27 C")
+            ax.plot([chosen], [errors[chosen]], "s", mfc="none", mec=c, ms=10)
+        ax.axhspan(-lsb_pct, lsb_pct, color="0.85", zorder=0)
+        k0s = [w[3] for w in walks.get(rng, [])]
+        if k0s:
+            ax.axvline(k0s[0], color="grey", lw=0.6, ls="--")
+        ax.set_xlim(-1, 64)
+        ax.set_xlabel("trim code" + (" (dashed: the untrimmed code)" if k0s else ""))
+        ax.set_title(RANGE_WORDS[rng], fontsize=10)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=6)
+    axes[0][0].set_ylabel("full-scale error (% of nominal)")
+    words = []
+    if laws:
+        words.append("lines: every trim code")
+    if walks:
+        words.append("dots: the codes the trim search simulated; squares: the code kept")
+    fig.suptitle("full scale at code 255 (grey: +-1 LSB)\n" + "; ".join(words), fontsize=9)
+    _save(fig, path)

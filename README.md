@@ -23,8 +23,14 @@ by `scripts/gen_vtoi.py`), `jewdac_opamp`, `jewdac_bias`, `jewdac_array` (writte
 `scripts/gen_array.py` from its site map), `jewdac_swcell`, `jewdac_decoder`, `jewdac_driver`.
 The unit array is drawn: `layout/array.tcl` (Magic Tcl on the kit's pfet_01v8 generator) places the
 generator's site map, and the sign-off simulates its capacitance-only extraction. Benches are plain
-ngspice decks in `benches/`, with the Python command benches for rct and the trim search
-(`benches/rct_bench.py`, `benches/trim_bench.py`); the rct and trim routines are the `rct` package.
+ngspice decks in `benches/`, with the Python command benches for rct, the trim search and the model
+(`benches/rct_bench.py`, `benches/trim_bench.py`, `benches/model_bench.py`); the rct and trim routines
+are the `rct` package. Around the DAC: a behavioural model, `model/jewdac.va` (Verilog-A, compiled by
+OpenVAF; doc/notes_model.md), whose parameters come from simulations of the transistor DAC at the same
+corner; and its controller, `rtl/jewdac_ctrl.sv` (SystemVerilog: the data register, a trim register
+for each range, the range bit, the rct sequencer and the mode-change waits), with its Icarus bench
+`rtl/tb_jewdac_ctrl.sv` and an OpenROAD flow on sky130hd in `flow/`. The datasheet is
+`doc/datasheet.md`, written by `make datasheet` from a sign-off run.
 
 ## Results
 
@@ -107,12 +113,14 @@ direction 0.0001 LSB INL and DNL; a 1 % bowl from centre to corner 0.011 LSB INL
 
 ## Use
 
-The tools: ngspice, Magic, KLayout's Python module (`$PYTHON_EXE`), `signoff` (the sign-off tool of this
-workplace) and the sky130A kit under `$PDK_ROOT`, all on the machine. The Python packages that the
-project imports are numpy (rct, the benches, the scripts), scipy (the site-map search and the vdd mesh
-in `layout/`) and pytest (the tests):
+The tools: ngspice, Magic, KLayout's Python module (`$PYTHON_EXE`), OpenVAF (the model), Icarus
+Verilog (the controller's bench), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the
+controller's flow), `signoff` (the sign-off tool of this workplace, which the project needs) and the
+sky130A kit under `$PDK_ROOT`, all on the machine. The Python packages that the project imports are
+numpy (rct, the benches, the scripts), scipy (the site-map search and the vdd mesh in `layout/`),
+pytest (the tests) and matplotlib (the datasheet's plots):
 
-    python3 -m pip install numpy scipy pytest
+    python3 -m pip install numpy scipy pytest matplotlib
 
 `make` alone lists the targets. The main job, a transistor DC sweep of all 256 codes of the whole DAC
 at one corner:
@@ -136,8 +144,15 @@ session and prints the code-to-element map, `make trim` the trim search, `make f
 codes over 20 mismatch runs in both ranges (summary in `doc/full_sweep.md`; the committed one is
 written from the sign-off run of commit 242d185, which runs the same 40 sweeps). `make layout` draws the
 unit array and prints its area, the vdd drop (F10) and the gradients' INL and DNL (R3), computed from
-the drawn metal and the site map; `make pex` extracts it. `make model` and `make datasheet` are not
-built yet and say so.
+the drawn metal and the site map; `make pex` extracts it. `make model` compiles the Verilog-A model
+to `build/model/jewdac.osdi` (and says so where OpenVAF is missing). `make rtl-bench` runs the
+controller's Icarus bench against the reference model in the bench (`rtl_failures = 0` when it passes);
+`make flow` takes the controller from RTL to GDS on sky130hd under `build/flow` (`make flow-bench` runs
+it from scratch with the KLayout DRC and prints the slacks at the slow and fast corners, violations and
+unrouted nets); the flow's own `make lvs` fails as installed on sky130hd and is not run.
+`make datasheet` writes `doc/datasheet.md` and its plots under `doc/img/` from the last sign-off run
+(`spec/values.csv` and the benches' output under `build/signoff/jewdac/`), and fails with a message
+where there is none.
 
 The tests:
 
@@ -152,7 +167,11 @@ prints `signoff/pending` and its own elapsed time.
 
 Every locked row of the specification is in `signoff/jewdac.toml`, which simulates the unit array from
 its extraction (capacitance only) and the other blocks from their schematics; the array's layout checks
-are in `signoff/array.toml`. What is not met or not built yet is listed, with its reason and figure, in
+are in `signoff/array.toml`. The same configuration runs the controller's bench and flow (command
+benches that no analog corner bears on, rows at tt) and four planted faults, each a patch under
+`tests/faults/` whose first lines say it is a deliberate test bug: b4's switch driven with the wrong
+polarity (must fail `function_lo`), the b3 and b4 nets swapped in the drawn array (`function_hi_dnl`),
+trim bit t2 stuck high (`trim_law`) and the rct sequencer skipping a code (`rtl_failures`). What is not met or not built yet is listed, with its reason and figure, in
 `signoff/pending`, which CI prints. The last line of `signoff run` is the verdict: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

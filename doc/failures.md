@@ -212,3 +212,29 @@ accounts of entries 26 to 41 stand.
     the sweep's figures passed between plots (`set numdgt=12` there).
 41. **A transient starts at the PWL's value at t = 0, not at the last `op`**: harmless in settle.inc, but
     silent. Fix: the bench checks the output at 150 ns against the operating point at 127 (D4).
+
+## Stage 3: model, controller, faults
+
+42. **A planted fault voided its run instead of failing a row**: the sweep decks stopped with `quit 1` on a
+    DAC that does not work (F2: I(0) above 0.5 LSB or full scale more than 25 % off), so the wrong-polarity
+    fault (b4's switch cell driven with sw and swb swapped: I(0) = 17.1 LSB at tt) left `function_lo`
+    with no value, which signoff reports as an error of the run, not a caught fault. Fix: the sweeps print
+    \|I(0)\| in LSB and the full-scale error in % beside DNL and INL in every case, and own rows
+    `f2_i0_lo/hi` (below 0.5 LSB) and `f2_fs_lo/hi` (within 25 %), at every corner and in the 20 mismatch
+    runs, judge them; with the fault, `function_lo` reads 34.3 LSB and `f2_i0_lo` 17.1 LSB (tt, 2026-12-21).
+43. **A stuck low trim bit passes the trim rows**: with t2 tied low, the trim search at tt, ss_cold and
+    ff_hot still ended within 1 LSB (fs_err_lsb 0.786, -0.139, 0.669, high range), and with t2 tied high
+    at tt at -0.851 LSB: the walk simulates every code it visits and keeps the better neighbour, and where
+    the target lands on a code that the stuck bit still reaches, no figure moves. A part with that fault
+    trims well at some gains and up to 2 codes (about 3 LSB) off at others. Fix: the `trim_law` bench
+    sweeps all 64 trim codes in both ranges and judges every step of full scale against the ladder's
+    geometric law (row `trim_law`); the planted fault `trim_bit_stuck` (t2 tied high) is aimed at it.
+    A stuck top bit (t5 tied low) is caught by `fs_trim_hi` itself at ss (out of span, -29.4 LSB).
+44. **An out-of-span trim search stopped the bench with no figure**: `rct.trim_search` raises at an end
+    code without a sign change (F8), and the trim bench exited 1. Fix: the bench goes on at the end
+    code, prints its error as `fs_err_lsb` and `trim_out_of_span = 1`, which own rows `trim_span_lo/hi`
+    bound at 0.
+45. **The trim-law sweep fell back to gmin stepping at every code**: stepping the trim source a whole
+    code flips the tap tree's switches at once, and each of the 64 points started dynamic gmin stepping
+    (the low range took about 8 minutes at tt). Fix: steps of 1/8 code, along which the fixture's trim
+    bits move in straight lines, so every point starts Newton from a near neighbour.

@@ -9,7 +9,7 @@ the README's results table.
 | finding | what it needs | covered by | state |
 |---|---|---|---|
 | F1 reference branch headroom, slow corners | geometric divider on vref, lvt fold, NMOS sink; margins >= 50 mV, op-amp output <= VDD - 0.2 V at ss_cold, trim 0 and 63, both ranges | `oppoint` bench on the whole DAC (code 255, out at 0.7 V), rows `ref_margin`, `opamp_headroom` (ss_cold); `oppoint_ref` block bench | see results |
-| F2 switch polarity | sw = NOT in on the out side; sweeps refuse a dead or inverted DAC | `sweep_lo`, `sweep_hi` print I(0) and I(255) and stop unless I(255) is within 25 % of nominal and I(0) < 0.5 LSB; rows `function_lo`, `function_hi` (and their DNL rows); `oppoint` also stops on a full scale outside 0.5 to 2 times nominal | built |
+| F2 switch polarity | sw = NOT in on the out side; sweeps refuse a dead or inverted DAC | `sweep_lo`, `sweep_hi` print \|I(0)\| in LSB and I(255)'s error in % with the linearity figures; rows `f2_i0_lo`, `f2_i0_hi` (below 0.5 LSB) and `f2_fs_lo`, `f2_fs_hi` (within 25 %) at every corner and in the 20 mismatch runs, `function_lo`, `function_hi` (and their DNL rows); `oppoint` also stops on a full scale outside 0.5 to 2 times nominal; planted fault `switch_polarity` (b4's switch cell driven with sw and swb swapped) must fail `function_lo` | built |
 | F3 one session, one mismatch draw; solver tolerance | sweep and rct's 23 codes on one loaded circuit; reltol <= 1e-6 | `rct_lo`, `rct_hi` (command benches: one ngspice session; the 23 shared codes must agree within 0.01 LSB); `.options reltol=1e-6` in the fixture | built |
 | F4 array stack set by the switch's 0 V gate | lvt switch and cascode; unit and cascode VSD - VDsat >= 50 mV at ss_cold, hi, code 255, out 0.7 V | `oppoint` bench on the whole DAC, row `stack_margin` (ss_cold); `array_stack` block bench | see results |
 | F5 unit matching | unit area >= 27 um2, sigma(I)/I <= 1.5 % | `unit_mismatch` bench (20 runs), row `unit_sigma_lo`; sweep rows | see results |
@@ -17,11 +17,11 @@ the README's results table.
 | F7 dead DAC parsed as data | one-state op-amp bias; every DC point converges; rct rejects implausible files | the whole DAC's power-up: `powerup` bench (supply ramp, the output must settle to its operating point); the V-to-I alone with its iref pin held: `startup` bench, row `startup`; sweeps stop when a point fails, and no DC bench lets a failed point fall back to a transient (`optran` step 0); test `test_dead_dac_rejected` | see results |
 | F8 trim search off the ends | clamp, walk to the sign change, "out of span" with the end code's error | `rct.trim_search`; tests at +-19.9 %, +-20.5 %, +-30 % and a saturating law | built |
 | F9 V-to-I loop stability | phase margin >= 60 deg at trim 0, 28, 63, both ranges, every corner | `loop` bench, row `loop_pm` | see results |
-| F10 array supply drop | vdd mesh, computed drop <= 0.1 mV printed by `make layout` | `make layout` (layout/array_report.py: the drop at full scale from the drawn metal, computed, not simulated; metal-4 mesh fed on all four sides) | see results |
+| F10 array supply drop | vdd mesh, computed drop <= 0.1 mV printed by `make layout`; the datasheet quotes it with its source | `make layout` (layout/array_report.py: the drop at full scale from the drawn metal, computed, not simulated; metal-4 mesh fed on all four sides); the datasheet's layout section | see results |
 | second review, case 1 | compliance at the trimmed 64 uA, not the untrimmed ~55 uA | `compliance` trims at 27 C first and stops unless I(255) at 27 C is within 1 LSB of 64 uA; row `compliance_fs27`; sweeps and settling are trimmed at 27 C the same way | built |
 | second review, case 2 | rct plausibility on the rebuilt full scale, not on single steps | `rct.core` plausibility check; test `test_good_untrimmed_part_accepted`; rct rows at the slow corners run an untrimmed part at low gain | built |
 | R1 full scale follows the supply | the sink's and the fold output's drains no longer follow vdd; trimmed once at 1.80 V, <= 0.5 LSB at 1.62 and 1.98 V | regulated NMOS mirror in `jewdac_vtoi` (an OTA holds the mirror input's drain at the iref pin, so both run at VDS = vbp, and the fold output at VSD = vdd - vbp); `fs_supply_lo`, `fs_supply_hi` benches (27 C, each process), rows `fs_supply_lo`, `fs_supply_hi`, reported `fs_supply_coef_lo`, `fs_supply_coef_hi` | see results |
-| R2 dynamic figures | glitch beyond the ideal load response and its charge; settling fails when the last 200 ns leave the band; range change, trim steps and power-up settling reported | `settle_lo`, `settle_hi` (glitch_pvs as the area beyond the ideal 4 kOhm \|\| 5 pF response, glitch charge, end-window check); `range_step`, `trim_step`, `powerup` benches with reported rows | see results |
+| R2 dynamic figures | glitch beyond the ideal load response and its charge; settling fails when the last 200 ns leave the band; range change, trim steps and power-up settling reported; the controller's waits set from them | `settle_lo`, `settle_hi` (glitch_pvs as the area beyond the ideal 4 kOhm \|\| 5 pF response, glitch charge, end-window check); `range_step`, `trim_step`, `powerup` benches with reported rows; the controller (`rtl/jewdac_ctrl.sv`) holds `busy` for WAIT cycles after a range or trim write (reset value 200 cycles = 20 us at 10 MHz, against 10.3 us and 8.3 us measured) and 512 cycles after reset (51.2 us, against 34.4 us), and the rct sequencer waits the same before its first code; `rtl_bench` checks each wait, row `rtl_failures` | see results |
 | R3 site map balances first moments only | equal first and second moments and outer-ring counts for u1..u7 and r; gradients' INL and DNL printed; vdd mesh fed on all sides | `scripts/gen_array.py` asserts all three (tests/test_gen_array.py); `make layout` prints the INL and DNL of a 1 %/mm linear gradient (worst direction), a 1 % bowl and the vdd drop's share, computed from the site map | see results |
 | R4 probes by device name | margins from node voltages against one-unit replicas | `oppoint` (rows `stack_margin`, `ref_margin`, `opamp_headroom`) and `array_stack` read the array and the cascodes by node voltages against replicas in the bench; no row needs `--schematic`; the sign-off simulates the extracted array | see results |
 | R5 loop bench leaves out a load | break with every load in place; pm >= 60 deg at every corner | `loop` bench: Tian's two injections on the main loop and on the mirror regulator's loop, every load in place; row `loop_pm` | see results |
@@ -32,3 +32,6 @@ the README's results table.
 | N3 `make` with no target, empty CORNER | targets listed and non-zero exit; a clear corner message | Makefile `help` (the default goal, exit 2), `check-corner` | done |
 | N4 `python3 -m rct` on bad input | clear errors for a non-UTF-8 file, a folder, an extra code; short corner names; the file format in the help | tests `test_cli_refuses_a_binary_file`, `test_cli_refuses_a_folder`, `test_extra_code_in_an_rct_file_fails`, `test_cli_knows_the_short_corner_names`, `test_cli_help_describes_the_file` | done |
 | N5 README's table and documents | table from a run of the commit it describes, its source named; one documents folder | README "Results" (from `spec/table.md`, which `signoff run signoff/jewdac.toml` writes); `doc/` only; command benches in `benches/` | done |
+| stage 3: model | Verilog-A model, parameters from block simulations at the same corner, INL within 0.15 LSB of the transistors | `model/jewdac.va` (`make model`), `model_lo`, `model_hi` benches; locked rows `model_lo`, `model_hi` at each corner and own rows `model_lo_mc`, `model_hi_mc` (five mismatch runs at tt); notes in doc/notes_model.md | see results |
+| stage 3: controller | data, trim and range registers, rct sequencer, waits, refused writes | `rtl/jewdac_ctrl.sv`, Icarus bench `rtl/tb_jewdac_ctrl.sv` against a reference model in the bench, row `rtl_failures`; planted fault `rct_skip_code` must fail it | see results |
+| stage 3: planted faults | each fault caught by a short bench | `[[fault]]` entries of `signoff/jewdac.toml`: `switch_polarity` (function_lo), `array_nets_swapped` (the drawn array with the b3 and b4 drains on each other's tracks; function_hi_dnl), `trim_bit_stuck` (t2 tied high; fs_trim_hi), `rct_skip_code` (rtl_failures) | see results |
