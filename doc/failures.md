@@ -238,3 +238,16 @@ accounts of entries 26 to 41 stand.
     code flips the tap tree's switches at once, and each of the 64 points started dynamic gmin stepping
     (the low range took about 8 minutes at tt). Fix: steps of 1/8 code, along which the fixture's trim
     bits move in straight lines, so every point starts Newton from a near neighbour.
+46. **CI took 66.6 minutes against its budget of 60** (`.ci/run` on a clean clone of dabb3c1,
+    2026-12-21, 8 cores): the sign-off's spec phase alone took 3,601 s, 447 CPU-minutes of runs
+    (sweeps 146, model 61, rct 62), with every core busy until minute 54 and the controller's flow (one
+    run of 6 minutes, listed last) alone after that; the faults took 5.7 minutes more, the trim-law
+    fault's four corners the longest. Tried without gain: the 27 C trim walk's window and the
+    output-conductance step in finer steps (1/8 code, 2.5 mV): the same three gmin fall-backs a
+    window, and an ngspice `repeat` that does not take a vector's value. Kept: the flow's rows first
+    among the project's own rows (its run now overlaps the DAC's benches); `trim_law` at tt only (the
+    law is a ratio of one resistor's pieces; a stuck bit shows at any corner); the reported rows of
+    fs_supply (ss_hot repeats ss_cold at 27 C to the last digit), range and trim steps (tt, ss_hot,
+    ff_hot: ss_cold settled fastest in both sign-off runs), power-up (tt, ss_cold, ff_hot) and vref
+    (tt, ss_hot, ff_hot) at three corners, each with its reason in signoff/jewdac.toml. No row with a
+    limit of the specification lost a corner or a mismatch run.

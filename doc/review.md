@@ -34,4 +34,4 @@ the README's results table.
 | N5 README's table and documents | table from a run of the commit it describes, its source named; one documents folder | README "Results" (from `spec/table.md`, which `signoff run signoff/jewdac.toml` writes); `doc/` only; command benches in `benches/` | done |
 | stage 3: model | Verilog-A model, parameters from block simulations at the same corner, INL within 0.15 LSB of the transistors | `model/jewdac.va` (`make model`), `model_lo`, `model_hi` benches; locked rows `model_lo`, `model_hi` at each corner and own rows `model_lo_mc`, `model_hi_mc` (five mismatch runs at tt); notes in doc/notes_model.md | see results |
 | stage 3: controller | data, trim and range registers, rct sequencer, waits, refused writes | `rtl/jewdac_ctrl.sv`, Icarus bench `rtl/tb_jewdac_ctrl.sv` against a reference model in the bench, row `rtl_failures`; planted fault `rct_skip_code` must fail it | see results |
-| stage 3: planted faults | each fault caught by a short bench | `[[fault]]` entries of `signoff/jewdac.toml`: `switch_polarity` (function_lo), `array_nets_swapped` (the drawn array with the b3 and b4 drains on each other's tracks; function_hi_dnl), `trim_bit_stuck` (t2 tied high; fs_trim_hi), `rct_skip_code` (rtl_failures) | see results |
+| stage 3: planted faults | each fault caught by a short bench | `[[fault]]` entries of `signoff/jewdac.toml`: `switch_polarity` (function_lo), `array_nets_swapped` (the drawn array with the b3 and b4 drains on each other's tracks; function_hi_dnl), `trim_bit_stuck` (t2 tied high; `trim_law`, since the trim search alone misses it: design failure notes, entry 43), `rct_skip_code` (rtl_failures) | see results |
