@@ -34,15 +34,21 @@ for each range, the range bit, the rct sequencer and the mode-change waits), wit
 
 ## Results
 
-From `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone of commit 242d185 on
-2026-12-21 (`signoff run signoff/jewdac.toml`, 8 cores; `.ci/run` exited 0 after 2,544 s, with the
-layout, the array's own sign-off and one low-priority scratch sweep beside it; verdict SIGNOFF OPEN: only
-the model rows, not built yet, are open). `spec/table.md` is build output, written by that command; the
-commits after 242d185 change documents only. Every bench simulates the unit array from its
-capacitance-only extraction; the other blocks are simulated from their schematics, which is why
-signoff's Status column reads "on the schematic". Mismatch rows are 20 runs (5 for rct) at the typical
-corner. The array's own checks (`signoff run signoff/array.toml`, same run): SIGNOFF PASS, drc (Magic
-and KLayout) and lvs clean, array_dnl_lo 0.270 LSB worst of 20 mismatch runs, area 26,367 um2.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its conditions, min, typ
+and max over the corners, its source (extraction, schematic, model, RTL or routed layout) and its run,
+with the main curves; it was written by `make datasheet` from the run below.
+
+The table is `build/signoff/jewdac/spec/table.md` of the sign-off run that `.ci/run` made on a clean
+clone of commit 2e457c1 on 2026-12-21 (`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME):
+`.ci/run` exited 0 after 2,889 s (48 minutes, against the budget of 60), verdict SIGNOFF PASS: 54 of 54
+rows met, and the four planted faults each caught (faults check 4 of 4). `table.md` is build output,
+written by that command; the commits after 2e457c1 change documents and the wording of
+`signoff/pending` only. Every bench simulates the unit array from its capacitance-only extraction; the
+other blocks are simulated from their schematics, which is why signoff's Status column reads "on the
+schematic" (the controller's rows are its RTL and its routed layout). Mismatch rows are 20 runs (5 for
+rct and the model) at the typical corner. The array's own checks (`signoff run signoff/array.toml`, same
+run): SIGNOFF PASS, drc (Magic and KLayout) and lvs clean, array_dnl_lo 0.270 LSB worst of 20 mismatch
+runs, area 26,367 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,12 +75,33 @@ and KLayout) and lvs clean, array_dnl_lo 0.270 LSB worst of 20 mismatch runs, ar
 | largest \|INL rebuilt by rct - INL of the full sweep\| over all codes, high range, at every corner | at most 0.1 | 0.00036305 | LSB | ss_cold | 0.00026643 | 0.00036305 | met on the schematic |
 | as rct_lo, on five mismatch runs at typical | at most 0.1 | 0.00013771 | LSB | tt sample 4 | 0.00010759 | 0.00013771 | met on the schematic |
 | as rct_hi, on five mismatch runs at typical | at most 0.1 | 0.00032224 | LSB | tt sample 4 | 0.00025998 | 0.00032224 | met on the schematic |
-| largest \|model INL - transistor INL\| over all codes, low range, model parameters from block simulations at the same corner | at most 0.15 |  | LSB |  |  |  | not measured |
-| largest \|model INL - transistor INL\| over all codes, high range, model parameters from block simulations at the same corner | at most 0.15 |  | LSB |  |  |  | not measured |
-| endpoint INL of the 256-code sweep, low range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00011278 | LSB | tt | 0.00011278 | 0.00011278 | met on the schematic |
-| endpoint INL of the 256-code sweep, high range, nominal devices, trimmed at 27 C; the sweep fails unless I(0) < 0.5 LSB and I(255) is within 25 % (F2) | at most 1 | 0.00026798 | LSB | tt | 0.00026798 | 0.00026798 | met on the schematic |
+| largest \|model INL - transistor INL\| over all codes, low range, model parameters from block simulations at the same corner | at most 0.15 | 1.9644e-05 | LSB | ss_hot | 6.3724e-06 | 1.9644e-05 | met on the schematic |
+| largest \|model INL - transistor INL\| over all codes, high range, model parameters from block simulations at the same corner | at most 0.15 | 6.6811e-05 | LSB | ss_hot | 3.223e-05 | 6.6811e-05 | met on the schematic |
+| worst setup slack of the routed controller at 10 MHz, the worse of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, OpenRCX parasitics; setup_slack_slow_ns and setup_slack_fast_ns are printed beside it | at least 0 | 74.947 | ns | tt | 74.947 | 74.947 | met |
+| worst hold slack of the routed controller (register hold, removal of the asynchronous resets, output hold), the worse of the two Liberty corners; hold_slack_slow_ns and hold_slack_fast_ns are printed beside it | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
+| design-rule violations left by the detailed router in the routed controller | at most 0 | 0 | count | tt | 0 | 0 | met |
+| violations in the flow's KLayout DRC of the controller's GDS (the stock sky130hd deck: back-end and grid rules; its front-end rules are off) | at most 0 | 0 | count | tt | 0 | 0 | met |
+| signal nets of two or more pins without a routed wire in the controller's final database | at most 0 | 0 | count | tt | 0 | 0 | met |
+| reported: standard cells of the routed controller, buffers and clock tree included, well taps and fillers not | no limit | 546 | cells | tt | 546 | 546 | measured (stretch) |
+| reported: core area of the controller's die | no limit | 14424 | um2 | tt | 14424 | 14424 | measured (stretch) |
+| reported: largest output current during the power-up of powerup_settle at code 0, the controller's reset code, in nominal low-range LSB (design review R2, F7) | no limit | 3.3079 | LSB | tt | 2.1505 | 10.459 | measured on the schematic (stretch) |
+| reported: the vref pin's input resistance (the trim divider and the op-amp's gate), code 255, trim 28, both ranges, reference through the specified 10 kOhm | no limit | 399.39 | kOhm | tt | 354.44 | 465.39 | measured on the schematic (stretch) |
+| reported: change of full scale with the reference's source resistance, from 0 to 20 kOhm, per kOhm, in % of full scale at 10 kOhm, the worse range (the trim at 27 C takes out the specified 10 kOhm's share) | no limit | -0.2438 | %/kOhm | tt | -0.27376 | -0.20997 | measured on the schematic (stretch) |
+| endpoint INL of the 256-code sweep, low range, nominal devices, trimmed at 27 C; whether the DAC works at all is judged from the same run by the rows f2_i0_lo/hi and f2_fs_lo/hi (F2) | at most 1 | 0.00011278 | LSB | tt | 0.00011278 | 0.00011278 | met on the schematic |
+| endpoint INL of the 256-code sweep, high range, nominal devices, trimmed at 27 C; whether the DAC works at all is judged from the same run by the rows f2_i0_lo/hi and f2_fs_lo/hi (F2) | at most 1 | 0.00026798 | LSB | tt | 0.00026798 | 0.00026798 | met on the schematic |
 | worst \|DNL\| of the 256-code sweep, low range, nominal devices | at most 0.6 | 2.7907e-06 | LSB | tt | 2.7907e-06 | 2.7907e-06 | met on the schematic |
 | worst \|DNL\| of the 256-code sweep, high range, nominal devices | at most 0.6 | 4.7341e-06 | LSB | tt | 4.7341e-06 | 4.7341e-06 | met on the schematic |
+| \|I(0)\| of the 256-code sweep, low range, nominal devices, each corner: a dead or inverted element leaves current at code 0 (F2) | at most 0.5 | 0.0082639 | LSB | ff_hot | 0.0065838 | 0.0082639 | met on the schematic |
+| I(255) of the 256-code sweep against nominal full scale, low range, after the 27 C trim, each corner: a DAC whose full scale is this far off does not work (F2) | at least -25, at most 25 | 3.2198 | % | ss_cold | -2.812 | 3.2198 | met on the schematic |
+| as f2_i0_lo, in each of the 20 mismatch runs of the linearity rows | at most 0.5 | 0.0073158 | LSB | tt sample 1 | 0.0073158 | 0.0073158 | met on the schematic |
+| as f2_fs_lo, in each of the 20 mismatch runs of the linearity rows | at least -25, at most 25 | -0.29868 | % | tt sample 1 | -0.29868 | 0.29062 | met on the schematic |
+| \|I(0)\| of the 256-code sweep, high range, nominal devices, each corner: a dead or inverted element leaves current at code 0 (F2) | at most 0.5 | 0.002066 | LSB | ff_hot | 0.0016459 | 0.002066 | met on the schematic |
+| I(255) of the 256-code sweep against nominal full scale, high range, after the 27 C trim, each corner: a DAC whose full scale is this far off does not work (F2) | at least -25, at most 25 | -3.1571 | % | ss_hot | -3.1571 | 2.7946 | met on the schematic |
+| as f2_i0_hi, in each of the 20 mismatch runs of the linearity rows | at most 0.5 | 0.0018289 | LSB | tt sample 1 | 0.0018289 | 0.0018289 | met on the schematic |
+| as f2_fs_hi, in each of the 20 mismatch runs of the linearity rows | at least -25, at most 25 | -0.31189 | % | tt sample 20 | -0.31189 | 0.24722 | met on the schematic |
+| the trim search, low range: 1 when the walk reached trim code 0 or 63 without a sign change of the full-scale error and more than half a trim step off (out of span, F8), else 0; the end code's error is then fs_err_lsb | at most 0 | 0 | count | tt temp=27 | 0 | 0 | met on the schematic |
+| the trim search, high range: 1 when the walk reached trim code 0 or 63 without a sign change of the full-scale error and more than half a trim step off (out of span, F8), else 0; the end code's error is then fs_err_lsb | at most 0 | 0 | count | tt temp=27 | 0 | 0 | met on the schematic |
+| every one of the 63 steps of full scale between neighbouring trim codes, both ranges, code 255, against the ladder's geometric law (1.5^(1/63) a code), in units of that step: a stuck or swapped trim bit gives 1 or more; the trim search alone does not see it where the part's code is still reached (design failure notes, entry 43) | at most 0.25 | 0.0046134 | step | tt | 0.0046134 | 0.0046134 | met on the schematic |
 | full-scale error at 27 C after the 27 C trim, in the compliance run; the bench also stops on a miss | at least -1, at most 1 | -0.13933 | LSB | ss_cold | -0.13933 | -0.13933 | met on the schematic |
 | smallest VSD - VDsat of the units and cascodes, code 255, out at 0.7 V, both ranges, trim 0 and 63, from node voltages against one-unit replicas (review finding R4) | at least 50 | 179.61 | mV | ss_cold | 179.61 | 179.61 | met on the schematic |
 | smallest VDS - VDsat of the follower, the lvt fold mirror, the NMOS sink mirror and its regulator, both ranges, trim 0 and 63 | at least 50 | 101.36 | mV | ss_cold | 101.36 | 101.36 | met on the schematic |
@@ -91,19 +118,32 @@ and KLayout) and lvs clean, array_dnl_lo 0.270 LSB worst of 20 mismatch runs, ar
 | reported: as fs_supply_coef_lo, high range | no limit | 0.016244 | LSB/V | tt temp=27 | 0.012035 | 0.032043 | measured on the schematic (stretch) |
 | reported: charge delivered to the load beyond an ideal current step from I127 to I128 at the input edge, low range (signed; design review R2) | no limit | -0.15024 | fC | tt | -0.18298 | -0.10498 | measured on the schematic (stretch) |
 | reported: charge delivered to the load beyond an ideal current step from I127 to I128 at the input edge, high range (signed; design review R2) | no limit | -0.56196 | fC | tt | -0.69784 | -0.48121 | measured on the schematic (stretch) |
-| reported: range change high to low at code 255, trim code changing with the range (each range at its 27 C code): time from the edge until the output stays within 0.5 LSB of the low range's operating point (design review R2) | no limit | 9.2163 | us | tt | 7.8029 | 10.283 | measured on the schematic (stretch) |
-| reported: range change low to high at code 255, trim code changing with the range: time from the edge until the output stays within 0.5 LSB of the high range's operating point (design review R2) | no limit | 4.9342 | us | tt | 4.2789 | 5.4734 | measured on the schematic (stretch) |
-| reported: one-code trim step at code 255, low range, the slower of 28 to 29 and 29 to 28: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 2.2297 | us | tt | 2.0399 | 2.5079 | measured on the schematic (stretch) |
-| reported: 32-code trim step 60 to 28 (the slower direction) at code 255, low range: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 7.1952 | us | tt | 6.5374 | 8.3152 | measured on the schematic (stretch) |
+| reported: range change high to low at code 255, trim code changing with the range (each range at its 27 C code): time from the edge until the output stays within 0.5 LSB of the low range's operating point (design review R2) | no limit | 9.2163 | us | tt | 9.2163 | 10.283 | measured on the schematic (stretch) |
+| reported: range change low to high at code 255, trim code changing with the range: time from the edge until the output stays within 0.5 LSB of the high range's operating point (design review R2) | no limit | 4.9342 | us | tt | 4.9342 | 5.4734 | measured on the schematic (stretch) |
+| reported: one-code trim step at code 255, low range, the slower of 28 to 29 and 29 to 28: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 2.2297 | us | tt | 2.2297 | 2.5079 | measured on the schematic (stretch) |
+| reported: 32-code trim step 60 to 28 (the slower direction) at code 255, low range: time from the edge until the output stays within 0.5 LSB of the new code's operating point (design review R2) | no limit | 7.1952 | us | tt | 7.1952 | 8.3152 | measured on the schematic (stretch) |
 | reported: supply ramp 0 to vdd in 1 us, low range, code 255, trimmed at 27 C: time from the end of the ramp until the output stays within 0.5 LSB of its operating point; the bench fails if it is not there 60 us after the ramp (F7, design review R2) | no limit | 27.445 | us | tt | 25.263 | 34.393 | measured on the schematic (stretch) |
 | reported: largest output current during the power-up of powerup_settle, in % of its operating point (the sensor sees it; design review R2, F7) | no limit | 287.91 | % | tt | 246 | 355.78 | measured on the schematic (stretch) |
+| largest \|model INL - transistor INL\| over all codes, low range, each of five mismatch runs at typical; the transistor's own INL is printed beside it (sweep_inl_lsb) | at most 0.15 | 7.3449e-06 | LSB | tt sample 4 | 2.9114e-06 | 7.3449e-06 | met on the schematic |
+| as model_lo_mc, high range | at most 0.15 | 3.8792e-05 | LSB | tt sample 4 | 2.9353e-05 | 3.8792e-05 | met on the schematic |
+| failures of the controller's Icarus bench: every output in every cycle against the reference model, the 23 rct codes in order with their holds and sample strobes, reset values and waits, refused writes and starts, and 2000 seeded random operations | at most 0 | 0 | count | tt | 0 | 0 | met |
 
-Mode changes, for the controller's wait times (the rows above, worst corner; the whole DAC on
+The model against the transistors (rows model_*): the largest |model INL - transistor INL| is 6.4e-6
+to 6.7e-5 LSB over the corners (nominal devices) and at most 3.9e-5 LSB in the five mismatch runs, where
+the transistors' own worst INL was 0.12 to 0.34 LSB (low range) and 0.068 to 0.20 LSB (high range):
+the model follows a real bow. The controller: its bench 0 failures; routed at 10 MHz on sky130hd, 546
+cells on 14,424 um2, worst setup slack 74.9 ns and hold slack 0.12 ns over the slow and fast corners,
+no router or KLayout DRC violation, no unrouted net.
+
+Mode changes, for the controller's wait times (the rows above, worst corner run; the whole DAC on
 transistors, nominal devices): a range change settles to 0.5 LSB in 10.3 us (high to low) and 5.5 us
 (low to high), a one-code trim step in 2.5 us, a 32-code trim step in 8.3 us, and power-up (a 1 us supply
-ramp) in 34.4 us after the ramp. On the way up the output peaks at 2.5 to 3.6 times its full scale
-(powerup_peak, low range, code 255): a finding, on `signoff/pending`. The supply coefficient after one
-trim at 1.80 V is 0.07 to 0.09 LSB/V (low range) and 0.012 to 0.032 LSB/V (high range).
+ramp) in 34.4 us after the ramp; the controller waits 20 us after a range or trim write and 51.2 us
+after reset (its reset values at 10 MHz). On the way up the output peaks at 2.5 to 3.6 times its full
+scale at code 255, and at 2.2 to 10.5 LSB at code 0, the controller's reset code (a finding, on
+`signoff/pending`). The supply coefficient after one trim at 1.80 V is 0.07 to 0.09 LSB/V (low range)
+and 0.012 to 0.032 LSB/V (high range). The vref pin loads the reference with 354 to 465 kOhm, and full
+scale moves by -0.21 to -0.27 % per kOhm of the reference's source resistance.
 
 The array, from `make layout` in the same run (computed from the drawn metal and the site map, not
 simulated): vdd drop at 64 uA 0.0042 mV (F10: <= 0.1 mV); a 1 %/mm linear gradient in the worst
@@ -142,7 +182,7 @@ high-range sweep bench had not finished when its 30 minutes ran out on 2026-12-2
 fall-backs (pending, as `sweep-fast-cold`). `make rct` runs the reduced-code measurement against the full sweep in one
 session and prints the code-to-element map, `make trim` the trim search, `make full-sweep` all 256
 codes over 20 mismatch runs in both ranges (summary in `doc/full_sweep.md`; the committed one is
-written from the sign-off run of commit 242d185, which runs the same 40 sweeps). `make layout` draws the
+written from the sign-off run of commit 2e457c1, which runs the same 40 sweeps). `make layout` draws the
 unit array and prints its area, the vdd drop (F10) and the gradients' INL and DNL (R3), computed from
 the drawn metal and the site map; `make pex` extracts it. `make model` compiles the Verilog-A model
 to `build/model/jewdac.osdi` (and says so where OpenVAF is missing). `make rtl-bench` runs the
@@ -158,10 +198,11 @@ The tests:
 
     make test
 
-runs the Python tests (pytest: rct, the trim search, the site map), then the sign-off,
-`signoff run signoff/jewdac.toml`. CI (`.ci/run`) first draws the array (`make layout`) and signs it
-off alone (`signoff run signoff/array.toml`: drc, lvs, pex and its own rows), then runs `make test`,
-prints `signoff/pending` and its own elapsed time.
+runs the Python tests (pytest: rct, the trim search, the site map, the datasheet's input checks), then
+the sign-off, `signoff run signoff/jewdac.toml`. CI (`.ci/run`) first draws the array (`make layout`)
+and signs it off alone (`signoff run signoff/array.toml`: drc, lvs, pex and its own rows), compiles the
+model (`make model`), runs `make test`, writes the datasheet from that run (`make datasheet`, in the
+CI's checkout), prints `signoff/pending` and its own elapsed time.
 
 ## Sign-off
 
@@ -175,7 +216,9 @@ trim bit t2 stuck high (`trim_law`) and the rct sequencer skipping a code (`rtl_
 `signoff/pending`, which CI prints. The last line of `signoff run` is the verdict: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Documents, all in `doc/`: `review.md` (every review finding, F1 to F10, R1 to R7 and N1 to N5, and
-what covers it), `design_review.rst` (cases of the second review that held), `failures.md` (design
-failures met, cause and fix), `notes_*.md` (block design notes with their figures: V-to-I, array,
-layout, logic, dynamics), `full_sweep.md` (the 20 mismatch runs of the sweep), `img/` (the layout).
+Documents, all in `doc/`: `datasheet.md` (generated by `make datasheet`), `review.md` (every review
+finding, F1 to F10, R1 to R7 and N1 to N5, and the stage 3 parts, and what covers each),
+`design_review.rst` (cases of the second review that held), `failures.md` (design failures met, cause
+and fix), `notes_*.md` (design notes with their figures: V-to-I, array, layout, logic, dynamics, model),
+`full_sweep.md` (the 20 mismatch runs of the sweep, written by scripts/full_sweep_summary.py from the
+sign-off run of 2e457c1), `img/` (the layout and the datasheet's plots, each written by its generator).
