@@ -39,11 +39,12 @@ and max over the corners, its source (extraction, schematic, model, RTL or route
 with the main curves; it was written by `make datasheet` from the run below.
 
 The table is `build/signoff/jewdac/spec/table.md` of the sign-off run that `.ci/run` made on a clean
-clone of commit 2e457c1 on 2026-12-21 (`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME):
-`.ci/run` exited 0 after 2,889 s (48 minutes, against the budget of 60), verdict SIGNOFF PASS: 54 of 54
-rows met, and the four planted faults each caught (faults check 4 of 4). `table.md` is build output,
-written by that command; the commits after 2e457c1 change documents and the wording of
-`signoff/pending` only. Every bench simulates the unit array from its capacitance-only extraction; the
+clone of commit 277df27 on 2026-12-21 (`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME):
+`.ci/run` exited 0 after 2,419 s (40 minutes, against the budget of 60), verdict SIGNOFF PASS: 54 of 54
+rows met, and the four planted faults each caught (faults check 4 of 4); the run of 2e457c1 before it
+(2,889 s) gave the same table and values to the last digit. `table.md` is build output, written by that
+command; the commit after 277df27 changes documents and drops one row of `signoff/pending` (the power-up
+overshoot, which no limit bears on, now in the design failure notes). Every bench simulates the unit array from its capacitance-only extraction; the
 other blocks are simulated from their schematics, which is why signoff's Status column reads "on the
 schematic" (the controller's rows are its RTL and its routed layout). Mismatch rows are 20 runs (5 for
 rct and the model) at the typical corner. The array's own checks (`signoff run signoff/array.toml`, same
@@ -140,8 +141,8 @@ transistors, nominal devices): a range change settles to 0.5 LSB in 10.3 us (hig
 (low to high), a one-code trim step in 2.5 us, a 32-code trim step in 8.3 us, and power-up (a 1 us supply
 ramp) in 34.4 us after the ramp; the controller waits 20 us after a range or trim write and 51.2 us
 after reset (its reset values at 10 MHz). On the way up the output peaks at 2.5 to 3.6 times its full
-scale at code 255, and at 2.2 to 10.5 LSB at code 0, the controller's reset code (a finding, on
-`signoff/pending`). The supply coefficient after one trim at 1.80 V is 0.07 to 0.09 LSB/V (low range)
+scale at code 255, and at 2.2 to 10.5 LSB at code 0, the controller's reset code (an open design
+finding, failure notes entry 47). The supply coefficient after one trim at 1.80 V is 0.07 to 0.09 LSB/V (low range)
 and 0.012 to 0.032 LSB/V (high range). The vref pin loads the reference with 354 to 465 kOhm, and full
 scale moves by -0.21 to -0.27 % per kOhm of the reference's source resistance.
 
@@ -221,4 +222,4 @@ finding, F1 to F10, R1 to R7 and N1 to N5, and the stage 3 parts, and what cover
 `design_review.rst` (cases of the second review that held), `failures.md` (design failures met, cause
 and fix), `notes_*.md` (design notes with their figures: V-to-I, array, layout, logic, dynamics, model),
 `full_sweep.md` (the 20 mismatch runs of the sweep, written by scripts/full_sweep_summary.py from the
-sign-off run of 2e457c1), `img/` (the layout and the datasheet's plots, each written by its generator).
+sign-off run of 2e457c1; the run of 277df27 gives the same file), `img/` (the layout and the datasheet's plots, each written by its generator).

@@ -224,20 +224,24 @@ accounts of entries 26 to 41 stand.
     runs, judge them; with the fault, `function_lo` reads 34.3 LSB and `f2_i0_lo` 17.1 LSB (tt, 2026-12-21).
 43. **A stuck low trim bit passes the trim rows**: with t2 tied low, the trim search at tt, ss_cold and
     ff_hot still ended within 1 LSB (fs_err_lsb 0.786, -0.139, 0.669, high range), and with t2 tied high
-    at tt at -0.851 LSB: the walk simulates every code it visits and keeps the better neighbour, and where
+    at tt at -0.851 LSB (`signoff sim` of trim_hi on patched copies of dabb3c1's tree, 2026-12-21): the walk simulates every code it visits and keeps the better neighbour, and where
     the target lands on a code that the stuck bit still reaches, no figure moves. A part with that fault
     trims well at some gains and up to 2 codes (about 3 LSB) off at others. Fix: the `trim_law` bench
     sweeps all 64 trim codes in both ranges and judges every step of full scale against the ladder's
     geometric law (row `trim_law`); the planted fault `trim_bit_stuck` (t2 tied high) is aimed at it.
-    A stuck top bit (t5 tied low) is caught by `fs_trim_hi` itself at ss (out of span, -29.4 LSB).
+    A stuck top bit (t5 tied low) is caught by `fs_trim_hi` itself at ss (out of span, -29.4 LSB, the
+    same kind of run). With t2 tied high, `trim_law` reads 4.05 steps at tt (same kind of run; the
+    sign-off's faults check of 277df27 catches it too).
 44. **An out-of-span trim search stopped the bench with no figure**: `rct.trim_search` raises at an end
     code without a sign change (F8), and the trim bench exited 1. Fix: the bench goes on at the end
     code, prints its error as `fs_err_lsb` and `trim_out_of_span = 1`, which own rows `trim_span_lo/hi`
     bound at 0.
 45. **The trim-law sweep fell back to gmin stepping at every code**: stepping the trim source a whole
     code flips the tap tree's switches at once, and each of the 64 points started dynamic gmin stepping
-    (the low range took about 8 minutes at tt). Fix: steps of 1/8 code, along which the fixture's trim
-    bits move in straight lines, so every point starts Newton from a near neighbour.
+    (the low range took about 8 minutes at tt; `signoff sim` of trim_law, 2026-12-21). Fix: steps of
+    1/8 code, along which the fixture's trim bits move in straight lines, so a point starts Newton from
+    a near neighbour: 6 fall-backs for both ranges' 1,010 points and 2 min 20 s for the whole bench at
+    tt (the same kind of run).
 46. **CI took 66.6 minutes against its budget of 60** (`.ci/run` on a clean clone of dabb3c1,
     2026-12-21, 8 cores): the sign-off's spec phase alone took 3,601 s, 447 CPU-minutes of runs
     (sweeps 146, model 61, rct 62), with every core busy until minute 54 and the controller's flow (one
@@ -251,3 +255,11 @@ accounts of entries 26 to 41 stand.
     ff_hot: ss_cold settled fastest in both sign-off runs), power-up (tt, ss_cold, ff_hot) and vref
     (tt, ss_hot, ff_hot) at three corners, each with its reason in signoff/jewdac.toml. No row with a
     limit of the specification lost a corner or a mismatch run.
+47. **The output overshoots full scale at power-up** (open; a design finding, no limit of the
+    specification bears on it, so it is no longer a row of signoff/pending): with a 1 us supply ramp at
+    code 255, low range, the output peaks at 2.46 to 3.56 times full scale (row powerup_peak, reported,
+    at tt, ss_cold and ff_hot) before it settles in 25.3 to 34.4 us; at code 0, the controller's reset
+    code, the peak is 2.2 to 10.5 LSB (row powerup_peak_code0, most at ff_hot), about 4 % of full scale
+    (sign-off runs of 2e457c1 and 277df27, identical figures). Cause not traced: vbc rises above vdd
+    during the bias start-up (the notes on dynamics, "Power-up overshoots"). A part whose data pins are held at 0
+    through power-up (the controller in reset) keeps the sensor near zero; the fix at the cause is open.
