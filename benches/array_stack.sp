@@ -20,7 +20,9 @@ jewdac array stack: bias, unit array and the 12 switch cells at full scale (revi
 vdd vdd 0 {vdd}
 vss vss 0 0
 isk iref vss 8.0314u
-xbias vdd vss iref er vbp vbc jewdac_bias
+* the vbc generator's 4 LSB (ibc), which the V-to-I sources in the DAC; pd held low
+iibc vdd ibc 1.00393u
+xbias vdd vss vss iref ibc er vbp vbc ready jewdac_bias
 xarr vdd vbp er eb0 eb1 eb2 eb3 eb4 eu1 eu2 eu3 eu4 eu5 eu6 eu7 jewdac_array
 vsw sw 0 0
 vswb swb 0 {vdd}

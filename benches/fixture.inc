@@ -8,13 +8,17 @@
 .include $ROOT/cells/jewdac_vtoi.spice
 .include $ROOT/cells/jewdac.spice
 .options reltol=1e-6
-xdut vdd 0 vref rng t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump jewdac
+xdut vdd 0 vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready jewdac
 vdd vdd 0 {vdd}
 * Reference: 0.400 V through the specified 10 kOhm source resistance.
 vrefs vrefs 0 0.4
 rrefs vrefs vref 10k
 vrng rsel 0 {rng_sel}
 brng rng 0 v = v(vdd)*v(rsel)
+* Power-down: the source vpdsel (node pdsel, 0 or 1; a PWL where a bench toggles it) sets pd = v(vdd) x
+* v(pdsel); 0 (running) unless a bench alters it. ready is the DAC's output, left open (no load).
+vpdsel pdsel 0 0
+bpd pd 0 v = v(vdd)*v(pdsel)
 * Sensor model: 4 kOhm || 5 pF, its current sensed by vsense (i(vsense) = output current).
 vsense out outl 0
 rload outl 0 4k

@@ -59,7 +59,8 @@ be_b2 e_b2 0 v = v(d2c)
 be_b3 e_b3 0 v = v(d3c)
 be_b4 e_b4 0 v = v(d4c)
 
-xdec vdd vss d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7
+* en (the DAC's ready) held high: the decoder runs
+xdec vdd vss vdd d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7
 + jewdac_decoder
 xdrv_b0 vdd vss s_b0 sw_b0 swb_b0 jewdac_driver
 xdrv_b1 vdd vss s_b1 sw_b1 swb_b1 jewdac_driver

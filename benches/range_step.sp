@@ -47,7 +47,7 @@ let k_ihi = {$opplot}.iop
 * The transient starts from the high range's operating point.
 alter @vrng[pwl] = [ 0 1 0.5u 1 0.5002u 0 30.5u 0 30.5002u 1 ]
 alter @vtrim[pwl] = [ 0 $tk_hi 0.5u $tk_hi 0.5002u $tk_lo 30.5u $tk_lo 30.5002u $tk_hi ]
-save v(outl)
+save v(outl) v(ready) v(vdd)
 * tmax 40 ns: against 10 ns, the figures move by less than 5 ns (notes on dynamics).
 tran 1n 50.5u 0 40n
 set band_what = "high to low"
@@ -76,5 +76,14 @@ let range_lohi_us = band_settle * 1e6
 let end_lohi_lsb = band_endmax
 echo "end_lohi_lsb = $&end_lohi_lsb"
 echo "range_lohi_us = $&range_lohi_us"
+* ready during each change (architecture, power sequence: whether ready falls in a range change): the
+* time it spends below half the supply after each edge, in us (0: it stays high)
+let rlow = v(ready) lt (v(vdd) / 2)
+let rlow_hilo = integ(rlow * (time ge 0.5e-6) * (time le 30.5e-6))
+let rlow_lohi = integ(rlow * (time ge 30.5e-6))
+let ready_low_hilo_us = rlow_hilo[length(rlow_hilo) - 1] * 1e6
+let ready_low_lohi_us = rlow_lohi[length(rlow_lohi) - 1] * 1e6
+echo "ready_low_hilo_us = $&ready_low_hilo_us"
+echo "ready_low_lohi_us = $&ready_low_lohi_us"
 .endc
 .end

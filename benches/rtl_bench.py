@@ -4,8 +4,10 @@
 
 Compiles rtl/jewdac_ctrl.sv with its bench rtl/tb_jewdac_ctrl.sv (iverilog -g2012) and runs it
 with vvp, in $SIGNOFF_DIR when signoff sets it, else in build/rtl/bench. The bench compares the
-controller with its reference model in every cycle, runs a seeded random stream of 2000
-operations and is bounded by a cycle count; it prints each failure and, last, one line
+controller with its reference model in every cycle, drives the DAC's ready pin (power-up, wake-up,
+drops during a range change and during rct runs), runs a seeded random stream of 2000 operations
+with ready moved by a seeded model of the analog block, and is bounded by a cycle count; it
+prints each failure and, last, one line
     rtl_failures = N
 which this script prints as the bench's figure. The logic's function does not depend on the
 analog corner, so the bench runs once.

@@ -29,7 +29,10 @@ et1 t1 0 vdd 0 {kcode}
 et0 t0 0 vdd 0 {kcode}
 viref iref 0 0.25
 .include $ROOT/cells/jewdac_vtoi.spice
-xvtoi vdd vss vref rng t5 t4 t3 t2 t1 t0 iref jewdac_vtoi
+* pd held low (running); ibc, the bias block's 4 LSB, into a 0.5 V source (the bias block's NMOS
+* diode sits near there)
+vibc ibc vss 0.5
+xvtoi vdd vss vref rng vss t5 t4 t3 t2 t1 t0 iref ibc jewdac_vtoi
 .options reltol=1e-5 method=gear
 .control
 set num_threads=1

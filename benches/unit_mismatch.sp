@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * ---- high range: iref = 32 LSB = 8.0314uA
 isk_hi iref_hi vss 8.0314u
-xbias_hi vdd vss iref_hi er_hi vbp_hi vbc_hi jewdac_bias
+* the vbc generator's 4 LSB (ibc), which the V-to-I sources in the DAC; pd held low
+iibc_hi vdd ibc_hi 1.00393u
+xbias_hi vdd vss vss iref_hi ibc_hi er_hi vbp_hi vbc_hi ready_hi jewdac_bias
 xarr_hi vdd vbp_hi er_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_hi jewdac_array
 e_hi d_hi 0 er_hi 0 1
 XThi0 shi0 vbp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -143,7 +145,8 @@ XThi63 shi63 vbp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435
 vmhi63 shi63 d_hi 0
 * ---- low range: iref = 32 LSB = 2.00784uA
 isk_lo iref_lo vss 2.00784u
-xbias_lo vdd vss iref_lo er_lo vbp_lo vbc_lo jewdac_bias
+iibc_lo vdd ibc_lo 0.25098u
+xbias_lo vdd vss vss iref_lo ibc_lo er_lo vbp_lo vbc_lo ready_lo jewdac_bias
 xarr_lo vdd vbp_lo er_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo jewdac_array
 e_lo d_lo 0 er_lo 0 1
 XTlo0 slo0 vbp_lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -24,7 +24,10 @@ vt0 t0 0 0
 viref iref irefd 0
 xref irefd irefd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 m=32 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .include $ROOT/cells/jewdac_vtoi.spice
-xvtoi vdd vss vref rng t5 t4 t3 t2 t1 t0 iref jewdac_vtoi
+* pd held low (running); ibc, the bias block's 4 LSB, into a 0.5 V source (the bias block's NMOS
+* diode sits near there)
+vibc ibc vss 0.5
+xvtoi vdd vss vref rng vss t5 t4 t3 t2 t1 t0 iref ibc jewdac_vtoi
 .options reltol=1e-6
 .control
 set num_threads=1

@@ -1,16 +1,20 @@
 * jewdac: 8-bit segmented current-steering excitation DAC, top level.
-* Ports as in the architecture, section "Blocks and ports". rng high = 64 uA range; t5..t0 gain trim
-* (untrimmed code 28); d7..d0 data. out drives the sensor; dump takes the current of the elements that are off.
+* Ports as in the architecture, section "Blocks and ports". rng high = 64 uA range; pd high = power-down;
+* t5..t0 gain trim (untrimmed code 28); d7..d0 data. out drives the sensor; dump takes the current of the
+* elements that are off. ready (logic out) rises once the bias is up (about 90 % of its current) and is low
+* in power-down; while it is low every element sits on dump (architecture, "Power sequence, power-down").
 * Leaf blocks are separate files in cells/; this level only wires them.
-.subckt jewdac vdd vss vref rng t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump
-* Full-scale reference: sinks iref = 32 LSB, set by vref, the trim code and the range.
-xvtoi vdd vss vref rng t5 t4 t3 t2 t1 t0 iref jewdac_vtoi
-* Wide-swing cascode bias over the 32-unit reference element er: makes vbp (unit gates) and vbc (cascodes).
-xbias vdd vss iref er vbp vbc jewdac_bias
+.subckt jewdac vdd vss vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready
+* Full-scale reference: sinks iref = 32 LSB, set by vref, the trim code and the range; sources ibc (4 LSB)
+* into the bias block; its start sink pulls vbp down from vdd at power-up and wake-up.
+xvtoi vdd vss vref rng pd t5 t4 t3 t2 t1 t0 iref ibc jewdac_vtoi
+* Wide-swing cascode bias over the 32-unit reference element er: makes vbp (unit gates) and vbc (cascodes),
+* and ready.
+xbias vdd vss pd iref ibc er vbp vbc ready jewdac_bias
 * 255 element units + 32 reference units, each its own instance, drains grouped into 13 nets.
 xarr vdd vbp er eb0 eb1 eb2 eb3 eb4 eu1 eu2 eu3 eu4 eu5 eu6 eu7 jewdac_array
-* 3-to-7 thermometer for d7..d5; d4..d0 through delay-matched gates. s = 1: element on.
-xdec vdd vss d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 jewdac_decoder
+* 3-to-7 thermometer for d7..d5; d4..d0 through delay-matched gates. s = 1: element on; all 0 until ready.
+xdec vdd vss ready d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7 jewdac_decoder
 * One driver per element: sw = NOT s (out-side switch on when low), swb = s, crossing low (F2).
 xdrv_b0 vdd vss s_b0 sw_b0 swb_b0 jewdac_driver
 xdrv_b1 vdd vss s_b1 sw_b1 swb_b1 jewdac_driver

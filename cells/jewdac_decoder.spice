@@ -2,7 +2,7 @@
 * Static CMOS on sky130_fd_pr__nfet_01v8 / pfet_01v8, all L = 0.15 um. Output 1 means the element is on:
 *   s_uj = 1 when d[7:5] >= j (u1..u7, 32 units each); s_bk = d[k] (b0..b4, 2^k units).
 * Every output is two stages from its pins:
-*   stage 1: one input inverter per bit (na nb nc n4..n0), all the same size, and every one of their
+*   stage 1: one input gate per bit (na nb nc n4..n0; NAND2 with en, below), all the same size, and every one of their
 *            nets carries the same gate load (11 reference N widths + 11 reference P widths): the
 *            binary nets and nc are made up with gate-only dummies, so all eight stage-1 delays match;
 *   stage 2: one inverting gate per output on the inverted bits, sized by logical effort to the
@@ -14,26 +14,46 @@
 * crossings lie within 16 to 35 ps; all twelve on 0 <-> 255 within 40 to 64 ps (logic bench, four
 * corners). Outputs that must hold while d[7:5] race (s_u3, s_u5) move up to 0.24 vdd for a few
 * tens of ps; the drivers do not pass it (sw, swb move < 0.2 % of vdd).
-* Every pin d presents the same input (N 1.5 / P 3.6).
-.subckt jewdac_decoder vdd vss d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4
+* Every pin d presents the same input (N 3 / P 3.6).
+* en (the V-to-I's ready, design review S1 and P3): stage 1 is a NAND2 of each bit with en, so with en
+* low every inverted bit is 1 and every output 0: each element sits on dump until the bias is up.
+* With en high each NAND2 is its bit's inverter again, all eight alike, so the delay matching holds.
+.subckt jewdac_decoder vdd vss en d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4
 + s_u5 s_u6 s_u7
-* stage 1: input inverters, three times the reference inverter for a fan-out of about 3.7
-XInaN  na d7 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+* stage 1: input NAND2s (bit, en), three times the reference inverter's drive for a fan-out of about
+* 3.7: N in series at W 3, twice the inverter's 1.5 (bit on top, en at vss), P in parallel at 3.6
+XInaN  na d7 ia vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIeaN  ia en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XInaP  na d7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XInbN  nb d6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIeaP  na en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XInbN  nb d6 ib vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIebN  ib en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XInbP  nb d6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIncN  nc d5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIebP  nb en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIncN  nc d5 ic vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIecN  ic en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIncP  nc d5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIn4N  n4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIecP  nc en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIn4N  n4 d4 i4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIe4N  i4 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIn4P  n4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIn3N  n3 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIe4P  n4 en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIn3N  n3 d3 i3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIe3N  i3 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIn3P  n3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIn2N  n2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIe3P  n3 en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIn2N  n2 d2 i2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIe2N  i2 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIn2P  n2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIn1N  n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIe2P  n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIn1N  n1 d1 i1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIe1N  i1 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIn1P  n1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
-XIn0N  n0 d0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 3x reference
+XIe1P  n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
+XIn0N  n0 d0 i0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
+XIe0N  i0 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of 2: 2 x 3x
 XIn0P  n0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3x reference
+XIe0P  n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ parallel: 3x
 * stage-1 load dummies: gate on the net, channel and body on the rail; nc and n0..n4 made up to
 * the 11 N + 11 P reference widths that na and nb carry
 XDcN   vss nc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ nc carries 8 + 3

@@ -8,11 +8,16 @@
 *
 * Internal nodes: nb (NMOS bias diode), pb (PMOS bias diode), tail (input pair's sources),
 * x (first-stage output, inp side), y (mirror diode, inn side), cz (Rz / Cc junction).
-.subckt jewdac_opamp vdd vss inp inn out
+* Power-down (pd high, pdb its complement, both from the includer): the bias resistor's switch
+* opens, so no branch draws current, and every node that would float gets a rail: nb, x and out
+* to vss (out is the follower's gate oa: the follower is off), pb to vdd (tail and XM7 off).
+.subckt jewdac_opamp vdd vss pd pdb inp inn out
 
 * ---- bias: (VDD - VGS) / 1.12 MOhm, ~1 uA at tt, 0.7 uA at ss_cold, 1.3 uA at ff_hot.
 * Six equal pieces of the narrowest res_high_po (0.35 um, ~930 Ohm/um): only the sum matters.
-XRB1 vdd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+* XPS: power-down switch at the top of the string, W 1 / L 0.15: ~2 kOhm on, 0.2 % of the 1.12 MOhm.
+XPS rb0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB1 rb0 rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -53,5 +58,12 @@ XM7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 p
 * margin >= 12 dB. Both Rz and the bias resistor are res_high_po, so Rz gm6 holds over corners.
 XRZ x cz vss sky130_fd_pr__res_high_po w=0.35 l=64
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---- power-down clamps, all minimum-width and L 1: off in operation, where their drains sit
+* 0.4 to 1.2 V from their sources, they leak pA at ff_hot against the uA branches they touch.
+XQNB nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQX x pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQO out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQPB pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends jewdac_opamp

@@ -14,8 +14,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Inputs: the write port (wr_en, wr_addr, wr_data) and start come from the host's logic on the
 # same clock; they arrive at most 20 % of the period after the edge and hold at least 2 % of it.
-# rst_n is asynchronous by design (the RTL's two-flop synchroniser times its release); it keeps
-# the same bounds, so that its path to the synchroniser stays short, rather than a false path.
+# rst_n is asynchronous by design (the RTL's two-flop synchroniser times its release), and so is
+# ready, the DAC's bias-ready (two flops synchronise it); both keep the same bounds, so that their
+# paths to the first flop stay short, rather than false paths.
 # Each input is driven as by a buf_4 of the host's logic.
 set io_max_pct 0.20
 set io_min_pct 0.02
@@ -24,8 +25,9 @@ set_input_delay -clock clk -max [expr {$clk_period * $io_max_pct}] $data_inputs
 set_input_delay -clock clk -min [expr {$clk_period * $io_min_pct}] $data_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $data_inputs
 
-# Outputs: d, t and rng drive the DAC's decoder, drivers and trim switches; the status outputs
-# go back to the host's logic. Each has 20 % of the period for the wire and the receiving gate.
+# Outputs: d, t, rng and pd drive the DAC's decoder, drivers, trim switches and bias; the status
+# outputs go back to the host's logic. Each has 20 % of the period for the wire and the receiving
+# gate.
 set_output_delay -clock clk -max [expr {$clk_period * $io_max_pct}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

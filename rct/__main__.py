@@ -1,6 +1,13 @@
 """python3 -m rct FILE --range lo|hi: rebuild a DAC from its rct measurement and print the map,
-the worst DNL and INL and the full-scale estimate. With --sweep, FILE holds all 256 codes: the
-sweep's own linearity is printed too, and rct's rebuild from the same file is compared with it."""
+the worst DNL and INL, the full-scale estimate and the trim code that the geometric law predicts
+from it. With --sweep, FILE holds all 256 codes: the sweep's own linearity is printed too, and
+rct's rebuild from the same file is compared with it.
+
+The predicted trim code is k = trim + ln(FS_nominal / I(255)) / ln(1.5^(1/63)), rounded and held
+to 0..63, where trim is the code the part ran at (the file's header) and I(255) rct's estimate.
+It is where the trim walk starts: on the part, the walk (`make trim`, the trim bench) simulates
+full scale at that code and steps against the sign of its error until the sign changes between
+neighbours, and keeps the code with the smaller error; that confirms or corrects the prediction."""
 
 FILE_FORMAT = """measurement file (plain UTF-8 text): four header lines, then one line a code
   # corner = tt          the corner's name (tt, ss_cold, ss_hot, ff_hot, ...)
@@ -20,6 +27,26 @@ import sys
 import numpy as np
 
 from . import core
+
+
+def print_trim(fs: float, trim: int, rng: str) -> None:
+    """The predicted trim code from rct's full-scale estimate fs (A) at the code `trim`, and what
+    confirms it."""
+    nom = core.nominal_fs(rng)
+    pred = core.predict_trim(fs, nom, k0=trim)
+    code = int(min(max(round(pred), core.TRIM_MIN), core.TRIM_MAX))
+    after = (fs * core.R_TRIM ** (code - trim) - nom) / core.lsb(rng)
+    print(f"trim predicted from the estimate (geometric law, {(core.R_TRIM - 1) * 100:.4f} % a code, "
+          f"from trim {trim}):")
+    print(f"trim_predicted = {code}")
+    print(f"trim_predicted_exact = {pred:.4g}")
+    print(f"trim_predicted_fs_error_lsb = {after:.4g}")
+    if code != round(pred):
+        print(f"  the law puts the code at {pred:.2f}, outside {core.TRIM_MIN}..{core.TRIM_MAX}: the walk starts "
+              f"at {code} and fails as out of span if that end is more than half a trim step off")
+    print(f"  the trim walk on the part confirms it: `make trim` (the trim bench) measures full scale at code "
+          f"255 at trim {code}, steps one code against the sign of the error until it changes sign between "
+          "neighbours and keeps the code with the smaller error (rct.trim_search)")
 
 
 def main(argv=None) -> int:
@@ -61,6 +88,7 @@ def main(argv=None) -> int:
     print(f"fs_amps = {rb.currents[-1]:.9g}")
     print(f"fs_error_lsb = {(rb.currents[-1] - nom) / one:.6g}")
     print(f"fs_error_pct = {(rb.currents[-1] / nom - 1) * 100:.6g}")
+    print_trim(rb.currents[-1], int(h["trim"]), a.rng)
     if a.sweep:
         i = np.array([m.currents[c] for c in range(core.NCODES)])
         dnl, inl = core.linearity(i)

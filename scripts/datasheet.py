@@ -12,9 +12,16 @@ one). Read from it, each at the time of generation:
     sweep_currents.txt (sweep_lo, sweep_hi), compliance_iv.txt (compliance), settle_step.txt
     (settle_lo, settle_hi), trim_walk.txt (trim_lo, trim_hi), trim_law_lo.txt and trim_law_hi.txt
     (trim_law), and the fs_supply runs' logs;
-  - signoff/pending (the open items), cells/jewdac.spice (the pins), build/layout/jewdac_array.geom
-    (the drawn array's bounding box, written by `make layout`) and the git commit of ROOT.
-A figure that values.csv lacks is printed as "not in this run"; a curve whose bench file is missing is
+  - signoff/pending and the open entries of the design failure notes, doc/failures.md (the open
+    items), cells/jewdac.spice (the pins), rtl/jewdac_ctrl.sv (the controller's settle wait,
+    SETTLE_CYCLES) and flow/constraint.sdc (its clock), build/layout/jewdac_array.geom (the drawn
+    array's bounding box, written by `make layout`) and the git commit of ROOT;
+  - the wakeup bench's logs (run.log, or command.log for a command bench): pd_logic_ua, the logic's
+    share of the power-down current.
+The datasheet opens with the design (what it is, its blocks, its pins) and ends with its provenance
+(the run, the commit, the tools). A figure that values.csv lacks is printed as "not in this run",
+except the power-up and power-down rows (POWER_ROWS): each must be in the configuration and in
+values.csv at each of its corners, or the script fails and names what is missing. A curve whose bench file is missing is
 named as missing in the datasheet and drawn from what exists; a ds_*.png in the plot folder that
 this run cannot make is removed. A missing or unreadable run folder,
 report.json, values.csv or configuration, an unparsed line, or a sweep file that disagrees with the
@@ -114,18 +121,12 @@ SECTIONS = [
         ("glitch_charge_lo", "glitch charge beyond an ideal current step (signed), low range", AFTER),
         ("glitch_charge_hi", "glitch charge beyond an ideal current step (signed), high range", AFTER),
     ]),
-    ("Mode changes and power-up (design review R2)", [
+    ("Mode changes (design review R2)", [
         ("range_settle_hilo", "range change high to low, code 255, to 0.5 LSB", "27 C codes of each range"),
         ("range_settle_lohi", "range change low to high, code 255, to 0.5 LSB", "27 C codes of each range"),
         ("trim_settle_1", "one-code trim step, code 255, low range, to 0.5 LSB (slower direction)",
          "trim 28 to 29 and back"),
         ("trim_settle_32", "32-code trim step 60 to 28, code 255, low range, to 0.5 LSB", "trim 60 to 28"),
-        ("powerup_settle", "power-up: 1 us supply ramp to settled within 0.5 LSB, code 255, low range",
-         AFTER),
-        ("powerup_peak", "power-up: largest output current on the way up, in % of its operating point (code 255)",
-         AFTER),
-        ("powerup_peak_code0", "power-up at code 0 (the controller's reset code): largest output current, "
-         "in low-range LSB", AFTER),
         ("startup", "iref 20 us after a 1 us or 100 us supply ramp, V-to-I alone, error",
          "trim codes 0 and 63"),
     ]),
@@ -173,13 +174,48 @@ PINS = [
     ("vss", "ground", "0 V", "ground"),
     ("vref", "analog in", "0.400 V", "reference voltage; the benches drive it through 10 kOhm (the specified source resistance)"),
     ("rng", "logic in", "0 / vdd", "range select: high = 64 uA full scale, low = 16 uA"),
+    ("pd", "logic in", "0 / vdd", "power-down: high cuts every bias current and pulls ready low; tie low (or drive from the controller) to run"),
     ("t5 .. t0", "logic in", "0 / vdd", "6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code"),
     ("d7 .. d0", "logic in", "0 / vdd", "data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones"),
     ("out", "analog out", "0 to 0.7 V (compliance row)", "output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF)"),
     ("dump", "analog out", "held at 0 V by the benches", "takes the current of the elements that are off; tie to ground"),
+    ("ready", "logic out", "0 / vdd", "bias up: a loose comparison (about 90 % of the reference current, with hysteresis); low in power-down and while the bias comes up, and while it is low every element sits on dump. The controller synchronises it with two flops and counts its settle wait from its rise"),
 ]
-PIN_ORDER = ["vdd", "vss", "vref", "rng", "t5", "t4", "t3", "t2", "t1", "t0",
-             "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "out", "dump"]
+PIN_ORDER = ["vdd", "vss", "vref", "rng", "pd", "t5", "t4", "t3", "t2", "t1", "t0",
+             "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "out", "dump", "ready"]
+
+# The power-up and power-down rows (benches powerup: 1 us supply ramp, every corner; powerup_slow: 1 ms
+# ramp; wakeup: power-down entered from the running DAC, then wake-up from that state, every corner). Every one must be in the
+# run at each of its corners: a missing one fails the datasheet (no silent gap in this section).
+POWER_ROWS = [
+    ("powerup_overshoot", "largest output above its final value, code 255, both ranges (code 0: powerup_peak0)",
+     "1 us supply ramp"),
+    ("powerup_rails", "largest excursion of a saved node above vdd or below ground", "1 us supply ramp"),
+    ("powerup_release", "largest |output - final value| from the controller's release (ready's rise plus "
+     "the settle wait) on", "1 us supply ramp"),
+    ("powerup_peak0", "largest output at code 0 (the controller's reset code), the worse range", "1 us supply ramp"),
+    ("powerup_disp0", "the same at code 0 with pd held high: the ramp's displacement current alone, "
+     "low range", "1 us supply ramp"),
+    ("powerup_ready", "end of the ramp to ready's rise, slowest range and code", "1 us supply ramp"),
+    ("powerup_slow_overshoot", "largest output above its final value, codes 255 and 0, both ranges",
+     "1 ms supply ramp"),
+    ("powerup_slow_rails", "largest excursion of a saved node above vdd or below ground", "1 ms supply ramp"),
+    ("powerup_slow_release", "largest |output - final value| from the controller's release on", "1 ms supply ramp"),
+    ("powerup_slow_peak0", "largest output at code 0, both ranges", "1 ms supply ramp"),
+    ("pd_supply", "supply current, code 255, both ranges", "pd high"),
+    ("pd_supply_ff", "supply current, code 255, both ranges, fast corner", "pd high"),
+    ("pd_out", "|current out of out|, code 255, both ranges", "pd high"),
+    ("wake_ready", "pd falling to ready's rise, code 255, both ranges", "wake-up from power-down"),
+    ("wake_release", "largest |output - final value| from the controller's release to the end of the run",
+     "wake-up from power-down"),
+]
+POWER_BENCHES = ("powerup", "powerup_slow", "wakeup")
+
+# The kit's models as the sign-off loads them (signoff writes them out for each corner in every run's
+# deck): the combined models' section of the corner's process, with the passive corner (res, cap)
+# swapped in where it is not typical. The kit's sections ss and ff keep typical resistors and capacitors.
+KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined"
+MODEL_PARAMS = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
 
 # Benches that simulate no SPICE: the controller's RTL bench and its flow.
 LOGIC_SOURCES = {"rtl_bench": "R", "flow": "L"}
@@ -227,7 +263,11 @@ def load_config(root, rel):
         for cell in part.get("cell", []):
             cells[cell["name"]] = cell
     name = top.get("name", path.stem)
-    return {"path": path, "name": name, "rows": rows, "benches": benches, "corners": corners,
+    spice = {}
+    for part in parts:
+        for key, value in part.get("spice", {}).items():
+            spice.setdefault(key, value)
+    return {"path": path, "name": name, "rows": rows, "benches": benches, "corners": corners, "spice": spice,
             "cells": cells}
 
 
@@ -367,6 +407,86 @@ def read_sweep(path):
     return out
 
 
+# ---- the design's own files -----------------------------------------------------------------
+def model_lines(corner):
+    """The lines that load the kit's models for a corner of the configuration, as the sign-off loads
+    them, then its temperature and supply: the kit's .lib section where the passives are typical, or
+    that section written out with the corner's resistor and capacitor parameters in place of the
+    nominal ones (the kit has no section for slow or fast devices with high or low passives)."""
+    process, res, cap = corner["process"], corner.get("res", "typ"), corner.get("cap", "typ")
+    tail = [f".temp {corner['temp']:g}", f".param vdd = {corner['vdd']:g}"]
+    if res in ("typ", "typical", "nom") and cap in ("typ", "typical", "nom"):
+        return [f".lib {KIT_MODELS}/sky130.lib.spice {process}"] + tail
+    if res not in ("low", "high") or cap not in ("low", "high"):
+        fail(f"corner {corner['name']}: no model lines for res {res!r}, cap {cap!r}")
+    c = f"{KIT_MODELS}/continuous"
+    return ([f".param {p}" for p in MODEL_PARAMS]
+            + [f".include {c}/parameters_fet_{process}.spice", f".include {c}/parameters_res_{res}.spice",
+               f".include {c}/parameters_cap_{cap}.spice"]
+            + [f".include {c}/models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+            + [f".include {KIT_MODELS}/corners/{process}.spice",
+               f".include {KIT_MODELS}/corners/{process}/specialized_cells.spice",
+               f".include {KIT_MODELS}/rescap/res_{res}__cap_{cap}.spice",
+               f".include {KIT_MODELS}/rescap/res_{res}__cap_{cap}__lin.spice"]
+            + tail)
+
+
+def settle_cycles(root):
+    """The controller's settle wait (cycles) and its clock period (ns): SETTLE_CYCLES in
+    rtl/jewdac_ctrl.sv and clk_period in flow/constraint.sdc."""
+    rtl, sdc = root / "rtl" / "jewdac_ctrl.sv", root / "flow" / "constraint.sdc"
+    for path in (rtl, sdc):
+        if not path.is_file():
+            fail(f"no {path}: the power-up section states the controller's settle wait from it")
+    m = re.search(r"\bSETTLE_CYCLES\s*=\s*(\d+)", rtl.read_text())
+    if not m:
+        fail(f"{rtl}: no SETTLE_CYCLES = N: the power-up section states the controller's settle wait from it")
+    k = re.search(r"^\s*set\s+clk_period\s+([0-9.]+)", sdc.read_text(), re.M)
+    if not k:
+        fail(f"{sdc}: no 'set clk_period N': the controller's clock")
+    return int(m.group(1)), float(k.group(1))
+
+
+ENTRY = re.compile(r"^(\d+)\.\s+\*\*(.+?)\*\*(.*)$")
+
+
+def open_failures(root):
+    """The open entries of the design failure notes (doc/failures.md): every entry whose text says
+    "(open". Returns [(number, title, the clause that says it is open)]."""
+    path = root / "doc" / "failures.md"
+    if not path.is_file():
+        fail(f"no {path}: the open items include its open entries")
+    entries, cur = [], None
+    for line in path.read_text().splitlines():
+        m = ENTRY.match(line)
+        if m:
+            cur = [int(m.group(1)), m.group(2).strip(), line]
+            entries.append(cur)
+        elif line.startswith("#"):
+            cur = None
+        elif cur is not None and line.strip():
+            cur[2] += " " + line.strip()
+    out = []
+    for number, title, text in entries:
+        at = text.find("(open")
+        if at < 0:
+            continue
+        if "(open" in title:
+            clause = ""
+        else:
+            depth, end = 0, len(text)
+            for i in range(at, len(text)):
+                depth += {"(": 1, ")": -1}.get(text[i], 0)
+                if depth == 0:
+                    end = i + 1
+                    break
+            begin = max(text.rfind(b, 0, at) + len(b) if text.rfind(b, 0, at) >= 0 else 0
+                        for b in (". ", "; ", ": ", "**"))
+            clause = text[begin:end].strip()
+        out.append((number, title, clause))
+    return out
+
+
 # ---- what each bench simulated --------------------------------------------------------------
 def bench_source(cfg, out, bench):
     """'extraction', 'schematic' or 'model' for a bench, from its run folders: the folder's cells.spice
@@ -461,6 +581,20 @@ def typical(values):
     return None, ""
 
 
+def worst_point(row, vals):
+    """A row's worst (where, value, netlist) over its points, by its limits: the least against a lone
+    min, the farthest from the middle of a window, the greatest against a lone max, and the largest
+    in magnitude where the row has no limit (a reported row's worst is never its tt value by default)."""
+    if row.get("min") is not None and row.get("max") is None:
+        return min(vals, key=lambda x: x[1])
+    if row.get("min") is not None and row.get("max") is not None:
+        mid = (row["min"] + row["max"]) / 2
+        return max(vals, key=lambda x: abs(x[1] - mid))
+    if row.get("max") is not None:
+        return max(vals, key=lambda x: x[1])
+    return max(vals, key=lambda x: abs(x[1]))
+
+
 # ---- the document -----------------------------------------------------------------------------
 class Sheet:
     def __init__(self, args):
@@ -474,6 +608,7 @@ class Sheet:
         self.values_path = values_file(self.root, self.out)
         self.values = read_values(self.values_path, self.cfg["rows"])
         self.prov = provenance(self.root, self.report)
+        self.settle = settle_cycles(self.root)
         self.md_path = Path(args.output).resolve()
         self.img = Path(args.img).resolve()
         self.lines = []
@@ -521,17 +656,9 @@ class Sheet:
         return min(nums), typ, max(nums)
 
     def worst(self, name):
-        """The row's worst value over its points, by its limits (greatest where it has none)."""
+        """The row's worst (where, value, netlist) over its points (worst_point), or None."""
         vals = self.points(name)
-        if not vals:
-            return None
-        row = self.cfg["rows"][name]
-        if row.get("min") is not None and row.get("max") is None:
-            return min(vals, key=lambda x: x[1])
-        if row.get("min") is not None and row.get("max") is not None:
-            mid = (row["min"] + row["max"]) / 2
-            return max(vals, key=lambda x: abs(x[1] - mid))
-        return max(vals, key=lambda x: x[1])
+        return worst_point(self.cfg["rows"][name], vals) if vals else None
 
     def say(self, name, digits=None, scale=1.0):
         """A row's worst figure in words, or 'not in this run'."""
@@ -551,33 +678,60 @@ class Sheet:
         return f"{fmt(f[0])} to {fmt(f[2])} {unit}"
 
     # sections
-    def header(self):
+    def title(self):
+        self.w("# jewdac datasheet", "",
+               f"Generated by `{PROG}` from a sign-off run of `{self.args.config}`; do not edit by hand. The run, "
+               f"the commit and the tools are under Provenance, at the end.", "")
+
+    def provenance_section(self):
         cmd = "python3 " + PROG + " " + shlex.join(self.args.argv)
         p = self.prov
         rpt = self.report
-        self.w("# jewdac datasheet", "",
-               f"Generated by `{PROG}` (`{cmd}`); do not edit by hand.  ",
-               f"From the sign-off run in `{self.shown(self.out)}` (`signoff run {self.args.config}`, signoff "
-               f"{rpt['version']}; report.json written {rpt['_date']:%Y-%m-%d %H:%M} UTC, verdict "
-               f"SIGNOFF {rpt['verdict']}) of the checkout at commit {p['commit'][:12]} "
-               f"({p['date']}).  ",
-               f"Figures: `{self.shown(self.values_path)}`; curves: the benches' own files in the run's "
-               f"folders; open items: `signoff/pending` as it stood at generation.")
+        self.w("## Provenance", "",
+               f"- Written by `{cmd}`.",
+               f"- The run: the sign-off run in `{self.shown(self.out)}` (`signoff run {self.args.config}`; "
+               f"report.json written {rpt['_date']:%Y-%m-%d %H:%M} UTC, verdict SIGNOFF {rpt['verdict']}); figures "
+               f"from `{self.shown(self.values_path)}`, curves from the benches' own files in the run's folders.",
+               f"- The commit: {p['commit'][:12]} ({p['date']}) of the checkout in which it ran.")
         def some(names):
             return ", ".join(names[:8]) + (f" and {len(names) - 8} more" if len(names) > 8 else "")
         n_committed = p["checked"] - len(p["built"])
         if p["differ"]:
-            self.w("", f"**The run's inputs are not all the committed files**: of the {n_committed} committed "
+            self.w(f"- **The run's inputs are not all the committed files**: of the {n_committed} committed "
                    f"input files whose sha256 report.json records, these differ from commit "
                    f"{p['commit'][:12]}: {some(p['differ'])}. The figures are the run's, of the files it read.")
         else:
-            self.w("", f"Each of the {n_committed} committed input files whose sha256 report.json records is "
+            self.w(f"- Each of the {n_committed} committed input files whose sha256 report.json records is "
                    f"the file of commit {p['commit'][:12]}.")
         if p["built"]:
             words = (f"these have changed since: {some(p['changed'])}" if p["changed"]
                      else "each is on disk as the run read it")
-            self.w(f"Inputs built, not committed: {some(p['built'])}; {words}.")
-        self.w("")
+            self.w(f"- Inputs built, not committed: {some(p['built'])}; {words}.")
+        tools = self.tools()
+        self.w(f"- The tools: signoff {rpt['version']} (report.json); {tools['ngspice']}; device models: "
+               f"{tools['models']}; this text and its plots: Python {sys.version.split()[0]}, numpy "
+               f"{np.__version__}{tools['matplotlib']}.",
+               "- Open items: `signoff/pending` and the design failure notes as they stood at generation.", "")
+
+    def tools(self):
+        """What the run's own files say of its simulator and models: the ngspice version that its
+        deck benches' logs end with, and the model files that a run's deck includes."""
+        versions, models = set(), None
+        for log in sorted((self.out / "spec").glob("*/*/run.log")):
+            versions.update(re.findall(r"^ngspice-(\S+) done", log.read_text(errors="replace"), re.M))
+            deck = log.with_name("run.sp")
+            if models is None and deck.is_file():
+                m = re.search(r"^\.(?:include|lib)\s+\"?(\S*?libs\.tech/\S+?)/[^/\s]+\.spice", deck.read_text(), re.M)
+                if m:
+                    models = f"the kit's `{m.group(1)}` (as signoff writes them into each run's deck)"
+        ngspice = ("ngspice " + ", ".join(sorted(versions)) + " (the run's logs)") if versions else \
+            "ngspice (its version is not in the run's logs)"
+        try:
+            import matplotlib
+            mpl = f", matplotlib {matplotlib.__version__}"
+        except ImportError:
+            mpl = ""
+        return {"ngspice": ngspice, "models": models or "not named in the run's decks", "matplotlib": mpl}
 
     def intro(self):
         self.w("## What it is", "",
@@ -598,7 +752,22 @@ class Sheet:
                "| elements | b0..b4 (1, 2, 4, 8, 16 units), u1..u7 (32 units each) |",
                f"| gain trim | 6 bits, geometric: {(core.R_TRIM - 1) * 100:.3f} % a code, codes 0..63 span 0.833 to 1.25 of the untrimmed gain; untrimmed code {core.K0} |",
                "| blocks | V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |",
+               "| power-down | `pd` high cuts every bias current; `ready` reports the bias up |",
                "")
+        self.w("### Blocks", "",
+               "```",
+               " vref 0.400 V --10k--> V-to-I: geometric trim divider (t5..t0) --> op-amp --> NMOS follower --> R_set (rng)",
+               "                       follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --> iref (32 LSB)",
+               " bias: lvt cascode over the 32 reference units --> vbp (unit gates), vbc (cascodes)",
+               " pd --> cuts the tails and bias currents; defined levels on every high-impedance node",
+               " ready <-- bias up (about 90 % of iref, hysteresis); low: the decoder keeps every element on dump",
+               " unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets",
+               " d7..d0 --> decoder (3->7 thermometer, 5 binary) --> 12 drivers --> 12 cascoded switch cells --> out (4k || 5p)",
+               "                                                                                               \\--> dump",
+               "```", "",
+               "One hand-written SPICE subcircuit a block in `cells/` (jewdac, jewdac_vtoi, jewdac_opamp, "
+               "jewdac_bias, jewdac_array, jewdac_swcell, jewdac_decoder, jewdac_driver); "
+               "`cells/jewdac_blocks.spice` includes them all (see Using the DAC in your own deck).", "")
 
     def pins(self):
         spice = self.root / "cells" / "jewdac.spice"
@@ -650,8 +819,9 @@ class Sheet:
                "S: schematics only; M: the Verilog-A model against the transistors; R: the controller's RTL "
                "in Icarus; L: the controller's routed layout, from its flow on sky130hd) and the bench, whose run "
                "folders are build/signoff/jewdac/spec/BENCH/. A row that values.csv lacks reads "
-               f"\"{NOT_IN_RUN}\".", "")
-        listed = set()
+               f"\"{NOT_IN_RUN}\". The power-up and power-down rows are in their own section, Power-up and "
+               "power-down.", "")
+        listed = {name for name, _, _ in POWER_ROWS}
         for title, rows in SECTIONS:
             self.w(f"### {title}", "",
                    "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
@@ -888,6 +1058,121 @@ class Sheet:
             self.missing.append("doc/img/jewdac_array.png: missing (made by make layout)")
             self.w("The array's picture (doc/img/jewdac_array.png, made by `make layout`) is missing.", "")
 
+    def power_rows_present(self):
+        """Every row of POWER_ROWS in the configuration and in values.csv at each of its corners, and
+        the wakeup bench's pd_logic_ua in each of its run folders, or the datasheet fails."""
+        lacking = []
+        names = [c["name"] for c in self.cfg["corners"]]
+        for name, _, _ in POWER_ROWS:
+            row = self.cfg["rows"].get(name)
+            if row is None:
+                lacking.append(f"{name} (not in the configuration)")
+                continue
+            have = {parse_where(w)[0] for w, _, _ in self.points(name)}
+            want = row.get("corners") or names
+            absent = [c for c in want if c not in have]
+            if absent:
+                lacking.append(f"{name} (no figure at {', '.join(absent)})")
+        for bench in POWER_BENCHES:
+            if bench not in self.cfg["benches"]:
+                lacking.append(f"the bench {bench} (not in the configuration)")
+        logic = []
+        folders = sorted(p for p in (self.out / "spec" / "wakeup").glob("*") if p.is_dir())
+        for f in folders:
+            log = f / ("command.log" if (f / "command.log.cmd").is_file() else "run.log")   # a deck, or a command bench
+            m = re.findall(r"^pd_logic_ua = (\S+)\s*$", log.read_text(errors="replace"), re.M) if log.is_file() else []
+            try:
+                logic.append((f.name, float(m[-1])))
+            except (IndexError, ValueError):
+                lacking.append(f"pd_logic_ua in {self.shown(log)}")
+        if not folders:
+            lacking.append("pd_logic_ua (no run folder of the wakeup bench)")
+        if lacking:
+            fail("the section on power-up and power-down needs every one of its rows at each of its corners, "
+                 "and this run lacks: " + "; ".join(lacking) + f". Run `signoff run {self.args.config}` with the "
+                 "benches powerup, powerup_slow and wakeup, then make datasheet again")
+        return logic
+
+    def power(self):
+        logic = self.power_rows_present()
+        cycles, period_ns = self.settle
+        wait_us = cycles * period_ns / 1000
+        sync_us = 2 * period_ns / 1000
+        self.w("## Power-up and power-down", "",
+               "Against the supply and `pd`; the whole DAC on transistors, nominal devices (benches `powerup`, "
+               "`powerup_slow` and `wakeup`; each row says its corners). `ready` rises once the bias is up; "
+               "while it is low the decoder keeps every element on `dump`. The controller (rtl/jewdac_ctrl.sv) "
+               f"synchronises `ready` with two flops and then waits SETTLE_CYCLES = {cycles} cycles of its "
+               f"{1000 / period_ns:g} MHz clock ({wait_us:g} us, flow/constraint.sdc: {period_ns:g} ns) before it "
+               "releases the code to `d` (held at 0 until then); the release rows are the output at that moment.", "",
+               "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
+               "|---|---|---|---|---|---|---|---|---|---|")
+        for name, words, what in POWER_ROWS:
+            self.table_row(name, f"{what}: {words}", "trim 28 (the controller's reset code)")
+        self.w("")
+        ready = self.worst("powerup_ready")
+        wake = self.worst("wake_ready")
+        logic.sort(key=lambda cv: self.corner_order(cv[0]))
+        self.w(f"- Power-up, supply ramped from 0 in 1 us (`powerup`): `ready` rises {self.span('powerup_ready')} "
+               f"after the end of the ramp; the code is released {fmt(ready[1] + sync_us + wait_us)} us after it at "
+               f"the slowest ({ready[0]}: `ready`, two clock cycles, the settle wait), within "
+               f"{self.said('powerup_release')} of its final value. On the way up the output rises at most "
+               f"{self.said('powerup_overshoot')} above its final value, and no node leaves the rails by more than "
+               f"{self.said('powerup_rails')}. At code 0, the controller's reset code, the output peaks at "
+               f"{self.span('powerup_peak0')}; with `pd` held high (no bias current, nothing steered) the same "
+               f"ramp gives {self.span('powerup_disp0')} (low range): the ramp's displacement current through "
+               "the output switches alone, which reaches the sensor before the logic is valid.",
+               f"- Power-up with a 1 ms ramp (`powerup_slow`, {conditions(self.points('powerup_slow_release'))}): "
+               f"overshoot {self.said('powerup_slow_overshoot')}, beyond the rails {self.said('powerup_slow_rails')}, "
+               f"at the release {self.said('powerup_slow_release')}, code-0 peak {self.said('powerup_slow_peak0')}.",
+               f"- Power-down (`pd` high, `wakeup`): supply current {self.span('pd_supply')} at "
+               f"{conditions(self.points('pd_supply'))} ({self.lim('pd_supply')}) and {self.said('pd_supply_ff')}; "
+               "of it the logic (decoder and drivers) draws "
+               + ", ".join(f"{fmt(v)} uA ({c})" for c, v in logic)
+               + f" (pd_logic_ua, the wakeup bench's log). Output current {self.said('pd_out')}.",
+               f"- Wake-up (`pd` falling, from the power-down operating point): `ready` within "
+               f"{self.said('wake_ready')}; the code is released {fmt(wake[1] + sync_us + wait_us)} us after `pd` "
+               f"falls at the slowest ({wake[0]}), within {self.said('wake_release')} of its final value.", "")
+
+    def said(self, name):
+        """A row's worst figure with where and its limit: '0.40 LSB (ff_hot; limit <= 0.5 LSB)'."""
+        wv = self.worst(name)
+        unit = self.cfg["rows"][name].get("unit", "")
+        lim = self.lim(name)
+        return f"{fmt(wv[1])} {unit} ({wv[0]}" + ("" if lim == "reported" else f"; {lim}") + ")"
+
+    def lim(self, name):
+        row = self.cfg["rows"][name]
+        words = limit_words(row)
+        return "reported" if words == "reported" else f"limit {words} {row.get('unit', '')}".rstrip()
+
+    def deck(self):
+        init = self.cfg["spice"].get("init", [])
+        hsa = any(re.fullmatch(r"\s*unset\s+ngbehavior\s*", str(x)) for x in init)
+        self.w("## Using the DAC in your own deck", "",
+               "`cells/jewdac_blocks.spice` includes every block (its paths are relative to itself, which "
+               "ngspice resolves from the including file's folder, so it works from any working directory); "
+               "`doc/user_deck.sp` is a whole deck (`ngspice -b doc/user_deck.sp`: reference 0.400 V through 10 "
+               "kOhm, 4 kOhm || 5 pF load, codes 0, 1, 127, 128 and 255 at trim 28). The include takes the unit "
+               "array's schematic; the sign-off simulates its capacitance-only extraction "
+               "(build/extracted/jewdac_array.spice, `make pex`), which adds the dummies and the wiring "
+               "capacitance: the same DC currents, and the transients as the sign-off ran them.", "",
+               "The kit's models for each corner of this datasheet, as the sign-off loads them (from the kit's "
+               "combined models; `libs.tech/ngspice/sky130.lib.spice` holds other, older models). The kit's "
+               "`.lib` sections `ss` and `ff` keep typical resistors and capacitors, while the sign-off's slow "
+               "corners take the high ones and its fast corner the low ones: a deck that loads `.lib ... ss` alone "
+               "does not reproduce ss_cold or ss_hot. Then the supply at `vdd`:", "")
+        for c in self.cfg["corners"]:
+            self.w(f"{c['name']} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C, resistors and capacitors "
+                   f"{c.get('res', 'typical')}):", "", "```", *model_lines(c), "```", "")
+        self.w("The sign-off runs ngspice without its HSPICE compatibility mode"
+               + (f" (`{self.args.config}`, [spice] init: " + "; ".join(f"`{x}`" for x in init) + ")" if hsa else
+                  f" ({self.args.config} does not say so in its [spice] init, which reads: "
+                  + ("; ".join(f"`{x}`" for x in init) or "nothing") + ")")
+               + ". The mode is read before the netlist, so a deck cannot turn it off itself: run ngspice "
+               "without a `.spiceinit` that sets `ngbehavior` (the kit's spinit sets `ngbehavior=hsa`), for "
+               "example with `ngspice -n -b`. doc/user_deck.sp stops with an error where it is set.", "")
+
     def procedure(self):
         codes = core.rct_codes()
         self.w("## Power-up and trim procedure", "",
@@ -897,14 +1182,10 @@ class Sheet:
                + "or the system) takes these steps and waits. The waits are the worst corner of "
                "each mode-change row of this run (schematic, nominal devices, low range where the row says "
                "so); give them a margin.", "",
-               f"1. Ramp vdd with the reference already up (as the benches do). Wait for power-up: after a "
-               f"1 us supply ramp the output is within "
-               f"0.5 LSB of its operating point after {self.say('powerup_settle')}. On the way up, at code "
-               f"255, the output peaks at {self.say('powerup_peak')} of its final value (an open item): "
-               "hold the sensor's reading until then. " + (
-                   f"At code 0 (the controller's reset code) the largest output on the way up is "
-                   f"{self.say('powerup_peak_code0')}." if self.points("powerup_peak_code0") else
-                   "Whether code 0 keeps the output quiet through power-up is not in this run."),
+               f"1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part "
+               f"by taking `pd` low. Wait for `ready`, then the controller's settle wait of {self.settle[0]} "
+               f"clock cycles counted from `ready`'s synchronised rise; the code is released then "
+               f"(see Power-up and power-down for the times and the output on the way).",
                f"2. Select the range (`rng`) with the trim pins at the untrimmed code {core.K0}. A range "
                f"change settles in {self.say('range_settle_hilo')} (high to low) and "
                f"{self.say('range_settle_lohi')} (low to high).",
@@ -1016,7 +1297,8 @@ class Sheet:
     def pending(self):
         path = self.root / "signoff" / "pending"
         self.w("## Open items", "",
-               "Every row of `signoff/pending` at generation; each is still run and printed by the sign-off.", "")
+               "Every row of `signoff/pending` at generation (each is still run and printed by the sign-off), "
+               "then every open entry of the design failure notes.", "")
         if not path.is_file():
             fail(f"no {path}")
         n = 0
@@ -1028,6 +1310,10 @@ class Sheet:
             if not reason:
                 fail(f"{path}: the row {key!r} gives no reason")
             self.w(f"- **{key}**: {reason}")
+            n += 1
+        for number, title, clause in open_failures(self.root):
+            joint = " " if clause.startswith("(") else ": "
+            self.w(f"- **design failure notes, entry {number}**: {title}" + (joint + clause if clause else ""))
             n += 1
         if n == 0:
             self.w("None.")
@@ -1089,16 +1375,18 @@ class Sheet:
         self.w("")
 
     def build(self):
-        self.header()
+        self.title()
         self.intro()
         self.pins()
         self.conditions_section()
         self.table()
         self.bench_figures()
+        self.power()
         self.procedure()
         self.supply_temp()
         self.reference()
         self.model()
+        self.deck()
         made = self.curves()
         # a plot of an earlier generation that this run cannot make must not stay beside the text
         kept = {v[0].name for v in made.values()}
@@ -1109,6 +1397,7 @@ class Sheet:
         self.area()
         self.pending()
         self.run_summary()
+        self.provenance_section()
         return "\n".join(self.lines).rstrip("\n") + "\n"
 
 

@@ -117,8 +117,8 @@ def tree():
 
 
 def inverters():
-    lines = ["* ---- complements of the trim bits and of rng (static CMOS, no current at rest)"]
-    for inp in [f"t{i}" for i in range(6)] + ["rng"]:
+    lines = ["* ---- complements of the trim bits, rng and pd (static CMOS, no current at rest)"]
+    for inp in [f"t{i}" for i in range(6)] + ["rng", "pd"]:
         lines.append(mos(f"XIP_{inp}", f"{inp}b", inp, "vdd", "vdd", "pfet_01v8", 1, 0.15))
         lines.append(mos(f"XIN_{inp}", f"{inp}b", inp, "vss", "vss", "nfet_01v8", 0.5, 0.15))
     return lines
@@ -129,7 +129,7 @@ def loop(inn="fb"):
     inn is the node on the op-amp's - input: fb in the cell, a separate port in the loop bench's
     probe copy, which opens the loop between the sense switches (fb) and the op-amp."""
     lines = ["* ---- loop: op-amp drives the NMOS follower (gate oa, source s, drain fd)",
-             f"XOA vdd vss tp {inn} oa jewdac_opamp",
+             f"XOA vdd vss pd pdb tp {inn} oa jewdac_opamp",
              "* follower: W 20 L 1 runs near weak inversion at 8 uA, VGS ~0.7 V; oa <= 1.15 V at ss_cold",
              mos("XMF", "fd", "oa", "s", "vss", "nfet_01v8", 20, 1),
              "* force switches (per range) carry iref; the loop reads past them, so their drop is no error",
@@ -204,18 +204,76 @@ def regulator(ndg="nd"):
     return lines
 
 
+def copies():
+    """Fold copies that carry the V-to-I's current to the blocks that need it from the start."""
+    return ["* ---- ibc: one more finger of the fold diode (gate fd), 4 LSB (1.0 uA high range, 0.25 uA low),",
+            "* sourced into the bias block's vbc generator (review finding S1): vbc comes down with the",
+            "* V-to-I's own current, before the sink pulls vbp, never from copies of units on vbp.",
+            mos("XMBC", "ibc", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD)]
+
+
+def start():
+    """The start sink that pulls the iref pin (vbp) down from vdd until the regulator can take it (P4)."""
+    return ["* ---- start (design review P4): after power-down and at a cold start vbp sits at vdd, where the",
+            "* regulator's pair (XEA, XEB) is cut off and only XEU's ~iref/150 would lift ng (~265 us, low range).",
+            "* While pd is low and vbp is still within ~0.75 V of vdd, a sink of 32 LSB (two fold fingers, 8 LSB,",
+            "* mirrored 1:4) pulls the iref pin down; below that the pair conducts, drives ng and the sink's own",
+            "* loop makes the rest of the approach, so the start never carries vbp past its operating point.",
+            "* The detector: an lvt PMOS on vbp (XWK, W 0.42 L 4) against 1 LSB of a fold copy (XWF2 into four",
+            "* W 1 L 4 diode fingers, one finger on kk): kk rises once XWK carries 1 LSB, at VSG ~0.75 V (low",
+            "* range) to ~0.9 V (high), where the pair carries its tail; a stronger detector (W 2 L 1, 0.4 to",
+            "* 0.5 V) left the pair nearly off and a wake-up took 47 to 89 us (design failure notes, entry 53).",
+            "* In operation (VSG >= 0.85 V) kk sits at vdd and the detector draws 5 LSB (4 + 1), the start's",
+            "* fold copies nothing (start low: XWS open).",
+            mos("XWF2", "kr", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
+            *[mos(f"XWKD{f}", "kr", "kr", "vss", "vss", "nfet_01v8", 1, 4) for f in range(4)],
+            mos("XWKP", "kk", "kr", "vss", "vss", "nfet_01v8", 1, 4),
+            mos("XWK", "kk", "iref", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 4),
+            "* power-down: kk to vss, so that a wake-up starts with the start on",
+            mos("XWKZ", "kk", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
+            "* start = NOR(kk, pd), startb its complement (minimum devices)",
+            mos("XWN1", "start", "kk", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+            mos("XWN2", "start", "pd", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+            mos("XWN3", "stn", "kk", "vdd", "vdd", "pfet_01v8", 1.68, 0.15),
+            mos("XWN4", "start", "pd", "stn", "vdd", "pfet_01v8", 1.68, 0.15),
+            mos("XWIN", "startb", "start", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+            mos("XWIP", "startb", "start", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+            mos("XWF0", "sp", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
+            mos("XWF1", "sp", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
+            mos("XWS", "sp", "start", "sg", "vss", "nfet_01v8", 1, 0.15),
+            mos("XWD", "sg", "sg", "vss", "vss", "nfet_01v8", 1, 2),
+            mos("XWZ", "sg", "startb", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+            "* output: 4 x the diode, 32 LSB; off (gate at vss) it leaks pA into the iref pin at ff_hot",
+            *[mos(f"XWO{f}", "iref", "sg", "vss", "vss", "nfet_01v8", 1, 2) for f in range(4)]]
+
+
+def power_down():
+    """pd high: every node of the V-to-I that would float gets a rail (design review P4)."""
+    return ["* ---- power-down (pd high; design review P4). The op-amp cuts its own bias and grounds oa, so",
+            "* the follower, the fold and every fold copy stop; these clamps give the rest a defined state:",
+            "* fd to vdd (every fold copy off, ibc and the regulator's tail included), ng and ea to vss (the",
+            "* sink off: left alone ng would hold ~0.55 V on its ~7 pF and draw 8 uA through vbp's pull-up),",
+            "* nd to vdd. All W 0.42 L 1: off in operation, each leaks pA at ff_hot into a uA branch.",
+            mos("XQFD", "fd", "pdb", "vdd", "vdd", "pfet_01v8", 0.42, 1),
+            mos("XQNG", "ng", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
+            mos("XQEA", "ea", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
+            mos("XQND", "nd", "pdb", "vdd", "vdd", "pfet_01v8", 0.42, 1)]
+
+
 def cell_text(probe=False):
     """The cell; with probe=True, the loop bench's copy: the same lines as subcircuit
     jewdac_vtoi_probe, with the two loops opened onto extra ports for Tian's injections: the
     sense node fb and the op-amp's - input inn (main loop), the mirror input's drain nd and the
     regulator's + input ndg (regulator loop). Joined by 0 V sources, it is the cell."""
     name = "jewdac_vtoi_probe" if probe else "jewdac_vtoi"
-    ports = "vdd vss vref rng t5 t4 t3 t2 t1 t0 iref" + (" fb inn nd ndg" if probe else "")
+    ports = "vdd vss vref rng pd t5 t4 t3 t2 t1 t0 iref ibc" + (" fb inn nd ndg" if probe else "")
     head = [
         "* GENERATED by scripts/gen_vtoi.py: edit the generator, not this file.",
         "* jewdac_vtoi: V-to-I converter; sinks iref = alpha(code) vref_pin / R_set at the iref pin.",
         "* Ports: vref (bench: 0.400 V through 10 kOhm), rng (1 = high range, R_H; 0 = low, 4 R_H),",
         "* t5..t0 trim code (t5 MSB, untrimmed 28), iref (sinks 8.03 uA high / 2.008 uA low nominal).",
+        "* pd (high: power-down), ibc (sources 4 LSB into the bias block's vbc generator and its ready",
+        "* comparison).",
         "* Probe: xvtoi.tp (+ input, selected tap), xvtoi.fb (- input), xvtoi.oa (op-amp output),",
         "* xvtoi.s (follower source S), xvtoi.fd (follower drain, lvt diode), xvtoi.nd (NMOS mirror",
         "* input's drain, held at the iref pin's voltage), xvtoi.ng (NMOS mirror gate).",
@@ -226,7 +284,7 @@ def cell_text(probe=False):
                 "* drain) and ndg (the regulator's + input). Written by scripts/gen_vtoi.py with the cell."]
     head.append(f".subckt {name} {ports}")
     body = (divider() + tree() + inverters() + loop(inn="inn" if probe else "fb") + fold()
-            + regulator(ndg="ndg" if probe else "nd"))
+            + regulator(ndg="ndg" if probe else "nd") + copies() + start() + power_down())
     return "\n".join(head + body + [f".ends {name}", ""])
 
 

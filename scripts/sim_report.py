@@ -1,20 +1,29 @@
 #!/usr/bin/env python3
-"""What `make sim` and `make rct` show the user after their `signoff sim` run.
+"""What `make sim`, `make rct` and `make trim` show the user about their `signoff sim` run.
 
     python3 scripts/sim_report.py sweep RUN_DIR --range hi --corner tt -o FILE.meas
         reads the sweep's currents (sweep_currents.txt, in code order) and the trim code the bench
         printed (run.log) from the run's folder, writes them as a measurement file that
         `python3 -m rct FILE.meas --range hi --sweep` reads, and prints the sweep's figures.
-    python3 scripts/sim_report.py rct RUN_DIR --range hi
+    python3 scripts/sim_report.py rct RUN_DIR --range hi --corner tt
         prints, from the rct bench's own measurement file, the code-to-element map, the element
-        weights and the rebuilt figures (python3 -m rct), on the terminal.
+        weights, the rebuilt figures and the predicted trim code (python3 -m rct), then the bench's
+        comparison with the full sweep.
+    python3 scripts/sim_report.py trim RUN_DIR --range hi --corner tt
+        prints the trim search: rct's full-scale estimate, the code the geometric law predicts from
+        it, every code the walk simulated at 27 C, the code kept and its error, and the drift.
+    python3 scripts/sim_report.py watch RUN_DIR --bench trim_hi --corner tt --label "make trim"
+        while the run goes on (make starts it beside `signoff sim` and stops it after), prints every
+        20 s the time since the start and how far the run has come, from the files in its folder.
 
 RUN_DIR is the folder given to `signoff sim --out`; the bench's run folder is found below it. A
 missing or unreadable file is an error (exit 1), never an empty report.
 """
 import argparse
+import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,14 +33,53 @@ sys.path.insert(0, str(ROOT))
 from rct import core  # noqa: E402
 from rct import __main__ as rct_cli  # noqa: E402
 
+RANGE_WORDS = {"lo": "low range (16 uA)", "hi": "high range (64 uA)"}
+
+
+def find_folder(out, bench, corner):
+    """The bench's run folder for a corner: RUN_DIR/spec/BENCH/CORNER, or CORNER_... where a row runs
+    the bench at a condition of its own (the trim rows at 27 C: tt_temp_27), or None."""
+    base = Path(out) / "spec" / bench
+    if (base / corner).is_dir():
+        return base / corner
+    found = sorted(p for p in base.glob(f"{corner}_*") if p.is_dir() and "sample" not in p.name)
+    return found[0] if found else None
+
 
 def run_folder(out, bench, corner):
-    folder = Path(out) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise SystemExit(f"sim_report: no run folder {folder}: did the bench run?")
+    folder = find_folder(out, bench, corner)
+    if folder is None:
+        raise SystemExit(f"sim_report: no run folder of {bench} at {corner} under {Path(out) / 'spec'}: "
+                         "did the bench run?")
     return folder
 
 
+def bench_log(folder):
+    """What the bench printed: run.log for a deck, command.log for a command bench (rct, trim)."""
+    return folder / "command.log" if (folder / "command.log.cmd").is_file() else folder / "run.log"
+
+
+def figures(log):
+    """The `name = number` lines that a bench printed in its log (the last of each name)."""
+    if not log.is_file():
+        raise SystemExit(f"sim_report: {log} is missing: the bench did not finish")
+    found = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$", log.read_text(errors="replace"), re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def need(found, names, log):
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SystemExit(f"sim_report: {log} prints no {', '.join(missing)}: the bench did not finish")
+    return [found[n] for n in names]
+
+
+# ---- the reports ---------------------------------------------------------------------------------
 def sweep_report(a):
     folder = run_folder(a.run_dir, f"sweep_{a.rng}", a.corner)
     data = folder / "sweep_currents.txt"
@@ -73,24 +121,172 @@ def rct_report(a):
     meas = folder / f"rct_{a.rng}.meas"
     if not meas.is_file():
         raise SystemExit(f"sim_report: {meas} is missing: the rct bench did not finish")
+    log = bench_log(folder)
+    names = ("inl_err_lsb", "shared_max_lsb", "rct_inl_lsb", "sweep_inl_lsb", "rct_dnl_lsb", "sweep_dnl_lsb",
+             "hold_error_lsb")
+    err, shared, rct_inl, sweep_inl, rct_dnl, sweep_dnl, hold = need(figures(log), names, log)
     print(f"make rct: the rct bench's 23-code measurement, {meas}")
-    return rct_cli.main([str(meas), "--range", a.rng])
+    rc = rct_cli.main([str(meas), "--range", a.rng])
+    if rc != 0:
+        return rc
+    print(f"make rct: summary, {a.corner}, {RANGE_WORDS[a.rng]}, trim code {core.K0} (untrimmed), one session")
+    print(f"  rct's 23 codes against the full 256-code sweep on the same circuit: "
+          f"the shared codes agree within {shared:.3g} LSB")
+    print(f"  worst |INL|: rct {rct_inl:.4g} LSB, sweep {sweep_inl:.4g} LSB; worst |DNL|: rct {rct_dnl:.4g} LSB, "
+          f"sweep {sweep_dnl:.4g} LSB")
+    print(f"  largest |INL by rct - INL of the sweep| = {err:.3g} LSB (rows rct_lo and rct_hi: at most 0.1 LSB)")
+    print(f"  (the sweep holds the load node; bound on what that moves: {hold:.3g} LSB)")
+    print(f"  the next step, the trim search from this estimate: make trim CORNER={a.corner} RANGE={a.rng}")
+    return 0
+
+
+def read_walk(path):
+    """trim_walk.txt: {code: full scale at 27 C}, {temperature: full scale at the kept code}, kept code."""
+    if not path.is_file():
+        raise SystemExit(f"sim_report: {path} is missing: the trim bench did not finish")
+    text = path.read_text()
+    m = re.search(r"chosen code (\d+), untrimmed code (\d+)", text)
+    if not m:
+        raise SystemExit(f"sim_report: {path} has no 'chosen code N, untrimmed code N' line")
+    at27, other = {}, {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            k, t, fs = line.split()
+            k, t, fs = int(k), float(t), float(fs)
+        except ValueError:
+            raise SystemExit(f"sim_report: unparsed line in {path}: {line!r}") from None
+        if t == 27:
+            at27[k] = fs
+        else:
+            other[t] = fs
+    return at27, other, int(m.group(1))
+
+
+def trim_report(a):
+    folder = run_folder(a.run_dir, f"trim_{a.rng}", a.corner)
+    log = bench_log(folder)
+    names = ("untrimmed_pct", "fs_est_err_lsb", "trim_code", "trim_visited", "fs_err_lsb", "trim_out_of_span",
+             "drift_lsb")
+    untrimmed, est_err, code, visited, err, out_of_span, drift = need(figures(log), names, log)
+    meas = folder / f"rct_{a.rng}.meas"
+    if not meas.is_file():
+        raise SystemExit(f"sim_report: {meas} is missing: the trim bench did not finish its rct step")
+    m = core.read_measurement(meas, {"range": a.rng}, kind="rct")
+    fs_est = float(core.rebuild(m.currents, a.rng).currents[-1])
+    trim0 = int(m.header["trim"])
+    exact = core.predict_trim(fs_est, core.nominal_fs(a.rng), k0=trim0)
+    predicted = int(min(max(round(exact), core.TRIM_MIN), core.TRIM_MAX))
+    at27, other, kept = read_walk(folder / "trim_walk.txt")
+    if kept != int(code):
+        raise SystemExit(f"sim_report: run.log keeps trim code {int(code)}, trim_walk.txt {kept}")
+    one = core.lsb(a.rng)
+    nom = core.nominal_fs(a.rng)
+    print(f"make trim: summary, {a.corner} at 27 C, {RANGE_WORDS[a.rng]}")
+    print(f"  rct at trim {trim0}: full-scale estimate {fs_est * 1e6:.6g} uA, {est_err:+.3g} LSB from full scale "
+          f"simulated there; untrimmed error {untrimmed:+.3g} % (inside the +-20 % trim span: rows untrimmed_lo/hi)")
+    print(f"  predicted trim code {predicted} (geometric law from the estimate: {exact:.2f}); the walk on the part:")
+    for k in sorted(at27):
+        mark = "  <- kept" if k == kept else ("  <- predicted" if k == predicted else "")
+        print(f"    trim {k:2d}: full scale {at27[k] * 1e6:.6g} uA, error {(at27[k] - nom) / one:+.3f} LSB{mark}")
+    if predicted not in at27:
+        raise SystemExit(f"sim_report: the walk in {folder / 'trim_walk.txt'} did not start at the predicted "
+                         f"code {predicted}")
+    verdict = ("confirms the prediction" if kept == predicted else
+               f"moved {kept - predicted:+d} code(s) from the prediction")
+    print(f"  the walk {verdict}: trim code {kept}, full-scale error {err:+.3f} LSB "
+          f"(rows fs_trim_lo/hi: within +-1 LSB), {int(visited)} codes simulated")
+    if out_of_span:
+        print(f"  OUT OF SPAN: the walk reached an end code without a sign change (rows trim_span_lo/hi)")
+    moves = ", ".join(f"{t:g} C {(fs - at27[kept]) / one:+.3f} LSB" for t, fs in sorted(other.items()))
+    print(f"  drift with code {kept} kept: {moves}; largest {drift:.3g} LSB (rows drift_lo/hi, reported)")
+    print(f"  the walk, code by code: {folder / 'trim_walk.txt'}")
+    return 0
+
+
+# ---- progress while the run goes on -----------------------------------------------------------------
+def _since(path, start):
+    return path.is_file() and path.stat().st_mtime >= start - 1
+
+
+def stage(out, bench, corner, start):
+    """Words for how far a run has come, from the files in its folders that are newer than start."""
+    netlists = Path(out) / "netlists"
+    folder = find_folder(out, bench, corner)
+    if folder is None or not any(_since(p, start) for p in folder.iterdir()):
+        if netlists.is_dir() and any(_since(p, start) for p in netlists.iterdir()):
+            return "signoff has written the netlists (the unit array extracted from its GDS); the run starts"
+        return "signoff prepares the netlists (the unit array's extraction from its GDS)"
+    kind, _, rng = bench.rpartition("_")
+    if kind == "rct":
+        steps = [(f"sweep_{rng}.txt", "the 256-code sweep"), (f"sweep_{rng}_g.txt", "the output-conductance step"),
+                 (f"rct_{rng}_codes.txt", "rct's 23 codes")]
+        done = [words for name, words in steps if _since(folder / name, start)]
+        now = next((words for name, words in steps if not _since(folder / name, start)), "rct's rebuild")
+        return f"done: {', '.join(done) if done else 'nothing yet'}; now: {now} (one ngspice session)"
+    if kind == "trim":
+        if not _since(folder / f"rct_{rng}_codes.txt", start):
+            return "now: netlist load and rct's 23 codes at trim 28 (one ngspice session)"
+        session = folder / f"{bench}.log"
+        text = session.read_text(errors="replace") if _since(session, start) else ""
+        # the printed values (the bench's Session.scalar), not the echoed `let jewdac_value = ...`
+        points = len(re.findall(r"^\s*(?:ngspice \d+ -> )?jewdac_value\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?\d+)?\s*$",
+                                text, re.M))
+        return (f"done: rct's 23 codes; now: the trim walk and the drift, {points} full-scale point(s) so far "
+                "(trim 28, the predicted code, its neighbours to the sign change, then -40 C and 85 C)")
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if _since(log, start) else ""
+    if "Doing analysis" not in text:
+        return "ngspice loads the netlist"
+    done = text.count("No. of Data Rows")
+    last = [line for line in text.splitlines() if line.strip()][-1]
+    now = (" (the one running is in gmin stepping)" if "gmin stepping" in last else
+           " (the one running is in source stepping)" if "source stepping" in last else "")
+    return (f"ngspice runs the deck: {done} analyses done (the 27 C trim walk's points, then the sweep, "
+            f"then the output-conductance step){now}")
+
+
+def watch(a):
+    start = a.start if a.start is not None else time.time()
+    parent = os.getppid()
+    while True:
+        time.sleep(a.every)
+        if os.getppid() != parent:        # the shell that started it is gone
+            return 0
+        try:
+            words = stage(a.run_dir, a.bench, a.corner, start)
+        except OSError as exc:             # a file that signoff is replacing at this moment
+            words = f"({exc.strerror})"
+        print(f"{a.label}: {time.time() - start:.0f} s: {words}", flush=True)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0],
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("kind", choices=("sweep", "rct"))
+    ap.add_argument("kind", choices=("sweep", "rct", "trim", "watch"))
     ap.add_argument("run_dir")
-    ap.add_argument("--range", dest="rng", choices=("lo", "hi"), required=True)
+    ap.add_argument("--range", dest="rng", choices=("lo", "hi"))
     ap.add_argument("--corner", required=True)
     ap.add_argument("-o", "--output", help="measurement file to write (sweep)")
+    ap.add_argument("--bench", help="the bench (watch)")
+    ap.add_argument("--label", default="signoff sim", help="what each progress line starts with (watch)")
+    ap.add_argument("--start", type=float, help="the run's start, seconds since the epoch (watch)")
+    ap.add_argument("--every", type=float, default=20.0, help="seconds between progress lines (watch)")
     a = ap.parse_args(argv)
+    if a.kind == "watch":
+        if not a.bench:
+            ap.error("watch needs --bench")
+        return watch(a)
+    if not a.rng:
+        ap.error(f"{a.kind} needs --range")
     if a.kind == "sweep":
         if not a.output:
             ap.error("sweep needs -o FILE")
         return sweep_report(a)
-    return rct_report(a)
+    if a.kind == "rct":
+        return rct_report(a)
+    return trim_report(a)
 
 
 if __name__ == "__main__":
@@ -99,3 +295,5 @@ if __name__ == "__main__":
     except core.RctError as exc:
         print(f"sim_report: {exc}", file=sys.stderr)
         sys.exit(1)
+    except KeyboardInterrupt:
+        sys.exit(130)

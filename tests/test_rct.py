@@ -392,3 +392,111 @@ def test_cli_knows_the_short_corner_names(tmp_path):
 def test_cli_help_describes_the_file():
     p = run_cli("--help")
     assert p.returncode == 0 and "# corner = " in p.stdout and "23 rct codes" in p.stdout
+
+
+# ---- the predicted trim code on the command line (design review, N9) ---------------------------
+
+def figures(stdout):
+    return dict(line.split(" = ", 1) for line in stdout.splitlines()
+                if " = " in line and not line.startswith(("#", " ")))
+
+
+@pytest.mark.parametrize("gain, trim", [(0.95, 28), (1.08, 28), (1.0, 40), (0.97, 5)])
+def test_cli_prints_the_trim_code_that_the_walk_starts_from(tmp_path, gain, trim):
+    fs = law(gain * core.R_TRIM ** (core.K0 - trim) - 1.0)     # full scale against trim code
+    truth = dac(core.UNITS * LSB_HI * gain, 0.0)
+    f = write(tmp_path / "r.txt", lines_of(by_code(truth), rct.rct_codes()), trim=trim)
+    p = run_cli(f, "--range", "hi", "--no-map")
+    assert p.returncode == 0, p.stderr
+    figs = figures(p.stdout)
+    exact = trim + math.log(1.0 / gain) / math.log(core.R_TRIM)
+    assert float(figs["trim_predicted_exact"]) == pytest.approx(exact, abs=2e-3 * max(1.0, abs(exact)))
+    # the same code as the search's own prediction, and on an ideal geometric part the walk keeps it
+    res = rct.trim_search(float(truth[255]) * core.R_TRIM ** (core.K0 - trim), fs, "hi")
+    assert int(figs["trim_predicted"]) == res.predicted == res.code
+    assert abs(float(figs["trim_predicted_fs_error_lsb"])) <= 0.5 * (core.R_TRIM - 1) * 255 + 1e-6
+    assert "the trim walk on the part confirms it" in p.stdout
+
+
+def test_cli_says_when_the_prediction_is_out_of_span(tmp_path):
+    truth = dac(core.UNITS * LSB_HI * 0.78, 0.0)                 # 22 % low: beyond code 63
+    f = write(tmp_path / "r.txt", lines_of(by_code(truth), rct.rct_codes()))
+    p = run_cli(f, "--range", "hi", "--no-map")
+    assert p.returncode == 0, p.stderr
+    figs = figures(p.stdout)
+    assert int(figs["trim_predicted"]) == 63 and float(figs["trim_predicted_exact"]) > 63.5
+    assert "outside 0..63" in p.stdout and "out of span" in p.stdout
+
+
+def test_cli_predicts_from_a_sweep_file_too(tmp_path):
+    truth = dac(core.UNITS * LSB_HI * 1.02, 0.0)
+    f = write(tmp_path / "s.txt", lines_of(by_code(truth), range(256)))
+    p = run_cli(f, "--range", "hi", "--sweep", "--no-map")
+    assert p.returncode == 0, p.stderr
+    assert int(figures(p.stdout)["trim_predicted"]) == round(28 + math.log(1 / 1.02) / math.log(core.R_TRIM))
+
+
+# ---- what make rct and make trim print (scripts/sim_report.py), on run folders made here ------------
+
+def sim_report(*args):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "sim_report.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def trim_run(tmp_path, gain=0.977, walk=((28, None), (32, None), (31, None)), kept=32):
+    """A trim bench's run folder as signoff leaves it: its command log with the bench's figures, rct's
+    measurement file at trim 28 and the walk (trim_walk.txt)."""
+    folder = tmp_path / "run" / "spec" / "trim_hi" / "tt_temp_27"
+    folder.mkdir(parents=True)
+    truth = dac(core.UNITS * LSB_HI * gain, 0.0)
+    write(folder / "rct_hi.meas", lines_of(by_code(truth), rct.rct_codes()), seed="none")
+    fs = {k: float(truth[255]) * core.R_TRIM ** (k - 28) for k, _ in walk}
+    rows = [f"{k} 27 {fs[k]:.12e}" for k in sorted(fs)] + [f"{kept} -40 {fs[kept] * 1.03:.12e}",
+                                                          f"{kept} 85 {fs[kept] * 0.98:.12e}"]
+    (folder / "trim_walk.txt").write_text(f"# trim walk, range hi: chosen code {kept}, untrimmed code 28\n"
+                                          "# trim_code temp_c full_scale_a\n" + "\n".join(rows) + "\n")
+    err = (fs[kept] - NOM_HI) / LSB_HI
+    (folder / "command.log.cmd").write_text("python3 benches/trim_bench.py --range hi\n")
+    (folder / "command.log").write_text(
+        f"untrimmed_pct = {(fs[28] / NOM_HI - 1) * 100:.6g}\nfs_est_err_lsb = 0\ntrim_code = {kept}\n"
+        f"trim_visited = {len(fs)}\nfs_err_lsb = {err:.6g}\ntrim_out_of_span = 0\n"
+        f"drift_lsb = {fs[kept] * 0.03 / LSB_HI:.6g}\n")
+    return tmp_path / "run", folder
+
+
+def test_trim_summary_names_the_prediction_and_the_walk(tmp_path):
+    run, _ = trim_run(tmp_path)
+    p = sim_report("trim", run, "--range", "hi", "--corner", "tt")
+    assert p.returncode == 0, p.stderr
+    assert "predicted trim code 32" in p.stdout
+    assert "the walk confirms the prediction: trim code 32" in p.stdout
+    for k in (28, 31, 32):
+        assert f"trim {k}: full scale" in p.stdout
+    assert "-40 C" in p.stdout and "85 C" in p.stdout
+
+
+def test_trim_summary_says_when_the_walk_moved(tmp_path):
+    run, _ = trim_run(tmp_path, walk=((28, None), (32, None), (33, None)), kept=33)
+    p = sim_report("trim", run, "--range", "hi", "--corner", "tt")
+    assert p.returncode == 0, p.stderr
+    assert "moved +1 code(s) from the prediction" in p.stdout
+
+
+@pytest.mark.parametrize("lose", ["trim_walk.txt", "rct_hi.meas", "command.log"])
+def test_trim_summary_fails_on_a_missing_file(tmp_path, lose):
+    run, folder = trim_run(tmp_path)
+    (folder / lose).unlink()
+    p = sim_report("trim", run, "--range", "hi", "--corner", "tt")
+    assert p.returncode == 1 and lose in p.stderr and "Traceback" not in p.stderr
+
+
+def test_progress_of_a_trim_run(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import sim_report as sr
+    run, folder = trim_run(tmp_path)
+    assert "netlist" in sr.stage(run / "nowhere", "trim_hi", "tt", 0)
+    (folder / "rct_hi_codes.txt").write_text("0 0 0 0\n")
+    (folder / "trim_hi.log").write_text("ngspice 28 -> let jewdac_value = i(vsense)\nngspice 29 -> print jewdac_value\n"
+                                        "jewdac_value = 6.2e-05\nngspice 30 -> let jewdac_value = i(vsense)\n"
+                                        "jewdac_value = 6.4e-05\n")
+    assert "2 full-scale point(s) so far" in sr.stage(run, "trim_hi", "tt", 0)

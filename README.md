@@ -6,15 +6,19 @@ from a 0.400 V reference, on a 1.62 to 1.98 V supply over -40 to 85 C. 255 unit 
 a common-centroid array are steered to the output or to a dump node by 12 cascoded switch cells
 (5 binary LSB elements and 7 unary MSB elements). A 6-bit gain trim for each range is set from a
 reduced-code linearity measurement (rct): 23 codes, one transition per element, MSB transitions
-first, from which DNL and INL of all 255 transitions are rebuilt.
+first, from which DNL and INL of all 255 transitions are rebuilt. A power-down pin `pd` cuts every
+bias current; a `ready` output rises once the bias is up (a replica of one element's path carries 90 %
+of its current), and until then every element sits on dump; the controller holds the data code at 0
+until `ready` and a settle wait of 20 us have passed, at every power-up and wake-up (doc/notes_power.md).
 
 ```
  vref 0.400 V --10k--> V-to-I: geometric trim divider --tap tree--> op-amp --> NMOS follower --> R_set (range)
                        follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --iref (32 LSB)--+
                        (an OTA holds the mirror input's drain at the iref pin: no VDS follows vdd)    v
- bias: lvt cascode over the 32 reference units (er); vbp = iref node; vbc for the cascodes
+ bias: lvt cascode over the 32 reference units (er); vbp = iref node; vbc for the cascodes (pulled down
+       by ibc, a copy of the V-to-I's fold); ready = a replica of one element's path above 90 % of ibc
  unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets
- d[7:0] --> decoder (3->7 thermometer, 5 binary) --> 12 drivers --> 12 switch cells --> out (4k || 5p)
+ d[7:0] --> decoder (3->7 thermometer, 5 binary; all off until ready) --> 12 drivers --> 12 switch cells --> out
                                                                                    \--> dump
 ```
 
@@ -28,9 +32,20 @@ ngspice decks in `benches/`, with the Python command benches for rct, the trim s
 are the `rct` package. Around the DAC: a behavioural model, `model/jewdac.va` (Verilog-A, compiled by
 OpenVAF; doc/notes_model.md), whose parameters come from simulations of the transistor DAC at the same
 corner; and its controller, `rtl/jewdac_ctrl.sv` (SystemVerilog: the data register, a trim register
-for each range, the range bit, the rct sequencer and the mode-change waits), with its Icarus bench
+for each range, the range bit, the power-down bit, ready's synchroniser and settle wait, the rct
+sequencer and the mode-change waits), with its Icarus bench
 `rtl/tb_jewdac_ctrl.sv` and an OpenROAD flow on sky130hd in `flow/`. The datasheet is
 `doc/datasheet.md`, written by `make datasheet` from a sign-off run.
+
+## Key figures
+
+<!-- key figures: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
+Written by `make readme-table` (scripts/readme_table.py) from a sign-off run's `spec/values.csv` and
+`signoff/jewdac.toml`: for the specification's rows, drift over temperature and the power sequence, the
+typical value (tt, nominal devices), the worst over every corner and mismatch run with where it was (a
+reported row's worst is its worst, not its tt value), the limit and the source. The table comes with the
+final sign-off run of this stage; until then the full table below holds the figures of the run it names.
+<!-- end of key figures -->
 
 ## Results
 
@@ -163,13 +178,18 @@ pytest (the tests) and matplotlib (the datasheet's plots):
 
     python3 -m pip install numpy scipy pytest matplotlib
 
-`make` alone lists the targets. The main job, a transistor DC sweep of all 256 codes of the whole DAC
-at one corner:
+`make` alone lists the targets (and exits 0). The main job, a transistor DC sweep of all 256 codes of
+the whole DAC at one corner:
 
     make sim CORNER=tt RANGE=hi
 
 (`CORNER` is a corner of `signoff/jewdac.toml`, tt, ss_cold, ss_hot or ff_hot; `ss` and `ff` stand for
-`ss_cold` and `ff_hot`; `RANGE` is `lo` or `hi`.) It says what it runs and how long it took, and writes
+`ss_cold` and `ff_hot`; `RANGE` is `lo` or `hi`.) The benches simulate the unit array from the extraction
+of its drawn layout, so `make sim`, `make rct` and `make trim` depend on `build/layout/jewdac_array.gds`
+(`make layout`) and `build/extracted/jewdac_array.spice` (`signoff extract signoff/array.toml`) as files:
+on a fresh clone they draw and extract the array first (25 s on 2026-12-21), and they leave both alone
+while present and newer than their sources. Each says what it runs, prints a progress line every 20 s
+(what is done, from the files in its run folder), then a summary and how long it took. `make sim` writes
 the 256 currents as a measurement file under `build/sim/` that `python3 -m rct FILE --range hi --sweep`
 reads. `make sim CORNER=tt RANGE=hi` took 132 s on 2026-12-21 on a machine otherwise idle but for
 one other ngspice run, the array's extraction included; a plain ngspice run of the same deck with
@@ -181,7 +201,16 @@ holds the load node on the straight line and prints the bound on what that can m
 R6 (ff, 1.98 V, -40 C, a scratch corner of a configuration copied from signoff/jewdac.toml) the
 high-range sweep bench had not finished when its 30 minutes ran out on 2026-12-21: 261 gmin
 fall-backs (pending, as `sweep-fast-cold`). `make rct` runs the reduced-code measurement against the full sweep in one
-session and prints the code-to-element map, `make trim` the trim search, `make full-sweep` all 256
+session and prints the code-to-element map, the element weights, the rebuilt DNL, INL and full scale, the
+trim code that the geometric law predicts from that full scale (`trim_predicted`; `python3 -m rct FILE`
+prints it too), and how far rct's INL is from the sweep's. `make trim` runs the trim search on the part:
+rct at trim 28, the predicted code, the walk to the sign change of the full-scale error, which confirms
+the prediction or moves from it, and the drift at -40 C and 85 C with the code kept; its summary lists
+every code the walk simulated. With the working tree's power-down cells of 2026-12-21, two of them at
+once on a shared machine, `make sim CORNER=tt RANGE=hi` took 332 s (the array's extraction before it
+not counted) and `make rct CORNER=tt RANGE=hi` 276 s; `make trim CORNER=tt RANGE=hi` stopped after 228 s
+with its error, at the drift's -40 C point, which did not converge with those cells (the walk had kept
+trim 32, the predicted code). `make full-sweep` all 256
 codes over 20 mismatch runs in both ranges (summary in `doc/full_sweep.md`; the committed one is
 written from the sign-off run of commit 2e457c1, which runs the same 40 sweeps). `make layout` draws the
 unit array and prints its area, the vdd drop (F10) and the gradients' INL and DNL (R3), computed from
@@ -193,7 +222,81 @@ it from scratch with the KLayout DRC and prints the slacks at the slow and fast 
 unrouted nets); the flow's own `make lvs` fails as installed on sky130hd and is not run.
 `make datasheet` writes `doc/datasheet.md` and its plots under `doc/img/` from the last sign-off run
 (`spec/values.csv` and the benches' output under `build/signoff/jewdac/`), and fails with a message
-where there is none.
+where there is none, or where the run lacks a power-up or power-down row at one of its corners. The
+datasheet opens with the design (what it is, its blocks, its pins) and ends with its provenance; its open
+items are every row of `signoff/pending` and every open entry of the design failure notes. `make
+readme-table` writes the key figures above from the same run.
+
+### The DAC in your own deck
+
+`cells/jewdac_blocks.spice` includes every block. Its paths are relative to itself, and ngspice (45, on
+this machine) looks for a relative `.include` in the folder of the file that holds the line first, so it
+works from any working directory. `doc/user_deck.sp` is a whole plain deck, run from anywhere with
+`ngspice -b doc/user_deck.sp`: the typical corner's models, the DAC, 0.400 V through 10 kOhm at `vref`,
+4 kOhm || 5 pF at `out`, high range, trim 28, `pd` low, and the output current at codes 0, 1, 127,
+128 and 255 in one `.dc` (62.57 uA at code 255 untrimmed, `ready` high, on 2026-12-21; about 1 to 2
+minutes, most of it gmin stepping). The top cell's ports:
+
+    xdac vdd vss vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready jewdac
+
+`pd` is a logic input (high: power-down; tie it low to run) and `ready` a logic output (high once the
+bias is up; while it is low every element sits on `dump`). The include takes the unit array's schematic,
+`cells/jewdac_array.spice`, which is committed and checked against the drawn array by LVS; the sign-off
+simulates the capacitance-only extraction of the drawn array, `build/extracted/jewdac_array.spice`
+(`make pex`, not committed), which holds the same 287 units and adds the dummies (no current) and 119
+wiring capacitors. DC figures are the same from either (code 255, trim 28, tt, high range: 62.5696 uA
+from the schematic in `doc/user_deck.sp`, 62.5698 uA from the extraction in `make rct`'s run, 0.001 LSB
+apart); for transients as the sign-off ran them, put `.include ../build/extracted/jewdac_array.spice`
+in place of the array's line in the include.
+
+The models: the sign-off loads the kit's combined models, `$PDK_ROOT/sky130A/libs.tech/combined`;
+`libs.tech/ngspice/sky130.lib.spice` holds the kit's older models, which gave a res_high_po 2.3 % and
+an nfet_01v8 1.4 % apart from them at tt, and load in about 40 s against 5. ngspice expands `$PDK_ROOT`
+in these paths. The kit's `.lib` sections `ss` and `ff` keep typical resistors and capacitors, while the
+sign-off's slow corners take the kit's high resistor and capacitor parameters and its fast corner the
+low ones, so `.lib ... ss` alone does not reproduce ss_cold or ss_hot (a res_high_po drew 13.8 % more
+current under it than under the sign-off's ss corner's lines). The lines for each corner of the datasheet, as the sign-off writes
+them into every run's deck:
+
+tt (1.80 V, 27 C):
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .temp 27
+    .param vdd = 1.8
+
+ss_cold (1.62 V, -40 C; ss devices, high resistors and capacitors):
+
+    .param MC_MM_SWITCH=0
+    .param MC_PR_SWITCH=0
+    .param corner_factor=1
+    .param process_mc_factor=1
+    .param mismatch_factor=1
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+    .include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+    .temp -40
+    .param vdd = 1.62
+
+ss_hot (1.62 V, 85 C): the lines of ss_cold with `.temp 85`. ff_hot (1.98 V, 85 C; ff devices, low
+resistors and capacitors): the lines of ss_cold with `fet_ss` and `corners/ss` made `fet_ff` and
+`corners/ff`, every `high` made `low`, `.temp 85` and `.param vdd = 1.98`. The datasheet writes out the
+lines of every corner from the configuration.
+
+The sign-off runs ngspice without its HSPICE compatibility mode (`signoff/jewdac.toml`, [spice] init:
+`unset ngbehavior`; the configuration says why: the same results, and far fewer gmin fall-backs in the
+sweep). The mode is read before the netlist, so a deck cannot turn it off itself: run ngspice without a
+`.spiceinit` that sets `ngbehavior` (the kit's spinit sets `ngbehavior=hsa`), for example with
+`ngspice -n -b DECK`. `doc/user_deck.sp` stops with an error where it is set.
 
 The tests:
 

@@ -255,11 +255,94 @@ accounts of entries 26 to 41 stand.
     ff_hot: ss_cold settled fastest in both sign-off runs), power-up (tt, ss_cold, ff_hot) and vref
     (tt, ss_hot, ff_hot) at three corners, each with its reason in signoff/jewdac.toml. No row with a
     limit of the specification lost a corner or a mismatch run.
-47. **The output overshoots full scale at power-up** (open; a design finding, no limit of the
-    specification bears on it, so it is no longer a row of signoff/pending): with a 1 us supply ramp at
-    code 255, low range, the output peaks at 2.46 to 3.56 times full scale (row powerup_peak, reported,
-    at tt, ss_cold and ff_hot) before it settles in 25.3 to 34.4 us; at code 0, the controller's reset
-    code, the peak is 2.2 to 10.5 LSB (row powerup_peak_code0, most at ff_hot), about 4 % of full scale
-    (sign-off runs of 2e457c1 and 277df27, identical figures). Cause not traced: vbc rises above vdd
-    during the bias start-up (the notes on dynamics, "Power-up overshoots"). A part whose data pins are held at 0
-    through power-up (the controller in reset) keeps the sensor near zero; the fix at the cause is open.
+47. **The output overshoots full scale at power-up** (fixed in stage 4): with a 1 us supply ramp at
+    code 255, low range, the output peaked at 2.46 to 3.56 times full scale (row powerup_peak of the
+    stage-3 configuration, reported, at tt, ss_cold and ff_hot) before it settled in 25.3 to 34.4 us; at
+    code 0 the peak was 2.2 to 10.5 LSB (sign-off runs of 2e457c1 and 277df27). Cause, traced in stage 4
+    (design review S1): vbc's pull-down mirrored four unit copies on vbp, and vbp starts at vdd, so vbc
+    had no pull-down while the element nets charged; they dragged vbc above vdd through the cascodes'
+    gates, the reference cascode cut off, the iref loop opened and the sink wound vbp past its
+    operating point. Fix: vbc's pull-down is ibc, a copy of the V-to-I's fold (cells/jewdac_bias.spice);
+    `ready` holds every element on dump until a replica of one element's path carries 90 % of its
+    current; a start sink pulls vbp down from vdd only until the regulator's pair conducts (entries 48
+    to 52 on the way). Rows powerup_overshoot, powerup_rails and powerup_release judge it at every
+    corner (README, results).
+48. **Two devices of the V-to-I were silently replaced** (stage 4): the ready comparison, first written
+    into scripts/gen_vtoi.py, named its unit copies XRU0..XRU3 and its mirror's diode fingers
+    XRD0..XRD9, names that the R_set units (XRU1..XRU16) and the trim divider (XRD0..XRD62) already had.
+    ngspice refused nothing; it kept one device of each name, so three R_set units were PMOS copies and
+    the mirror's diode carried 75 pA instead of 0.22 uA (a power-up transient at tt, rc stuck at mid
+    supply). Fix: the new devices take prefixes of their own (XW, XY), and tests/test_cells.py checks
+    that every subcircuit of cells/ uses each instance name once.
+49. **`ready` oscillated at about 2 GHz while it rose** (stage 4; a 4 us power-up transient took 12
+    minutes, 15,000 steps of ~1 ps around 1.77 us): the hysteresis switch of the comparison sat between
+    the comparison node rc and its two extra fingers, so each edge of readyb coupled through its
+    gate-drain capacitance into rc (a few fF) and pushed rc back across the first inverter's threshold.
+    Fix: the switch sits at the fingers' sources (cells/jewdac_bias.spice, XYS), and its edges reach rc
+    only through the fingers' channels.
+50. **A start sink that ran until `ready` carried vbp past its operating point** (stage 4): 32 LSB on
+    vbp, stopped by ready (90 %), let vbp overshoot to 0.57 V against 0.68 V (tt, low range, 1 us ramp,
+    code 255): the replica's own nets had been pulled below ground by vbp's and vbc's fall, ready rose
+    ~2 us late, and the elements carried up to 1.45 times full scale when ready let them out. Tried on
+    the way, each a power-up transient at tt, low range: 10 pF from vbc to vdd with a boost of vbc's
+    pull-down by 32 LSB until ready (no overshoot, but vbc needed 20 us to come back up from the boost
+    and the output crept 6 LSB after ready), then 5 pF with a 12 LSB boost (the 1 ms ramp then left the
+    element net eu1 0.6 V below ground). Kept: the start stops once vbp is ~0.6 V below vdd (an lvt PMOS
+    on vbp against 1 LSB, scripts/gen_vtoi.py, XWK), where the regulator's pair conducts; the sink's own
+    loop makes the rest of the approach; no boost, and 2 pF on vbc (entry 51).
+51. **Two overshoots when `ready` let the elements out at ss_cold** (stage 4; power-up transients, low
+    range, code 255): (a) 5.4 LSB above the final value: vbp's last approach dips ~1.2 mV below its
+    operating point (the sink's gate ng is ~0.1 % high while vbp slews, and relaxes in ~2 us), and ready
+    rose inside the dip. Fix: ~0.25 pF on the comparison node rc, so ready rises on the replica's excess
+    current over the threshold, ~3 us after the crossing in the low range (~1 us high), after the dip.
+    (b) Then 1.45 LSB: the switches' gate edges of all twelve elements at once kick vbc by 6.8 mV, and
+    vbc's node (XMB at 0.25 uA, ~2.4 pF of cascode gates) rings once. Fix: 2 pF from vbc to vdd (XCB):
+    0.33 LSB in the same run.
+52. **The power-down operating point did not converge at ss_hot** (stage 4, wakeup bench, 1.62 V,
+    85 C): with pd high, gmin stepping and source stepping failed, and the run printed empty figures
+    (no transient had run). Cause: in power-down most internal nodes have no driven path (element nets,
+    switch sources, the regulator's tail, the start's nodes) and sit on leakage alone. Fix: the wake-up
+    bench enters power-down from the running DAC by a transient (pd rises at 1 us), as a part does, and
+    reads the power-down figures after 19 us there; every figure of a run whose transient did not run is
+    printed as 999 (a failed row), and the power-up benches stop on a failed operating point.
+53. **The start sink dragged the element nets and the switch sources below ground** (stage 4, power-up
+    transients at tt, 1 us ramp): while vbp falls and the units are still below their threshold, the
+    element nets float (units off, cascodes off) and follow vbp down through the units' gate
+    capacitance; each switch source x follows its net. With the start's detector an lvt PMOS of W 0.42 L 4
+    against 1 LSB it trips at VSG ~0.9 V in the high range (1 LSB = 0.25 uA), and 64 LSB of start pulled
+    vbp down at ~1 V/us: x of u1 reached -0.46 V (high range). Tried: detector W 2 L 1 with 32 LSB of
+    start (trips at VSG 0.52 V high, 0.39 V low): x -0.29 V, but the regulator's pair then hardly
+    conducts and ng rises on XEU alone: a wake-up took 47 us to ready at tt (low range) and up to 89 us
+    at the slow corners, against the 50 us row. Kept: W 0.42 L 4 with 32 LSB of start. The main sink's
+    own slew drags x below ground too (-0.29 V with the stronger detector), so the row powerup_rails
+    stays on signoff/pending with its figure: x is a p+ diffusion in a well at vdd and in the cascode's
+    well (the net), so below ground it forward-biases no junction, but the row judges every saved node
+    alike. The nets themselves stay above ground in the 1 us runs.
+54. **unit_sigma_lo moved with the draws, not with the units** (stage 4): the row judges the spread of 64
+    unit copies in each of 20 mismatch runs against 1.5 %. Stage 4 added devices to the bias block (the
+    replica, the vbc mirror's fingers), which the bench instantiates, so every run's mismatch draws fell
+    on other devices: the 20 estimates were 1.15 to 1.48 % before (16 of them rerun here from the
+    previous commit at tt: 1.15 to 1.48 %, mean 1.31 %) and 1.00 to 1.68 % after (mean 1.28 %). The
+    estimate from 64 copies has a spread of its own of about 0.115 %-points (1 sigma) at a true sigma
+    of 1.3 %, so the worst of 20 passes 1.5 % by chance in most draws. The units are unchanged (the same
+    device, the same budget of design review F5); signoff/pending holds the row with its figure.
+55. **With a 1 ms supply ramp `ready` rises at about 1.2 V, and the controller would release the code
+    mid-ramp** (open; rows powerup_slow_overshoot, powerup_slow_rails, powerup_slow_release on
+    signoff/pending). Runs of benches/powerup_slow.sp (signoff sim at tt and ss_cold, this stage's last
+    design): ready rises 339 us before the end of the ramp at tt, low range (vdd ~1.19 V), 228 us at
+    ss_cold (~1.25 V); from ready plus 20 us to the end of the run the output is up to 1.65 LSB (tt, low
+    range) and 5.8 LSB (tt, high) from its final value, and 15.4 LSB at ss_cold (low range), where it
+    also rises 19.9 LSB above its final value while the supply climbs; the element net eu1 goes 0.48 to
+    0.71 V below ground during the ramp (the nets follow vbp down while the units are below threshold,
+    as in entry 53, and at a low supply they start lower). Attempts: (a) ready from four unit copies
+    against 90 % of a fold copy: ready at vdd ~1.16 V, release 8.7 LSB (tt, low range); (b) ready from
+    a replica of one element's path (unit, cascode and switch copies) that must lift the comparison
+    node to the inverter's threshold: ~1.18 to 1.25 V, release 1.7 LSB (tt) and 15.8 LSB (ss_cold);
+    (c) with ~0.25 pF on the comparison node and 2 pF on vbc (entry 51): no change of the supply at which
+    ready rises. Analysis: the bias is up, and the replica conducts, well below the supply at which the
+    whole DAC regulates, and a plain supply comparison cannot stand in: at ss_cold, high range, vbp sits
+    0.23 V above ground at 1.62 V, so the sink leaves regulation only ~70 mV below the specified
+    minimum supply, while a divider against the 0.4 V reference with an lvt pair's offset spreads its
+    threshold by ~4 % (~60 mV). What a fix needs: a replica of the sink's headroom (vbp against the
+    sink's saturation voltage) in ready, so that ready also says the V-to-I regulates; not built in this
+    stage.

@@ -87,16 +87,13 @@ trim walks included): settle_lo 99, settle_hi 105, range_step 119, trim_step 158
 slowest corner of each: settle_lo 101 (ff_hot), settle_hi 105 (tt), range_step 119 (tt), trim_step
 167 (ff_hot), powerup 87 (ff_hot).
 
-**Power-up overshoots** (open; the bias generator and the array, not these files). With the supply up
-in 1 us, the output stays near zero for ~17 us while iref pulls vbp down from vdd (2 uA into ~45 pF:
-1.1 V in ~25 us), then rises past full scale to a peak of 3.4 times it (55 uA, low range, tt, 18.7 us
-after the start of the ramp; 4.4 times at ss_cold) and settles by 26.9 us. On the way, vbc rises to
-0.74 V above vdd at 14 us (tt). Inferred, not yet shown node by node: the cascode gates are pushed up
-until a junction on vbc (the diode XMB's drain in its well at vdd) clamps them, the cascodes are off
-while the units' nodes move, and they all conduct at once when vbc comes back. Seen in a copy of
-powerup.sp that also saves and writes out v(xdut.vbp), v(xdut.vbc) and v(xdut.xvtoi.oa) (not
-committed), tt. The sensor sees up to 4.4 x full scale for a few microseconds at
-every power-up; F7's bench (`startup`) has iref held and cannot see it.
+**Power-up overshoots** (stage 3's finding; fixed in stage 4). With the supply up in 1 us the output
+rose past full scale to 3.4 times it (low range, tt; 4.4 times at ss_cold) before it settled. The cause
+was the start-up order (design review S1): vbc's pull-down mirrored units on vbp, which carry nothing
+while vbp is at vdd. Stage 4 pulls vbc down with a copy of the V-to-I's fold, holds every element on dump
+until `ready`, and starts vbp with a sink that stops where the regulator takes over; the power-up rows
+judge it at every corner. Account and figures: doc/notes_power.md and the design failure notes, entries
+47 to 53.
 
 ## Studies behind the choices
 

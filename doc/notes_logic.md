@@ -72,6 +72,77 @@ code 98, the DC part printed logic_errors = 6 (codes 96 and 97, three outputs ea
   Synthetic law, high range: +19.9 % -> code 0, +0.327 LSB; -19.9 % -> code 62, -0.782 LSB;
   +20.5 % -> out of span at 0 (+1.605 LSB); -20.5 % -> out of span at 63 (-1.057 LSB).
 
+## Controller: ready, power-down and the settle wait
+
+Covers `rtl/jewdac_ctrl.sv` and its bench `rtl/tb_jewdac_ctrl.sv` for stage 4 (design review,
+"Review of the second and third landings", S4, and "Review of the plan for stages 4 and 5", P3;
+architecture, "Power sequence, power-down, reference buffer, temperature").
+
+- Why. S4: code writes were taken during the power-up wait, which counted 512 cycles from reset
+  release, not from the supply, so firmware that writes a code at once put it on `d` during the
+  start-up surge of S1. P3: the DAC's `ready` is a loose comparison (about 90 % of iref, with
+  hysteresis), since a comparator cannot resolve 0.5 LSB (0.2 % of iref); the 0.5 LSB figure
+  belongs to the end of a settle wait counted from `ready`'s synchronised rise, at every power-up
+  and every wake-up. The old wait counted only from reset, so a wake-up released `d` at once.
+- Pins. `ready` (in, asynchronous) passes two flops reset to 0. `pd` (out) is a register like
+  every other DAC pin: bit 1 of address 1, now MODE (bit 0 the range), reset value 0 (powered).
+  A MODE write starts the mode-change wait whichever bit it changes (as a trim write does).
+- Open. The DAC is open while the synchronised `ready` is high, `pd` is 0 and the settle wait is
+  over. The settle counter reloads to SETTLE_CYCLES while `ready` is low or `pd` is 1 and counts
+  down otherwise, so the wait runs from `ready`'s rise at power-up, at wake-up and after a reset
+  (the synchroniser starts at 0, so a reset while the DAC is up waits again), and from `pd`'s
+  clearing when a `pd` pulse was too short for `ready` to fall. While the DAC is not open `d` is
+  0; the user's code is kept, a code written meanwhile taken, and it goes to `d` on the edge at
+  which the DAC opens: SETTLE_CYCLES + 1 edges after the first edge that sees the pin high,
+  20.1 us at the default 200 cycles and 10 MHz. `d` goes to 0 on the second edge that sees
+  `ready` low (the DAC has already put every element on dump by then) or on the edge that writes
+  `pd` 1. The old POWERUP_CYCLES wait from reset is gone; the mode-change WAIT is unchanged and
+  counts whatever `ready` does.
+- SETTLE_CYCLES is one parameter (default 200, 20 us at 10 MHz). It must be at least 4 time
+  constants of vbp at the slowest corner; the architecture estimates about 10 us in the low range,
+  and the figure is to come from the power-up and wake-up benches (powerup, wakeup). A parameter,
+  not a register: it must hold from the first power-up, before any write can reach the block.
+- busy is high while the DAC is not open, as well as during the mode-change waits and a run's
+  wait, so an rct start in power-down, before `ready` or in the settle wait is refused (error).
+- Abort. `ready` falling during an rct run (its wait or its codes) aborts it on the edge at which
+  the synchronised `ready` falls: running falls, error is set, done stays low, step and sample go
+  to 0, the run's wait ends, `d` goes to 0, and the user's code returns once the DAC is open
+  again. A start on that very edge is aborted there (running never rises, error set, done low).
+  The edge that ends a run normally is not an abort: all 23 codes were held and sampled while
+  `ready` was high, so done rises (and `d` goes to 0). `pd` cannot change in a run: writes are
+  refused then, as before.
+- Bench. The model predicts every output in every cycle from time stamps: the synchroniser's two
+  flops, the cycle at which the DAC opens (SETTLE_CYCLES after the edge at which `ready` high and
+  `pd` 0 both became true) and the abort. Directed parts: power-up with `ready` rising a seeded
+  random number of cycles after reset and a code written before it (shown SETTLE_CYCLES + 2
+  falling edges after the pin rose); a wake-up (`pd` 1, `ready` falls, a code written, `pd` 0,
+  `ready` rises later); a `pd` pulse too short for `ready` to fall; `ready` dropping after a range
+  change from low to high; `ready` pulses shorter than a cycle, one seen by no edge and one by
+  one; a reset while `ready` is high; `ready` falling during a run's codes, during its wait (WAIT
+  1000: busy falls with the settle wait, not the cut wait), on the edge that takes a start and on
+  the edge that ends a run. The random stream (2000 operations, seed 20261221) runs with a seeded
+  model of the analog block: `ready` falls 1 to 20 cycles after `pd` rises, rises 1 to 120 cycles
+  after it falls, drops after half of the range changes from low to high, and now and then on its
+  own, for many cycles or for less than one. The bench reads SETTLE_CYCLES from the controller, so
+  it follows a new value.
+- Figures (`make rtl-bench`, 2026-12-21): rtl_failures = 0 in 86,218 cycles; 100 rct runs
+  checked in full and 14 aborted runs checked as aborted (15 aborts, one of them the start on the
+  falling edge); the synchronised `ready` rose 100 times and fell 68 times (a reset clears it
+  without a fall); 11 wake-ups. The planted fault `rct_skip_code` (the sequencer skips code 32)
+  applied to a copy of the tree gave rtl_failures = 67,929. Mutations of the new logic, each run
+  on a scratch copy of the controller: the settle wait one cycle short, 102 failures; one
+  synchroniser flop instead of two, 1,270; no abort, 26,891; an abort that leaves error clear,
+  693; `pd` not restarting the settle wait, 21; `d` not held at 0 by `pd`, 12; busy not raised
+  while the DAC is not open, 35,589; an abort that leaves the run's wait running, 779; an abort
+  on the edge that ends a run, 431; the synchroniser reset to 1, 14. With SETTLE_CYCLES set to 0,
+  1, 3 and 1000 the bench gave 0 failures.
+- Flow (`signoff sim signoff/jewdac.toml flow`, sky130hd at 10 MHz, 2026-12-21): worst setup
+  slack 74.423 ns (slow corner; fast 78.162 ns), worst hold slack 0.1413 ns (fast corner; slow
+  0.4135 ns), 0 router DRC violations, 0 KLayout DRC violations, 0 unrouted nets, 654 cells
+  (546 before: the settle counter, the two synchroniser flops, `pd` and `d`'s gating), core area
+  16,583 um2, 462 s. The constraints time `ready` like `rst_n`: asynchronous, with the data inputs'
+  bounds so that its path to the first flop stays short.
+
 ## Failures met, cause and fix
 
 1. **Driver crossing at 0.3 % of vdd and a 163 ps lead of turn-on over turn-off at out.** First

@@ -1,8 +1,10 @@
 # jewdac: review table
 
 Each finding of the plan's design review (jewdac design review of the architecture plan, F1 to F10), of
-the second review of the plan (cases 1 and 2) and of the review of the first landing (R1 to R7, and the
-new user's findings N1 to N5), with the bench, test or run that covers it here, or the stage that will.
+the second review of the plan (cases 1 and 2), of the review of the first landing (R1 to R7, and the
+new user's findings N1 to N5), and those of the review of the second and third landings (S1 to S6, N6 to
+N12) and of the plan for stages 4 and 5 (P1 to P5) that stage 4 takes up, with the bench, test or run that
+covers it here, or the stage that will.
 Rows named here are rows of `signoff/jewdac.toml` (or `signoff/array.toml` where said); figures are in
 the README's results table.
 
@@ -21,7 +23,7 @@ the README's results table.
 | second review, case 1 | compliance at the trimmed 64 uA, not the untrimmed ~55 uA | `compliance` trims at 27 C first and stops unless I(255) at 27 C is within 1 LSB of 64 uA; row `compliance_fs27`; sweeps and settling are trimmed at 27 C the same way | built |
 | second review, case 2 | rct plausibility on the rebuilt full scale, not on single steps | `rct.core` plausibility check; test `test_good_untrimmed_part_accepted`; rct rows at the slow corners run an untrimmed part at low gain | built |
 | R1 full scale follows the supply | the sink's and the fold output's drains no longer follow vdd; trimmed once at 1.80 V, <= 0.5 LSB at 1.62 and 1.98 V | regulated NMOS mirror in `jewdac_vtoi` (an OTA holds the mirror input's drain at the iref pin, so both run at VDS = vbp, and the fold output at VSD = vdd - vbp); `fs_supply_lo`, `fs_supply_hi` benches (27 C, each process), rows `fs_supply_lo`, `fs_supply_hi`, reported `fs_supply_coef_lo`, `fs_supply_coef_hi` | see results |
-| R2 dynamic figures | glitch beyond the ideal load response and its charge; settling fails when the last 200 ns leave the band; range change, trim steps and power-up settling reported; the controller's waits set from them | `settle_lo`, `settle_hi` (glitch_pvs as the area beyond the ideal 4 kOhm \|\| 5 pF response, glitch charge, end-window check); `range_step`, `trim_step`, `powerup` benches with reported rows; the controller (`rtl/jewdac_ctrl.sv`) holds `busy` for WAIT cycles after a range or trim write (reset value 200 cycles = 20 us at 10 MHz, against 10.3 us and 8.3 us measured) and 512 cycles after reset (51.2 us, against 34.4 us), and the rct sequencer waits the same before its first code; `rtl_bench` checks each wait, row `rtl_failures` | see results |
+| R2 dynamic figures | glitch beyond the ideal load response and its charge; settling fails when the last 200 ns leave the band; range change, trim steps and power-up settling reported; the controller's waits set from them | `settle_lo`, `settle_hi` (glitch_pvs as the area beyond the ideal 4 kOhm \|\| 5 pF response, glitch charge, end-window check); `range_step`, `trim_step`, `powerup` benches with reported rows; the controller (`rtl/jewdac_ctrl.sv`) holds `busy` for WAIT cycles after a range or trim write (reset value 200 cycles = 20 us at 10 MHz, against 10.3 us and 8.3 us measured) and, since stage 4, d at 0 until the synchronised ready and its settle wait of 200 cycles (20 us) have passed (S4 below); the rct sequencer waits WAIT cycles before its first code; `rtl_bench` checks each wait, row `rtl_failures` | see results |
 | R3 site map balances first moments only | equal first and second moments and outer-ring counts for u1..u7 and r; gradients' INL and DNL printed; vdd mesh fed on all sides | `scripts/gen_array.py` asserts all three (tests/test_gen_array.py); `make layout` prints the INL and DNL of a 1 %/mm linear gradient (worst direction), a 1 % bowl and the vdd drop's share, computed from the site map | see results |
 | R4 probes by device name | margins from node voltages against one-unit replicas | `oppoint` (rows `stack_margin`, `ref_margin`, `opamp_headroom`) and `array_stack` read the array and the cascodes by node voltages against replicas in the bench; no row needs `--schematic`; the sign-off simulates the extracted array | see results |
 | R5 loop bench leaves out a load | break with every load in place; pm >= 60 deg at every corner | `loop` bench: Tian's two injections on the main loop and on the mirror regulator's loop, every load in place; row `loop_pm` | see results |
@@ -35,3 +37,14 @@ the README's results table.
 | stage 3: model | Verilog-A model, parameters from block simulations at the same corner, INL within 0.15 LSB of the transistors | `model/jewdac.va` (`make model`), `model_lo`, `model_hi` benches; locked rows `model_lo`, `model_hi` at each corner and own rows `model_lo_mc`, `model_hi_mc` (five mismatch runs at tt); notes in doc/notes_model.md | see results |
 | stage 3: controller | data, trim and range registers, rct sequencer, waits, refused writes | `rtl/jewdac_ctrl.sv`, Icarus bench `rtl/tb_jewdac_ctrl.sv` against a reference model in the bench, row `rtl_failures`; planted fault `rct_skip_code` must fail it | see results |
 | stage 3: planted faults | each fault caught by a short bench | `[[fault]]` entries of `signoff/jewdac.toml`: `switch_polarity` (function_lo), `array_nets_swapped` (the drawn array with the b3 and b4 drains on each other's tracks; function_hi_dnl), `trim_bit_stuck` (t2 tied high; `trim_law`, since the trim search alone misses it: design failure notes, entry 43), `rct_skip_code` (rtl_failures) | see results |
+| S1 power-up surge, vbc above vdd | vbc's pull-down from the V-to-I, vbc below vdd, the reference cascode never cut off; ready holds every element on dump; rows at every corner, both ranges, codes 0 and 255, 1 us and 1 ms ramps | `jewdac_bias` (vbc pulled down by ibc, a copy of the V-to-I's fold; ready from a replica of one element's path), `jewdac_vtoi` (ibc, start sink stopped once the regulator's pair conducts), `jewdac_decoder` (en = ready); benches `powerup` (every corner) and `powerup_slow` (tt, ss_cold), rows `powerup_overshoot`, `powerup_rails`, `powerup_release`, `powerup_slow_*`; reported `powerup_peak0`, `powerup_disp0`, `powerup_ready`; planted fault `vbc_from_vbp`; doc/notes_power.md, design failure notes 47 to 50 | see results |
+| S4 codes applied during the power-up wait | d held at 0 until ready and the settle wait, from ready's rise at every power-up and wake-up; written code kept | `rtl/jewdac_ctrl.sv` (ready synchronised by two flops, SETTLE_CYCLES = 200, pd bit at address 1); `rtl/tb_jewdac_ctrl.sv` covers power-up, wake-up, a reset with ready high, ready falling during a run; row `rtl_failures`; the benches judge the output at ready + 20 us (tests/test_settle_wait.py keeps it equal to the controller's count) | see results |
+| P3 ready cannot promise 0.5 LSB | loose comparison with hysteresis, the 0.5 LSB figure at the end of the settle wait, two-flop synchroniser | ready at 90 % rising, 70 % falling (`jewdac_bias`); rows `powerup_release`, `wake_release` at ready + 20 us; `rtl_failures` | see results |
+| P4 power-down state and wake-up start | every high-impedance node defined in pd; a start of its own; wake-up bench from the power-down state at every corner; supply <= 1 uA (10 uA ff_hot), out <= 1 nA, ready within 50 us | pd clamps in `jewdac_opamp`, `jewdac_vtoi`, `jewdac_bias`; start sink in `jewdac_vtoi`; bench `wakeup`, rows `pd_supply`, `pd_supply_ff`, `pd_out`, `wake_ready`, `wake_release` (logic's share printed as pd_logic_ua); planted fault `ng_floating` | see results |
+| N6 make sim on a fresh clone | sim, rct and trim build the layout and extraction they need | Makefile: `sim`, `rct`, `trim` depend on build/layout/jewdac_array.gds and build/extracted/jewdac_array.spice | done |
+| N7 the DAC in a user's deck | one include for the blocks, the kit's model lines per corner, the HSPICE-mode rule, a plain deck that runs | `cells/jewdac_blocks.spice`, `doc/user_deck.sp` (`ngspice -b doc/user_deck.sp`), README "The DAC in your own deck", the datasheet's model lines | done |
+| N8 the model's parameter card | stage 5 (issue of stage 5, part B) | - | stage 5 |
+| N9 `python3 -m rct` stops short of the trim code | prints the predicted code and says the walk confirms it | `rct/__main__.py`; tests in tests/test_rct.py | done |
+| N10 make rct / trim silent; make alone exits 2 | progress, summary, time; `make` lists the targets and exits 0 | Makefile, scripts/sim_report.py (`watch`, `trim` summary) | done |
+| N11 the datasheet for a sensor front end | stage 5 (issue of stage 5, part D) | - | stage 5 |
+| N12 README and datasheet layout | key figures (typ, worst, limit, source); a reported row's worst is its worst; datasheet opens with the design, ends with its provenance, open items equal pending and open design findings, power-up and power-down timing | `scripts/readme_table.py` (README "Key figures"), `scripts/datasheet.py` (tests/test_datasheet.py) | done |
