@@ -25,6 +25,8 @@ let pu_vsup = v(vdd)
 set pu_vsup = "$&pu_vsup"
 let pu_vhalf = v(vdd) / 2
 set pu_vhalf = "$&pu_vhalf"
+* the nodes that the runs save and the rails figure judges (one list for both)
+set pu_nodes = ( v(outl) v(ready) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.ibc) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.xvtoi.ng) v(xdut.xvtoi.nd) v(xdut.xvtoi.fd) v(xdut.xvtoi.oa) v(xdut.xvtoi.ea) v(xdut.xbias.rc) )
 setplot const
 let pu_over = 0
 let pu_rail = 0
@@ -54,7 +56,7 @@ foreach pu_r 0 1
     let k_lsb = 16e-6 / 255 * (1 + 3 * $pu_r)
     alter vdd dc = 0
     alter @vdd[pwl] = [ 0 0 $pu_ramp $pu_vsup ]
-    save v(outl) v(vdd) v(ready) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.ibc) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.xvtoi.ng) v(xdut.xvtoi.nd) v(xdut.xvtoi.fd) v(xdut.xvtoi.oa) v(xdut.xvtoi.ea) v(xdut.xbias.rc)
+    save v(vdd) $pu_nodes
     * the transient at reltol 1e-4 (0.03 LSB of full scale; the operating point above keeps the
     * fixture's 1e-6): five times fewer steps than at 1e-6
     option reltol=1e-4
@@ -72,7 +74,7 @@ foreach pu_r 0 1
     * rails: every saved node against v(vdd) and ground
     let rail = 0
     set railnode = "none"
-    foreach pu_n v(outl) v(ready) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.ibc) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.xvtoi.ng) v(xdut.xvtoi.nd) v(xdut.xvtoi.fd) v(xdut.xvtoi.oa) v(xdut.xvtoi.ea) v(xdut.xbias.rc)
+    foreach pu_n $pu_nodes
       let up = vecmax($pu_n - v(vdd))
       let dn = vecmax(-$pu_n)
       if up gt rail

@@ -6,7 +6,7 @@ jewdac wakeup: power-down and wake-up of the whole DAC, both ranges, code 255 (d
 *      operating point would leave it on its leakages); pd stays high to 25 us, so the power-down state
 *      has settled (vbp's 45 pF is pulled up in ~5 us), and falls at 25 us: the wake-up starts from the
 *      power-down state; the run goes on to 90 us. (An operating point with pd high did not converge
-*      at ss_hot, 1.62 V, 85 C: gmin and source stepping failed; design failure notes, entry 51.)
+*      at ss_hot, 1.62 V, 85 C: gmin and source stepping failed; design failure notes, entry 52.)
 *   3. figures: the supply current and the current out of `out` in power-down, averaged over 20 to 25 us;
 *      ready at 24 us must be low; ready's last rise after pd falls, from pd's edge (25.005 us); the
 *      largest |output - final| from the controller's release (ready's rise plus its settle wait, 20 us:

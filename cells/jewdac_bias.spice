@@ -64,10 +64,10 @@ XMB vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1
 * draining into the comparison node rc; against it, NMOS fingers of XN1's mirror at 9/10 of ibc while
 * ready is low and 7/10 once it is high (hysteresis). ready rises when the replica carries 90 % of its
 * 4 LSB (1.5 % mismatch at 3 sigma between the two copies, far inside the 20 % between the thresholds)
-* AND it can lift rc to the first inverter's threshold (about vdd/2) through its switch, that is, when
-* the supply leaves the replica more headroom than an element has with out at vdd/2 (out is at most
-* 0.26 V at full scale): a bias that is up at a supply too low for the array keeps ready low. A
-* comparison cannot resolve 0.5 LSB (0.2 % of iref): that figure belongs to the end of the
+* AND it can lift rc to the first inverter's threshold (about vdd/2) through its switch. That was meant
+* to keep ready low at a supply too low for the DAC; it does not: in a 1 ms supply ramp ready rises at
+* ~1.2 V, before the V-to-I and the array regulate (powerup_slow bench, design failure notes, entry 55;
+* open). A comparison cannot resolve 0.5 LSB (0.2 % of iref): that figure belongs to the end of the
 * controller's settle wait, counted from ready's rise (architecture, power sequence).
 XYU0 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYU1 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
