@@ -29,7 +29,7 @@ help:
 	@echo "  flow        the controller's OpenROAD flow on sky130hd, RTL to GDS (build/flow); flow-bench"
 	@echo "              runs it from scratch with the KLayout DRC and prints slacks, violations, unrouted nets"
 	@echo "  datasheet   doc/datasheet.md and doc/img/ds_*.png from the last sign-off run (build/signoff/jewdac)"
-	@echo "  readme-table  the README's key figures from the last sign-off run (scripts/readme_table.py)"
+	@echo "  readme-table  the README's coverage and key figures (between their marks) from the last sign-off run (scripts/readme_table.py)"
 	@echo "sim, rct and trim draw and extract the unit array first where build/ lacks it (make layout, make pex);"
 	@echo "each takes several minutes on one thread and prints its progress, a summary and its time."
 	@echo "Your own deck: cells/jewdac_blocks.spice holds every block; doc/user_deck.sp is an example."
@@ -161,7 +161,7 @@ rtl-bench:
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run . -o doc/datasheet.md --img doc/img
 
-# The README's table of key figures (between its key-figures marks) from the same run: typ at tt,
+# The README's coverage and key figures (between their marks) from the same run: typ at tt,
 # worst over every corner and mismatch run, limit and source; fails where the run lacks a row.
 readme-table:
 	$(PYTHON) scripts/readme_table.py --run . --readme README.md

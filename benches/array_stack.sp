@@ -22,22 +22,22 @@ vss vss 0 0
 isk iref vss 8.0314u
 * the vbc generator's 4 LSB (ibc), which the V-to-I sources in the DAC; pd held low
 iibc vdd ibc 1.00393u
-xbias vdd vss vss iref ibc er vbp vbc ready jewdac_bias
+xbias vdd vss vss iref ibc er vbp vbc ready hold jewdac_bias
 xarr vdd vbp er eb0 eb1 eb2 eb3 eb4 eu1 eu2 eu3 eu4 eu5 eu6 eu7 jewdac_array
 vsw sw 0 0
 vswb swb 0 {vdd}
-xsw_b0 vdd eb0 vbc sw swb out dump jewdac_swcell n=1
-xsw_b1 vdd eb1 vbc sw swb out dump jewdac_swcell n=2
-xsw_b2 vdd eb2 vbc sw swb out dump jewdac_swcell n=4
-xsw_b3 vdd eb3 vbc sw swb out dump jewdac_swcell n=8
-xsw_b4 vdd eb4 vbc sw swb out dump jewdac_swcell n=16
-xsw_u1 vdd eu1 vbc sw swb out dump jewdac_swcell n=32
-xsw_u2 vdd eu2 vbc sw swb out dump jewdac_swcell n=32
-xsw_u3 vdd eu3 vbc sw swb out dump jewdac_swcell n=32
-xsw_u4 vdd eu4 vbc sw swb out dump jewdac_swcell n=32
-xsw_u5 vdd eu5 vbc sw swb out dump jewdac_swcell n=32
-xsw_u6 vdd eu6 vbc sw swb out dump jewdac_swcell n=32
-xsw_u7 vdd eu7 vbc sw swb out dump jewdac_swcell n=32
+xsw_b0 vdd vss eb0 vbc sw swb vss out dump jewdac_swcell n=1
+xsw_b1 vdd vss eb1 vbc sw swb vss out dump jewdac_swcell n=2
+xsw_b2 vdd vss eb2 vbc sw swb vss out dump jewdac_swcell n=4
+xsw_b3 vdd vss eb3 vbc sw swb vss out dump jewdac_swcell n=8
+xsw_b4 vdd vss eb4 vbc sw swb vss out dump jewdac_swcell n=16
+xsw_u1 vdd vss eu1 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u2 vdd vss eu2 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u3 vdd vss eu3 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u4 vdd vss eu4 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u5 vdd vss eu5 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u6 vdd vss eu6 vbc sw swb vss out dump jewdac_swcell n=32
+xsw_u7 vdd vss eu7 vbc sw swb vss out dump jewdac_swcell n=32
 vout out 0 0
 vdump dump 0 0
 * ---- replicas (R4): one unit per element net and one cascode finger per switch cell, each at the bias

@@ -9,6 +9,7 @@
 .include $ROOT/cells/jewdac.spice
 .options reltol=1e-6
 xdut vdd 0 vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready jewdac
+.include $ROOT/benches/wells.inc
 vdd vdd 0 {vdd}
 * Reference: 0.400 V through the specified 10 kOhm source resistance.
 vrefs vrefs 0 0.4
@@ -25,4 +26,5 @@ rload outl 0 4k
 cload outl 0 5p
 * Dump held at ground through its own sense source (i(vdump) = dump current).
 vdump dump 0 0
+.include $ROOT/benches/controller.inc
 .include $ROOT/benches/code_bits.inc

@@ -80,7 +80,7 @@ class Session:
         workdir = Path(env("SIGNOFF_DIR"))
         self.path = workdir / f"{name}.sp"
         self.path.write_text(text)
-        self.log = open(workdir / f"{name}.log", "w")
+        self.log = open(workdir / f"{name}.log", "w", buffering=1)
         self.proc = subprocess.Popen(["ngspice", "-p", str(self.path)], cwd=workdir,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)

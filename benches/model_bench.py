@@ -85,6 +85,7 @@ def model_deck(rng, params, osdi):
         "vsense out outl 0", "rload outl 0 4k", "cload outl 0 5p",
         "vdump dump 0 0",
         "vcode code 0 0",
+        "vgate dgate 0 1",
         bits,
         ".control", "set num_threads=1", "set numdgt=12",
         f"alter vtrim dc = {core.K0}",

@@ -5,7 +5,7 @@ jewdac range_step: range change at code 255, high to low and back, each range at
 * code) until 30.5 us, high range again until 50.5 us; edges of 0.2 ns (50 % at 0.1 ns after each).
 * Each figure is the time from the edge to the last exit from +-0.5 LSB of the new range's operating
 * point (its nominal LSB); the run fails if the output is outside that band in the last 200 ns before
-* the next edge or the end (vbp holds ~45 pF: architecture, mode changes).
+* the next edge or the end (vbp holds ~45 pF).
 * Figures: range_hilo_us, range_lohi_us; the 27 C codes trim_lo and trim_hi.
 .param rng_sel = 0
 vcode code 0 255
@@ -76,7 +76,7 @@ let range_lohi_us = band_settle * 1e6
 let end_lohi_lsb = band_endmax
 echo "end_lohi_lsb = $&end_lohi_lsb"
 echo "range_lohi_us = $&range_lohi_us"
-* ready during each change (architecture, power sequence: whether ready falls in a range change): the
+* ready during each change (design notes on the power sequence, section "ready"): the
 * time it spends below half the supply after each edge, in us (0: it stays high)
 let rlow = v(ready) lt (v(vdd) / 2)
 let rlow_hilo = integ(rlow * (time ge 0.5e-6) * (time le 30.5e-6))

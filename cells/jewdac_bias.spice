@@ -1,14 +1,16 @@
 * jewdac_bias: wide-swing cascode bias for the unit array (review findings F1, F6)
-* Ports: vdd vss pd iref ibc er vbp vbc ready. pd high: power-down; ibc: 4 LSB sourced by the V-to-I
-* (a copy of its fold), taken in here by an NMOS diode for the vbc generator and the ready comparison;
-* ready (out): high once a replica of one element's path carries 90 % of ibc (below).
+* Ports: vdd vss pd iref ibc er vbp vbc ready hold. pd: the internal power-down (the supply
+* detector's pdi); ibc: 4 LSB sourced by the V-to-I (a copy of its fold), taken in here by an NMOS
+* diode for the vbc generator and the ready comparison; ready (out): high once a replica of one
+* element's path carries 90 % of ibc and pd is low; hold (out): high while ready is low, falling over
+* ~1 us after ready rises, for the switch cells' clamps.
 * The V-to-I sinks iref = 32 LSB (8.03 uA high range, 2.008 uA low) out of node iref. That
 * current comes from the array's 32 reference units (drains on er) through XMC, an exact copy
 * of the n = 32 switch-cell cascode. The units' gate vbp is the iref node, so the reference
 * units settle at the VSG that carries 1 LSB each, and every array unit copies it.
 * vbc puts the units' VSD at VSG(XMB) - VSG(XMC): 0.45 V (ss_cold) to 0.63 V (ff_hot) in the
 * high range, 0.31 to 0.42 V in the low: >= 181 mV above VDsat (oppoint bench, whole DAC, ss_cold).
-.subckt jewdac_bias vdd vss pd iref ibc er vbp vbc ready
+.subckt jewdac_bias vdd vss pd iref ibc er vbp vbc ready hold
 * iref and vbp are one node, joined by a metal-1 strap (W 1 / L 2, 0.25 Ohm). No series R:
 * vbp holds the array's ~45 pF of gate capacitance, and a resistor would leave the iref node
 * (a few fF, at the high resistance of the cascode and the sink) as a second pole in the
@@ -51,7 +53,7 @@ XN2_9 vbc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * every element out at once, the switches' gate edges kick vbc through the cascodes (a 6.8 mV dip that
 * rang to 1.4 LSB above the final value, ss_cold, low range, code 255); the capacitor halves the kick. It
 * adds ~5 us to vbc's fall at power-up in the low range (0.25 uA), still before vbp reaches its
-* operating point; more (5 and 10 pF) kept vbc high while the nets charged (design failure notes, entry 50).
+* operating point; more (5 and 10 pF) kept vbc high while the nets charged (design failure notes, entry 51).
 XCB vbc vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * XMB: pfet_01v8_lvt diode from vdd, well on its source like the cascodes (no body effect in
 * either). W 0.5 / L 4 at 4 LSB is 32 times the cascodes' current per W/L (32 LSB on W/L 32):
@@ -64,16 +66,20 @@ XMB vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1
 * draining into the comparison node rc; against it, NMOS fingers of XN1's mirror at 9/10 of ibc while
 * ready is low and 7/10 once it is high (hysteresis). ready rises when the replica carries 90 % of its
 * 4 LSB (1.5 % mismatch at 3 sigma between the two copies, far inside the 20 % between the thresholds)
-* AND it can lift rc to the first inverter's threshold (about vdd/2) through its switch. That was meant
-* to keep ready low at a supply too low for the DAC; it does not: in a 1 ms supply ramp ready rises at
-* ~1.2 V, before the V-to-I and the array regulate (powerup_slow bench, design failure notes, entry 55;
-* open). A comparison cannot resolve 0.5 LSB (0.2 % of iref): that figure belongs to the end of the
-* controller's settle wait, counted from ready's rise (architecture, power sequence).
+* AND it can lift rc to the first inverter's threshold (about vdd/2) through its switch. It does not
+* see the supply: alone it rose at ~1.2 V in a 1 ms ramp (design failure notes, entry 55), so pd here is
+* the supply detector's pdi, which holds this block in power-down until the supply is up. A comparison
+* cannot resolve 0.5 LSB (0.2 % of iref): that figure belongs to the end of the controller's settle
+* wait, counted from ready's rise (design notes on the power sequence).
 XYU0 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYU1 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYU2 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYU3 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYC yx vbc ye ye sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* ye's 1 pF (MIM, 22 x 22 um): while the units are below threshold ye floats and vbp's fall couples
+* into it through their gates (-0.86 V at wake-up, design failure notes, entry 56); the replica's own
+* current (~1 uA) moves it at ~1 V/us, far faster than ready needs
+XCY ye vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XYW rc vss yx vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 * 7 fingers always, 2 more while ready is low; their switch XYS sits at the fingers' sources, so its
 * gate's edges couple into a node of the fingers, not into rc (on rc they kicked rc back across the
@@ -108,11 +114,28 @@ XYI2N readyb rdy0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XYI2P readyb rdy0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XYI3N ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XYI3P ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* ---- hold: the switch cells' clamps (element nets to vss, switch sources to dump) while ready is
+* low. It rises at once when ready falls (P W 1) and falls over ~1 us after ready rises: 360 kOhm
+* (res_high_po, two pieces of W 0.35) into 2 pF (MIM, 32 x 32 um). Released at ready's edge, the 24
+* clamps kicked vbc and vbp, the replica's rc dipped back across the inverter's threshold and ready
+* rang for ~4 us (design failure notes, entry 58); released slowly, the kick is spread and rc has risen
+* past the threshold on the hysteresis meanwhile. A resistor, not a long NMOS: with W 0.42 / L 20 the
+* operating point at ss_hot and ss_cold no longer converged (entry 58).
+XHP hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN hold ready hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHR0 hs hr vss sky130_fd_pr__res_high_po w=0.35 l=179.671
+XHR1 hr vss vss sky130_fd_pr__res_high_po w=0.35 l=179.671
+XHC hold vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ---- power-down (pd high): vbp and vbc to vdd, so every unit and cascode is off (the V-to-I has
-* cut ibc and the sink). Pull-ups W 0.42 / L 1: when off, vbp's leaks ~10 pA into the iref node
+* cut ibc and the sink); the element nets and switch sources are held by the switch cells' clamps
+* while ready is low. Pull-ups W 0.42 / L 1: when off, vbp's leaks ~10 pA into the iref node
 * at ff_hot, 5e-6 of iref in the low range. pdb from a local inverter (N 0.42 / P 0.84, L 0.15).
 XPIN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPUP vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* er to the iref node in power-down, across XMC: er (XMC's well) follows vbp up instead of floating,
+* which forward-biased XMC's drain junction by 0.26 V during a 1 us ramp; off while running, it leaks
+* in parallel with XMC, into the same node
+XPUR iref pdb er vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPUC vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends jewdac_bias

@@ -18,6 +18,7 @@
 * either; for transients as the sign-off ran them (settling, glitch, mode changes, power-up), put
 *     .include ../build/extracted/jewdac_array.spice
 * in place of the jewdac_array line below (after `make pex`): one definition of jewdac_array only.
+.include jewdac_detector.spice
 .include jewdac_opamp.spice
 .include jewdac_vtoi.spice
 .include jewdac_bias.spice

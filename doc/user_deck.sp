@@ -1,44 +1,47 @@
-jewdac in a plain ngspice deck: high range, untrimmed (trim code 28), output current at a few codes
-* Run it from anywhere:   ngspice -b doc/user_deck.sp
-* (paths below are relative to this file; $PDK_ROOT must name the folder that holds sky130A). It takes
-* about 1 to 2 minutes on one thread, most of it gmin stepping at the first point and at the code steps
-* that switch many elements (1 to 127, 128 to 255); the models and cells load in a few seconds.
-*
-* Models: the kit's typical corner exactly as the sign-off loads it (its corner tt: 1.80 V, 27 C). The
-* sign-off reads the kit's combined models (libs.tech/combined); libs.tech/ngspice/sky130.lib.spice holds
-* the older discrete models, which give other currents (a res_high_po 2.3 % and an nfet_01v8 1.4 % apart
-* at tt on this machine) and take about 40 s to load against 5. For the other corners of the datasheet
-* (ss_cold, ss_hot, ff_hot) the kit's .lib sections ss and ff keep nominal resistors and capacitors, and
-* the sign-off's corners take the high (slow) or low (fast) ones: use the model lines of the README's
-* section on using the DAC in your own deck in place of the .lib line, with their .temp and vdd.
+jewdac in a plain ngspice deck
+* High range, untrimmed (trim code 28): the output current at codes 0, 1, 127, 128 and 255.
+* Run it from anywhere: ngspice -n -b doc/user_deck.sp ($PDK_ROOT names the folder that holds sky130A;
+* paths below are relative to this file). Under a minute on one thread, most of it gmin and source stepping.
+
+* models: the sign-off's corner tt (1.80 V, 27 C)
+* For ss_cold, ss_hot and ff_hot use the README's model lines for that corner in place of these three:
+* the kit's .lib sections ss and ff keep nominal resistors and capacitors.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
 
-* Every block of the DAC (the unit array from its schematic: see the file's own comment).
+* every block of the DAC
+* For transients as the sign-off ran them, uncomment the extracted array (after make pex): ngspice keeps
+* the first definition of jewdac_array and ignores the schematic's with a warning.
+* .include ../build/extracted/jewdac_array.spice
 .include ../cells/jewdac_blocks.spice
 
-* The DAC. Ports: vdd vss vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready
+* the DAC
 xdac vdd 0 vref rng pd t5 t4 t3 t2 t1 t0 d7 d6 d5 d4 d3 d2 d1 d0 out dump ready jewdac
 vdd vdd 0 {vdd}
-* Reference: 0.400 V through the specified 10 kOhm source resistance.
+
+* reference: 0.400 V through 10 kOhm, as the benches
 vrefs vrefs 0 0.4
 rrefs vrefs vref 10k
-* Range: high (64 uA full scale); tie rng to 0 V for the low range (16 uA).
+
+* range: high (tie rng to 0 V for the low range)
 vrng rng 0 {vdd}
-* Power-down: low, the DAC runs (pd high cuts its bias; ready then falls).
+
+* power-down: low, the DAC runs
 vpd pd 0 0
-* Gain trim 28 (011100), the untrimmed code: the part's own code comes from its trim (make trim).
+
+* gain trim 28 (011100), the untrimmed code
 vt5 t5 0 0
 vt4 t4 0 {vdd}
 vt3 t3 0 {vdd}
 vt2 t2 0 {vdd}
 vt1 t1 0 0
 vt0 t0 0 0
-* Data: each bit d_k = bit k of the code on node code, 0 or vdd. The code follows the index source vidx
-* through the codes listed in the pwl (index 0, 1, 2, 3, 4: codes 0, 1, 127, 128, 255), so that one .dc of
-* vidx takes them in turn, each point starting from the one before. For one code, set vidx to its index;
-* for all 256, replace bcode by a source vcode code 0 0 and run dc vcode 0 255 1 (as the sweep benches do).
+
+* data bits from the code on node code
+* One .dc of the index vidx takes the codes of the pwl in turn (index 0 to 4: codes 0, 1, 127, 128, 255),
+* each point starting from the one before. For all 256 codes, replace bcode by vcode code 0 0 and run
+* dc vcode 0 255 1, as the sweep benches do.
 vidx idx 0 0
 bcode code 0 v = pwl(v(idx), 0, 0, 1, 1, 2, 127, 3, 128, 4, 255)
 bd7 d7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
@@ -49,39 +52,45 @@ bd3 d3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 1
 bd2 d2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
 bd1 d1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bd0 d0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-* Sensor model: 4 kOhm || 5 pF; vsense carries the output current (i(vsense), into the load).
+
+* sensor model: 4 kOhm || 5 pF, current sensed by vsense
 vsense out outl 0
 rload outl 0 4k
 cload outl 0 5p
-* Dump held at 0 V through its own sense source; ready is a logic output, left open.
+
+* dump held at 0 V, ready left open
 vdump dump 0 0
 
 .control
-* The sign-off runs ngspice without its HSPICE compatibility mode (signoff/jewdac.toml, [spice] init:
-* unset ngbehavior). The mode is read before the netlist, so this deck cannot turn it off itself: a
-* .spiceinit that sets ngbehavior (the kit's spinit does: set ngbehavior=hsa) must not be read.
+* The HSPICE compatibility mode is read before the netlist, so this deck cannot turn it off: stop
+* where a .spiceinit set it (the sign-off runs without it: signoff/jewdac.toml, [spice] init).
 if $?ngbehavior
   echo "user_deck: error: ngbehavior is set ($ngbehavior): run without it (ngspice -n -b, or remove it from .spiceinit)"
   quit 1
 end
 set num_threads=1
-* No transient fallback: a DC point that fails Newton, gmin and source stepping fails the run
-* instead of being taken from a short transient.
+
+* no transient fallback: a DC point that fails every stepping fails the run
 optran 1 1 1 0 10u 0
+
+* the codes, one .dc
 dc vidx 0 4 1
+* a failed .dc leaves no v(code): npoints stays 0
+let npoints = 0
+let npoints = length(v(code))
+if npoints ne 5
+  echo "user_deck: error: the .dc converged at $&npoints of its 5 codes"
+  quit 1
+end
 let code = v(code)
 let iout_ua = i(vsense) * 1e6
 let iout_lsb = i(vsense) / (64e-6 / 255)
 let idump_ua = i(vdump) * 1e6
 let ivdd_ua = -i(vdd) * 1e6
 let ready_v = v(ready)
-if length(code) ne 5
-  echo "user_deck: error: the .dc converged at $&length(code) of its 5 codes"
-  quit 1
-end
 print code iout_ua iout_lsb idump_ua ivdd_ua ready_v
 if minimum(ready_v) lt 0.9
-  echo "user_deck: error: ready is low at a code: the bias is not up, and every element is on dump"
+  echo "user_deck: error: ready is low at a code: every element is on dump"
   quit 1
 end
 quit 0

@@ -1,5 +1,5 @@
-// jewdac_ctrl: the controller of the jewdac excitation DAC (architecture, "Layout, model, logic" and
-// "Power sequence, power-down, reference buffer, temperature").
+// jewdac_ctrl: the controller of the jewdac excitation DAC (design notes "Logic (decoder and switch
+// drivers) and rct / trim", section "Controller: ready, power-down and the settle wait").
 //
 // One clock domain (clk, 10 MHz by design, 100 ns). Every pin that reaches the DAC (d, t, rng, pd)
 // and every status output is a flip-flop output: no decode glitches reach the analog block.
@@ -85,9 +85,9 @@
 module jewdac_ctrl #(
     // Settle wait after ready's synchronised rise, cycles (design review, P3): at least 4 time
     // constants of the DAC's bias node (vbp) at the slowest corner, a figure from the power-up
-    // and wake-up benches (powerup, wakeup); the architecture's estimate is about 10 us in the
-    // low range. 200 cycles at 10 MHz are 20 us. A slower clock needs fewer cycles, a faster one
-    // more: set here, since it must hold from the first power-up, before any write.
+    // and wake-up benches (powerup, wakeup). 200 cycles at 10 MHz are 20 us. A slower clock needs
+    // fewer cycles, a faster one more: set here, since it must hold from the first power-up, before
+    // any write.
     parameter int unsigned SETTLE_CYCLES = 200
 ) (
     input  logic        clk,

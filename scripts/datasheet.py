@@ -1,31 +1,39 @@
-"""Writes jewdac's datasheet (Markdown) and its plots (PNG) from a sign-off run.
+"""Datasheet from a sign-off run.
 
     python3 scripts/datasheet.py --run ROOT -o doc/datasheet.md --img doc/img      (make datasheet)
 
-ROOT is the project root of the checkout in which `signoff run signoff/jewdac.toml` ran (`.` for this
-one). Read from it, each at the time of generation:
+Writes jewdac's datasheet (Markdown) and its plots (PNG). ROOT is the project root of the checkout in
+which `signoff run signoff/jewdac.toml` ran (`.` for this one). Read from it, each at the time of
+generation:
   - the configuration (signoff/jewdac.toml and the limits file it includes): rows, limits, units;
   - the sign-off run folder build/signoff/jewdac/: report.json (verdict, the sha256 of every input)
     and spec/values.csv (every row's figure at every corner and mismatch run), or spec/values.csv
     in ROOT where the run left it there;
   - the benches' own output files in the run folders build/signoff/jewdac/spec/BENCH/POINT/:
     sweep_currents.txt (sweep_lo, sweep_hi), compliance_iv.txt (compliance), settle_step.txt
-    (settle_lo, settle_hi), trim_walk.txt (trim_lo, trim_hi), trim_law_lo.txt and trim_law_hi.txt
-    (trim_law), and the fs_supply runs' logs;
-  - signoff/pending and the open entries of the design failure notes, doc/failures.md (the open
-    items), cells/jewdac.spice (the pins), rtl/jewdac_ctrl.sv (the controller's settle wait,
-    SETTLE_CYCLES) and flow/constraint.sdc (its clock), build/layout/jewdac_array.geom (the drawn
-    array's bounding box, written by `make layout`) and the git commit of ROOT;
-  - the wakeup bench's logs (run.log, or command.log for a command bench): pd_logic_ua, the logic's
-    share of the power-down current.
+    (settle_lo, settle_hi), trim_walk.txt (trim_lo, trim_hi: also where each drift figure was
+    taken), trim_law_lo.txt and trim_law_hi.txt (trim_law), and the fs_supply runs' logs;
+  - signoff/pending and every entry of the design failure notes, doc/failures.md (the open items),
+    cells/jewdac.spice (the pins, and the blocks it instantiates), cells/BLOCK.spice (each block's
+    ports), rtl/jewdac_ctrl.sv (the controller's settle wait, SETTLE_CYCLES) and
+    flow/constraint.sdc (its clock), the power-up benches' decks (the supply ramps they run),
+    build/layout/jewdac_array.geom (the drawn array's bounding box, written by `make layout`) and
+    git: the commit checked out in ROOT and its uncommitted changes;
+  - the wake-up benches' logs (run.log, or command.log for a command bench): pd_logic_ua, the
+    logic's share of the power-down current; the power-up benches' devices_powerup_0 files (supply,
+    ready and output against time, for the power-up plot).
 The datasheet opens with the design (what it is, its blocks, its pins) and ends with its provenance
-(the run, the commit, the tools). A figure that values.csv lacks is printed as "not in this run",
-except the power-up and power-down rows (POWER_ROWS): each must be in the configuration and in
-values.csv at each of its corners, or the script fails and names what is missing. A curve whose bench file is missing is
-named as missing in the datasheet and drawn from what exists; a ds_*.png in the plot folder that
-this run cannot make is removed. A missing or unreadable run folder,
-report.json, values.csv or configuration, an unparsed line, or a sweep file that disagrees with the
-figure the sign-off recorded for it is an error: the script prints why and exits 1.
+(the run, the commit, the tools). A figure that values.csv lacks is printed as "not in this run".
+The section on the supply detector and ready takes every row of its benches (DETECTOR_BENCH:
+detector, supply_lo, supply_hi, vref_absent) and prints those that the run lacks as not in this run,
+and says so where it lacks them all. The power-up and power-down section takes every row of the
+power benches (POWER_BENCH: their names start with powerup, wakeup or brownout), and each of those
+rows must be in values.csv at each of its corners, or the script fails and names what is missing; a
+row of the configuration that no section lists is printed under "Other rows". A curve whose bench file is missing is named as missing in the
+datasheet and drawn from what exists; a ds_*.png in the plot folder that this run cannot make is
+removed. A missing or unreadable run folder, report.json, values.csv or configuration, an unparsed
+line, or a sweep file that disagrees with the figure the sign-off recorded for it is an error: the
+script prints why and exits 1.
 """
 import argparse
 import csv
@@ -161,8 +169,8 @@ SECTIONS = [
     ]),
     ("Internal checks (design review findings)", [
         ("loop_pm", "phase margin, V-to-I main loop and mirror regulator, smallest", "trim codes 0, 28, 63"),
-        ("unit_sigma_lo", "unit current mismatch sigma(I)/I, 64 units on the low range's vbp", "no trim"),
-        ("unit_sigma_hi", "unit current mismatch sigma(I)/I, 64 units on the high range's vbp", "no trim"),
+        ("unit_sigma_lo", "unit current mismatch sigma(I)/I, {copies} on the low range's vbp", "no trim"),
+        ("unit_sigma_hi", "unit current mismatch sigma(I)/I, {copies} on the high range's vbp", "no trim"),
         ("logic_errors", "decoder and driver outputs off their logic level, 256 codes", "no trim"),
         ("driver_crossing", "sw / swb crossing, share of vdd (make before break)", "no trim"),
     ]),
@@ -172,44 +180,136 @@ SECTIONS = [
 PINS = [
     ("vdd", "supply", "1.62 to 1.98 V", "supply of every block; the logic inputs swing 0 to vdd"),
     ("vss", "ground", "0 V", "ground"),
-    ("vref", "analog in", "0.400 V", "reference voltage; the benches drive it through 10 kOhm (the specified source resistance)"),
+    ("vref", "analog in", "0.400 V", "reference voltage; the benches drive it through a source resistance of 10 kOhm. While it is absent `ready` stays low (Supply detector and ready)"),
     ("rng", "logic in", "0 / vdd", "range select: high = 64 uA full scale, low = 16 uA"),
-    ("pd", "logic in", "0 / vdd", "power-down: high cuts every bias current and pulls ready low; tie low (or drive from the controller) to run"),
+    ("pd", "logic in", "0 / vdd", "power-down: high cuts every bias current, the supply detector's included, and pulls ready low; tie low (or drive from the controller) to run"),
     ("t5 .. t0", "logic in", "0 / vdd", "6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code"),
     ("d7 .. d0", "logic in", "0 / vdd", "data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones"),
     ("out", "analog out", "0 to 0.7 V (compliance row)", "output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF)"),
     ("dump", "analog out", "held at 0 V by the benches", "takes the current of the elements that are off; tie to ground"),
-    ("ready", "logic out", "0 / vdd", "bias up: a loose comparison (about 90 % of the reference current, with hysteresis); low in power-down and while the bias comes up, and while it is low every element sits on dump. The controller synchronises it with two flops and counts its settle wait from its rise"),
+    ("ready", "logic out", "0 / vdd", "high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. The output is valid a settle wait after its rise (Power-up and power-down: pin timing); the controller synchronises it with two flops and counts its settle wait from its rise"),
 ]
 PIN_ORDER = ["vdd", "vss", "vref", "rng", "pd", "t5", "t4", "t3", "t2", "t1", "t0",
              "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "out", "dump", "ready"]
 
-# The power-up and power-down rows (benches powerup: 1 us supply ramp, every corner; powerup_slow: 1 ms
-# ramp; wakeup: power-down entered from the running DAC, then wake-up from that state, every corner). Every one must be in the
-# run at each of its corners: a missing one fails the datasheet (no silent gap in this section).
-POWER_ROWS = [
-    ("powerup_overshoot", "largest output above its final value, code 255, both ranges (code 0: powerup_peak0)",
-     "1 us supply ramp"),
-    ("powerup_rails", "largest excursion of a saved node above vdd or below ground", "1 us supply ramp"),
-    ("powerup_release", "largest |output - final value| from the controller's release (ready's rise plus "
-     "the settle wait) on", "1 us supply ramp"),
-    ("powerup_peak0", "largest output at code 0 (the controller's reset code), the worse range", "1 us supply ramp"),
-    ("powerup_disp0", "the same at code 0 with pd held high: the ramp's displacement current alone, "
-     "low range", "1 us supply ramp"),
-    ("powerup_ready", "end of the ramp to ready's rise, slowest range and code", "1 us supply ramp"),
-    ("powerup_slow_overshoot", "largest output above its final value, codes 255 and 0, both ranges",
-     "1 ms supply ramp"),
-    ("powerup_slow_rails", "largest excursion of a saved node above vdd or below ground", "1 ms supply ramp"),
-    ("powerup_slow_release", "largest |output - final value| from the controller's release on", "1 ms supply ramp"),
-    ("powerup_slow_peak0", "largest output at code 0, both ranges", "1 ms supply ramp"),
-    ("pd_supply", "supply current, code 255, both ranges", "pd high"),
-    ("pd_supply_ff", "supply current, code 255, both ranges, fast corner", "pd high"),
-    ("pd_out", "|current out of out|, code 255, both ranges", "pd high"),
-    ("wake_ready", "pd falling to ready's rise, code 255, both ranges", "wake-up from power-down"),
-    ("wake_release", "largest |output - final value| from the controller's release to the end of the run",
-     "wake-up from power-down"),
+# What each block of the top cell does; its ports are read from its file in cells/. A block that the
+# top cell instantiates and this table lacks is described by its file's title line.
+BLOCK_WORDS = {
+    "jewdac_detector": "supply and reference detector: pdi (the internal power-down) high with `pd`, with the "
+                       "supply below its threshold or with `vref` absent",
+    "jewdac_vtoi": "V-to-I converter with the geometric gain trim: sinks iref (32 LSB), sources ibc (4 LSB) "
+                   "into the bias block; holds the op-amp `jewdac_opamp`",
+    "jewdac_opamp": "two-stage Miller op-amp of the V-to-I converter",
+    "jewdac_bias": "wide-swing cascode bias over the 32 reference units: vbp, vbc, ready (a replica of one "
+                   "element's path at 90 %) and hold (the switch cells' clamps while ready is low)",
+    "jewdac_array": "255 element units and 32 reference units, gates on vbp, drains on 13 nets (drawn)",
+    "jewdac_decoder": "3-to-7 thermometer for d7..d5 and five delay-matched binary paths; every output off "
+                      "while ready is low",
+    "jewdac_driver": "switch driver for one element: sw and swb, crossing low (make before break)",
+    "jewdac_swcell": "cascode and differential switch pair for one element; clamps its element net and "
+                     "switch source while hold is high",
+}
+
+# The section on the supply detector and ready takes every row of the benches whose names match
+# DETECTOR_BENCH (the detector alone, the whole DAC's supply sweeps, the absent reference). A row that
+# the run lacks is printed as not in this run; the section says so where the run lacks them all.
+DETECTOR_BENCH = re.compile(r"^(detector|supply_(lo|hi)|vref_absent)$")
+
+# The power-up and power-down section takes every row of the benches whose names match POWER_BENCH
+# (powerup_lo, powerup_hi: 1 us supply ramp, every corner; powerup_slow_lo, powerup_slow_hi: 1 ms ramp;
+# wakeup: power-down entered from the running DAC, then wake-up from that state, every corner;
+# wakeup_sleep: wake-up after a long sleep; brownout_lo, brownout_hi, brownout_fast_lo,
+# brownout_fast_hi: supply dips). Each such row must be in the run at each of its corners: a missing one
+# fails the datasheet (no silent gap in this section). POWER_WORDS gives the words of the rows known
+# today by their name without the range (_lo, _hi), in their order; a row it lacks is printed with its
+# own "about" from the configuration, after them.
+POWER_BENCH = re.compile(r"^(powerup|wakeup|brownout)")
+RAMP_1US, RAMP_1MS = "1 us supply ramp", "1 ms supply ramp"
+WAKE = "wake-up after 24 us of power-down"
+SLEEP = "wake-up after a long sleep"
+BROWN, BROWN_FAST = "brown-out to 1.3 V, 10 us edges", "brown-out to 1.3 V, 1 us edges"
+DEVICES = "largest |VGS|, |VGD| or |VDS| of the element path's devices"
+JUNCTIONS = "largest forward bias of their junctions and of the n-wells not on vdd"
+POWER_WORDS = {
+    "powerup_overshoot": ("largest output above its final value, code 255 in the controller's sequence "
+                          "(code 0 at the pins: powerup_peak0)", RAMP_1US),
+    "powerup_rails": ("largest excursion of a saved node above vdd or below ground", RAMP_1US),
+    "powerup_release": ("largest |output - final value| from 2 us after the controller's release (ready's rise "
+                        "plus the settle wait) on", RAMP_1US),
+    "powerup_devices": (DEVICES, RAMP_1US),
+    "powerup_junctions": (JUNCTIONS, RAMP_1US),
+    "powerup_peak0": ("largest output at code 0 (the controller's reset code)", RAMP_1US),
+    "powerup_disp0": ("the same at code 0 with pd held high: the ramp's displacement current alone",
+                      RAMP_1US),
+    "powerup_ready": ("end of the ramp to ready's rise", RAMP_1US),
+    "powerup_slow_overshoot": ("largest output above its final value, code 255 in the controller's sequence",
+                               RAMP_1MS),
+    "powerup_slow_rails": ("largest excursion of a saved node above vdd or below ground", RAMP_1MS),
+    "powerup_slow_release": ("largest |output - final value| from 2 us after the controller's release on",
+                             RAMP_1MS),
+    "powerup_slow_peak0": ("largest output at code 0", RAMP_1MS),
+    "powerup_slow_devices": (DEVICES, RAMP_1MS),
+    "powerup_slow_junctions": (JUNCTIONS, RAMP_1MS),
+    "pd_supply": ("supply current, code 255, both ranges", "pd high"),
+    "pd_supply_ff": ("supply current, code 255, both ranges, fast corner", "pd high"),
+    "pd_out": ("|current out of out|, code 255, both ranges: the simulator's gmin across the output switches' "
+               "drains (see below)", "pd high"),
+    "wake_ready": ("pd falling to ready's rise, code 255, both ranges", WAKE),
+    "wake_release": ("largest |output - final value| from 2 us after the controller's release to the end of "
+                     "the run", WAKE),
+    "wake_devices": (DEVICES, WAKE),
+    "wake_junctions": (JUNCTIONS, WAKE),
+    "sleep_ready": ("pd falling to ready's rise, code 255, both ranges", SLEEP),
+    "sleep_release": ("largest |output - final value| from 2 us after the controller's release to the end of "
+                      "the run", SLEEP),
+    "sleep_devices": (DEVICES, SLEEP),
+    "sleep_junctions": (JUNCTIONS, SLEEP),
+    "brownout_error": ("largest |output - final value| while ready is still high, code 255", BROWN),
+    "brownout_release": ("largest |output - final value| from 2 us after the controller's release after the "
+                         "supply's return", BROWN),
+    "brownout_ready_low": ("the supply at which ready fell", BROWN),
+    "brownout_devices": (DEVICES, BROWN),
+    "brownout_junctions": (JUNCTIONS, BROWN),
+    "brownout_fast_error": ("largest |output - final value| while ready is still high, code 255", BROWN_FAST),
+    "brownout_fast_release": ("largest |output - final value| from 2 us after the controller's release after "
+                              "the supply's return", BROWN_FAST),
+    "brownout_fast_devices": (DEVICES, BROWN_FAST),
+    "brownout_fast_junctions": (JUNCTIONS, BROWN_FAST),
+}
+RANGE_WORDS = {"lo": "low range", "hi": "high range"}
+
+# What pd high does to the output in time: no row of the run times it unless a row matches PD_OFF_ROW.
+PD_OFF_ROW = re.compile(r"^pd_.*(off|_us)$")
+PD_OFF_WORDS = ("not timed by a row of this run: `pd` high pulls `ready` low, which puts every element on "
+                "`dump`; the wake-up bench checks that `ready` is low and reads its power-down rows 19 to 24 us "
+                "after `pd` rises")
+
+# The supply ramps between those that the power-up benches run: what the benches show and what the
+# design says of them.
+BETWEEN_RAMPS = ("no other ramp is simulated: the supply detector holds the DAC in power-down until the supply "
+                 "passes its rising threshold, so from that point a ramp between these starts the DAC as a "
+                 "wake-up from power-down does (the wake-up rows, run at a steady supply)")
+
+
+# The simulator settings of the benches (tests/test_datasheet.py checks them against benches/).
+SIM_SETTINGS = [
+    "`set num_threads=1` in every run.",
+    "`.options method=gear` in every bench that runs the DAC in a transient: trapezoidal integration rings on the "
+    "charge of the large gates and leaves a standing offset of ~0.2 % of iref (design failure notes, entry 14).",
+    "`.options reltol=1e-6` (the bench fixture) for operating points, DC sweeps and the code-step, range "
+    "and trim transients: 0.1 LSB is 4e-4 of full scale.",
+    "`option reltol=1e-4` set just before the power-up, wake-up, brown-out and absent-reference transients and "
+    "1e-6 again after them (0.03 LSB of full scale, five times fewer time steps); their operating points stay "
+    "at 1e-6.",
+    "`optran 1 1 1 0 10u 0` before the first operating point: a DC point that fails Newton, gmin and "
+    "source stepping fails the run instead of being taken from the end of a short transient. The supply "
+    "sweeps' up sweep alone lets its first point, the DAC in power-down at 1.0 V, come from a transient "
+    "(`optran 1 1 1 100n 20u 0`; design failure notes, entry 52).",
+    "Largest time step: 1 ns for the 127 to 128 step (`tran 0.2n 2.7u 0 1n`), 40 ns for range and trim "
+    "changes, 100 ns for the 1 us supply ramp, the wake-ups and the brown-outs, 1 us for the 1 ms ramp.",
+    "The supply detector's own bench (`detector`) simulates the detector alone, without the bench fixture: "
+    "ngspice's default reltol and a largest time step of 5 ns.",
 ]
-POWER_BENCHES = ("powerup", "powerup_slow", "wakeup")
 
 # The kit's models as the sign-off loads them (signoff writes them out for each corner in every run's
 # deck): the combined models' section of the corner's process, with the passive corner (res, cap)
@@ -263,12 +363,14 @@ def load_config(root, rel):
         for cell in part.get("cell", []):
             cells[cell["name"]] = cell
     name = top.get("name", path.stem)
-    spice = {}
+    spice, library = {}, {}
     for part in parts:
         for key, value in part.get("spice", {}).items():
             spice.setdefault(key, value)
+        for key, value in part.get("library", {}).items():
+            library.setdefault(key, value)
     return {"path": path, "name": name, "rows": rows, "benches": benches, "corners": corners, "spice": spice,
-            "cells": cells}
+            "cells": cells, "library": library}
 
 
 def run_folder(root, name):
@@ -337,12 +439,31 @@ def git(root, *args):
     return res.stdout.strip()
 
 
-def provenance(root, report):
-    """The commit of ROOT, and how the run's inputs (report.json's sha256 of each) stand against it:
-    committed files that differ from the commit, and files outside the commit (built ones, such as
-    the array's GDS) that differ from what is on disk now."""
+def checkout(root):
+    """The commit checked out in ROOT now (git rev-parse HEAD), its date, and the tracked files whose
+    content differs from it there (uncommitted changes, staged or not)."""
     commit = git(root, "rev-parse", "HEAD")
     date = git(root, "show", "-s", "--format=%cd", "--date=format:%Y-%m-%d %H:%M %z", "HEAD")
+    dirty = [name for name in git(root, "diff", "--name-only", "HEAD").splitlines() if name.strip()]
+    return commit, date, dirty
+
+
+def some(names, most=8):
+    """A list of names in words, cut after the first few."""
+    return ", ".join(names[:most]) + (f" and {len(names) - most} more" if len(names) > most else "")
+
+
+def checkout_words(commit, dirty):
+    """'commit 1234abcd5678, with no uncommitted change' or '..., with uncommitted changes to a, b'."""
+    return f"commit {commit[:12]}, " + (f"with uncommitted changes to {some(dirty)}" if dirty
+                                        else "with no uncommitted change")
+
+
+def provenance(root, report):
+    """The commit checked out in ROOT and its uncommitted changes, and how the run's inputs
+    (report.json's sha256 of each) stand against that commit: committed files that differ from it,
+    and files outside it (built ones, such as the array's GDS) that differ from what is on disk now."""
+    commit, date, dirty = checkout(root)
     tracked = set(git(root, "ls-tree", "-r", "--name-only", "HEAD").splitlines())
     differ, built, changed = [], [], []
     for rel, digest in sorted(report["inputs"].items()):
@@ -355,8 +476,17 @@ def provenance(root, report):
             path = root / rel
             if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
                 changed.append(rel)
-    return {"commit": commit, "date": date, "differ": differ, "built": built, "changed": changed,
-            "checked": len(report["inputs"])}
+    return {"commit": commit, "date": date, "dirty": dirty, "differ": differ, "built": built,
+            "changed": changed, "checked": len(report["inputs"])}
+
+
+def kit_path(path):
+    """A path into the kit with this machine's kit folder written as $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "").rstrip("/")
+    if root and path.startswith(root + "/"):
+        return "$PDK_ROOT" + path[len(root):]
+    m = re.match(r"^\S*?(/sky130[A-Z]?/libs\.tech/.*)$", path)
+    return "$PDK_ROOT" + m.group(1) if m else path
 
 
 def sanitize(where):
@@ -365,8 +495,10 @@ def sanitize(where):
 
 
 def parse_where(where):
-    """(corner, sample or None, rest) of a values.csv 'where'."""
-    parts = where.split()
+    """(corner, sample or None, rest) of a values.csv 'where': 'tt sample 3' -> ('tt', 3, ''),
+    'ss_cold temp=27' -> ('ss_cold', None, 'temp=27'), and a statistic row's 'tt, 3sigma of 20 samples'
+    -> ('tt', None, '3sigma of 20 samples')."""
+    parts = where.replace(",", " ").split()
     corner, sample, rest = parts[0], None, []
     i = 1
     while i < len(parts):
@@ -447,7 +579,67 @@ def settle_cycles(root):
     return int(m.group(1)), float(k.group(1))
 
 
-ENTRY = re.compile(r"^(\d+)\.\s+\*\*(.+?)\*\*(.*)$")
+def spice_lines(path):
+    """The lines of a SPICE file with its continuation lines ('+ ...') joined to the line before."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_ports(path, name):
+    """The ports of '.subckt NAME ...' in a SPICE file, parameters (n=1) left out."""
+    for line in spice_lines(path):
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == name:
+            return [t for t in parts[2:] if "=" not in t]
+    fail(f"{path}: no .subckt {name} line")
+
+
+def subckt_body(path, name):
+    """The lines between '.subckt NAME' and its '.ends'."""
+    body, inside = [], False
+    for line in spice_lines(path):
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == name:
+            inside = True
+        elif inside and parts[:1] and parts[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    if not inside:
+        fail(f"{path}: no .subckt {name} line")
+    return body
+
+
+ENTRY_START = re.compile(r"^(\d+)\.\s+\*\*")
+ENTRY = re.compile(r"^(\d+)\.\s+\*\*(.+?)\*\*(.*)$", re.S)
+
+
+def failure_entries(path):
+    """Every entry of the design failure notes: [(number, title, text)]. An entry starts at a line
+    'N. **'; its title runs to the closing '**', over as many lines as it takes; its text runs to the
+    next entry or heading, its lines joined by one space. A title without its closing '**' is an error."""
+    blocks, block = [], None
+    for line in path.read_text().splitlines():
+        if ENTRY_START.match(line):
+            block = [line.strip()]
+            blocks.append(block)
+        elif line.startswith("#"):
+            block = None
+        elif block is not None and line.strip():
+            block.append(line.strip())
+    entries = []
+    for block in blocks:
+        text = " ".join(block)
+        m = ENTRY.match(text)
+        if not m:
+            fail(f"{path}: entry {ENTRY_START.match(block[0]).group(1)}: its title has no closing **")
+        entries.append((int(m.group(1)), " ".join(m.group(2).split()), text))
+    return entries
 
 
 def open_failures(root):
@@ -456,16 +648,7 @@ def open_failures(root):
     path = root / "doc" / "failures.md"
     if not path.is_file():
         fail(f"no {path}: the open items include its open entries")
-    entries, cur = [], None
-    for line in path.read_text().splitlines():
-        m = ENTRY.match(line)
-        if m:
-            cur = [int(m.group(1)), m.group(2).strip(), line]
-            entries.append(cur)
-        elif line.startswith("#"):
-            cur = None
-        elif cur is not None and line.strip():
-            cur[2] += " " + line.strip()
+    entries = failure_entries(path)
     out = []
     for number, title, text in entries:
         at = text.find("(open")
@@ -526,6 +709,14 @@ def fmt(v):
     return f"{m}e{int(e)}"
 
 
+def time_words(seconds):
+    """1e-6 -> '1 us', 1e-3 -> '1 ms', 2.5e-5 -> '25 us'."""
+    for unit, scale in (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if abs(seconds) >= scale * 0.9999:
+            return f"{seconds / scale:g} {unit}"
+    return f"{seconds:g} s"
+
+
 def limit_words(row):
     lo, hi = row.get("min"), row.get("max")
     if lo is not None and hi is not None:
@@ -553,6 +744,26 @@ def state(row, values):
     return words + (" (stretch)" if row.get("stretch") else "")
 
 
+STATISTIC = re.compile(r"^(\S+) of (\d+) samples$")
+
+
+def statistic(where):
+    """(statistic, number of mismatch runs) of a statistic row's point ('tt, 3sigma of 20 samples' ->
+    ('3sigma', 20)), or None. signoff writes such a row as its statistic's two ends: for 3sigma, the
+    mean less and plus three sigma of the runs' figures."""
+    m = STATISTIC.match(parse_where(where)[2])
+    return (m.group(1), int(m.group(2))) if m else None
+
+
+def spread(values):
+    """(mean, sigma, runs) of a 3sigma row from its two points (mean -+ 3 sigma), or None."""
+    stats = [(statistic(w), v) for w, v, _ in values if statistic(w)]
+    if len(stats) != 2 or any(st[0] != "3sigma" for st, _ in stats):
+        return None
+    lo, hi = sorted(v for _, v in stats)
+    return (lo + hi) / 2, (hi - lo) / 6, stats[0][0][1]
+
+
 def conditions(values):
     corners, samples, rests = [], set(), set()
     for where, _, _ in values:
@@ -564,6 +775,11 @@ def conditions(values):
         if rest:
             rests.add(rest)
     text = ", ".join(corners)
+    stat = {statistic(w) for w, _, _ in values} - {None}
+    if stat and len(stat) == 1 and len(rests) == 1:
+        kind, n = stat.pop()
+        ends = "mean - 3 sigma and mean + 3 sigma" if kind == "3sigma" else kind
+        return f"{n} mismatch runs, {text}: {ends}"
     if samples:
         text = f"{len(samples)} mismatch runs, {text}"
     if rests:
@@ -572,13 +788,23 @@ def conditions(values):
 
 
 def typical(values):
-    tt = [v for w, v, _ in values if parse_where(w)[0] == "tt" and parse_where(w)[1] is None]
+    tt = [v for w, v, _ in values if parse_where(w)[0] == "tt" and parse_where(w)[1] is None
+          and not statistic(w)]
     if tt:
         return tt[0], ""
+    mean = spread(values)
+    if mean:
+        return mean[0], " (mean)"
     samples = [v for w, v, _ in values if parse_where(w)[1] is not None]
     if samples:
         return float(np.median(samples)), " (median)"
     return None, ""
+
+
+# What "worst" means wherever the README or the datasheet gives a row's worst figure (worst_point).
+WORST_WORDS = ("the worst point over every corner and mismatch run that the row ran at, by its limit (the "
+               "least against a lone minimum, the farthest from the middle of a window, the greatest against "
+               "a lone maximum); for a reported row, which has no limit, the point largest in magnitude")
 
 
 def worst_point(row, vals):
@@ -593,6 +819,39 @@ def worst_point(row, vals):
     if row.get("max") is not None:
         return max(vals, key=lambda x: x[1])
     return max(vals, key=lambda x: abs(x[1]))
+
+
+def drift_temperature(path):
+    """The temperature (C) of a trim run's drift figure, the larger full-scale move from 27 C with the
+    27 C code kept, from its trim_walk.txt (columns: trim code, temperature, full scale), or None
+    where the file is missing."""
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    m = re.search(r"chosen code (\d+)", text)
+    if not m:
+        fail(f"{path}: no 'chosen code N' line")
+    rows = number_rows(path, 3)
+    kept = int(m.group(1))
+    at27 = [fs for k, t, fs in rows if t == 27 and int(round(k)) == kept]
+    others = [(t, fs) for k, t, fs in rows if t != 27]
+    if not at27 or not others:
+        fail(f"{path}: no full scale of code {kept} at 27 C and at another temperature")
+    return max(others, key=lambda tf: abs(tf[1] - at27[0]))[0]
+
+
+def place(cfg, out, name, where):
+    """Where a row's point was taken, in words: values.csv's 'where' ('ss_cold temp=27' -> 'ss_cold at
+    27 C'), except for a drift row, whose figure is taken at -40 C or 85 C while its run sits at 27 C
+    ('ss_cold temp=27' -> 'ss_cold at 85 C', from the run's trim_walk.txt)."""
+    row = cfg["rows"][name]
+    if not row["figure"].endswith(".drift_lsb"):
+        return re.sub(r"\btemp=(\S+)", r"at \1 C", where)
+    corner, sample, _ = parse_where(where)
+    point = corner + (f" sample {sample}" if sample is not None else "")
+    bench = row["figure"].split(".")[0]
+    temp = drift_temperature(out / "spec" / bench / sanitize(where) / "trim_walk.txt")
+    return f"{point} at {temp:g} C" if temp is not None else f"{point} at -40 C or 85 C, no trim_walk.txt"
 
 
 # ---- the document -----------------------------------------------------------------------------
@@ -660,13 +919,17 @@ class Sheet:
         vals = self.points(name)
         return worst_point(self.cfg["rows"][name], vals) if vals else None
 
-    def say(self, name, digits=None, scale=1.0):
-        """A row's worst figure in words, or 'not in this run'."""
-        wv = self.worst(name)
-        if wv is None:
+    def where(self, name, where):
+        """Where a row's point was taken, in words (place)."""
+        return place(self.cfg, self.out, name, where)
+
+    def say(self, name):
+        """A row's worst figure (WORST_WORDS) with where it was, or 'not in this run'."""
+        point = self.worst(name)
+        if point is None:
             return NOT_IN_RUN
         unit = self.cfg["rows"][name].get("unit", "")
-        return f"{fmt(wv[1] * scale)} {unit} ({wv[0]})"
+        return f"{fmt(point[1])} {unit} ({self.where(name, point[0])})"
 
     def span(self, name):
         f = self.figure(name)
@@ -674,7 +937,7 @@ class Sheet:
             return NOT_IN_RUN
         unit = self.cfg["rows"][name].get("unit", "")
         if f[0] == f[2]:
-            return f"{fmt(f[0])} {unit} ({self.points(name)[0][0]})"
+            return f"{fmt(f[0])} {unit} ({self.where(name, self.points(name)[0][0])})"
         return f"{fmt(f[0])} to {fmt(f[2])} {unit}"
 
     # sections
@@ -686,15 +949,15 @@ class Sheet:
     def provenance_section(self):
         cmd = "python3 " + PROG + " " + shlex.join(self.args.argv)
         p = self.prov
-        rpt = self.report
+        report = self.report
         self.w("## Provenance", "",
                f"- Written by `{cmd}`.",
                f"- The run: the sign-off run in `{self.shown(self.out)}` (`signoff run {self.args.config}`; "
-               f"report.json written {rpt['_date']:%Y-%m-%d %H:%M} UTC, verdict SIGNOFF {rpt['verdict']}); figures "
+               f"report.json written {report['_date']:%Y-%m-%d %H:%M} UTC, verdict SIGNOFF {report['verdict']}); figures "
                f"from `{self.shown(self.values_path)}`, curves from the benches' own files in the run's folders.",
-               f"- The commit: {p['commit'][:12]} ({p['date']}) of the checkout in which it ran.")
-        def some(names):
-            return ", ".join(names[:8]) + (f" and {len(names) - 8} more" if len(names) > 8 else "")
+               f"- The checkout: {checkout_words(p['commit'], p['dirty'])} ({p['date']}), the commit "
+               f"checked out in the run's root (`{self.args.run}`) when this text was written. A datasheet committed after "
+               "its run names the commit of the run's checkout, not the later commit that holds the datasheet.")
         n_committed = p["checked"] - len(p["built"])
         if p["differ"]:
             self.w(f"- **The run's inputs are not all the committed files**: of the {n_committed} committed "
@@ -708,22 +971,23 @@ class Sheet:
                      else "each is on disk as the run read it")
             self.w(f"- Inputs built, not committed: {some(p['built'])}; {words}.")
         tools = self.tools()
-        self.w(f"- The tools: signoff {rpt['version']} (report.json); {tools['ngspice']}; device models: "
+        self.w(f"- The tools: signoff {report['version']} (report.json); {tools['ngspice']}; device models: "
                f"{tools['models']}; this text and its plots: Python {sys.version.split()[0]}, numpy "
                f"{np.__version__}{tools['matplotlib']}.",
                "- Open items: `signoff/pending` and the design failure notes as they stood at generation.", "")
 
     def tools(self):
         """What the run's own files say of its simulator and models: the ngspice version that its
-        deck benches' logs end with, and the model files that a run's deck includes."""
+        logs end with (a pipe session's, a command bench's: ngspice -b prints none), and the model
+        files that a run's deck includes."""
         versions, models = set(), None
-        for log in sorted((self.out / "spec").glob("*/*/run.log")):
+        for log in sorted((self.out / "spec").glob("*/*/*.log")):
             versions.update(re.findall(r"^ngspice-(\S+) done", log.read_text(errors="replace"), re.M))
             deck = log.with_name("run.sp")
-            if models is None and deck.is_file():
+            if models is None and log.name == "run.log" and deck.is_file():
                 m = re.search(r"^\.(?:include|lib)\s+\"?(\S*?libs\.tech/\S+?)/[^/\s]+\.spice", deck.read_text(), re.M)
                 if m:
-                    models = f"the kit's `{m.group(1)}` (as signoff writes them into each run's deck)"
+                    models = f"the kit's `{kit_path(m.group(1))}` (as signoff writes them into each run's deck)"
         ngspice = ("ngspice " + ", ".join(sorted(versions)) + " (the run's logs)") if versions else \
             "ngspice (its version is not in the run's logs)"
         try:
@@ -751,23 +1015,55 @@ class Sheet:
                f"| LSB | {core.lsb('lo') * 1e9:.2f} nA (low range), {core.lsb('hi') * 1e9:.1f} nA (high range): nominal full scale / 255 |",
                "| elements | b0..b4 (1, 2, 4, 8, 16 units), u1..u7 (32 units each) |",
                f"| gain trim | 6 bits, geometric: {(core.R_TRIM - 1) * 100:.3f} % a code, codes 0..63 span 0.833 to 1.25 of the untrimmed gain; untrimmed code {core.K0} |",
-               "| blocks | V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |",
-               "| power-down | `pd` high cuts every bias current; `ready` reports the bias up |",
+               "| blocks | supply detector, V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |",
+               "| power-down | `pd` high cuts every bias current; a supply below the DAC's operating range or an absent reference does the same inside |",
+               "| ready | high when `pd` is low, the supply and the reference are up and the bias regulates |",
                "")
         self.w("### Blocks", "",
                "```",
                " vref 0.400 V --10k--> V-to-I: geometric trim divider (t5..t0) --> op-amp --> NMOS follower --> R_set (rng)",
                "                       follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --> iref (32 LSB)",
                " bias: lvt cascode over the 32 reference units --> vbp (unit gates), vbc (cascodes)",
-               " pd --> cuts the tails and bias currents; defined levels on every high-impedance node",
-               " ready <-- bias up (about 90 % of iref, hysteresis); low: the decoder keeps every element on dump",
+               " supply detector: vdd divider against vref, and vref present --> pdi (internal power-down), also high with pd",
+               " pdi --> cuts the tails and bias currents; defined levels on every high-impedance node",
+               " ready <-- bias up (a replica of one element's path at 90 %, hysteresis) and pdi low;",
+               "           low: the decoder keeps every element on dump, the switch cells clamp their nets",
                " unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets",
                " d7..d0 --> decoder (3->7 thermometer, 5 binary) --> 12 drivers --> 12 cascoded switch cells --> out (4k || 5p)",
                "                                                                                               \\--> dump",
-               "```", "",
-               "One hand-written SPICE subcircuit a block in `cells/` (jewdac, jewdac_vtoi, jewdac_opamp, "
-               "jewdac_bias, jewdac_array, jewdac_swcell, jewdac_decoder, jewdac_driver); "
-               "`cells/jewdac_blocks.spice` includes them all (see Using the DAC in your own deck).", "")
+               "```", "")
+        blocks = self.blocks()
+        self.w("One hand-written SPICE subcircuit a block in `cells/`, under the top cell `jewdac`; "
+               "`cells/jewdac_blocks.spice` includes them all (see Using the DAC in your own deck). Ports as "
+               "each block's file declares them:", "",
+               "| block | ports | function |", "|---|---|---|",
+               *[f"| `{name}` | `{' '.join(ports)}` | {cell(words)} |" for name, ports, words in blocks], "")
+
+    def blocks(self):
+        """[(block, ports, words)] of the blocks under the top cell: those that cells/jewdac.spice
+        instantiates, in its order, then the configuration's other library cells (the op-amp inside the
+        V-to-I), each with the ports of its .subckt line in cells/BLOCK.spice."""
+        top = self.root / "cells" / "jewdac.spice"
+        if not top.is_file():
+            fail(f"no {top}: the block table is read from the top cell")
+        names = []
+        for line in subckt_body(top, "jewdac"):
+            if line[:1].lower() == "x":
+                name = [t for t in line.split() if "=" not in t][-1]
+                if name not in names:
+                    names.append(name)
+        for name in self.cfg.get("library", {}).get("cells", []):
+            if name not in names:
+                names.append(name)
+        out = []
+        for name in names:
+            path = self.root / "cells" / f"{name}.spice"
+            if not path.is_file():
+                fail(f"no {path}: the top cell instantiates {name} (the block table reads its ports)")
+            ports = subckt_ports(path, name)
+            title = path.read_text().splitlines()[0].lstrip("* ").strip()
+            out.append((name, ports, BLOCK_WORDS.get(name, title)))
+        return out
 
     def pins(self):
         spice = self.root / "cells" / "jewdac.spice"
@@ -793,7 +1089,7 @@ class Sheet:
                "| supply vdd | 1.62 to 1.98 V | specification |",
                "| temperature | -40 to 85 C | specification |",
                "| load at `out` | 4 kOhm in parallel with 5 pF (sensor model) | specification |",
-               "| reference at `vref` | 0.400 V through 10 kOhm | benches (the architecture's reference source) |",
+               "| reference at `vref` | 0.400 V through 10 kOhm | benches (benches/fixture.inc: the specification's reference through a source resistance) |",
                "| output voltage | 0 to 0.7 V (compliance row, high range) | specification |",
                "| logic levels | 0 and vdd | benches |",
                "")
@@ -813,15 +1109,20 @@ class Sheet:
         self.w("## Electrical characteristics", "",
                "From the sign-off run's spec/values.csv. Min and Max are the least and greatest of the row's "
                "figure over every corner and mismatch run it was run at; Typ is its value at tt with nominal "
-               "devices, or the median of the mismatch runs (marked). Trim: whether the figure is taken before "
+               "devices, or the median of the mismatch runs (marked). Where the text gives a row's worst "
+               f"figure, it is {WORST_WORDS}; a drift row's place names the temperature at which its figure was "
+               "taken. Trim: whether the figure is taken before "
                "the gain trim (at the untrimmed code 28) or after it. Source: what was simulated (X: the unit "
                "array from its capacitance-only extraction and every other block from its schematic; "
                "S: schematics only; M: the Verilog-A model against the transistors; R: the controller's RTL "
                "in Icarus; L: the controller's routed layout, from its flow on sky130hd) and the bench, whose run "
-               "folders are build/signoff/jewdac/spec/BENCH/. A row that values.csv lacks reads "
-               f"\"{NOT_IN_RUN}\". The power-up and power-down rows are in their own section, Power-up and "
-               "power-down.", "")
-        listed = {name for name, _, _ in POWER_ROWS}
+               "folders are build/signoff/jewdac/spec/BENCH/; the letter is read from the bench's run folder. "
+               "The sign-off's own table (spec/table.md) prints \"on the schematic\" in its Status column for "
+               "every analog row: those are its words for a row judged before every block is drawn (only the "
+               "unit array has a layout), and an X row here did simulate the extracted array. A row that values.csv "
+               f"lacks reads \"{NOT_IN_RUN}\". The power-up and power-down rows are in their own section, "
+               "Power-up and power-down.", "")
+        listed = set(self.power_rows())
         for title, rows in SECTIONS:
             self.w(f"### {title}", "",
                    "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
@@ -856,7 +1157,12 @@ class Sheet:
         typ, mark = typical(vals)
         src = self.source(bench)
         letter = {"extraction": "X", "schematic": "S", "model": "M", **LOGIC_SOURCES}.get(src, "?")
-        self.w(f"| {cell(words)} (`{name}`) | {conditions(vals)} | {fmt(min(nums))} | "
+        cond = conditions(vals)
+        if row["figure"].endswith(".drift_lsb"):
+            corners = ", ".join(dict.fromkeys(parse_where(w)[0] for w, _, _ in vals))
+            cond = (f"{corners} (trimmed at 27 C, moved to -40 C and 85 C; worst "
+                    f"{self.where(name, self.worst(name)[0])})")
+        self.w(f"| {cell(words)} (`{name}`) | {cond} | {fmt(min(nums))} | "
                f"{fmt(typ) + mark if typ is not None else ''} | {fmt(max(nums))} | {cell(unit)} | "
                f"{limit_words(row)} | {state(row, vals)} | {trim} | {letter}, `{bench}` |")
 
@@ -894,6 +1200,8 @@ class Sheet:
 
     def curves(self):
         import ds_plots
+        self.plot_run = (f"{PROG}: sign-off run {self.shown(self.out)}, checkout "
+                         f"{checkout_words(self.prov['commit'], self.prov['dirty'])}")
         self.img.mkdir(parents=True, exist_ok=True)
         rows = self.cfg["rows"]
         made = {}
@@ -903,7 +1211,7 @@ class Sheet:
             if runs:
                 p = self.img / f"ds_linearity_{rng}.png"
                 ds_plots.linearity(p, rng, runs, rows.get(f"dnl_{rng}", {}).get("max"),
-                                   rows.get(f"inl_{rng}", {}).get("max"))
+                                   rows.get(f"inl_{rng}", {}).get("max"), self.plot_run)
                 made[f"lin_{rng}"] = (p, len(runs), checked)
             else:
                 self.missing.append(f"sweep_{rng}: no mismatch run with sweep_currents.txt: no DNL/INL plot")
@@ -913,7 +1221,7 @@ class Sheet:
             d = number_rows(f, 4)
             p = self.img / "ds_compliance.png"
             ds_plots.compliance(p, "ss_cold", d[:, 3], d[:, 1], core.lsb("hi"),
-                                rows.get("compliance_hi", {}).get("max"))
+                                rows.get("compliance_hi", {}).get("max"), self.plot_run)
             made["compliance"] = (p, len(d))
         else:
             self.missing.append(f"compliance: no {f.relative_to(self.out)} (the compliance bench writes it "
@@ -924,28 +1232,28 @@ class Sheet:
             found = []
             folders = sorted((p for p in (self.out / "spec" / f"settle_{rng}").glob("*") if p.is_dir()),
                              key=lambda p: self.corner_order(p.name))
-            for fo in folders:
-                path = fo / "settle_step.txt"
+            for folder in folders:
+                path = folder / "settle_step.txt"
                 if path.is_file():
                     d = number_rows(path, 4)
-                    found.append((fo.name, d[:, 0] - 200.1e-9, d[:, 1], d[:, 3]))
+                    found.append((folder.name, d[:, 0] - 200.1e-9, d[:, 1], d[:, 3]))
                 else:
-                    self.lack(f"settle_{rng}", "settle_step.txt", fo.name)
+                    self.lack(f"settle_{rng}", "settle_step.txt", folder.name)
             if found:
                 steps[rng] = found
         if steps:
             p = self.img / "ds_settle.png"
-            ds_plots.settling(p, steps, 0.5)
+            ds_plots.settling(p, steps, 0.5, self.plot_run)
             made["settle"] = (p, {r: [s[0] for s in v] for r, v in steps.items()})
         # trim walk
         walks = {}
         for rng in ("lo", "hi"):
             found = []
-            for fo in sorted((p for p in (self.out / "spec" / f"trim_{rng}").glob("*") if p.is_dir()),
+            for folder in sorted((p for p in (self.out / "spec" / f"trim_{rng}").glob("*") if p.is_dir()),
                              key=lambda p: self.corner_order(p.name)):
-                path = fo / "trim_walk.txt"
+                path = folder / "trim_walk.txt"
                 if not path.is_file():
-                    self.lack(f"trim_{rng}", "trim_walk.txt", fo.name)
+                    self.lack(f"trim_{rng}", "trim_walk.txt", folder.name)
                     continue
                 text = path.read_text()
                 m = re.search(r"chosen code (\d+), untrimmed code (\d+)", text)
@@ -956,29 +1264,29 @@ class Sheet:
                 chosen = int(m.group(1))
                 if chosen not in errs:
                     fail(f"{path}: the chosen code {chosen} has no 27 C point")
-                found.append((fo.name.split("_temp")[0], errs, chosen, int(m.group(2))))
+                found.append((folder.name.split("_temp")[0], errs, chosen, int(m.group(2))))
             if found:
                 walks[rng] = found
         # the trim law: full scale at every trim code (trim_law bench), at each corner
         laws = {}
-        for fo in sorted((p for p in (self.out / "spec" / "trim_law").glob("*") if p.is_dir()),
+        for folder in sorted((p for p in (self.out / "spec" / "trim_law").glob("*") if p.is_dir()),
                          key=lambda p: self.corner_order(p.name)):
             for rng in ("lo", "hi"):
-                path = fo / f"trim_law_{rng}.txt"
+                path = folder / f"trim_law_{rng}.txt"
                 if not path.is_file():
-                    self.lack("trim_law", path.name, fo.name)
+                    self.lack("trim_law", path.name, folder.name)
                     continue
                 d = number_rows(path, 2)
                 whole = np.abs(d[:, 0] - np.rint(d[:, 0])) < 1e-6
                 codes = np.rint(d[whole, 0]).astype(int)
                 if codes.tolist() != list(range(core.TRIM_MIN, core.TRIM_MAX + 1)):
                     fail(f"{path}: the whole trim codes are not 0..63 once each")
-                laws.setdefault(rng, []).append((fo.name, codes, (d[whole, 1] / core.nominal_fs(rng) - 1) * 100))
+                laws.setdefault(rng, []).append((folder.name, codes, (d[whole, 1] / core.nominal_fs(rng) - 1) * 100))
         if "trim_law" in self.cfg["benches"] and not (self.out / "spec" / "trim_law").is_dir():
             self.missing.append("trim_law: no run folder: no full-scale curve over all trim codes")
         if walks or laws:
             p = self.img / "ds_trim.png"
-            ds_plots.trim_walk(p, walks, laws, 100 / 255)
+            ds_plots.trim_walk(p, walks, laws, 100 / 255, self.plot_run)
             made["trim"] = (p, walks, laws)
         return made
 
@@ -1058,88 +1366,202 @@ class Sheet:
             self.missing.append("doc/img/jewdac_array.png: missing (made by make layout)")
             self.w("The array's picture (doc/img/jewdac_array.png, made by `make layout`) is missing.", "")
 
+    def bench_of(self, name):
+        return self.cfg["rows"][name]["figure"].split(".")[0]
+
+    def power_rows(self):
+        """Every row of the power benches (POWER_BENCH): POWER_WORDS's rows first, in its order, then
+        the others in the configuration's order."""
+        rows = [n for n in self.cfg["rows"] if POWER_BENCH.match(self.bench_of(n))]
+        return [n for n in POWER_WORDS if n in rows] + [n for n in rows if n not in POWER_WORDS]
+
+    def rows_like(self, pattern, among=None):
+        """The rows (of among, or of the configuration) whose names match the pattern."""
+        return [n for n in (self.cfg["rows"] if among is None else among) if re.search(pattern, n)]
+
     def power_rows_present(self):
-        """Every row of POWER_ROWS in the configuration and in values.csv at each of its corners, and
-        the wakeup bench's pd_logic_ua in each of its run folders, or the datasheet fails."""
+        """A power-up and a wake-up bench in the configuration, every row of the power benches in
+        values.csv at each of its corners, and pd_logic_ua in every run folder of a wake-up bench that
+        prints it (at least one does), or the datasheet fails. Returns [(run folder, pd_logic_ua)]."""
         lacking = []
         names = [c["name"] for c in self.cfg["corners"]]
-        for name, _, _ in POWER_ROWS:
-            row = self.cfg["rows"].get(name)
-            if row is None:
-                lacking.append(f"{name} (not in the configuration)")
-                continue
+        for kind in ("powerup", "wakeup"):
+            if not any(b.startswith(kind) for b in self.cfg["benches"]):
+                lacking.append(f"a {kind} bench (a bench named {kind}...: not in the configuration)")
+        rows = self.power_rows()
+        if not rows:
+            lacking.append("the rows of the power benches (none in the configuration)")
+        for name in rows:
             have = {parse_where(w)[0] for w, _, _ in self.points(name)}
-            want = row.get("corners") or names
+            want = self.cfg["rows"][name].get("corners") or names
             absent = [c for c in want if c not in have]
             if absent:
                 lacking.append(f"{name} (no figure at {', '.join(absent)})")
-        for bench in POWER_BENCHES:
-            if bench not in self.cfg["benches"]:
-                lacking.append(f"the bench {bench} (not in the configuration)")
-        logic = []
-        folders = sorted(p for p in (self.out / "spec" / "wakeup").glob("*") if p.is_dir())
-        for f in folders:
-            log = f / ("command.log" if (f / "command.log.cmd").is_file() else "run.log")   # a deck, or a command bench
-            m = re.findall(r"^pd_logic_ua = (\S+)\s*$", log.read_text(errors="replace"), re.M) if log.is_file() else []
-            try:
-                logic.append((f.name, float(m[-1])))
-            except (IndexError, ValueError):
-                lacking.append(f"pd_logic_ua in {self.shown(log)}")
+        logic, folders = [], []
+        for bench in sorted(b for b in self.cfg["benches"] if b.startswith("wakeup")):
+            found, missing = [], []
+            for f in sorted((p for p in (self.out / "spec" / bench).glob("*") if p.is_dir()),
+                            key=lambda p: self.corner_order(p.name)):
+                folders.append(f)
+                log = f / ("command.log" if (f / "command.log.cmd").is_file() else "run.log")   # a deck, or a command bench
+                m = re.findall(r"^pd_logic_ua = (\S+)\s*$", log.read_text(errors="replace"), re.M) if log.is_file() else []
+                try:
+                    found.append((f"{bench}, {f.name}" if bench != "wakeup" else f.name, float(m[-1])))
+                except (IndexError, ValueError):
+                    missing.append(f"pd_logic_ua in {self.shown(log)}")
+            if found:
+                lacking += missing
+                logic += found
         if not folders:
-            lacking.append("pd_logic_ua (no run folder of the wakeup bench)")
+            lacking.append("pd_logic_ua (no run folder of a wake-up bench)")
+        elif not logic:
+            lacking.append("pd_logic_ua (no wake-up bench's log prints it)")
         if lacking:
             fail("the section on power-up and power-down needs every one of its rows at each of its corners, "
                  "and this run lacks: " + "; ".join(lacking) + f". Run `signoff run {self.args.config}` with the "
-                 "benches powerup, powerup_slow and wakeup, then make datasheet again")
+                 "power-up and wake-up benches, then make datasheet again")
         return logic
+
+    def ramp_words(self):
+        """The supply ramps of the run's power-up benches, with the state of each bench's rows."""
+        ramps = self.supply_ramps()
+        return ", ".join(f"{time_words(s)} (`{b}`: {self.bench_state(b)})" for b, s in ramps) or NOT_IN_RUN
+
+    def supply_ramps(self):
+        """[(bench, ramp in s)] of the power-up benches (powerup...) whose decks set a control variable
+        named like *ramp* (`set pu_ramp = 1e-6`): the supply ramps that the run simulated."""
+        ramps = []
+        for bench, entry in self.cfg["benches"].items():
+            deck = self.root / entry.get("deck", "")
+            if bench.startswith("powerup") and entry.get("deck") and deck.is_file():
+                m = re.search(r"^\s*set\s+\w*ramp\w*\s*=\s*([0-9.eE+-]+)\s*$", deck.read_text(), re.M)
+                if m:
+                    ramps.append((bench, float(m.group(1))))
+        return sorted(ramps, key=lambda br: br[1])
+
+    def bench_state(self, bench):
+        """'every row met' or the rows of a bench that are not, in words."""
+        rows = [n for n in self.cfg["rows"] if self.bench_of(n) == bench]
+        bad = [n for n in rows if state(self.cfg["rows"][n], self.points(n)).startswith(("NOT", NOT_IN_RUN))]
+        if not rows:
+            return "no row"
+        return "every row met" if not bad else "not met: " + ", ".join(f"`{n}`" for n in bad)
+
+    def figure_cell(self, names):
+        """Table text for rows: each row's least to greatest and its worst with where, or a dash."""
+        parts = []
+        for n in names:
+            point = self.worst(n)
+            if point is None:
+                parts.append(f"`{n}`: {NOT_IN_RUN}")
+                continue
+            parts.append(f"`{n}`: {self.span(n)}; worst {self.said(n)}")
+        return "; ".join(parts) if parts else "-"
+
+    def pin_timing(self, ramps, wait_us, sync_us):
+        """The pins' timing for a part used without the controller, from the rows that time each event."""
+        release = self.rows_like(r"release")
+        ready_up = self.rows_like(r"^powerup.*ready")
+        ready_wake = self.rows_like(r"^wake.*ready")
+        pd_off = self.rows_like(PD_OFF_ROW.pattern)
+        ramp_words = self.ramp_words()
+        self.w("### Pin timing without the controller", "",
+               "What a system that drives the pins itself waits for, from the rows that time each event "
+               "(least to greatest over the row's corners, and its worst). The controller does the same: it "
+               f"synchronises `ready` with two flops ({fmt(sync_us)} us) and counts its settle wait from there.", "",
+               "| event at the pins | what holds, what to wait for | figures (row) |", "|---|---|---|",
+               f"| `vdd` ramps up (`vref` up, `pd` low) | the benches ramp the supply linearly from 0 V in "
+               f"{ramp_words}; {BETWEEN_RAMPS} | rows of each power-up bench, below |",
+               f"| `vdd` up to `ready` high | wait for `ready`; `d` may change meanwhile | {self.figure_cell(ready_up)} |",
+               f"| `pd` falling to `ready` high | wait for `ready`; `d` may change meanwhile | "
+               f"{self.figure_cell(ready_wake)} |",
+               f"| `ready` high to the output valid | wait {fmt(wait_us)} us from `ready`'s rise (the settle wait, "
+               f"SETTLE_CYCLES of rtl/jewdac_ctrl.sv); the release rows judge the output from then on | "
+               f"{self.figure_cell(release)} |",
+               "| `d` while `ready` is low | may change at any time: every element sits on `dump` until `ready` "
+               "rises; the output follows `d` from `ready`'s rise and is valid only after the settle wait | - |",
+               f"| `pd` rising to the output off | {'' if pd_off else PD_OFF_WORDS} | "
+               f"{self.figure_cell(pd_off + self.rows_like(r'^pd_out'))} |",
+               f"| `d` step, `ready` high | the output settles to 0.5 LSB | "
+               f"{self.figure_cell(self.rows_like(r'^settle_(lo|hi)$'))} |",
+               f"| `rng` change | wait for the output to settle; from low to high `ready` may fall meanwhile, "
+               f"and the settle wait counts again from its next rise | "
+               f"{self.figure_cell(self.rows_like(r'^range_settle') + self.rows_like(r'^range_ready_low'))} |",
+               f"| `t5..t0` change | wait for the output to settle | {self.figure_cell(self.rows_like(r'^trim_settle'))} |",
+               "")
 
     def power(self):
         logic = self.power_rows_present()
         cycles, period_ns = self.settle
         wait_us = cycles * period_ns / 1000
         sync_us = 2 * period_ns / 1000
+        ramps = self.supply_ramps()
+        rows = self.power_rows()
         self.w("## Power-up and power-down", "",
-               "Against the supply and `pd`; the whole DAC on transistors, nominal devices (benches `powerup`, "
-               "`powerup_slow` and `wakeup`; each row says its corners). `ready` rises once the bias is up; "
-               "while it is low the decoder keeps every element on `dump`. The controller (rtl/jewdac_ctrl.sv) "
-               f"synchronises `ready` with two flops and then waits SETTLE_CYCLES = {cycles} cycles of its "
-               f"{1000 / period_ns:g} MHz clock ({wait_us:g} us, flow/constraint.sdc: {period_ns:g} ns) before it "
-               "releases the code to `d` (held at 0 until then); the release rows are the output at that moment.", "",
+               "Against the supply and `pd`; the whole DAC on transistors, nominal devices (benches "
+               + ", ".join(f"`{b}`" for b in dict.fromkeys(self.bench_of(n) for n in rows))
+               + "; each row says its corners). While `ready` is low the decoder keeps every element on "
+               "`dump`. The controller (rtl/jewdac_ctrl.sv) synchronises `ready` with two flops and then waits "
+               f"SETTLE_CYCLES = {cycles} cycles of its {1000 / period_ns:g} MHz clock ({wait_us:g} us, "
+               f"flow/constraint.sdc: {period_ns:g} ns) before it releases the code to `d` (held at 0 until "
+               "then); the release rows are the output from that moment on. The power-up benches hold the code "
+               "at the pins from the start, as a part without the controller sees it.", "")
+        self.pin_timing(ramps, wait_us, sync_us)
+        self.w("### Rows", "",
                "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
                "|---|---|---|---|---|---|---|---|---|---|")
-        for name, words, what in POWER_ROWS:
-            self.table_row(name, f"{what}: {words}", "trim 28 (the controller's reset code)")
+        for name in rows:
+            words, what = POWER_WORDS.get(name, (self.cfg["rows"][name].get("about", name), ""))
+            self.table_row(name, f"{what}: {words}" if what else words, "trim 28 (the controller's reset code)")
         self.w("")
-        ready = self.worst("powerup_ready")
-        wake = self.worst("wake_ready")
-        logic.sort(key=lambda cv: self.corner_order(cv[0]))
-        self.w(f"- Power-up, supply ramped from 0 in 1 us (`powerup`): `ready` rises {self.span('powerup_ready')} "
-               f"after the end of the ramp; the code is released {fmt(ready[1] + sync_us + wait_us)} us after it at "
-               f"the slowest ({ready[0]}: `ready`, two clock cycles, the settle wait), within "
-               f"{self.said('powerup_release')} of its final value. On the way up the output rises at most "
-               f"{self.said('powerup_overshoot')} above its final value, and no node leaves the rails by more than "
-               f"{self.said('powerup_rails')}. At code 0, the controller's reset code, the output peaks at "
-               f"{self.span('powerup_peak0')}; with `pd` held high (no bias current, nothing steered) the same "
-               f"ramp gives {self.span('powerup_disp0')} (low range): the ramp's displacement current through "
-               "the output switches alone, which reaches the sensor before the logic is valid.",
-               f"- Power-up with a 1 ms ramp (`powerup_slow`, {conditions(self.points('powerup_slow_release'))}): "
-               f"overshoot {self.said('powerup_slow_overshoot')}, beyond the rails {self.said('powerup_slow_rails')}, "
-               f"at the release {self.said('powerup_slow_release')}, code-0 peak {self.said('powerup_slow_peak0')}.",
-               f"- Power-down (`pd` high, `wakeup`): supply current {self.span('pd_supply')} at "
-               f"{conditions(self.points('pd_supply'))} ({self.lim('pd_supply')}) and {self.said('pd_supply_ff')}; "
-               "of it the logic (decoder and drivers) draws "
-               + ", ".join(f"{fmt(v)} uA ({c})" for c, v in logic)
-               + f" (pd_logic_ua, the wakeup bench's log). Output current {self.said('pd_out')}.",
-               f"- Wake-up (`pd` falling, from the power-down operating point): `ready` within "
-               f"{self.said('wake_ready')}; the code is released {fmt(wake[1] + sync_us + wait_us)} us after `pd` "
-               f"falls at the slowest ({wake[0]}), within {self.said('wake_release')} of its final value.", "")
+        bullets = []
+        for name in self.rows_like(r"^(powerup|wake).*ready", rows):
+            point = self.worst(name)
+            start = "the end of the ramp" if name.startswith("powerup") else "`pd` falls"
+            bullets.append(f"- `{name}`: at the slowest ({self.where(name, point[0])}) the controller releases the "
+                           f"code {fmt(point[1] + sync_us + wait_us)} us after {start} (`ready`, two clock cycles, "
+                           "the settle wait).")
+        peak0 = [n for n in self.rows_like(r"^powerup.*peak0", rows) if "slow" not in n]
+        disp0 = self.rows_like(r"^powerup.*disp0", rows)
+        if peak0 and disp0:
+            bullets.append("- At code 0, the controller's reset code, the output peaks during the fast ramp at "
+                           + "; ".join(f"{self.span(n)} (`{n}`)" for n in peak0) + "; with `pd` held high (no bias "
+                           "current, nothing steered) the same ramp gives "
+                           + "; ".join(f"{self.span(n)} (`{n}`)" for n in disp0) + ": the ramp's displacement "
+                           "current through the output switches alone, which reaches the sensor before the logic "
+                           "is valid.")
+        supply = self.rows_like(r"^pd_supply", rows)
+        if supply:
+            bullets.append("- Power-down (`pd` high): supply current " + "; ".join(
+                self.span(n) + (f" at {conditions(self.points(n))}" if len(self.points(n)) > 1 else "")
+                + f" ({self.lim(n)})" for n in supply)
+                + "; of it the logic (decoder and drivers) draws "
+                + ", ".join(f"{fmt(v)} uA ({c})" for c, v in logic) + " (pd_logic_ua, the wake-up bench's log).")
+        for name in self.rows_like(r"^pd_out", rows):
+            per_volt = self.per_volt(name)
+            bullets.append(f"- Output current in power-down (`{name}`): {self.span(name)}"
+                           + (f", {per_volt} nA per volt of vdd" if per_volt else "")
+                           + ": the simulator's gmin conductances (1e-12 S across every junction) across the "
+                           "output switches' drains, as ngspice computes them, like I(0) under Electrical "
+                           "characteristics; not a leakage figure of the devices.")
+        self.w(*bullets, "")
+
+    def per_volt(self, name):
+        """A row's least to greatest figure per volt of its corner's supply, in words, or ''."""
+        vdd = {c["name"]: float(c["vdd"]) for c in self.cfg["corners"]}
+        ratios = [v / vdd[parse_where(w)[0]] for w, v, _ in self.points(name) if parse_where(w)[0] in vdd]
+        if not ratios:
+            return ""
+        return fmt(min(ratios)) if min(ratios) == max(ratios) else f"{fmt(min(ratios))} to {fmt(max(ratios))}"
 
     def said(self, name):
         """A row's worst figure with where and its limit: '0.40 LSB (ff_hot; limit <= 0.5 LSB)'."""
-        wv = self.worst(name)
+        point = self.worst(name)
+        if point is None:
+            return NOT_IN_RUN
         unit = self.cfg["rows"][name].get("unit", "")
         lim = self.lim(name)
-        return f"{fmt(wv[1])} {unit} ({wv[0]}" + ("" if lim == "reported" else f"; {lim}") + ")"
+        return f"{fmt(point[1])} {unit} ({self.where(name, point[0])}" + ("" if lim == "reported" else f"; {lim}") + ")"
 
     def lim(self, name):
         row = self.cfg["rows"][name]
@@ -1152,11 +1574,18 @@ class Sheet:
         self.w("## Using the DAC in your own deck", "",
                "`cells/jewdac_blocks.spice` includes every block (its paths are relative to itself, which "
                "ngspice resolves from the including file's folder, so it works from any working directory); "
-               "`doc/user_deck.sp` is a whole deck (`ngspice -b doc/user_deck.sp`: reference 0.400 V through 10 "
+               "`doc/user_deck.sp` is a whole deck (`ngspice -n -b doc/user_deck.sp`: reference 0.400 V through 10 "
                "kOhm, 4 kOhm || 5 pF load, codes 0, 1, 127, 128 and 255 at trim 28). The include takes the unit "
                "array's schematic; the sign-off simulates its capacitance-only extraction "
-               "(build/extracted/jewdac_array.spice, `make pex`), which adds the dummies and the wiring "
-               "capacitance: the same DC currents, and the transients as the sign-off ran them.", "",
+               "(build/extracted/jewdac_array.spice, written by `make pex`), which adds the dummies and the wiring "
+               "capacitance: the same DC currents, and the transients as the sign-off ran them. To simulate the "
+               "extraction, include it on a line before the blocks' include (paths as from doc/user_deck.sp):", "",
+               "```", ".include ../build/extracted/jewdac_array.spice", ".include ../cells/jewdac_blocks.spice", "```", "",
+               "ngspice keeps the first definition of a subcircuit and ignores a later one with the warning "
+               "\"redefinition of .subckt jewdac_array, ignored\" (ngspice-45), so the extraction stands in for the "
+               "schematic without an edit of the include.", "",
+               "The benches' simulator settings, to reproduce their figures:", "",
+               *[f"- {s}" for s in SIM_SETTINGS], "",
                "The kit's models for each corner of this datasheet, as the sign-off loads them (from the kit's "
                "combined models; `libs.tech/ngspice/sky130.lib.spice` holds other, older models). The kit's "
                "`.lib` sections `ss` and `ff` keep typical resistors and capacitors, while the sign-off's slow "
@@ -1180,12 +1609,13 @@ class Sheet:
                + ("rtl/jewdac_ctrl.sv in this checkout, " if (self.root / "rtl" / "jewdac_ctrl.sv").is_file()
                   else "not in this checkout, ")
                + "or the system) takes these steps and waits. The waits are the worst corner of "
-               "each mode-change row of this run (schematic, nominal devices, low range where the row says "
-               "so); give them a margin.", "",
+               "each mode-change row of this run (nominal devices, low range where the row says so); give "
+               "them a margin.", "",
                f"1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part "
-               f"by taking `pd` low. Wait for `ready`, then the controller's settle wait of {self.settle[0]} "
-               f"clock cycles counted from `ready`'s synchronised rise; the code is released then "
-               f"(see Power-up and power-down for the times and the output on the way).",
+               f"by taking `pd` low. The benches ramp the supply linearly from 0 V in {self.ramp_words()}; "
+               f"{BETWEEN_RAMPS}. Wait for `ready`, then the settle wait of {self.settle[0]} clock cycles "
+               f"({self.settle[0] * self.settle[1] / 1000:g} us) counted from `ready`'s synchronised rise; the "
+               "code is released then (Power-up and power-down: the pin timing, and each ramp's rows).",
                f"2. Select the range (`rng`) with the trim pins at the untrimmed code {core.K0}. A range "
                f"change settles in {self.say('range_settle_hilo')} (high to low) and "
                f"{self.say('range_settle_lohi')} (low to high).",
@@ -1216,8 +1646,9 @@ class Sheet:
                f"{self.span('fs_supply_coef_hi')} (high), over each corner's process at 27 C.")
         self.fs_supply_detail()
         self.w(f"- Temperature, with the 27 C trim code kept: the largest full-scale move at -40 C or 85 C "
-               f"is {self.span('drift_lo')} (low range) and {self.span('drift_hi')} (high range) over the "
-               "corners' process and supply (rows drift_lo, drift_hi). That is about "
+               f"is {self.span('drift_lo')} (low range; worst {self.say('drift_lo')}) and {self.span('drift_hi')} "
+               f"(high range; worst {self.say('drift_hi')}) over the corners' process and supply (rows drift_lo, "
+               "drift_hi). That is about "
                + self.drift_pct() + " of full scale: a system that needs full scale within 1 LSB over "
                "temperature re-runs the trim at its temperature.", "")
 
@@ -1235,9 +1666,9 @@ class Sheet:
         """Full-scale error at 1.62 / 1.80 / 1.98 V from the fs_supply runs' logs, where printed."""
         lines = []
         for rng in ("lo", "hi"):
-            for fo in sorted((p for p in (self.out / "spec" / f"fs_supply_{rng}").glob("*") if p.is_dir()),
+            for folder in sorted((p for p in (self.out / "spec" / f"fs_supply_{rng}").glob("*") if p.is_dir()),
                              key=lambda p: self.corner_order(p.name)):
-                log = fo / "run.log"
+                log = folder / "run.log"
                 if not log.is_file():
                     continue
                 found = dict(re.findall(r"^(fs_err_1[0-9]{2}_lsb) = (\S+)\s*$", log.read_text(), re.M))
@@ -1246,7 +1677,7 @@ class Sheet:
                         nums = [float(found[k]) for k in ("fs_err_162_lsb", "fs_err_180_lsb", "fs_err_198_lsb")]
                     except (KeyError, ValueError):
                         fail(f"{log}: unparsed fs_err figures {found}")
-                    lines.append(f"| {rng} | {fo.name} | " + " | ".join(fmt(v) for v in nums) + " |")
+                    lines.append(f"| {rng} | {folder.name} | " + " | ".join(fmt(v) for v in nums) + " |")
         if lines:
             self.w("", "  Full-scale error after that one trim, in LSB (the trim's own residual included; "
                    "from each fs_supply run's log):", "",

@@ -1,7 +1,8 @@
-"""The datasheet's plots (scripts/datasheet.py): matplotlib, 800 x 500 px PNG files.
+"""Datasheet plots.
 
-Each function takes data that the generator read from a sign-off run's own output files and writes
-one picture; none of them computes a figure that the datasheet prints.
+The plots of the datasheet (scripts/datasheet.py): matplotlib, 800 x 500 px PNG files. Each function
+takes data that the generator read from a sign-off run's own output files and writes one picture,
+which names that run in its corner (run); none of them computes a figure that the datasheet prints.
 """
 import io
 
@@ -22,9 +23,11 @@ def _colour(corner, i):
     return CORNER_COLOURS.get(corner, f"C{i % 10}")
 
 
-def _save(fig, path):
-    """800 x 500 px, reduced to 64 colours (a few tens of kB for line plots)."""
-    fig.tight_layout()
+def _save(fig, path, run):
+    """800 x 500 px with the run named at the bottom right, reduced to 64 colours (a few tens of kB
+    for line plots)."""
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.995, 0.005, run, ha="right", va="bottom", fontsize=6, color="0.35")
     buf = io.BytesIO()
     fig.savefig(buf, dpi=DPI, format="png")
     plt.close(fig)
@@ -33,34 +36,34 @@ def _save(fig, path):
         im.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
 
 
-def linearity(path, rng, runs, dnl_limit, inl_limit):
+def linearity(path, rng, runs, dnl_limit, inl_limit, run):
     """DNL and endpoint INL against code, one line per mismatch run. runs: [(seed, dnl[255], inl[256])]."""
-    fig, (ax_d, ax_i) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    fig, (ax_dnl, ax_inl) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for seed, dnl, inl in runs:
-        ax_d.plot(np.arange(len(dnl)), dnl, lw=0.6, alpha=0.6)
-        ax_i.plot(np.arange(len(inl)), inl, lw=0.6, alpha=0.6)
-    for ax, lim, what in ((ax_d, dnl_limit, "DNL (LSB)"), (ax_i, inl_limit, "INL (LSB)")):
-        if lim is not None:
-            for s in (-1, 1):
-                ax.axhline(s * lim, color="k", ls="--", lw=0.8)
+        ax_dnl.plot(np.arange(len(dnl)), dnl, lw=0.6, alpha=0.6)
+        ax_inl.plot(np.arange(len(inl)), inl, lw=0.6, alpha=0.6)
+    for ax, limit, what in ((ax_dnl, dnl_limit, "DNL (LSB)"), (ax_inl, inl_limit, "INL (LSB)")):
+        if limit is not None:
+            for sign in (-1, 1):
+                ax.axhline(sign * limit, color="k", ls="--", lw=0.8)
         ax.set_ylabel(what)
         ax.grid(alpha=0.3)
-    ax_i.set_xlabel("code")
-    ax_i.set_xlim(0, 255)
-    ax_d.set_title(f"{RANGE_WORDS[rng]}: {len(runs)} mismatch runs at tt, unit array extracted "
-                   f"(dashed: limits)", fontsize=10)
-    _save(fig, path)
+    ax_inl.set_xlabel("code")
+    ax_inl.set_xlim(0, 255)
+    ax_dnl.set_title(f"{RANGE_WORDS[rng]}: {len(runs)} mismatch runs at tt, unit array extracted "
+                     f"(dashed: limits)", fontsize=10)
+    _save(fig, path, run)
 
 
-def compliance(path, corner, volts, amps, lsb, limit):
+def compliance(path, corner, volts, amps, lsb, limit, run):
     """Output current against output voltage (code 255, high range), as its move from the 0 V value."""
     fig, ax = plt.subplots(figsize=SIZE)
     move = (np.asarray(amps) - amps[0]) / lsb
     ax.plot(volts, move, "o-", color=_colour(corner, 0), ms=4,
             label=f"{corner}: I(0 V) = {amps[0] * 1e6:.3f} uA")
     if limit is not None:
-        for s in (-1, 1):
-            ax.axhline(s * limit, color="k", ls="--", lw=0.8)
+        for sign in (-1, 1):
+            ax.axhline(sign * limit, color="k", ls="--", lw=0.8)
     top = max(np.max(np.abs(move)) * 1.5, 1e-3)
     if limit is not None and top < limit:
         ax.text(0.01, 0.02, f"limit +-{limit:g} LSB is off this scale", transform=ax.transAxes,
@@ -72,10 +75,10 @@ def compliance(path, corner, volts, amps, lsb, limit):
                  fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    _save(fig, path)
+    _save(fig, path, run)
 
 
-def settling(path, steps, band):
+def settling(path, steps, band, run):
     """The 127 to 128 step: steps = {rng: [(corner, t_s, out_lsb, ideal_lsb)]}, each current less I128 in
     LSB, time from the input edge. band: the settling band (LSB)."""
     ranges = [r for r in ("lo", "hi") if steps.get(r)]
@@ -86,8 +89,8 @@ def settling(path, steps, band):
         corner, t, out, ideal = steps[rng][0]
         ax.plot(np.asarray(t) * 1e9, ideal, color="k", lw=0.8, ls=":",
                 label=f"ideal current step into the load ({corner})")
-        for s in (-1, 1):
-            ax.axhline(s * band, color="k", ls="--", lw=0.6)
+        for sign in (-1, 1):
+            ax.axhline(sign * band, color="k", ls="--", lw=0.6)
         ax.set_xlim(-20, 110)
         ax.set_xticks(range(-20, 101, 20))
         ax.set_xlabel("time from the input edge (ns)")
@@ -96,31 +99,31 @@ def settling(path, steps, band):
         ax.legend(fontsize=7, loc="lower right")
     axes[0][0].set_ylabel("output current - I(128)  (LSB)")
     fig.suptitle(f"code 127 to 128, trimmed at 27 C (dashed: +-{band:g} LSB)", fontsize=10)
-    _save(fig, path)
+    _save(fig, path, run)
 
 
-def trim_walk(path, walks, laws, lsb_pct):
+def trim_walk(path, walks, laws, lsb_percent, run):
     """Full-scale error against trim code at 27 C or at the corner: laws = {rng: [(corner, codes,
     error in % of nominal)]}, the 64-code curves of the trim-law bench at each corner's own
     temperature; walks = {rng: [(corner, {code: error in %}, chosen_code, untrimmed_code)]}, the codes
-    that the trim search simulated at 27 C. lsb_pct: 1 LSB in % of full scale."""
+    that the trim search simulated at 27 C. lsb_percent: 1 LSB in % of full scale."""
     ranges = [r for r in ("lo", "hi") if walks.get(r) or laws.get(r)]
     fig, axes = plt.subplots(1, len(ranges), figsize=SIZE, sharey=True, squeeze=False)
     for ax, rng in zip(axes[0], ranges):
         for i, (corner, codes, err) in enumerate(laws.get(rng, [])):
             ax.plot(codes, err, "-", color=_colour(corner, i), lw=1.0, label=f"{corner}: all codes")
-        for i, (corner, errors, chosen, k0) in enumerate(walks.get(rng, [])):
+        for i, (corner, errors, chosen, untrimmed) in enumerate(walks.get(rng, [])):
             codes = sorted(errors)
-            c = _colour(corner, i)
-            ax.plot(codes, [errors[k] for k in codes], "o", color=c, ms=4, mec="k", mew=0.4,
+            colour = _colour(corner, i)
+            ax.plot(codes, [errors[code] for code in codes], "o", color=colour, ms=4, mec="k", mew=0.4,
                     label=f"{corner}: trim search, 27 C")
-            ax.plot([chosen], [errors[chosen]], "s", mfc="none", mec=c, ms=10)
-        ax.axhspan(-lsb_pct, lsb_pct, color="0.85", zorder=0)
-        k0s = [w[3] for w in walks.get(rng, [])]
-        if k0s:
-            ax.axvline(k0s[0], color="grey", lw=0.6, ls="--")
+            ax.plot([chosen], [errors[chosen]], "s", mfc="none", mec=colour, ms=10)
+        ax.axhspan(-lsb_percent, lsb_percent, color="0.85", zorder=0)
+        untrimmed_codes = [walk[3] for walk in walks.get(rng, [])]
+        if untrimmed_codes:
+            ax.axvline(untrimmed_codes[0], color="grey", lw=0.6, ls="--")
         ax.set_xlim(-1, 64)
-        ax.set_xlabel("trim code" + (" (dashed: the untrimmed code)" if k0s else ""))
+        ax.set_xlabel("trim code" + (" (dashed: the untrimmed code)" if untrimmed_codes else ""))
         ax.set_title(RANGE_WORDS[rng], fontsize=10)
         ax.grid(alpha=0.3)
         ax.legend(fontsize=6)
@@ -131,4 +134,4 @@ def trim_walk(path, walks, laws, lsb_pct):
     if walks:
         words.append("dots: the codes the trim search simulated; squares: the code kept")
     fig.suptitle("full scale at code 255 (grey: +-1 LSB)\n" + "; ".join(words), fontsize=9)
-    _save(fig, path)
+    _save(fig, path, run)

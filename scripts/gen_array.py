@@ -2,7 +2,7 @@
 """Generate cells/jewdac_array.spice: the unit current-source array and its site map.
 
 The array is 255 + 32 identical unit pfet_01v8 sources (W 1.5 um, L 18 um: area 27 um2, the
-architecture's budget for sigma(I)/I of 1.5 % in the low range, review finding F5; the unit_mismatch
+design notes' budget for sigma(I)/I of 1.5 % in the low range ("Unit array, bias generator and switch cell", section "Budgets"), review finding F5; the unit_mismatch
 bench measured 1.26 % mean and 1.50 % worst of 20 runs at tt, and 1.48 % mean, 1.69 % worst at
 ss_cold, over the budget there: doc/notes_array.md), each its own
 instance so that each draws its own mismatch, with gates on vbp and sources and bulk on vdd.
@@ -24,7 +24,7 @@ Site map (one source of truth for the netlist, layout/array.tcl and layout/array
   An element's share of a bowl (quadratic about the centre) is its second moment, so
   a binary element at the centre, where the bowl is smallest, comes out low against the unary
   ones; at the centre the 31 binary units gave 0.074 LSB INL, 0.085 DNL for a 1 % bowl. This
-  departs from the architecture's "binary elements at the centre" (doc/notes_layout.md);
+  departs from the first plan's "binary elements at the centre" (design notes "Unit array layout", section "Site map");
 - the site at the centre's corner holds b1 in quadrants 0 and 3, b0 in quadrant 1 and a spare
   dummy in quadrant 2 (b0 is half a site off the centre in row and column): b1 and b0 are too
   few to share a quadrant pattern, and there they keep their xy moment near zero;

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Generate cells/jewdac_vtoi.spice, the V-to-I converter, and refresh its probe copy (the same
-lines with the two loops opened onto ports for Tian's injections) in benches/loop.sp.
+"""V-to-I converter generator.
 
-The trim divider's 64 taps follow the geometric law alpha(k) = (2/3) r^k, r = 1.5^(1/63)
-(architecture, "V-to-I (full-scale accuracy)"): each segment's length is solved from the kit's
-res_high_po equation (head resistance plus body), so the generated netlist reads like the law.
+Writes cells/jewdac_vtoi.spice, the V-to-I converter, and refreshes its probe copy (the same lines with
+the two loops opened onto ports for Tian's injections) in benches/loop.sp.
+
+The trim divider's 64 taps follow the geometric law alpha(k) = (2/3) r^k, r = 1.5^(1/63) (design notes
+"V-to-I converter and its op-amp", section "What is built"): each segment's length is solved from the
+kit's res_high_po equation (head resistance plus body), so the generated netlist reads like the law.
 
 Usage: python3 scripts/gen_vtoi.py  (from the project root; rewrites both files)
 """
@@ -47,6 +49,7 @@ WE_LOAD, LE_LOAD = 2, 4
 WE_UP, LE_UP = 0.42, 16
 NE_TAIL = 2          # tail fingers (copies of one fold finger): iref x NE_TAIL / NP_FOLD
 CE_W = 32
+TWIN_W = 27.4        # XCE's partial twin on the iref node, ~1.5 pF
 RZ_L = 64
 
 
@@ -81,14 +84,11 @@ def mos(name, d, g, s, b, model, w, l):
 
 def divider():
     a = alpha(np.arange(NTAP))
-    lines = ["* ---- geometric trim divider on vref: tap k (node a<k>) at alpha(k) = (2/3) 1.5^(k/63)",
-             "* of the vref pin; a63 is the pin. All pieces are res_high_po of one width (1.41 um, a",
-             "* kit width, ~0.7 % sigma on the smallest piece), so sheet spread and temperature cancel",
-             "* in the ratios; only the heads (~10 % of a segment, ~1 % of a bottom piece) spread and",
-             "* drift unlike the body: the taps hold the law within 0.13 % at every corner (vtoi bench,",
-             "* tap_law_err_pct). Lengths are solved from the kit equation. Segment k..k+1 is",
-             f"* {R_DIV / 1e3:.0f}k x (alpha(k+1) - alpha(k)) ({R_DIV * (a[1] - a[0]):.0f} .. {R_DIV * (a[-1] - a[-2]):.0f} Ohm);"
-             f" the bottom {R_DIV * ALPHA0 / 1e3:.1f}k is {N_BOT} equal pieces."]
+    lines = ["* ---- geometric trim divider",
+             "* tap k (node a<k>) at alpha(k) = (2/3) 1.5^(k/63) of the vref pin; a63 is the pin",
+             "* one width throughout (1.41 um): sheet spread and temperature cancel in the ratios",
+             f"* segment k..k+1: {R_DIV / 1e3:.0f}k x (alpha(k+1) - alpha(k)) ({R_DIV * (a[1] - a[0]):.0f} .. "
+             f"{R_DIV * (a[-1] - a[-2]):.0f} Ohm); bottom {R_DIV * ALPHA0 / 1e3:.1f}k in {N_BOT} pieces"]
     for k in range(NTAP - 1):
         top = "vref" if k + 1 == NTAP - 1 else f"a{k + 1}"
         r = R_DIV * (a[k + 1] - a[k])
@@ -102,9 +102,8 @@ def divider():
 
 
 def tree():
-    lines = ["* ---- 6-level NMOS pass tree: tap k = code(t5..t0) to tp, the op-amp's + input",
-             "* (outside the loop, no DC current). Gates at vdd, sources at <= 0.40 V: VGS >= 1.2 V.",
-             "* L 0.5 (3 x minimum) cuts the off-leakage between taps at ff_hot."]
+    lines = ["* ---- tap tree: tap code(t5..t0) to tp, the op-amp's + input",
+             "* no DC current; VGS >= 1.2 V (sources <= 0.40 V); L 0.5 cuts the off-leakage at ff_hot"]
     prev = ["vref" if k == NTAP - 1 else f"a{k}" for k in range(NTAP)]
     for lev in range(6):
         n = len(prev) // 2
@@ -117,7 +116,7 @@ def tree():
 
 
 def inverters():
-    lines = ["* ---- complements of the trim bits, rng and pd (static CMOS, no current at rest)"]
+    lines = ["* ---- complements of t5..t0, rng and pd"]
     for inp in [f"t{i}" for i in range(6)] + ["rng", "pd"]:
         lines.append(mos(f"XIP_{inp}", f"{inp}b", inp, "vdd", "vdd", "pfet_01v8", 1, 0.15))
         lines.append(mos(f"XIN_{inp}", f"{inp}b", inp, "vss", "vss", "nfet_01v8", 0.5, 0.15))
@@ -128,44 +127,37 @@ def loop(inn="fb"):
     """The V-to-I loop: op-amp, follower, range switches, R_set string, fold diode.
     inn is the node on the op-amp's - input: fb in the cell, a separate port in the loop bench's
     probe copy, which opens the loop between the sense switches (fb) and the op-amp."""
-    lines = ["* ---- loop: op-amp drives the NMOS follower (gate oa, source s, drain fd)",
+    lines = ["* ---- loop: op-amp, NMOS follower, R_set",
              f"XOA vdd vss pd pdb tp {inn} oa jewdac_opamp",
-             "* follower: W 20 L 1 runs near weak inversion at 8 uA, VGS ~0.7 V; oa <= 1.15 V at ss_cold",
+             "* follower: near weak inversion at 8 uA, VGS ~0.7 V; oa <= 1.15 V at ss_cold",
              mos("XMF", "fd", "oa", "s", "vss", "nfet_01v8", 20, 1),
-             "* force switches (per range) carry iref; the loop reads past them, so their drop is no error",
+             "* force switches: carry iref; the loop senses past them",
              mos("XSFH", "s", "rng", "r4", "vss", "nfet_01v8", 4, 0.5),
              mos("XSFL", "s", "rngb", "r16", "vss", "nfet_01v8", 4, 0.5),
-             "* sense switches (Kelvin): top of the selected R_set to the op-amp's - input, no current",
+             "* sense switches (Kelvin): no current",
              mos("XSSH", "r4", "rng", "fb", "vss", "nfet_01v8", 1, 0.5),
              mos("XSSL", "r16", "rngb", "fb", "vss", "nfet_01v8", 1, 0.5),
-             f"* R_set: {N_UNIT} units of {R_UNIT / 1e3:.2f}k in series, node r<i> above unit i; R_H = r4 to vss"
-             f" ({N_HI} units), R_L = r16 to vss ({N_UNIT} units).",
-             "* One unit (w 1.41, l ~42 um, ~60 um2: mismatch ~0.3 %) throughout, so R_L / R_H = 4."]
+             f"* R_set: {N_UNIT} units of {R_UNIT / 1e3:.2f}k in series, node r<i> above unit i; R_H = r4"
+             f" ({N_HI} units), R_L = r16 ({N_UNIT} units)",
+             "* one unit size throughout (~60 um2, ~0.3 % mismatch): R_L / R_H = 4"]
     for i in range(1, N_UNIT + 1):
         lo = "vss" if i == 1 else f"r{i - 1}"
         lines.append(res(f"XRU{i}", f"r{i}", lo, R_UNIT, W_UNIT))
-    lines += ["* fold: pfet_01v8_lvt 1:1 mirror, diode fd: its low VSG leaves the follower 0.23 V above",
-              f"* VDsat at ss_cold (oppoint_ref). {NP_FOLD} fingers W {WP_FOLD} L {LP_FOLD} a side (W/L 4, 256 um2):",
-              "* L 8 for output resistance (VSD ~0.6 V on the diode against vdd - vbp = 0.7 .. 1.4 V on the",
-              "* output, which the regulator keeps from following vdd), the area for",
-              "* sigma(I)/I ~0.35 % (lvt sigma Vth 10.9 mV um)"]
+    lines += ["* ---- fold diode: lvt, its low VSG leaves the follower 0.23 V above VDsat at ss_cold",
+              f"* {NP_FOLD} fingers W {WP_FOLD} L {LP_FOLD} a side: L 8 for output resistance, 256 um2 for"
+              " ~0.35 % sigma(I)/I"]
     for f in range(NP_FOLD):
         lines.append(mos(f"XMPD{f}", "fd", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD))
     return lines
 
 
 def fold():
-    lines = ["* fold output side (the diode side is in the loop section above): its drain nd is held at the",
-             "* iref pin's voltage by the regulator below, so its VSD = vdd - vbp = VSG of a unit at 1 LSB,",
-             "* which does not follow vdd (review finding R1)"]
+    lines = ["* ---- fold output: drain nd held at the iref pin's voltage (R1), VSD = vdd - vbp"]
     for f in range(NP_FOLD):
         lines.append(mos(f"XMPO{f}", "nd", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD))
-    lines += ["* NMOS mirror, regulated (R1): input XMND (drain nd) and sink XMNS (drain on the iref pin, = vbp,",
-              "* 0.23 V at ss_cold high range .. 0.95 V at ff_hot low) share the gate ng, which the regulator",
-              "* drives so that nd sits at the iref pin's voltage: both run at one VDS, so the mirror copies",
-              "* 1:1 whatever vbp does with vdd, and neither device stacks under a cascode (no headroom lost).",
-              f"* {NN_FOLD} fingers W {WN_FOLD} L {LN_FOLD} a side (W/L 2.5, 640 um2): L 16 for sigma(I)/I ~0.3 %;",
-              "* at ss_cold, high range, both keep 100 mV above VDsat at VDS = vbp = 0.23 V (oppoint, oppoint_ref)"]
+    lines += ["* ---- NMOS mirror, regulated (R1): input XMND and sink XMNS at one VDS, vbp",
+              f"* {NN_FOLD} fingers W {WN_FOLD} L {LN_FOLD} a side: L 16 for ~0.3 % sigma(I)/I; 100 mV above"
+              " VDsat at vbp 0.23 V (ss_cold)"]
     for f in range(NN_FOLD):
         lines.append(mos(f"XMND{f}", "nd", "ng", "vss", "vss", "nfet_01v8", WN_FOLD, LN_FOLD))
     for f in range(NN_FOLD):
@@ -176,84 +168,72 @@ def fold():
 def regulator(ndg="nd"):
     """The VDS regulator of the NMOS mirror: ng = A (v(nd) - v(iref)). ndg is the node on the
     + input's gate (nd in the cell; a separate port in the loop bench's probe copy)."""
-    lines = ["* ---- regulator of the NMOS mirror's VDS (R1): a 5-transistor OTA, + input nd, - input iref,",
-             "* output ng, Miller capacitor from ng to nd around the mirror input (the second stage).",
-             f"* Tail: {NE_TAIL} more fingers of the fold diode (gate fd): iref x {NE_TAIL}/{NP_FOLD}, {8.03 * NE_TAIL / NP_FOLD:.1f} uA high range, {2.008 * NE_TAIL / NP_FOLD:.2f} uA low,",
-             "* so its speed scales with the mirror's and it draws nothing until the follower runs. Two",
-             "* fingers, not one: after power-up the fold leaves nd near vdd and the regulator slews it down",
-             "* at tail / Cmiller; with one finger that took 16 us in the low range (startup bench).",
-             "* Inputs at vbp (0.23 .. 0.95 V): pfet_01v8_lvt pair, wells at vdd; an offset of a few mV",
-             "* moves the sink's current by a few 1e-4 (its output conductance), constant with vdd.",
+    lines = ["* ---- regulator of the mirror's VDS (R1): OTA, + input nd, - input iref, output ng",
+             f"* tail: {NE_TAIL} fold fingers, iref x {NE_TAIL}/{NP_FOLD}: one finger slewed nd down in 16 us after"
+             " power-up (low range)",
+             "* pair: lvt, wells at vdd, inputs at vbp (0.23 .. 0.95 V)",
              *[mos(f"XET{f}", "et", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD) for f in range(NE_TAIL)],
              mos("XEA", "ea", ndg, "et", "vdd", "pfet_01v8_lvt", WE_PAIR, LE_PAIR),
              mos("XEB", "ng", "iref", "et", "vdd", "pfet_01v8_lvt", WE_PAIR, LE_PAIR),
-             "* start-up: a long fold copy (gate fd) pours ~iref/150 into ng, so that ng is pulled up, the",
-             "* mirror turns on and vbp falls into the pair's range, wherever the op starts (with the iref",
-             "* pin high and XEB cut off, ng would otherwise float on leakage). It costs a fixed offset of",
-             "* a few mV (its current over the pair's gm), which moves the sink by ~1e-4, not with vdd.",
+             "* start-up pull-up: ~iref/150 into ng, which floats while the iref pin is high",
              mos("XEU", "ng", "fd", "vdd", "vdd", "pfet_01v8_lvt", WE_UP, LE_UP),
-             "* load: nfet_01v8_lvt mirror, diode on the nd side (nd up: ng up, the mirror input sinks more)",
+             "* load: lvt mirror, diode on the nd side",
              mos("XEL1", "ea", "ea", "vss", "vss", "nfet_01v8_lvt", WE_LOAD, LE_LOAD),
              mos("XEL2", "ng", "ea", "vss", "vss", "nfet_01v8_lvt", WE_LOAD, LE_LOAD),
-             f"* Miller capacitor {CE_W}x{CE_W} um MIM (~{2e-3 * CE_W * CE_W:.1f} pF) across the mirror input (ng -> nd): splits the",
-             "* poles of ng (the mirror's ~7 pF of gates) and nd (loop bench, pm_reg_min_deg)",
-             f"* in series with Rz (res_high_po w 0.35 l {RZ_L:g}, ~{0.93 * RZ_L:.0f} kOhm): above 1 / gm of the mirror input in both",
-             "* ranges (~4 kOhm high, ~17 kOhm low), so the zero sits in the left half plane",
+             f"* Miller capacitor ng to nd, ~{2e-3 * CE_W * CE_W:.1f} pF: splits the poles of ng (~7 pF) and nd",
+             f"* Rz ~{0.93 * RZ_L:.0f} kOhm, above 1 / gm of the mirror input: the zero in the left half plane",
              f"XRZE ng cze vss sky130_fd_pr__res_high_po w=0.35 l={RZ_L:g}",
-             f"XCE cze nd sky130_fd_pr__cap_mim_m3_1 w={CE_W:g} l={CE_W:g}"]
+             f"XCE cze nd sky130_fd_pr__cap_mim_m3_1 w={CE_W:g} l={CE_W:g}",
+             "* XCE's partial twin, the iref node to vss, 1.5 pF: nd and iref both follow vdd, so when the supply",
+             "* moves, XCE's displacement current into the mirror input, which the sink copies, is met by one",
+             "* into the iref node. The share of XCE's current that reaches the sink depends on the range (the",
+             "* regulator's tail follows iref), so one value cannot cancel both: with none a 0.05 V/us supply",
+             "* slew put +11.7 LSB (low range) and +0.6 LSB (high) on the output, with 2 pF -3.4 and -3.2 LSB",
+             "* (design failure notes, entry 59). Beside vbp's 45 pF it is nothing to the loops.",
+             f"XCI iref vss sky130_fd_pr__cap_mim_m3_1 w={TWIN_W:g} l={TWIN_W:g}"]
     return lines
 
 
 def copies():
     """Fold copies that carry the V-to-I's current to the blocks that need it from the start."""
-    return ["* ---- ibc: one more finger of the fold diode (gate fd), 4 LSB (1.0 uA high range, 0.25 uA low),",
-            "* sourced into the bias block's vbc generator (review finding S1): vbc comes down with the",
-            "* V-to-I's own current, before the sink pulls vbp, never from copies of units on vbp.",
+    return ["* ---- ibc: one fold finger, 4 LSB into the bias block's vbc generator (S1)",
+            "* vbc comes down with the V-to-I's own current, before vbp moves",
             mos("XMBC", "ibc", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD)]
 
 
 def start():
     """The start sink that pulls the iref pin (vbp) down from vdd until the regulator can take it (P4)."""
-    return ["* ---- start (design review P4): after power-down and at a cold start vbp sits at vdd, where the",
-            "* regulator's pair (XEA, XEB) is cut off and only XEU's ~iref/150 would lift ng (~265 us, low range).",
-            "* While pd is low and vbp is still within ~0.75 V of vdd, a sink of 32 LSB (two fold fingers, 8 LSB,",
-            "* mirrored 1:4) pulls the iref pin down; below that the pair conducts, drives ng and the sink's own",
-            "* loop makes the rest of the approach, so the start never carries vbp past its operating point.",
-            "* The detector: an lvt PMOS on vbp (XWK, W 0.42 L 4) against 1 LSB of a fold copy (XWF2 into four",
-            "* W 1 L 4 diode fingers, one finger on kk): kk rises once XWK carries 1 LSB, at VSG ~0.75 V (low",
-            "* range) to ~0.9 V (high), where the pair carries its tail; a stronger detector (W 2 L 1, 0.4 to",
-            "* 0.5 V) left the pair nearly off and a wake-up took 47 to 89 us (design failure notes, entry 53).",
-            "* In operation (VSG >= 0.85 V) kk sits at vdd and the detector draws 5 LSB (4 + 1), the start's",
-            "* fold copies nothing (start low: XWS open).",
+    return ["* ---- start (P4): a 32 LSB sink pulls vbp down from vdd until the regulator's pair conducts",
+            "* detector: lvt PMOS on vbp (XWK) against 1 LSB (XWF2 into four diode fingers, one on kk)",
+            "* kk rises at VSG ~0.75 V (low range) to ~0.9 V (high); stronger: failure notes, entry 53",
             mos("XWF2", "kr", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
             *[mos(f"XWKD{f}", "kr", "kr", "vss", "vss", "nfet_01v8", 1, 4) for f in range(4)],
             mos("XWKP", "kk", "kr", "vss", "vss", "nfet_01v8", 1, 4),
             mos("XWK", "kk", "iref", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 4),
             "* power-down: kk to vss, so that a wake-up starts with the start on",
             mos("XWKZ", "kk", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
-            "* start = NOR(kk, pd), startb its complement (minimum devices)",
+            "* start = NOR(kk, pd), startb its complement",
             mos("XWN1", "start", "kk", "vss", "vss", "nfet_01v8", 0.42, 0.15),
             mos("XWN2", "start", "pd", "vss", "vss", "nfet_01v8", 0.42, 0.15),
             mos("XWN3", "stn", "kk", "vdd", "vdd", "pfet_01v8", 1.68, 0.15),
             mos("XWN4", "start", "pd", "stn", "vdd", "pfet_01v8", 1.68, 0.15),
             mos("XWIN", "startb", "start", "vss", "vss", "nfet_01v8", 0.42, 0.15),
             mos("XWIP", "startb", "start", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+            "* sink input: two fold fingers (8 LSB) into the diode XWD while start is high",
             mos("XWF0", "sp", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
             mos("XWF1", "sp", "fd", "vdd", "vdd", "pfet_01v8_lvt", WP_FOLD, LP_FOLD),
             mos("XWS", "sp", "start", "sg", "vss", "nfet_01v8", 1, 0.15),
             mos("XWD", "sg", "sg", "vss", "vss", "nfet_01v8", 1, 2),
             mos("XWZ", "sg", "startb", "vss", "vss", "nfet_01v8", 0.42, 0.15),
-            "* output: 4 x the diode, 32 LSB; off (gate at vss) it leaks pA into the iref pin at ff_hot",
+            "* sink output: 4 x the diode, 32 LSB; off, it leaks pA into the iref pin at ff_hot",
             *[mos(f"XWO{f}", "iref", "sg", "vss", "vss", "nfet_01v8", 1, 2) for f in range(4)]]
 
 
 def power_down():
     """pd high: every node of the V-to-I that would float gets a rail (design review P4)."""
-    return ["* ---- power-down (pd high; design review P4). The op-amp cuts its own bias and grounds oa, so",
-            "* the follower, the fold and every fold copy stop; these clamps give the rest a defined state:",
-            "* fd to vdd (every fold copy off, ibc and the regulator's tail included), ng and ea to vss (the",
-            "* sink off: left alone ng would hold ~0.55 V on its ~7 pF and draw 8 uA through vbp's pull-up),",
-            "* nd to vdd. All W 0.42 L 1: off in operation, each leaks pA at ff_hot into a uA branch.",
+    return ["* ---- power-down clamps (P4): fd and nd to vdd, ng and ea to vss",
+            "* Left alone, ng would keep ~0.55 V on its ~7 pF and the sink would draw 8 uA through vbp's pull-up.",
+            "* W 0.42 L 1: each leaks pA at ff_hot into a uA branch",
             mos("XQFD", "fd", "pdb", "vdd", "vdd", "pfet_01v8", 0.42, 1),
             mos("XQNG", "ng", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
             mos("XQEA", "ea", "pd", "vss", "vss", "nfet_01v8", 0.42, 1),
@@ -267,21 +247,11 @@ def cell_text(probe=False):
     regulator's + input ndg (regulator loop). Joined by 0 V sources, it is the cell."""
     name = "jewdac_vtoi_probe" if probe else "jewdac_vtoi"
     ports = "vdd vss vref rng pd t5 t4 t3 t2 t1 t0 iref ibc" + (" fb inn nd ndg" if probe else "")
-    head = [
-        "* GENERATED by scripts/gen_vtoi.py: edit the generator, not this file.",
-        "* jewdac_vtoi: V-to-I converter; sinks iref = alpha(code) vref_pin / R_set at the iref pin.",
-        "* Ports: vref (bench: 0.400 V through 10 kOhm), rng (1 = high range, R_H; 0 = low, 4 R_H),",
-        "* t5..t0 trim code (t5 MSB, untrimmed 28), iref (sinks 8.03 uA high / 2.008 uA low nominal).",
-        "* pd (high: power-down), ibc (sources 4 LSB into the bias block's vbc generator and its ready",
-        "* comparison).",
-        "* Probe: xvtoi.tp (+ input, selected tap), xvtoi.fb (- input), xvtoi.oa (op-amp output),",
-        "* xvtoi.s (follower source S), xvtoi.fd (follower drain, lvt diode), xvtoi.nd (NMOS mirror",
-        "* input's drain, held at the iref pin's voltage), xvtoi.ng (NMOS mirror gate).",
-    ]
+    head = ["* V-to-I converter",
+            "* Generated by scripts/gen_vtoi.py: edit the generator, not this file."]
     if probe:
-        head = ["* The V-to-I cell's lines with its two loops opened onto ports (Tian's method): main loop",
-                "* between fb (sense node) and inn (op-amp - input); regulator loop between nd (mirror input's",
-                "* drain) and ndg (the regulator's + input). Written by scripts/gen_vtoi.py with the cell."]
+        head = ["* V-to-I converter, loops opened for Tian's injections",
+                "* main loop: fb | inn; regulator loop: nd | ndg. Written by scripts/gen_vtoi.py with the cell."]
     head.append(f".subckt {name} {ports}")
     body = (divider() + tree() + inverters() + loop(inn="inn" if probe else "fb") + fold()
             + regulator(ndg="ndg" if probe else "nd") + copies() + start() + power_down())

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""What `make sim`, `make rct` and `make trim` show the user about their `signoff sim` run.
+"""Reports of make sim, rct and trim.
+
+What `make sim`, `make rct` and `make trim` show the user about their `signoff sim` run:
 
     python3 scripts/sim_report.py sweep RUN_DIR --range hi --corner tt -o FILE.meas
         reads the sweep's currents (sweep_currents.txt, in code order) and the trim code the bench
@@ -14,7 +16,10 @@
         it, every code the walk simulated at 27 C, the code kept and its error, and the drift.
     python3 scripts/sim_report.py watch RUN_DIR --bench trim_hi --corner tt --label "make trim"
         while the run goes on (make starts it beside `signoff sim` and stops it after), prints every
-        20 s the time since the start and how far the run has come, from the files in its folder.
+        20 s the time since the start and how far the run has come, from the files in its folder:
+        which step of how many ("step 2 of 3, the 256-code sweep (sweep 1 of 1): code 143 (113 of 256
+        codes done)", "step 3 of 3, rct's codes: code 12 of 23 (64)"), read from the files the bench
+        has written and the reference values that ngspice prints into its log.
 
 RUN_DIR is the folder given to `signoff sim --out`; the bench's run folder is found below it. A
 missing or unreadable file is an error (exit 1), never an empty report.
@@ -206,8 +211,115 @@ def trim_report(a):
 
 
 # ---- progress while the run goes on -----------------------------------------------------------------
+# ngspice prints " Reference value : X" (to stderr, ended by a carriage return) every 0.25 s of a .dc or
+# .tran, X being the swept source's value or the time; "Doing analysis at TEMP" starts an analysis and
+# "No. of Data Rows : N" ends it. The benches' logs hold both streams.
+EVENT = re.compile(r"Doing analysis at TEMP|Reference value\s*:\s*([-+0-9.eE]+)|No\. of Data Rows\s*:\s*(\d+)")
+SWEEP_CODES = core.NCODES           # the sweeps run `dc vcode 255 0 -1`: from code 255 down to 0
+
+
 def _since(path, start):
     return path.is_file() and path.stat().st_mtime >= start - 1
+
+
+def analyses(text):
+    """The analyses of an ngspice log, in order: [{"rows": N or None while it runs, "refs": [values]}]."""
+    found = []
+    for m in EVENT.finditer(text):
+        if m.group(0).startswith("Doing"):
+            found.append({"rows": None, "refs": []})
+        elif not found:
+            continue
+        elif m.group(1) is not None:
+            try:
+                found[-1]["refs"].append(float(m.group(1)))
+            except ValueError:
+                pass
+        else:
+            found[-1]["rows"] = int(m.group(2))
+    return found
+
+
+def stepping(text):
+    """Words for a running analysis that is in gmin or source stepping, from the log's last line."""
+    lines = [line for line in re.split(r"[\r\n]+", text) if line.strip()]
+    last = lines[-1] if lines else ""
+    return (" (in gmin stepping)" if "gmin stepping" in last else
+            " (in source stepping)" if "source stepping" in last else "")
+
+
+def sweep_words(refs):
+    """The 256-code sweep's progress from its reference values (codes, 255 down to 0)."""
+    if not refs:
+        return "the first codes"
+    code = int(round(refs[-1]))
+    return f"code {code} ({SWEEP_CODES - code} of {SWEEP_CODES} codes done)"
+
+
+def rct_words(refs):
+    """rct's 23 codes' progress from the .dc of vridx (0 to 22, one code each)."""
+    codes = core.rct_codes()
+    if not refs:
+        return f"code 1 of {len(codes)} ({codes[0]})"
+    i = min(max(int(round(refs[-1])), 0), len(codes) - 1)
+    return f"code {i + 1} of {len(codes)} ({codes[i]})"
+
+
+def read_new(path, start):
+    return path.read_text(errors="replace") if _since(path, start) else ""
+
+
+def deck_sweep_stage(text):
+    """A sweep deck's run.log: step 1 the 27 C trim walk (short .dc runs of the trim source, trim codes
+    0..63), step 2 the 256-code sweep (256 rows), step 3 the output-conductance step."""
+    if "Doing analysis" not in text:
+        return "ngspice loads the netlist"
+    runs = analyses(text)
+    now = runs[-1]
+    swept = [i for i, r in enumerate(runs) if r["rows"] == SWEEP_CODES
+             or (r["rows"] is None and any(v > core.TRIM_MAX + 0.5 for v in r["refs"]))]
+    if not swept:
+        done = sum(1 for r in runs if r["rows"] is not None)
+        return (f"step 1 of 3, the 27 C trim walk: {done} of its short runs done"
+                + ("" if now["rows"] is not None else ", one running" + stepping(text)))
+    if swept[0] == len(runs) - 1 and now["rows"] is None:
+        return f"step 2 of 3, the 256-code sweep (sweep 1 of 1): {sweep_words(now['refs'])}{stepping(text)}"
+    return "step 3 of 3, the output-conductance step at code 255 (the sweep is done)"
+
+
+def session_stage(folder, bench, rng, start):
+    """A command bench's progress from its files and its ngspice session's log (BENCH.log)."""
+    text = read_new(folder / f"{bench}.log", start)
+    runs = analyses(text)
+    running = runs[-1] if runs and runs[-1]["rows"] is None else None
+    kind = bench.rpartition("_")[0]
+    if kind == "rct":
+        if not _since(folder / f"sweep_{rng}.txt", start):
+            if not runs:
+                return "step 1 of 3, the 256-code sweep: ngspice loads the netlist (one session)"
+            return (f"step 1 of 3, the 256-code sweep (sweep 1 of 1): "
+                    f"{sweep_words(running['refs'] if running else [])}{stepping(text)}")
+        if not _since(folder / f"sweep_{rng}_g.txt", start):
+            return "step 2 of 3, the output-conductance step at code 255 (the sweep is done)"
+        if not _since(folder / f"rct_{rng}_codes.txt", start):
+            return f"step 3 of 3, rct's codes: {rct_words(running['refs'] if running else [])}{stepping(text)}"
+        return "steps 1 to 3 done: rct rebuilds the 256 codes and compares them with the sweep"
+    # trim: rct's codes, then the walk (one operating point a code), then the drift at -40 C and 85 C
+    if not _since(folder / f"rct_{rng}_codes.txt", start):
+        if not runs:
+            return "step 1 of 3, rct's 23 codes at trim 28: ngspice loads the netlist (one session)"
+        return (f"step 1 of 3, rct's 23 codes at trim 28: {rct_words(running['refs'] if running else [])}"
+                f"{stepping(text)}")
+    # the printed values (the bench's Session.scalar), not the echoed `let jewdac_value = ...`
+    value = re.compile(r"^\s*(?:ngspice \d+ -> )?jewdac_value\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?\d+)?\s*$", re.M)
+    drift = list(re.finditer(r"dc vcode 255 255 1 temp (\S+)", text))
+    walk_end = drift[0].start() if drift else len(text)
+    points = len(value.findall(text, 0, walk_end))
+    if not drift:
+        return (f"step 2 of 3, the trim walk at 27 C: {points} full-scale point(s) so far (trim 28, the "
+                "predicted code, its neighbours to the sign change)")
+    return (f"step 3 of 3, the drift with the kept code: {drift[-1].group(1)} C, {len(drift)} of 2 "
+            f"temperatures (the walk took {points} full-scale point(s))")
 
 
 def stage(out, bench, corner, start):
@@ -219,32 +331,9 @@ def stage(out, bench, corner, start):
             return "signoff has written the netlists (the unit array extracted from its GDS); the run starts"
         return "signoff prepares the netlists (the unit array's extraction from its GDS)"
     kind, _, rng = bench.rpartition("_")
-    if kind == "rct":
-        steps = [(f"sweep_{rng}.txt", "the 256-code sweep"), (f"sweep_{rng}_g.txt", "the output-conductance step"),
-                 (f"rct_{rng}_codes.txt", "rct's 23 codes")]
-        done = [words for name, words in steps if _since(folder / name, start)]
-        now = next((words for name, words in steps if not _since(folder / name, start)), "rct's rebuild")
-        return f"done: {', '.join(done) if done else 'nothing yet'}; now: {now} (one ngspice session)"
-    if kind == "trim":
-        if not _since(folder / f"rct_{rng}_codes.txt", start):
-            return "now: netlist load and rct's 23 codes at trim 28 (one ngspice session)"
-        session = folder / f"{bench}.log"
-        text = session.read_text(errors="replace") if _since(session, start) else ""
-        # the printed values (the bench's Session.scalar), not the echoed `let jewdac_value = ...`
-        points = len(re.findall(r"^\s*(?:ngspice \d+ -> )?jewdac_value\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?\d+)?\s*$",
-                                text, re.M))
-        return (f"done: rct's 23 codes; now: the trim walk and the drift, {points} full-scale point(s) so far "
-                "(trim 28, the predicted code, its neighbours to the sign change, then -40 C and 85 C)")
-    log = folder / "run.log"
-    text = log.read_text(errors="replace") if _since(log, start) else ""
-    if "Doing analysis" not in text:
-        return "ngspice loads the netlist"
-    done = text.count("No. of Data Rows")
-    last = [line for line in text.splitlines() if line.strip()][-1]
-    now = (" (the one running is in gmin stepping)" if "gmin stepping" in last else
-           " (the one running is in source stepping)" if "source stepping" in last else "")
-    return (f"ngspice runs the deck: {done} analyses done (the 27 C trim walk's points, then the sweep, "
-            f"then the output-conductance step){now}")
+    if kind in ("rct", "trim"):
+        return session_stage(folder, bench, rng, start)
+    return deck_sweep_stage(read_new(folder / "run.log", start))
 
 
 def watch(a):

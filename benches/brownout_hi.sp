@@ -1,0 +1,14 @@
+jewdac brownout_hi: supply dip to 1.3 V with 10 us edges, code 255, 64 uA range (design review V2, V3)
+* Runs and figures: benches/brownout.inc; device voltages: the post script.
+.param rng_sel = 1
+vcode code 0 255
+.options method=gear
+.include $ROOT/benches/fixture.inc
+.control
+set range = 1
+set edge = 10e-6
+set tstop = 110e-6
+set tmax = 100e-9
+.endc
+.include $ROOT/benches/brownout.inc
+.end

@@ -1,0 +1,16 @@
+jewdac supply_lo: supply sweeps of the whole DAC, code 255, 16 uA range (design review V1)
+* Down from the corner's supply to 1.0 V and back, at trim codes 28, the 27 C trimmed code, 0 and 63:
+* the output while ready is high, ready's thresholds, and the DAC's floor with the detector's output
+* held low (benches/supply.inc).
+.param rng_sel = 0
+vcode code 0 255
+.save i(vsense) v(ready) v(vdd)
+.include $ROOT/benches/fixture.inc
+* pdi's hold for the floor sweeps: open (1e15 Ohm) unless the bench shorts it
+rforce xdut.pdi 0 1e15
+.control
+set fsnom = 16e-6
+.endc
+.include $ROOT/benches/trim27.inc
+.include $ROOT/benches/supply.inc
+.end

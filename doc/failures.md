@@ -7,7 +7,7 @@ accounts of entries 26 to 41 stand.
 
 ## Whole DAC and benches
 
-1. **The 256-code sweep takes minutes, not the 60 s of the architecture's budget (open).**
+1. **The 256-code sweep takes minutes, not the 60 s of the design notes' budget (open).**
    Seen: at tt, one `.dc` of the code source from 0 to 255 took 334 s of analysis (69,480 Newton
    iterations; 80 points fell into gmin stepping), plus ~13 s to expand the netlist. Cause, found by
    cutting the circuit down (codes 215..255, 41 points each): the points converge in ~70
@@ -190,7 +190,7 @@ accounts of entries 26 to 41 stand.
 35. **The 1 % bowl gave 0.074 / 0.085 LSB INL / DNL against the 0.05 aimed at.** Cause: the 31 binary
     units at the centre, where a bowl is least, so their second moment per unit fell far below the
     unary elements'. Fix: b4, b3 and b2 spread over the quadrants at the unary second moment per unit:
-    0.011 / 0.013 LSB (`make layout`). This departs from the architecture's "binary elements at the
+    0.011 / 0.013 LSB (`make layout`). This departs from the first plan's "binary elements at the
     centre" (b0 and b1 stay there), for that reason.
 36. **DRC, first pass: six rule groups** (li at the tap strips' ends, metal-1 and metal-2 enclosures of
     vias on narrow stubs; the kit's KLayout deck names m3 in a message whose check is on metal 2). Fix:
@@ -326,6 +326,11 @@ accounts of entries 26 to 41 stand.
     estimate from 64 copies has a spread of its own of about 0.115 %-points (1 sigma) at a true sigma
     of 1.3 %, so the worst of 20 passes 1.5 % by chance in most draws. The units are unchanged (the same
     device, the same budget of design review F5); signoff/pending holds the row with its figure.
+    Fixed in the stage's closing: benches/unit_mismatch.sp is written by scripts/gen_unit_mismatch.py
+    with 256 test units a range (the estimate's own spread ~0.057 %-points at 1.29 %). signoff sim of
+    unit_mismatch at tt, 20 samples: sigma_lo_pct 1.21 to 1.36 % (mean 1.29 %, spread 0.042 %-points),
+    sigma_hi_pct 0.67 to 0.80 % (mean 0.74 %); the 64-copy bench of 45eaaac, same command: 1.00 to 1.68 %
+    (spread 0.167).
 55. **With a 1 ms supply ramp `ready` rises at about 1.2 V, and the controller would release the code
     mid-ramp** (open; rows powerup_slow_overshoot, powerup_slow_rails, powerup_slow_release on
     signoff/pending). Runs of benches/powerup_slow.sp (signoff sim at tt and ss_cold, this stage's last
@@ -345,4 +350,68 @@ accounts of entries 26 to 41 stand.
     minimum supply, while a divider against the 0.4 V reference with an lvt pair's offset spreads its
     threshold by ~4 % (~60 mV). What a fix needs: a replica of the sink's headroom (vbp against the
     sink's saturation voltage) in ready, so that ready also says the V-to-I regulates; not built in this
-    stage.
+    stage. Closed in the stage's closing by a supply detector against the reference (entry 57 and the
+    power notes, section "Supply detector"): its spread was measured, not assumed (20 mismatch runs at
+    tt: sigma 8.6 mV of supply), and the window between the DAC's floor and 1.62 V holds it.
+
+## Stage 4 closed: supply detector, clamps, device voltages
+
+56. **The element nets, the replica's net and the switch sources went below ground at every wake-up**
+    (design review V3, V4; powerup_hi at tt, 1 us ramp, with the supply detector holding the bias in
+    power-down until 1.58 V). While vbp falls the units are below threshold, the cascodes are off and the
+    nets float: they follow vbp down through the units' gates (eu1 -0.45 V, ye -0.86 V, yx -1.0 V; 2.25 V
+    across a replica unit, 0.45 V forward on eu1's well). Tried: (a) vbc to vss while ready is low, so
+    that every cascode conducts: no help, a PMOS cascode with its gate at 0 V conducts only above |Vt|
+    and the nets fell below that; (b) an NMOS clamp on each element net (to vss) and on each switch
+    source x (to dump) in the switch cell, gated while ready is low, and 1 pF on ye, which must rise for
+    ready: nets at 0 V, ye above -0.01 V; but b0's x went 0.30 V below ground as ready rose: the x clamp
+    (W 0.42 / L 1) let its channel charge (~2 fC) into b0's x (~5 fF) as it turned off. Kept: (b) with
+    both clamps at the minimum size (W 0.42 / L 0.15): b0's x -0.09 V, |VGS| at most 1.89 V.
+57. **The supply detector let the DAC out at 1.4 V in a 1 us ramp, and lagged a falling supply by 1.3 us**
+    (detector bench and powerup_hi at tt). The comparators' nodes start at 0 V and lag a fast ramp; where
+    a "good" decision was a node pulled low, the first cut read "good" at 0.9 V. Fixes: every "good" node
+    is driven up by an active device (gain stages are NMOS on the pair's outputs against a PMOS load), an
+    enable that rises ~2 us after the supply or after pd falls, and the reference check's gain stage an
+    NMOS too (as a PMOS it stayed on with vref at 0 V, since the pair's output cannot rise above its tail
+    node). The lag was the first stage's slew: with the tail at 0.2 uA the output needed 1.3 us to swing
+    0.55 V on a 0.05 V/us fall; at ~1 uA and half the pair's area it takes 0.36 us. Its mismatch spread
+    (20 runs at tt) is 8.6 mV of supply, more than the pair's own estimate (~3.5 mV): the string's and
+    the load's shares count.
+58. **`ready` rang for ~4 us when it rose, and a slow release broke the operating point** (powerup_lo at
+    tt; the run took 6 minutes for 70 us). At ready's edge the 24 clamps of entry 56 let go at once and
+    kicked vbc and vbp; the replica's comparison node rc, at the first inverter's threshold, dipped back
+    and ready toggled 285 times (thousands of time steps). Fix: the clamps take `hold`, which rises with
+    ready's fall at once and falls over ~1 us after ready's rise, so the kick is spread and rc has risen
+    past the threshold on the hysteresis meanwhile. First cut: a W 0.42 / L 20 NMOS into 2 pF; with it
+    the operating point at ss_hot and ss_cold failed (gmin and source stepping; the same deck with L 1
+    converged): kept a 360 kOhm resistor into 2 pF.
+59. **A supply that moves at 0.05 V/us moves the output by several LSB while ready is high** (open; rows
+    brownout_error_lo, brownout_error_hi on signoff/pending; brownout benches at tt, 10 us edges). With
+    ready falling at 1.52 V the output was +11.7 LSB (low range) and +0.6 LSB (high) from its value
+    during the fall: vdd - vbp grew by 4 mV (low range) while the supply moved. Cause: the regulator's
+    Miller capacitor XCE (2 pF, ng to nd) sits on nd, which follows vdd with vbp, and its displacement
+    current (~0.1 uA) enters the mirror input, which the sink copies. Attempts: (a) the detector's lag
+    cut from 1.3 to 0.36 us (ready fell at 1.47 V, then at 1.52 V): the end of the fall, not the middle;
+    (b) XCE to vss instead of nd: +0.21 LSB (low range), but the regulator's loop lost its phase margin
+    (-25 deg: XCE splits the poles of ng and nd); (c) a twin capacitor from the iref node to vss, which
+    puts an equal displacement current into the sink's drain: 2 pF gave -3.4 and -3.2 LSB, 1.5 pF
+    (kept) +2.3 and +2.4 LSB (low, high range): the share of XCE's current that reaches the sink follows
+    the regulator's tail, which follows iref, so one value cannot cancel both ranges. What a fix needs:
+    a compensation that puts no capacitor on a node that follows vdd (for example a current-buffer
+    Miller capacitor from ng to a node held by the regulator's own pair), or a twin switched with the
+    range.
+60. **The supply sweeps' up direction starts from the DAC in power-down, whose operating point does not
+    converge at the slow corners** (supply_hi at ss_cold; entry 52): a failed first point aborted the
+    `.dc` and the bench read the down sweep's vectors as the up sweep's. Fixes: every sweep destroys the
+    plots before it and checks that its own vectors exist; that one operating point (1.0 V, below both of
+    the detector's thresholds, so no latch to choose from) may come from a transient.
+61. **The wells not on vdd had no diode to the substrate** (design review V4, L4). The cascode and
+    replica wells sit on their own nets, and no netlist carried the p-substrate to n-well diode, so a
+    1 ms ramp showed wells at -0.7 V. Fix: benches/wells.inc, written by scripts/gen_wells.py from the
+    cells, puts the kit's ps2nw diode on every such well net by its hierarchical name in the fixture;
+    tests/test_wells.py keeps it equal to the cells. Two traps: a deck's own `.include` of a kit file is
+    dropped by the sign-off ("could not find a valid modelname"), so the model comes from the
+    configuration's [spice] include; and the kit's combined library has neither the model nor its
+    capacitance multipliers (wells.inc sets the typical ones). Once such a well is drawn, Magic's
+    extraction carries its area capacitance (0.12 fF/um2), and its diode then needs a capacitance-free
+    model card.

@@ -1,9 +1,19 @@
 # Unit array, bias generator and switch cell: design notes
 
 Blocks `jewdac_array`, `jewdac_bias` and `jewdac_swcell`, with the benches `array_stack` and
-`unit_mismatch`. The plan is in the jewdac architecture ("Blocks and ports", "Budgets"); the
-faults these blocks answer are F4, F5 and F6 of the jewdac design review. Every figure below
-names the bench and corner that printed it (schematic, kit models through `signoff sim`).
+`unit_mismatch`. The faults these blocks answer are F4, F5 and F6 of the jewdac design review; their
+budgets are below. Every figure below names the bench and corner that printed it (schematic, kit
+models through `signoff sim`).
+
+## Budgets
+
+| budget | value | why, and where it is judged |
+|---|---|---|
+| unit mismatch sigma(I)/I, low range (F5) | at most 1.5 % | gm/Id is 11 to 13 at 0.15 V of overdrive, so sigma Vth must stay below 1.2 mV; row unit_sigma_lo |
+| unit size (F5) | W/L about 1/12, at least 27 um2 (W 1.5 L 18) | sigma Vth = 5.86 mV / sqrt(WL) = 1.13 mV; DNL ~0.35 and INL ~0.3 LSB worst of 20 runs |
+| unit overdrive | ~0.15 V (low range), ~0.30 V (high) | matching in the low range, headroom in the high |
+| array stack at ss_cold, out 0.7 V (F4) | VSD - VDsat at least 50 mV for unit and cascode | the switch's 0 V gate sets node x one VSG of the lvt switch (~1.0 V) above it; unit and cascode share vdd - x; row stack_margin |
+| output resistance at full scale | at least 10 MOhm at every corner | compliance 0.28 LSB and rct's superposition bow 0.026 LSB with 4 kOhm |
 
 ## What each block is
 
@@ -30,18 +40,25 @@ switch pair, fingers W 0.5 / L 0.35, wells on vdd; all devices are `m = n` copie
 finger, so current density, VSG and node x do not depend on n. Internal node `x` (cascode
 drain, switch sources): probe it as `xsw_<e>.x`. The m copies share one mismatch draw; that
 is harmless here, since a cascode's mismatch moves only its element net's voltage, which the
-units (L 18) hardly feel, and a switch carries the element's whole current either way.
+units (L 18) hardly feel, and a switch carries the element's whole current either way. While
+`ready` is low a clamp (one nfet_01v8 W 0.42 / L 1, gate on the bias block's readyb) ties x to
+dump: with the cascode and both switches off, x floated down to -0.49 V at power-up while sw sat
+at vdd, 2.3 V across the out-side switch's gate oxide (design review V3).
 
 **Bias generator** (`cells/jewdac_bias.spice`). The iref node is vbp (joined by a 0.25 Ohm
 metal-1 strap), the drain of XMC, an exact copy of the n = 32 cascode (32 fingers, well on er)
 whose source is the reference element er. vbc comes from an lvt diode XMB (W 0.5 / L 4, well on
-its source vdd) fed 4 LSB by four unit copies on vbp through a 1:1 NMOS mirror, so
+its source vdd) pulled down by 4 LSB through a 1:1 NMOS mirror: since stage 4 that current is ibc,
+a copy of the V-to-I's fold, so vbc comes down before vbp does (design review S1; it was four unit
+copies on vbp, which carry nothing while vbp sits at vdd at power-up: design failure notes, entry
+47). So
 
     VSD(units) = vdd - V(er) = VSG(XMB at 4 LSB on W/L 1/8) - VSG(XMC at 32 LSB on W/L 32),
 
 a difference of VSG at a 32:1 current-density ratio between two lvt devices that both have
 their wells on their sources (no body effect in either). It scales with the range because the
-vbc branch current is a number of LSB. Own current: 8 LSB, 2.0 uA high range, 0.5 uA low.
+vbc branch current is a number of LSB. The bias block also makes `ready` from a replica of one
+element's path (design notes "jewdac: power sequence, ready and power-down", section "ready").
 
 ## Choices and their reasons
 
@@ -76,7 +93,10 @@ vbc branch current is a number of LSB. Own current: 8 LSB, 2.0 uA high range, 0.
 ## Figures
 
 `array_stack` (bias, array and 12 switch cells, all to out, out held at 0 V and 0.7 V, dump at
-0 V, ideal 32-LSB sink on iref; reltol 1e-6). Margins in mV are VSD - VDsat (BSIM4 vdsat); the
+0 V, ideal 32-LSB sink on iref; reltol 1e-6), run on the blocks of stage 2, when four unit copies on
+vbp fed vbc and the bias drew 8 LSB of its own (column "own uA"); the sign-off's rows stack_margin
+and ref_margin hold the figures of the blocks as they are (datasheet, "Output compliance and
+headroom"). Margins in mV are VSD - VDsat (BSIM4 vdsat); the
 smallest of the units (one of each element and of the reference) and of the 13 cascodes, over
 both out voltages.
 
@@ -91,7 +111,7 @@ both out voltages.
 | ff_hot  | hi | 335 | 447 | 0.345 / 0.710 | 0.627 | 0.773 | 1.083 | 64.004 | 241 | 0.012 | 2.05 |
 | ff_hot  | lo | 262 | 526 | 0.271 / 0.702 | 0.424 | 0.954 | 1.395 | 16.004 | 365 | 0.031 | 0.53 |
 
-F4 needs >= 50 mV for unit and cascode at ss_cold, high range, out 0.7 V: 222 and 304 mV.
+F4 needs 50 mV or more for unit and cascode at ss_cold, high range, out 0.7 V: 222 and 304 mV.
 Output resistance >= 10 MOhm at every corner: 218 MOhm or more. Compliance (high range): at most
 0.013 LSB. delta in the low range is in low-range LSB. In the low range each DC point needed
 ngspice's dynamic gmin stepping, and every one converged.
@@ -130,7 +150,7 @@ current is 1 LSB within 0.5 % in every run (unit_hi_lsb, unit_lo_lsb).
 - `signoff sim --samples` prints the range and sigma of each figure, not the mean: the means above
   come from the figure lines of each sample's run.log.
 
-## For the lead
+## Probe nodes and regeneration
 
 - Probe nodes: `vbp` (= iref), `vbc`, `er`, element nets `eb0..eb4`, `eu1..eu7` (unit drains),
   `xsw_<e>.x` (cascode drain / switch sources), in the bias `xbias.n1` (NMOS mirror gate).

@@ -1,8 +1,17 @@
 # jewdac: dynamics (design review R2)
 
 The midscale glitch and settling, and the mode changes: range change, trim step, power-up. Whole DAC
-on transistors (schematic), sensor load 4 kOhm || 5 pF, Gear integration (failure notes, entry 14),
-every bench trimmed at 27 C first where it needs a trimmed part (`benches/trim27.inc`).
+on transistors, sensor load 4 kOhm || 5 pF, Gear integration (failure notes, entry 14), every bench
+trimmed at 27 C first where it needs a trimmed part (`benches/trim27.inc`). The figures below were
+run on the schematics; the sign-off runs the same benches on the extracted unit array (datasheet).
+
+## Budgets
+
+| budget | value | why |
+|---|---|---|
+| settling, 127 to 128 | output tau ~22 ns; a kick on vbp of at most 0.1 LSB | vbp carries ~45 pF and recovers with tau ~2 us in the low range: the kick must stay small, it cannot be fast |
+| solver tolerance (F3) | reltol at most 1e-6 in DC benches | 0.1 LSB is 4e-4 of full scale |
+| one 256-code sweep | at most 60 s on one thread at tt | ~66 sweeps in a sign-off run, 8 at a time: 10 to 15 minutes |
 
 ## Benches
 
@@ -11,7 +20,7 @@ every bench trimmed at 27 C first where it needs a trimmed part (`benches/trim27
 | `settle_lo`, `settle_hi` | `settle_lo.sp`, `settle_hi.sp` + `settle.inc` | code 127 to 128 at 200.1 ns, 2.7 us run | `settle_ns` (locked row), `glitch_pvs` (locked, reported), `glitch_signed_pvs`, `glitch_charge_fc`, `glitch_step_pvs`, `end_dev_lsb` |
 | `range_step` | `range_step.sp` | code 255; high to low at 0.5 us, low to high at 30.5 us, end 50.5 us; trim code changes with the range | `range_hilo_us`, `range_lohi_us`, `trim_lo`, `trim_hi`, `end_*_lsb` |
 | `trim_step` | `trim_step.sp` | code 255, low range; trim 60 to 28 at 0.5 us, 28 to 29 at 20.5 us, 29 to 28 at 28.5 us, end 36.5 us | `trim_32_us` (= `trim_dn32_us`), `trim_1_us` (worse of `trim_up1_us`, `trim_dn1_us`) |
-| `powerup` | `powerup.sp` | code 255, low range, trimmed; supply 0 to vdd in 1 us, then 60 us | `powerup_us`, `powerup_peak_pct`, `trim_lo`, `end_lsb` |
+| `powerup` (stage 3's; stage 4 replaced it: design notes "jewdac: power sequence, ready and power-down", section "Benches") | `powerup.sp` | code 255, low range, trimmed; supply 0 to vdd in 1 us, then 60 us | `powerup_us`, `powerup_peak_pct`, `trim_lo`, `end_lsb` |
 
 `settle_band.inc` is the one measure that they share: the time from the edge (or the end of the supply
 ramp) to the last exit of v(outl)/4k from +-0.5 LSB (nominal LSB of the range) of the operating point of
@@ -44,7 +53,7 @@ Command for each: `signoff sim signoff/dev_dyn.toml BENCH --corner CORNER --out
 build/h_dyn/final/BENCH_CORNER` (signoff/dev_dyn.toml: signoff/jewdac.toml plus these benches and rows;
 once they are in signoff/jewdac.toml, `signoff sim signoff/jewdac.toml BENCH --corner CORNER`). One batch, cells md5
 (all cells/*.spice through md5sum, then md5sum) 93731810, jewdac_vtoi.spice 22931bc4: the V-to-I was
-being revised by another helper while these ran, and the mode-change figures move with it (range_hilo_us
+being revised while these ran, and the mode-change figures move with it (range_hilo_us
 at tt read 10.25, 10.71 and 8.82 us on three versions of it).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |

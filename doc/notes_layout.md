@@ -4,9 +4,11 @@ Block `jewdac_array`, drawn. Files: `layout/array.tcl` (Magic Tcl on the kit's d
 `layout/array_report.py` (area, vdd drop, gradient and edge INL/DNL: computed, not simulated),
 `layout/array_png.py` (the picture), `layout/array_match.sp` (the array's own sign-off bench),
 `scripts/gen_array.py` (site map and netlist, one source of truth), `signoff/array.toml`,
-`tests/test_gen_array.py`. The plan is in the architecture ("Layout, model, logic", "Budgets");
-the findings answered are F10 and R3 of the design review. Every figure below names the command
-that printed it.
+`tests/test_gen_array.py`. The findings answered are F10 (a vdd drop of at most 0.1 mV across the
+array, computed from the drawn metal) and R3 (equal first and second moments, equal counts on the
+outer active ring) of the design review; the unit's budgets are in the design notes "Unit array,
+bias generator and switch cell", section "Budgets". Every figure below names the command that
+printed it.
 
     make layout    netlist from the site map, GDS (build/layout/), report, doc/img/jewdac_array.png
     make pex       signoff extract signoff/array.toml -> build/extracted/jewdac_array.spice (C only)
@@ -64,8 +66,7 @@ not a multiple of 8 (the reference and u1..u7). The map now drawn (`scripts/gen_
   dummy), b0 half a site off in row and column;
 - 24 spare dummies, 6 a quadrant where the search put them (one on the ring, five inside).
 
-**Why the binary elements left the centre (the architecture says "binary elements at the
-centre").** A gradient even about the centre (a bowl, 0 at the centre and rising as x^2 + y^2)
+**Why the binary elements left the centre (the first plan put them there).** A gradient even about the centre (a bowl, 0 at the centre and rising as x^2 + y^2)
 moves each element by the sum of x^2 + y^2 over its units: its second moment. Common centroid
 cancels a linear gradient for any placement with the centroid on the centre, but a bowl only
 for elements whose second moment per unit is the same. Equal moments among r and u1..u7 made
@@ -202,24 +203,20 @@ extractor, harmless with every terminal on vdd.
   configuration needs a bench row; the area row comes from lvs. Fix: the array_match bench and
   its row array_dnl_lo.
 
-## For the lead
+## Departures and integration
 
-- The map departs from the architecture's "binary elements at the centre" ("Layout, model,
-  logic"): b4, b3 and b2 are spread over the quadrants at the unary second moment per unit (the
-  reason is under "Site map"); b1 and b0 stay at the centre. A note for doc/failures.md (not
-  among this helper's files): "Array bowl 0.074 / 0.085 LSB INL / DNL against 0.05. Cause: the 31
-  binary units at the centre, where a bowl is least, so their second moment per unit fell far
-  below the unary elements'. Fix: b4..b2 spread over the quadrants at the unary second moment
-  per unit: 0.011 / 0.013 (`make layout`)."
-- signoff/jewdac.toml, to simulate the extracted array (after `make layout`; CI must build the GDS
-  before `signoff run`):
+- The map departs from the first plan's "binary elements at the centre": b4, b3 and b2 are spread
+  over the quadrants at the unary second moment per unit (the reason is under "Site map"); b1 and b0
+  stay at the centre. The design failure notes hold it as entry 35.
+- `signoff/jewdac.toml` simulates the extracted array through its cell entry (after `make layout`;
+  CI builds the GDS before `signoff run`):
 
       [[cell]]
       name = "jewdac_array"
       layout = "build/layout/jewdac_array.gds"
       parasitics = "c"
 
-- `layout/array_match.sp` is a bench deck kept with the layout because it is the array's own;
-  move it to benches/ if you prefer (signoff/array.toml names it).
+- `layout/array_match.sp` is kept with the layout because it is the array's own bench
+  (`signoff/array.toml` names it).
 - `make layout` rewrites cells/jewdac_array.spice from the generator; it is unchanged unless the
   generator changes (tests/test_gen_array.py checks the committed netlist equals the generated).

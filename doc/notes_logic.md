@@ -1,8 +1,7 @@
 # Logic (decoder and switch drivers) and rct / trim: notes
 
 Covers `cells/jewdac_decoder.spice`, `cells/jewdac_driver.spice`, `benches/logic.sp` and the
-`rct` package with its tests (architecture, "Blocks and ports" and "rct and trim"; design review,
-F2, F7 and F8).
+`rct` package with its tests (design review, F2, F7 and F8).
 
 ## Decoder
 
@@ -25,7 +24,8 @@ F2, F7 and F8).
   has nearly finished.
 - Crossing: the lower the better for the switch pair, not only below vdd/2. While both gates sit
   at the crossing voltage Vc, the pair's common source X = Vc + VSG(I/2); X normally sits one VSG
-  (about 1.0 V, architecture, Budgets) above a 0 V gate. At Vc = vdd/3, X would rise by about
+  (about 1.0 V: design notes "Unit array, bias generator and switch cell", section "Budgets") above
+  a 0 V gate. At Vc = vdd/3, X would rise by about
   0.6 V and leave the unit and cascode about 0.25 V at vdd = 1.8 V.
 - Out-side timing: sw of an element turning on falls three stages after its input (INV, NAND,
   INV); sw of one turning off rises three stages after its input (NAND, NAND, INV). So turn-on and
@@ -76,7 +76,7 @@ code 98, the DC part printed logic_errors = 6 (codes 96 and 97, three outputs ea
 
 Covers `rtl/jewdac_ctrl.sv` and its bench `rtl/tb_jewdac_ctrl.sv` for stage 4 (design review,
 "Review of the second and third landings", S4, and "Review of the plan for stages 4 and 5", P3;
-architecture, "Power sequence, power-down, reference buffer, temperature").
+the sequence: design notes "jewdac: power sequence, ready and power-down").
 
 - Why. S4: code writes were taken during the power-up wait, which counted 512 cycles from reset
   release, not from the supply, so firmware that writes a code at once put it on `d` during the
@@ -99,9 +99,10 @@ architecture, "Power sequence, power-down, reference buffer, temperature").
   `pd` 1. The old POWERUP_CYCLES wait from reset is gone; the mode-change WAIT is unchanged and
   counts whatever `ready` does.
 - SETTLE_CYCLES is one parameter (default 200, 20 us at 10 MHz). It must be at least 4 time
-  constants of vbp at the slowest corner; the architecture estimates about 10 us in the low range,
-  and the figure is to come from the power-up and wake-up benches (powerup, wakeup). A parameter,
-  not a register: it must hold from the first power-up, before any write can reach the block.
+  constants of vbp at the slowest corner (about 10 us in the low range, as estimated before the
+  benches ran); the power-up and wake-up benches judge the output at its end (rows
+  powerup_release, wake_release). A parameter, not a register: it must hold from the first
+  power-up, before any write can reach the block.
 - busy is high while the DAC is not open, as well as during the mode-change waits and a run's
   wait, so an rct start in power-down, before `ready` or in the settle wait is refused (error).
 - Abort. `ready` falling during an rct run (its wait or its codes) aborts it on the edge at which

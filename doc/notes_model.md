@@ -7,8 +7,8 @@ jewdac_va` of a `.model jewdac_va jewdac ...` card). Its ports are those of the 
 
 ## Equations
 
-The twelve elements are those of the architecture: b0..b4 (1 to 16 units) on d0..d4, u1..u7 (32 units
-each) on the thermometer of d7..d5. A logic pin is 1 above half the supply. With s_k = 1 for an element
+The twelve elements are the DAC's (design notes "Unit array, bias generator and switch cell"):
+b0..b4 (1 to 16 units) on d0..d4, u1..u7 (32 units each) on the thermometer of d7..d5. A logic pin is 1 above half the supply. With s_k = 1 for an element
 that is on,
 
     gain     = range_ratio^(rng - rng_char) x trim_ratio^(t - trim_char) x V(vref) / vref_char

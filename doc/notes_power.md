@@ -1,90 +1,135 @@
-# jewdac: power sequence, ready and power-down (stage 4; design review S1, S4, P3, P4)
+# jewdac: power sequence, ready and power-down (stage 4 and its closing; design review S1, S4, P3, P4, V1 to V5)
 
-Covers the parts of `cells/jewdac_bias.spice`, `cells/jewdac_vtoi.spice` (written by
-`scripts/gen_vtoi.py`), `cells/jewdac_opamp.spice` and `cells/jewdac_decoder.spice` that stage 4 added,
-the benches `powerup` (1 us supply ramp), `powerup_slow` (1 ms) and `wakeup`, and the controller's side
-(`rtl/jewdac_ctrl.sv`, its notes in doc/notes_logic.md). The architecture's section "Power sequence,
-power-down, reference buffer, temperature" is the plan; what departs from it is said below with its
-reason. The figures of the rows are in the README's results and the datasheet, from the sign-off run
-named there.
+Covers the supply detector (`cells/jewdac_detector.spice`), the parts of `cells/jewdac_bias.spice`,
+`cells/jewdac_swcell.spice`, `cells/jewdac_vtoi.spice` (written by `scripts/gen_vtoi.py`),
+`cells/jewdac_opamp.spice` and `cells/jewdac_decoder.spice` that serve the power sequence, the benches
+`powerup_lo`, `powerup_hi` (1 us supply ramp), `powerup_slow_lo`, `powerup_slow_hi` (1 ms), `wakeup`,
+`wakeup_sleep`, `brownout_lo`, `brownout_hi` (10 us edges), `brownout_fast_lo`, `brownout_fast_hi` (1 us
+edges), `supply_lo`, `supply_hi`, `detector` and `vref_absent`, and the controller's side
+(`rtl/jewdac_ctrl.sv`; design notes "Logic (decoder and switch drivers) and rct / trim", section
+"Controller: ready, power-down and the settle wait"). Where the design departs from the first plan, the
+reason is given below. The figures of the rows are in the datasheet, from the sign-off run named there.
+
+## What `ready` means
+
+`ready` is high when three things hold: the `pd` pin is low, the supply detector says the supply is high
+enough for the DAC to regulate and the reference is there, and a replica of one element's path carries
+90 % of its current. While it is low, the decoder holds every element on dump, the switch cells clamp
+their element nets to vss and their switch sources to dump, and the controller holds `d` at 0. The
+output is within 0.5 LSB only at the end of the controller's settle wait (20 us) after `ready`'s rise:
+a comparison cannot resolve 0.5 LSB, which is 0.2 % of iref.
+
+## Supply detector (design review V1, V2)
+
+| what | how | figure (run) |
+|---|---|---|
+| thresholds | one res_high_po string from vdd (1.5 MOhm, W 0.69, pieces near 93 kOhm so that every piece has the same share of head) against the vref pin (0.390 V: 0.400 V through 10 kOhm, loaded by the trim divider); falling 1.535 V and rising 1.580 V by the string, about 5 mV higher with the comparator's own offset | `detector` at tt: 1.542 V and 1.587 V |
+| hysteresis | a 14.4 kOhm piece at the foot of the string, shorted (W 10 NMOS, ~60 Ohm) while pdi is high | 45 mV |
+| comparator | lvt pair, 80 um2 a side, at the bias's full current (~1 uA), NMOS mirror load of L 8; an NMOS gain stage on the output against a quarter of the bias | 0.36 us from the supply's crossing to pdi (0.05 V/us) |
+| reference check | a second, small pair: vref against a tap at 0.12 vdd; a missing or late reference keeps pdi high | `vref_absent`, `detector` |
+| enable | pdb rises through a weak PMOS (W 0.42 / L 20) into 0.8 pF, ~2 us after the supply or after `pd` falls, and falls at once | no fall of pdi during a 1 us ramp |
+| bias | lvt diode into 1 MOhm (res_high_po W 0.35): one state, no start-up | |
+| power-down | the `pd` pin alone opens the string and the bias; never the detector's own output, which would latch the part off | |
+| current | string 1.2 uA, bias and tails ~2.2 uA at 1.8 V | 3.4 uA (tt) |
+
+The output `pdi` (internal power-down) is NAND3(pdb, ga, gb): high unless `pd` is low and both
+comparators say "good". It drives the V-to-I's and the bias block's `pd` inputs, so a low supply or a
+missing reference puts the DAC into power-down, and a slow ramp or a brown-out takes the wake-up path.
+Every "good" in the cell is a node driven up by an active device: at power-up the nodes start at 0 V and
+the high-impedance ones are coupled up with the supply, which must read as "not good" (design failure
+notes, entry 57).
+
+The falling threshold sits above the DAC's own floor (the supply at which the output leaves 0.5 LSB of
+its value with the detector held off: rows `supply_floor_lo`, `supply_floor_hi`) by the detector's lag
+on a falling supply and three sigma of its offset; the rising threshold sits below 1.62 V by three sigma.
+The floors measured at tt, ss_cold and ff_hot with trim 28 and the corner's trimmed code (supply sweeps,
+this stage): 1.25 V (low range, tt), 1.455 to 1.475 V (high range). Stage 5's reference buffer will put
+0.400 V on the pin instead of 0.390 V: the string's taps must move with it (+2.5 %).
 
 ## The order at power-up and wake-up
 
-1. The op-amp's bias is a resistor into a diode: it has one state and comes up with the supply (or
-   with pd falling, which closes the switch at the top of its resistor). The loop brings up the
-   follower and the fold (node fd).
-2. The fold's copies start together: the regulator's tail, XEU, ibc (4 LSB into the bias block) and
-   the start sink's input.
-3. vbc comes down with ibc (design review S1): its pull-down is ibc through an NMOS mirror, never a
-   copy of units on vbp, which carry nothing while vbp is at vdd. vbc = vdd - VSG(XMB) is below vdd by
-   construction; the power-up rows save it and judge every excursion beyond the rails. 2 pF from vbc
-   to vdd (XCB) halve the kick that the switches' gate edges give vbc when ready lets every element out
-   at once (design failure notes, entry 51); more capacitance kept vbc high while the nets charged.
-4. The start sink (64 LSB, two fold fingers mirrored 1:8) pulls vbp down from vdd, where a cold supply
-   and power-down leave it. It stops once vbp is about 0.6 V below vdd (an lvt PMOS on vbp, XWK, against
-   1 LSB): there the regulator's pair (XEA, XEB) conducts, drives ng, and the sink's own loop makes the
-   rest of the approach. The plan's "draw a fixed current from vbp until ready" was built first; it
+1. The supply detector keeps pdi high until the supply passes its rising threshold and the reference is
+   present; until then the V-to-I and the bias are in their power-down state (below).
+2. The op-amp's bias is a resistor into a diode: it has one state and comes up with pdi falling, which
+   closes the switch at the top of its resistor. The loop brings up the follower and the fold (node fd).
+3. The fold's copies start together: the regulator's tail, XEU, ibc (4 LSB into the bias block) and the
+   start sink's input.
+4. vbc comes down with ibc (design review S1): its pull-down is ibc through an NMOS mirror, never a
+   copy of units on vbp, which carry nothing while vbp is at vdd.
+5. The start sink (32 LSB: two fold fingers, 8 LSB, into a diode mirrored 1:4) pulls vbp down from vdd.
+   It stops once vbp is about 0.75 V (low range) to 0.9 V (high) below vdd (an lvt PMOS on vbp, XWK,
+   against 1 LSB): there the regulator's pair (XEA, XEB) conducts, drives ng, and the sink's own loop
+   makes the rest of the approach. A fixed current drawn from vbp until ready was built first; it
    carried vbp past its operating point (design failure notes, entry 50).
-5. `ready` rises when a replica of one element's path carries 90 % of ibc (below); until then the
-   decoder holds every element on dump, so whatever vbp does on the way reaches dump, not the sensor.
-6. The controller synchronises `ready` with two flops and holds `d` at 0 until its settle wait
+6. While vbp falls the units are below threshold and their drains would float: they followed vbp down
+   through the units' gates to -0.5 V (entries 53 and 56). `hold` (high while `ready` is low) clamps each
+   element net to vss and each switch source x to dump, in the switch cell; the replica's net ye, which
+   must rise for `ready`, carries 1 pF instead.
+7. `ready` rises when the replica carries 90 % of ibc; `hold` then falls over ~1 us (a W 0.42 / L 20 NMOS
+   into 2 pF), so the 24 clamps let go gently: released at `ready`'s edge they kicked the bias and `ready`
+   rang for microseconds (entry 58).
+8. The controller synchronises `ready` with two flops and holds `d` at 0 until its settle wait
    (SETTLE_CYCLES, 200 cycles, 20 us at 10 MHz) has passed from the synchronised rise; a code written
-   meanwhile is applied then. The benches judge the output from ready's rise plus 20 us, a few cycles
-   before the controller releases (tests/test_settle_wait.py keeps the benches' 20 us equal to the
-   controller's count).
-
-## ready (design review P3)
-
-- A loose comparison: 90 % rising, 70 % falling (two of nine NMOS fingers switched by readyb). The
-  two copies (four unit copies against ibc's mirror) mismatch by about 1.5 % at 3 sigma, far inside the
-  20 % between the thresholds, so every part trips. It cannot promise 0.5 LSB (0.2 % of iref); the
-  settle wait does, and the rows powerup_release and wake_release judge the output at its end.
-- The plan compared "the reference cascode's current against a copy of the fold's". The reference
-  cascode's current cannot be copied without a second device on er, which would take current from the
-  reference units and move full scale. The comparison takes instead a replica of one element's path:
-  four unit copies on vbp, a cascode copy on vbc and a switch copy with its gate at vss, into the
-  comparison node rc, which must rise to the first inverter's threshold. So ready also needs the
-  supply to leave the replica more headroom than an element has with out at that threshold.
-- The hysteresis switch sits at the switched fingers' sources: at rc its gate's edges made the
-  comparison oscillate (design failure notes, entry 49).
-- rc carries ~0.25 pF: it rises on the replica's current above the threshold, so ready follows the
-  crossing by ~3 us in the low range (~1 us high), after the small dip of vbp's last approach at
-  ss_cold (design failure notes, entry 51).
-- A range change from low to high makes iref jump four times while vbp lags: the replica falls below
-  70 % and ready falls for a few microseconds; the elements go to dump and the controller waits its
-  settle wait again from the next rise (range_step bench, datasheet).
+   meanwhile is applied then. The benches model this (benches/controller.inc) and judge the output from
+   2 us (the code-step settling row's time) after the release.
 
 ## Power-down (design review P4)
 
-- pd high: the op-amp's bias switch opens (XPS) and its nodes go to rails (nb, x, out = oa to vss;
-  pb to vdd); fd to vdd (every fold copy off, ibc and the regulator's tail with it); ng, ea to vss; nd
-  to vdd; vbp and vbc to vdd (units and cascodes off); the comparison node rc to vss and ready low;
-  the start detector's node kk to vss, so that a wake-up starts with the start sink on.
+- pdi high: the op-amp's bias switch opens (XPS) and its nodes go to rails (nb, x, out = oa to vss; pb to
+  vdd); fd to vdd (every fold copy off, ibc and the regulator's tail with it); ng, ea to vss; nd to vdd;
+  vbp and vbc to vdd; the comparison node rc to vss and `ready` low; the element nets to vss and the
+  switch sources to dump (`hold`); the start detector's node kk to vss, so that a wake-up starts with
+  the start sink on.
+- Budget: at most 1 uA of supply in power-down at tt and the slow corners, 10 uA at ff_hot, where the
+  decoder and drivers alone leak 6.4 uA; `out` at most 1 nA (the simulator's gmin across the output
+  switches' drains, as I(0) is).
 - Left alone, ng (~7 pF) would keep the charge it had when pd rose and the sink would draw its current
   through vbp's pull-up: the wakeup bench enters power-down from the running DAC, so a floating node
   keeps its charge there (planted fault `ng_floating`).
-- The trim divider hangs on the vref pin, not on the supply: in power-down it still draws
-  vref / 400 kOhm (~1 uA) from the reference. Stage 5's reference buffer drives it and is cut with pd.
-- The clamps are minimum width with L 1: off in operation, each leaks picoamperes at ff_hot into a
-  branch of microamperes.
-- Supply current in power-down is the decoder's and drivers' leakage for the most part (pd_logic_ua
-  beside pd_supply_ua in the wakeup bench); out sees the output switches' drain junctions.
+- The trim divider and the detector's reference pair hang on the vref pin, not on the supply: in
+  power-down the divider still draws vref / 400 kOhm (~1 uA) from the reference. Stage 5's reference
+  buffer drives the divider and is cut with pdi.
+- The clamps are minimum size: off while running, each leaks picoamperes at ff_hot into a branch of
+  microamperes; on, the x and net clamps carry an element's current (up to 8 uA) with ~10 mV across.
+
+## Supply slew (design review V2; open)
+
+A supply that moves at 0.05 V/us (the brown-out's 10 us edges) moves the output by a few LSB while
+`ready` is still high. The regulator's Miller capacitor XCE (2 pF, ng to nd) sits on nd, which follows
+vdd with vbp: its displacement current enters the mirror input and the sink copies it. A twin on the
+iref node (XCI, 1.5 pF to vss) cancels part of it; one value cannot cancel both ranges, because the
+share that reaches the sink follows the regulator's tail, which follows iref. Figures and attempts:
+design failure notes, entry 59; rows `brownout_error_lo` and `brownout_error_hi` on `signoff/pending`.
+
+## Device voltages (design review V3, V4)
+
+The kit's 1.8 V device models carry no safe-operating-area parameters, so the benches judge device
+voltages themselves: the power-up, wake-up and brown-out runs write the element path's node voltages
+to files, and `benches/device_voltages.py` (the benches' post script) prints the largest |VGS|, |VGD| or
+|VDS| of the units, cascodes, both switches and x clamps of u1 and b0, the reference unit and cascode,
+and the replica's unit, cascode and switch (limit 1.98 V), and the largest forward bias of their
+junctions and of the n-wells not on vdd (limit 0.3 V). The wells' diodes to the substrate are in the
+bench fixture (benches/wells.inc, written by scripts/gen_wells.py from the cells; tests/test_wells.py
+keeps the two equal), not in the cells: Magic extracts no such device and the sign-off's LVS knows none.
 
 ## Benches
 
-- `powerup` (every corner): supply ramp 0 to vdd in 1 us; both ranges, codes 255 and 0 held at the pins
-  from the start (a part without the controller), trim 28 (the controller's reset trim); final value
-  from the operating point at the full supply. Rows powerup_overshoot (code 255; code 0 with this ramp is
-  reported as powerup_peak0, see below), powerup_rails (26 saved nodes), powerup_release; reported
-  powerup_ready and powerup_disp0.
-- `powerup_slow` (tt and ss_cold): the same with a 1 ms ramp; code 0 included in the overshoot row and
-  in its own row (<= 0.5 LSB).
-- `wakeup` (every corner): from the running operating point pd rises at 1 us (the DAC enters power-
-  down as a part does; an operating point with pd high did not converge at ss_hot, design failure
-  notes, entry 52), the power-down figures are read over 20 to 25 us, pd falls at 25 us and the run
-  goes on to 90 us.
-- Displacement at code 0 (powerup_disp0): before the logic is valid the ramp's C dV/dt through the
-  output switches' drain junctions (p+ in wells at vdd) and the overlap of their gates (which rise with
-  vdd while the switches are off) reaches the sensor. The bench runs the same ramp with pd held high, so
-  no bias current flows and nothing is steered: its peak is the displacement alone, and powerup_peak0
-  beside it shows how much of the code-0 peak that is.
+- `powerup_lo`, `powerup_hi` (every corner): supply ramp 0 to vdd in 1 us, trim 28 (the controller's
+  reset code); code 255 in the controller's sequence and code 0 at the pins (a part without the
+  controller); final value from the operating point at the full supply. Rows: overshoot, rails (saved
+  nodes within 0.1 V of the rails), release, devices, junctions; reported: the code-0 peak, ready's time
+  and (low range) the displacement share of the code-0 peak with pd held high.
+- `powerup_slow_lo`, `powerup_slow_hi` (tt and ss_cold): the same with a 1 ms ramp.
+- `wakeup` (every corner): from the running operating point pd rises at 1 us, the power-down figures
+  are read over 20 to 25 us, pd falls at 25 us; code 255 in the controller's sequence. An operating
+  point with pd high does not converge at ss_hot (design failure notes, entry 52).
+- `wakeup_sleep` (tt and ff_hot): the same wake-up from the power-down operating point.
+- `brownout_lo`, `brownout_hi` (every corner): from running, the supply falls to 1.3 V in 10 us, stays
+  20 us and returns in 10 us; rows: the error while `ready` is still high, the output after the
+  controller's release, devices, junctions. `brownout_fast_lo`, `brownout_fast_hi`: the same with 1 us
+  edges, reported.
+- `supply_lo`, `supply_hi` (every corner): DC sweeps of vdd down to 1.0 V and back at trim 28 and the
+  corner's trimmed code (0 and 63 reported): the error while `ready` is high, `ready` at the corner's
+  supply, `ready`'s thresholds and the DAC's floor with the detector held off.
+- `detector` (every corner, and 20 mismatch runs at tt): the detector alone.
+- `vref_absent` (tt): a 1 us power-up with the reference's source at 0 V.

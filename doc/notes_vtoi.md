@@ -1,27 +1,49 @@
 # V-to-I converter and its op-amp: design notes
 
-Cells: `jewdac_opamp` (leaf, hand-written) and `jewdac_vtoi` (written by `scripts/gen_vtoi.py`;
-it instantiates `jewdac_opamp`, so a configuration lists only `jewdac_opamp` and the decks
-`.include $ROOT/cells/jewdac_vtoi.spice`). Benches: `vtoi`, `oppoint_ref`, `loop`, `startup`, and
-on the whole DAC `fs_supply_lo`, `fs_supply_hi` (shared `fs_supply.inc`) and `oppoint`; `array_stack`
-is the array's. The plan followed is the architecture's section "V-to-I (full-scale accuracy)" and
-review findings F1, F7, F9 and, from the review of the first landing, R1, R4, R5 and R7.
+The V-to-I converter sinks iref = alpha(code) x V(vref pin) / R_set at its iref pin: 32 LSB of the
+range, 8.03 uA (high range) or 2.008 uA (low) at the untrimmed code. Cells: `jewdac_opamp` (leaf,
+hand-written) and `jewdac_vtoi` (written by `scripts/gen_vtoi.py`; it instantiates `jewdac_opamp`, so a
+configuration lists only `jewdac_opamp` and the decks `.include $ROOT/cells/jewdac_vtoi.spice`).
+Benches: `vtoi`, `oppoint_ref`, `loop`, `startup`, and on the whole DAC `fs_supply_lo`, `fs_supply_hi`
+(shared `fs_supply.inc`) and `oppoint`; `array_stack` is the array's. The design review's findings
+answered here are F1, F7 and F9, and from the review of the first landing R1, R4, R5 and R7; stage 4
+added ibc, the start sink and the power-down clamps (P4, S1).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | |
+| `vref` | analog in | reference; the benches drive it with 0.400 V through 10 kOhm |
+| `rng` | logic in | 1: high range (R_H); 0: low range (4 R_H) |
+| `pd` | logic in | 1: power-down (every bias cut, the clamps below on) |
+| `t5` .. `t0` | logic in | trim code, t5 the MSB; 28 is the untrimmed code |
+| `iref` | analog | sinks iref (32 LSB) from the bias block's vbp node |
+| `ibc` | analog out | sources 4 LSB into the bias block's vbc generator and its ready comparison |
 
 ## What is built
 
 - Trim divider: 400 kOhm of res_high_po, all pieces W 1.41 um; 63 tap segments of
   R_tot (alpha(k+1) - alpha(k)) (1.72 .. 2.57 kOhm) and a bottom of R_tot alpha(0) in 12 equal
   pieces; lengths solved from the kit's resistor equation (head plus body). Tap k is node `a<k>`;
-  `a63` is the vref pin.
-- 6-level NMOS pass tree (nfet_01v8 W 1 L 0.5, 126 switches) to `tp`, the op-amp's + input;
-  trim and range complements `t<i>b`, `rngb` from static inverters inside the cell.
+  `a63` is the vref pin. One width (a kit width, ~0.7 % sigma on the smallest piece) makes sheet
+  spread and temperature cancel in the ratios; only the heads (~10 % of a segment, ~1 % of a bottom
+  piece) spread and drift unlike the body, and the taps hold the law within 0.13 % at every corner
+  (vtoi bench, tap_law_err_pct).
+- 6-level NMOS pass tree (nfet_01v8 W 1 L 0.5, 126 switches) to `tp`, the op-amp's + input, outside
+  the loop (no DC current): gates at vdd and sources at 0.40 V or less give VGS of 1.2 V or more, and
+  L 0.5 (3 x minimum) cuts the off-leakage between taps at ff_hot. Trim and range complements
+  `t<i>b`, `rngb` from static inverters inside the cell.
 - Loop: op-amp output `oa` -> NMOS follower (nfet_01v8 W 20 L 1), source `s` -> force switch
   (`rng`: to `r4`; `rngb`: to `r16`) -> R_set string of 16 equal 10 kOhm units (nodes `r1`..`r16`);
   R_H = 4 units (high range), R_L = 16 units = 4 R_H (low range). Sense switches take `r4` or `r16`
   to `fb`, the op-amp's - input, and carry no current.
 - Fold: follower drain `fd` -> pfet_01v8_lvt 1:1 mirror (8 fingers W 4 L 8 a side) -> node `nd`,
   the drain of the NMOS mirror's input `XMND` -> NMOS sink `XMNS` (4 fingers W 10 L 16 a side, gates
-  on `ng`) at the `iref` pin.
+  on `ng`) at the `iref` pin. The follower (W 20 L 1) runs near weak inversion at 8 uA (VGS ~0.7 V),
+  so the op-amp's output stays at 1.15 V or less at ss_cold. The fold's L 8 is for output resistance
+  (VSD ~0.6 V on the diode against vdd - vbp = 0.7 .. 1.4 V on the output), its 256 um2 a side for
+  sigma(I)/I ~0.35 % (lvt sigma Vth 10.9 mV um); the sink's L 16 (640 um2 a side) for ~0.3 %.
 - Regulated mirror (R1). `XMND` is not diode-connected: a 5-transistor OTA drives the mirror's gate
   `ng` so that `nd` sits at the iref pin's voltage (+ input `nd`, - input `iref`). Input and sink run
   at one VDS, vbp, so the mirror copies 1:1 whatever vbp does with vdd, and the fold's output runs
@@ -31,8 +53,31 @@ review findings F1, F7, F9 and, from the review of the first landing, R1, R4, R5
   high, 0.5 uA low), pfet_01v8_lvt pair `XEA` (gate nd) / `XEB` (gate iref) W 2 L 2, wells at vdd,
   nfet_01v8_lvt mirror load `XEL1`, `XEL2` W 2 L 4; Miller compensation from `ng` to `nd` around the
   mirror input: `XRZE` (res_high_po 0.35 x 64, ~60 kOhm) in series with `XCE` (MIM 32 x 32, ~2 pF),
-  node `cze`. Start-up pull-up `XEU` (pfet_01v8_lvt W 0.42 L 16, gate fd: ~iref / 150 into ng).
+  node `cze`. Start-up pull-up `XEU` (pfet_01v8_lvt W 0.42 L 16, gate fd: ~iref / 150 into ng): with
+  the iref pin high and XEB cut off, ng would float on leakage; XEU pulls it up, the mirror turns on
+  and vbp falls into the pair's range wherever the operating point starts. It costs a fixed offset of
+  a few mV (its current over the pair's gm), which moves the sink by ~1e-4, not with vdd; so does the
+  pair's own offset. The tail's two fingers: after power-up the fold leaves nd near vdd and the
+  regulator slews it down at tail / Cmiller, which took 16 us in the low range with one finger.
   The regulator draws 2.0 uA at tt high range (vtoi bench, reg_ua).
+- ibc: one more finger of the fold diode (gate fd), 4 LSB (1.0 uA high range, 0.25 uA low), into
+  the bias block's vbc generator (review finding S1): vbc comes down with the V-to-I's own current,
+  before the sink pulls vbp, never from copies of units on vbp.
+- Start sink (P4). After power-down and at a cold start vbp sits at vdd, where the regulator's pair
+  is cut off and XEU alone would lift ng in ~265 us (low range). While pd is low and start is high,
+  two fold fingers (`XWF0`, `XWF1`: 8 LSB) feed the diode `XWD` (W 1 L 2), mirrored 1:4 by `XWO0` ..
+  `XWO3` onto the iref pin: 32 LSB. start = NOR(kk, pd). The detector: an lvt PMOS on vbp (`XWK`,
+  W 0.42 L 4) against 1 LSB (`XWF2`, 4 LSB, into four W 1 L 4 diode fingers, mirrored onto kk by one
+  more finger, `XWKP`); kk rises once XWK carries 1 LSB, at VSG ~0.75 V (low range) to ~0.9 V
+  (high), where the pair carries its tail, and the sink's own loop makes the rest of the approach,
+  so the start never carries vbp past its operating point. In operation kk sits at vdd, the detector draws 5 LSB and
+  the start's fold copies nothing. A stronger detector (W 2 L 1, tripping at 0.4 to 0.5 V) left the
+  pair nearly off and a wake-up took 47 to 89 us (design failure notes, entry 53). The sequence it
+  belongs to: design notes "jewdac: power sequence, ready and power-down".
+- Power-down clamps (P4, all W 0.42 L 1: off in operation, each leaks pA at ff_hot into a branch of
+  microamperes): the op-amp cuts its own bias and grounds oa, so the follower, the fold and every fold
+  copy stop; fd and nd go to vdd, ng and ea to vss, kk to vss (a wake-up starts with the start on).
+  Left alone, ng would keep ~0.55 V on its ~7 pF and the sink would draw 8 uA through vbp's pull-up.
 - Op-amp: lvt pair W 24 L 16 (wells at vdd), nfet_01v8_lvt load W 4 L 16, nfet_01v8_lvt second
   stage (4 x W 2 L 8) with a pfet_01v8 load, Cc 2 pF MIM (`sky130_fd_pr__cap_mim_m3_1`, loads in
   the kit header used by signoff) with Rz ~62 kOhm (res_high_po 0.35 x 64; was ~31 kOhm, see
@@ -61,7 +106,7 @@ at 27 C the ss_cold and ss_hot corners are one process, ss with high res, so the
 | non-monotonic taps | vtoi | 0 | 0 | 0 | 0 |
 | block supply high / low, uA (iref excluded) | vtoi | 25.16 / 11.94 | 21.64 / 9.59 | 20.88 / 9.51 | 29.93 / 15.01 |
 | op-amp / regulator supply, uA (high) | vtoi | 7.52 / 2.00 | 5.55 / 1.81 | 5.70 / 1.71 | 10.08 / 2.26 |
-| supply power, worse range, uW (150 uW row; 60.8 before) | power (lead's bench, run as is) | 64.3 | - | - | - |
+| supply power, worse range, uW (150 uW row; 60.8 before) | power | 64.3 | - | - | - |
 | vbp at the pin (32 units), high / low, V | vtoi | 0.516 / 0.678 | 0.261 / 0.395 | 0.414 / 0.586 | 0.757 / 0.944 |
 | ref_margin_mv (F1: >= 50), V-to-I alone | oppoint_ref | 279 | 102 | 188 | 256 |
 | follower / lvt / sink / regulator margin, mV | oppoint_ref | 531 / 452 / 310 / 279 | 227 / 670 / 102 / 259 | 360 / 418 / 188 / 221 | 814 / 256 / 504 / 290 |

@@ -3,10 +3,11 @@
 Each finding of the plan's design review (jewdac design review of the architecture plan, F1 to F10), of
 the second review of the plan (cases 1 and 2), of the review of the first landing (R1 to R7, and the
 new user's findings N1 to N5), and those of the review of the second and third landings (S1 to S6, N6 to
-N12) and of the plan for stages 4 and 5 (P1 to P5) that stage 4 takes up, with the bench, test or run that
+N12) and of the plan for stages 4 and 5 (P1 to P5) that stage 4 takes up, and of the review of the stage-4
+landing (V1 to V5, N13 to N24), with the bench, test or run that
 covers it here, or the stage that will.
 Rows named here are rows of `signoff/jewdac.toml` (or `signoff/array.toml` where said); figures are in
-the README's results table.
+the datasheet.
 
 | finding | what it needs | covered by | state |
 |---|---|---|---|
@@ -48,3 +49,20 @@ the README's results table.
 | N10 make rct / trim silent; make alone exits 2 | progress, summary, time; `make` lists the targets and exits 0 | Makefile, scripts/sim_report.py (`watch`, `trim` summary) | done |
 | N11 the datasheet for a sensor front end | stage 5 (issue of stage 5, part D) | - | stage 5 |
 | N12 README and datasheet layout | key figures (typ, worst, limit, source); a reported row's worst is its worst; datasheet opens with the design, ends with its provenance, open items equal pending and open design findings, power-up and power-down timing | `scripts/readme_table.py` (README "Key figures"), `scripts/datasheet.py` (tests/test_datasheet.py) | done |
+| N13 supply ramps of the power-up procedure | the procedure states the ramps it holds for, from what the benches run | `scripts/datasheet.py`: the procedure's first step and the pin-timing table name each power-up bench's ramp (read from its deck) with the state of that bench's rows; ramps between them are said to be unsimulated (the constant BETWEEN_RAMPS holds the design's words for them) | done |
+| N14 what the sign-off covers | the README's opening says mismatch is at tt only, the fast cold corner is open, full scale moves over temperature | README, block "What the sign-off covers", written by `scripts/readme_table.py` from the run: the corners, the mismatch runs of each bench and where, the fast cold corner with its pending row, the drift rows' span | done |
+| N15 pin timing without the controller | ready after the supply and after pd, output valid after ready, pd to output off, d while ready is low | the datasheet's "Pin timing without the controller", filled from every row that times each event (rows matched by name, so new rows appear); pd to output off is timed by no row yet and says so | done (pd to output off: no row) |
+| N16 transient settings and the extracted array in a user's deck | the benches' settings; how to include the extraction | README "The DAC in your own deck" and the datasheet's deck section (the same list, `SIM_SETTINGS`; test `test_the_stated_simulator_settings_are_the_benches` checks it against `benches/`); the extraction included before the blocks (ngspice keeps the first definition), a commented line in `doc/user_deck.sp` | done |
+| N17 open items against the failure notes and the pending list | titles over two lines; every pending row | `datasheet.failure_entries` takes a title to its closing `**`; tests `test_an_entry_title_over_two_lines`, `test_every_entry_of_the_failure_notes_is_read`, `test_open_items_equal_the_pending_list` | done |
+| N18 one meaning of worst; drift's place | worst by the limit, largest magnitude for a reported row, in README and datasheet; drift at the temperature of its figure | `datasheet.WORST_WORDS` in both; `datasheet.place` reads the temperature from the trim run's `trim_walk.txt`; the README no longer copies the sign-off's table; test `test_drift_place_is_the_temperature_of_its_figure` | done |
+| N19 pd_out is gmin | worded as the simulator's gmin across the output switches' drains | the datasheet's power section (with its figure per volt of vdd) and the pd_out row's words; the README states no pd_out figure | done |
+| V1 ready rises short of full scale | `ready` also says the supply is high enough and the reference is there: a supply detector, its low output an internal power-down | `cells/jewdac_detector.spice` (string against vref, hysteresis, reference check, enable); benches `supply_lo`, `supply_hi` (DC sweeps down to 1.0 V and back, trim 28 and the trimmed code; rows `supply_error_*`, `supply_ready_*`; reported thresholds, floor, trims 0 and 63), `detector` (every corner and 20 mismatch runs: `detector_fall`, `detector_rise`, their `_mc` rows at three sigma, `detector_vref_absent`, `detector_ramp`), `vref_absent` (`vref_absent_ready`, `vref_absent_out`), `powerup_slow_lo`, `powerup_slow_hi` (1 ms ramp); planted fault `detector_tied_ok` | see results |
+| V2 brown-out leaves ready high | the detector drops ready in a dip; error while ready is high, release after the return | benches `brownout_lo`, `brownout_hi` (10 us edges, every corner: `brownout_error_*`, `brownout_release_*`), `brownout_fast_lo`, `brownout_fast_hi` (1 us edges, reported); the error during the fall stays open: design failure notes, entry 59 | open (pending) |
+| V3 gate oxide beyond its rating at power-up | x clamped while ready is low; device voltages judged | x clamp and element-net clamp in `cells/jewdac_swcell.spice` (gate `hold` from `cells/jewdac_bias.spice`); `benches/device_voltages.py` (post script of the power-up, wake-up and brown-out benches): rows `*_devices` (<= 1.98 V) in `powerup_*`, `powerup_slow_*`, `wakeup`, `wakeup_sleep`, `brownout_*`; planted fault `x_clamp_removed` | see results |
+| V4 wells forward-biased in a slow ramp | the bias in power-down until the detector trips; the wells' diodes in the bench fixture | pdi into the bias and the V-to-I; `benches/wells.inc` (written by `scripts/gen_wells.py`, kept equal to the cells by `tests/test_wells.py`, the kit's diode model from the configuration's `[spice] include`); rows `*_junctions` (<= 0.3 V) beside the device rows; er held to the iref node in power-down | see results |
+| V5 benches that do not judge their rows | release with the controller's sequence; long sleep; saved nodes; unit sigma from enough copies; faults on short benches; CI in budget | `benches/controller.inc` (d held at 0 until ready plus 20 us, restarted when ready falls; `tests/test_settle_wait.py` keeps it equal to the controller's count); release rows from 2 us after the release; `wakeup_sleep` (tt, ff_hot); every power bench saves ye, yx, rc, the switch gates and sources; `unit_mismatch` with 256 copies (`scripts/gen_unit_mismatch.py`); faults aimed at one-range benches; CI time on `signoff/pending` (ci-time) | see results |
+| N20 provenance | the commit checked out and whether the tree had uncommitted changes | `datasheet.checkout` (git rev-parse HEAD, git diff --name-only HEAD) in the datasheet's provenance, its plots and the README's key figures; test `test_provenance_names_the_checkout_and_its_changes` | done |
+| N21 "on the schematic" for extracted runs | README and datasheet say what was simulated | the source letter X from each bench's run folder; both say that the sign-off's "on the schematic" is its word for a row judged before every block is drawn | done |
+| N22 notes, generator and citations | the start sink as built (32 LSB, 1:4); XCB's entry; no citation of a document outside the repository | design notes of the V-to-I (ports, start sink, clamps), array, layout, logic, dynamics (budgets) and model; the generator's comments; the power notes and the cells' comments are listed for the lead | done in these files; power notes and cells open |
+| N23 progress lines | which step of how many, and the code reached | `scripts/sim_report.py` (ngspice's reference values in the bench's log); tests in `tests/test_sim_report.py` | done |
+| N24 file openings, comments, names, the README's table | title lines, short labels, whole words, no second table, `$PDK_ROOT` | README, `doc/user_deck.sp`, `scripts/gen_vtoi.py` (the cell's comments as labels, derivations in the V-to-I notes), the datasheet's and README's generators and plots | done in these files |
