@@ -42,8 +42,7 @@ let t1 = 2e-6 + $edge
 let t2 = t1 + 20e-6
 let t3 = t2 + $edge
 alter @vdd[pwl] = [ 0 $supply 2e-6 $supply $&t1 1.3 $&t2 1.3 $&t3 $supply ]
-set nodes = ( v(out) v(ready) v(xdut.hold) v(xdut.pdi) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.sw_u1) v(xdut.swb_u1) v(xdut.sw_b0) v(xdut.swb_b0) v(xdut.xbias.ye) v(xdut.xbias.yx) v(xdut.xbias.rc) )
-save v(vdd) v(dgate) v(dump) v(outl) $nodes
+save v(vdd) v(dgate) v(dump) v(outl) $power_nodes
 option reltol=1e-4
 tran 1n $tstop 0 $tmax
 option reltol=1e-6
@@ -55,7 +54,7 @@ if npts lt 100
 end
 set wr_singlescale
 set wr_vecnames
-wrdata devices_brownout v(vdd) v(dump) $nodes
+wrdata devices_brownout v(vdd) v(dump) $power_nodes
 let dev = abs(v(outl) / 4000 - const.final) / const.lsb
 let tend = time[length(time) - 1]
 let tfall = -1

@@ -5,6 +5,7 @@ jewdac brownout_fast_hi: supply dip to 1.3 V with 1 us edges, code 255, 64 uA ra
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 1
 set edge = 1e-6

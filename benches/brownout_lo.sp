@@ -4,6 +4,7 @@ jewdac brownout_lo: supply dip to 1.3 V with 10 us edges, code 255, 16 uA range 
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 0
 set edge = 10e-6

@@ -28,7 +28,7 @@ set supply = "$&supply"
 let vhalf = v(vdd) / 2
 set vhalf = "$&vhalf"
 * the nodes that the runs save: the rails figure judges them all; the device file takes them too
-set rail_nodes = ( v(out) v(ready) v(xdut.hold) v(xdut.pdi) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.ibc) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.sw_u1) v(xdut.swb_u1) v(xdut.sw_b0) v(xdut.swb_b0) v(xdut.xbias.ye) v(xdut.xbias.yx) v(xdut.xbias.rc) v(xdut.xvtoi.ng) v(xdut.xvtoi.nd) v(xdut.xvtoi.fd) v(xdut.xvtoi.oa) v(xdut.xvtoi.ea) )
+set rail_nodes = ( $power_nodes v(xdut.ibc) v(xdut.xvtoi.ng) v(xdut.xvtoi.nd) v(xdut.xvtoi.fd) v(xdut.xvtoi.oa) v(xdut.xvtoi.ea) )
 setplot const
 let overshoot = 0
 let rail = 0

@@ -4,6 +4,7 @@ jewdac powerup_hi: power-up of the whole DAC from a 1 us supply ramp, 64 uA rang
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 1
 set ramp = 1e-6

@@ -12,6 +12,7 @@ vcode code 0 255
 * offset of ~0.2 % of iref (failure notes, V-to-I start-up bench).
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 0
 set ramp = 1e-6

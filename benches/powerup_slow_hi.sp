@@ -8,6 +8,7 @@ jewdac powerup_slow_hi: power-up of the whole DAC from a 1 ms supply ramp, 64 uA
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 1
 set ramp = 1e-3

@@ -8,6 +8,7 @@ jewdac powerup_slow_lo: power-up of the whole DAC from a 1 ms supply ramp, 16 uA
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set range = 0
 set ramp = 1e-3

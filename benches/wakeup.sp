@@ -25,6 +25,7 @@ jewdac wakeup: power-down and wake-up of the whole DAC, both ranges, code 255 (d
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 * the logic alone, as the DAC holds it in power-down: en low, data from the fixture's bits
 vlog vlog 0 {vdd}
 xldec vlog 0 0 d7 d6 d5 d4 d3 d2 d1 d0 l_b0 l_b1 l_b2 l_b3 l_b4 l_u1 l_u2 l_u3 l_u4 l_u5 l_u6 l_u7
@@ -48,7 +49,6 @@ optran 1 1 1 0 10u 0
 op
 let vh = v(vdd) / 2
 set wake_vhalf = "$&vh"
-set wake_nodes = ( v(out) v(ready) v(xdut.hold) v(xdut.pdi) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.sw_u1) v(xdut.swb_u1) v(xdut.sw_b0) v(xdut.swb_b0) v(xdut.xbias.ye) v(xdut.xbias.yx) v(xdut.xbias.rc) )
 setplot const
 let wake_supply = 0
 let wake_logic = 0
@@ -72,7 +72,7 @@ foreach wake_range 0 1
   let final = {$opplot}.iop
   let lsb = 16e-6 / 255 * (1 + 3 * $wake_range)
   alter @vpdsel[pwl] = [ 0 0 1e-6 0 1.01e-6 1 25e-6 1 25.01e-6 0 ]
-  save v(outl) v(ready) v(vdd) v(dgate) v(dump) i(vdd) i(vsense) i(vlog) $wake_nodes
+  save v(outl) v(ready) v(vdd) v(dgate) v(dump) i(vdd) i(vsense) i(vlog) $power_nodes
   * the transient at reltol 1e-4 (0.03 LSB of full scale; the operating point keeps the fixture's 1e-6)
   option reltol=1e-4
   tran 1n 115e-6 0 100e-9
@@ -100,7 +100,7 @@ foreach wake_range 0 1
     let ot = out1 * 1e9
     set wr_singlescale
     set wr_vecnames
-    wrdata devices_wakeup_$wake_range v(vdd) v(dump) $wake_nodes
+    wrdata devices_wakeup_$wake_range v(vdd) v(dump) $power_nodes
     let dev = abs(v(outl) / 4000 - const.final) / const.lsb
     let trdy = -1
     meas tran trdy when v(ready)=$wake_vhalf rise=last > /dev/null

@@ -11,13 +11,13 @@ jewdac wakeup_sleep: wake-up after a long sleep, both ranges, code 255 (design r
 vcode code 0 255
 .options method=gear
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/power_nodes.inc
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
 op
 let vh = v(vdd) / 2
 set sleep_vhalf = "$&vh"
-set sleep_nodes = ( v(out) v(ready) v(xdut.hold) v(xdut.pdi) v(xdut.vbp) v(xdut.vbc) v(xdut.er) v(xdut.eb0) v(xdut.eb1) v(xdut.eb2) v(xdut.eb3) v(xdut.eb4) v(xdut.eu1) v(xdut.eu2) v(xdut.eu3) v(xdut.eu4) v(xdut.eu5) v(xdut.eu6) v(xdut.eu7) v(xdut.xsw_u1.x) v(xdut.xsw_b0.x) v(xdut.sw_u1) v(xdut.swb_u1) v(xdut.sw_b0) v(xdut.swb_b0) v(xdut.xbias.ye) v(xdut.xbias.yx) v(xdut.xbias.rc) )
 setplot const
 let sleep_ready = 0
 let sleep_release = 0
@@ -39,7 +39,7 @@ foreach sleep_range 0 1
   let lsb = 16e-6 / 255 * (1 + 3 * $sleep_range)
   * the sleep: pd high from the operating point on; it falls at 1 us
   alter @vpdsel[pwl] = [ 0 1 1e-6 1 1.01e-6 0 ]
-  save v(outl) v(vdd) v(dgate) v(dump) $sleep_nodes
+  save v(outl) v(vdd) v(dgate) v(dump) $power_nodes
   option reltol=1e-4
   tran 1n 80e-6 0 100e-9
   option reltol=1e-6
@@ -52,7 +52,7 @@ foreach sleep_range 0 1
   else
     set wr_singlescale
     set wr_vecnames
-    wrdata devices_sleep_$sleep_range v(vdd) v(dump) $sleep_nodes
+    wrdata devices_sleep_$sleep_range v(vdd) v(dump) $power_nodes
     let dev = abs(v(outl) / 4000 - const.final) / const.lsb
     let trdy = -1
     meas tran trdy when v(ready)=$sleep_vhalf rise=last > /dev/null

@@ -133,9 +133,11 @@ XHC hold vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XPIN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPUP vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* er to the iref node in power-down, across XMC: er (XMC's well) follows vbp up instead of floating,
-* which forward-biased XMC's drain junction by 0.26 V during a 1 us ramp; off while running, it leaks
-* in parallel with XMC, into the same node
-XPUR iref pdb er vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* er to the iref node in power-down, across XMC: vbp rises with the supply through the array's 45 pF of
+* gates while er, held by its well's capacitance to the substrate, lagged, and XMC's drain junction
+* went 0.35 V forward in a 1 us ramp (W 0.42 / L 1 here still left 0.35 V at ~1.1 V of supply: W 2 /
+* L 0.15); off while running (gate at vdd, above both ends), it leaks in parallel with XMC, into the
+* same node
+XPUR iref pdb er vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUC vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends jewdac_bias

@@ -132,6 +132,9 @@ SECTIONS = [
     ("Mode changes (design review R2)", [
         ("range_settle_hilo", "range change high to low, code 255, to 0.5 LSB", "27 C codes of each range"),
         ("range_settle_lohi", "range change low to high, code 255, to 0.5 LSB", "27 C codes of each range"),
+        ("range_ready_low_lohi", "time ready spends low after the range change low to high", "27 C codes of each range"),
+        ("range_ready_low_hilo", "time ready spends low after the range change high to low (0: it stays high)",
+         "27 C codes of each range"),
         ("trim_settle_1", "one-code trim step, code 255, low range, to 0.5 LSB (slower direction)",
          "trim 28 to 29 and back"),
         ("trim_settle_32", "32-code trim step 60 to 28, code 255, low range, to 0.5 LSB", "trim 60 to 28"),
@@ -288,7 +291,7 @@ PD_OFF_WORDS = ("not timed by a row of this run: `pd` high pulls `ready` low, wh
 # design says of them.
 BETWEEN_RAMPS = ("no other ramp is simulated: the supply detector holds the DAC in power-down until the supply "
                  "passes its rising threshold, so from that point a ramp between these starts the DAC as a "
-                 "wake-up from power-down does (the wake-up rows, run at a steady supply)")
+                 "wake-up from power-down does")
 
 
 # The simulator settings of the benches (tests/test_datasheet.py checks them against benches/).
@@ -526,6 +529,17 @@ def number_rows(path, ncols):
     if not rows:
         fail(f"{path}: no data")
     return np.array(rows)
+
+
+def number_rows_fast(path, ncols):
+    """A wrdata file with its vector names on the first line: the numbers below them, ncols a line."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        fail(f"{path}: unparsed ({exc})")
+    if data.shape[0] == 0 or data.shape[1] != ncols:
+        fail(f"{path}: {data.shape[1] if data.size else 0} columns or no data, {ncols} columns expected")
+    return data
 
 
 def read_sweep(path):
@@ -874,6 +888,9 @@ class Sheet:
         self.missing = []       # curves or figures that the run lacks, for the summary
         self.lacking = {}       # (bench, file) -> run folders without that file
         self.sources = {}
+        self.extra_plots = set()    # plots made outside curves(): kept by build()
+        self.plot_run = (f"{PROG}: sign-off run {self.shown(self.out)}, checkout "
+                         f"{checkout_words(self.prov['commit'], self.prov['dirty'])}")
 
     # helpers
     def w(self, *lines):
@@ -1016,7 +1033,7 @@ class Sheet:
                "| elements | b0..b4 (1, 2, 4, 8, 16 units), u1..u7 (32 units each) |",
                f"| gain trim | 6 bits, geometric: {(core.R_TRIM - 1) * 100:.3f} % a code, codes 0..63 span 0.833 to 1.25 of the untrimmed gain; untrimmed code {core.K0} |",
                "| blocks | supply detector, V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |",
-               "| power-down | `pd` high cuts every bias current; a supply below the DAC's operating range or an absent reference does the same inside |",
+               "| power-down | `pd` high cuts every bias current; the supply detector does the same while the supply is below the DAC's operating range or the reference is absent |",
                "| ready | high when `pd` is low, the supply and the reference are up and the bias regulates |",
                "")
         self.w("### Blocks", "",
@@ -1120,16 +1137,16 @@ class Sheet:
                "The sign-off's own table (spec/table.md) prints \"on the schematic\" in its Status column for "
                "every analog row: those are its words for a row judged before every block is drawn (only the "
                "unit array has a layout), and an X row here did simulate the extracted array. A row that values.csv "
-               f"lacks reads \"{NOT_IN_RUN}\". The power-up and power-down rows are in their own section, "
-               "Power-up and power-down.", "")
-        listed = set(self.power_rows())
+               f"lacks reads \"{NOT_IN_RUN}\". The rows of the supply detector and of the power sequence are in "
+               "their own sections, Supply detector and ready, and Power-up and power-down.", "")
+        listed = set(self.power_rows()) | set(self.detector_rows())
         for title, rows in SECTIONS:
             self.w(f"### {title}", "",
                    "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
                    "|---|---|---|---|---|---|---|---|---|---|")
             for name, words, trim in rows:
                 listed.add(name)
-                self.table_row(name, words, trim)
+                self.table_row(name, words.replace("{copies}", self.copies(name)), trim)
             self.w("")
         other = [n for n in self.cfg["rows"] if n not in listed]
         if other:
@@ -1139,6 +1156,11 @@ class Sheet:
             for name in other:
                 self.table_row(name, self.cfg["rows"][name].get("about", name), "see the row")
             self.w("")
+
+    def copies(self, name):
+        """'256 unit copies', as the row's about in the configuration says, or 'unit copies'."""
+        m = re.search(r"\b(\d+) unit copies\b", self.cfg["rows"].get(name, {}).get("about", ""))
+        return f"{m.group(1)} unit copies" if m else "unit copies (the count: the row's about)"
 
     def table_row(self, name, words, trim):
         row = self.cfg["rows"].get(name)
@@ -1200,8 +1222,6 @@ class Sheet:
 
     def curves(self):
         import ds_plots
-        self.plot_run = (f"{PROG}: sign-off run {self.shown(self.out)}, checkout "
-                         f"{checkout_words(self.prov['commit'], self.prov['dirty'])}")
         self.img.mkdir(parents=True, exist_ok=True)
         rows = self.cfg["rows"]
         made = {}
@@ -1370,10 +1390,28 @@ class Sheet:
         return self.cfg["rows"][name]["figure"].split(".")[0]
 
     def power_rows(self):
-        """Every row of the power benches (POWER_BENCH): POWER_WORDS's rows first, in its order, then
-        the others in the configuration's order."""
+        """Every row of the power benches (POWER_BENCH): POWER_WORDS's rows first, in its order (each name
+        alone, then with _lo and _hi), then the others in the configuration's order."""
         rows = [n for n in self.cfg["rows"] if POWER_BENCH.match(self.bench_of(n))]
-        return [n for n in POWER_WORDS if n in rows] + [n for n in rows if n not in POWER_WORDS]
+        known = [n for base in POWER_WORDS for n in (base, f"{base}_lo", f"{base}_hi") if n in rows]
+        return known + [n for n in rows if n not in known]
+
+    def detector_rows(self):
+        """Every row of the detector's and the supply sweeps' benches (DETECTOR_BENCH): the detector's
+        first, then the supply sweeps', then the absent reference's, each in the configuration's order."""
+        rows = [n for n in self.cfg["rows"] if DETECTOR_BENCH.match(self.bench_of(n))]
+        order = ("detector", "supply_lo", "supply_hi", "vref_absent")
+        return sorted(rows, key=lambda n: order.index(self.bench_of(n)) if self.bench_of(n) in order else len(order))
+
+    def power_words(self, name):
+        """(words, condition) of a power row: POWER_WORDS by its name without the range, with the range
+        said, or its own about from the configuration."""
+        m = re.match(r"^(.*)_(lo|hi)$", name)
+        base, rng = (m.group(1), m.group(2)) if m and m.group(1) in POWER_WORDS else (name, None)
+        if base not in POWER_WORDS:
+            return self.cfg["rows"][name].get("about", name), ""
+        words, what = POWER_WORDS[base]
+        return words + (f", {RANGE_WORDS[rng]}" if rng else ""), what
 
     def rows_like(self, pattern, among=None):
         """The rows (of among, or of the configuration) whose names match the pattern."""
@@ -1419,17 +1457,28 @@ class Sheet:
         if lacking:
             fail("the section on power-up and power-down needs every one of its rows at each of its corners, "
                  "and this run lacks: " + "; ".join(lacking) + f". Run `signoff run {self.args.config}` with the "
-                 "power-up and wake-up benches, then make datasheet again")
+                 "power-up, wake-up and brown-out benches, then make datasheet again")
         return logic
 
     def ramp_words(self):
-        """The supply ramps of the run's power-up benches, with the state of each bench's rows."""
-        ramps = self.supply_ramps()
-        return ", ".join(f"{time_words(s)} (`{b}`: {self.bench_state(b)})" for b, s in ramps) or NOT_IN_RUN
+        """The supply ramps of the run's power-up benches, each with its benches and the state of their
+        rows: '1 us (`powerup_lo`, `powerup_hi`: every row met), 1 ms (...)'."""
+        groups = {}
+        for bench, ramp in self.supply_ramps():
+            groups.setdefault(ramp, []).append(bench)
+        return ", ".join(f"{time_words(ramp)} ({', '.join(f'`{b}`' for b in benches)}: "
+                         f"{self.bench_state(*benches)})" for ramp, benches in groups.items()) or NOT_IN_RUN
+
+    def between_ramps(self):
+        """BETWEEN_RAMPS with the detector's rising threshold and the wake-up rows of this run."""
+        wake = self.rows_like(r"^wake_(ready|release)$")
+        return (BETWEEN_RAMPS + " (rising threshold " + self.span("detector_rise") + ", `detector_rise`"
+                + ("; the wake-up rows " + ", ".join(f"`{n}`" for n in wake) + ", run at a steady supply"
+                   if wake else "") + ")")
 
     def supply_ramps(self):
         """[(bench, ramp in s)] of the power-up benches (powerup...) whose decks set a control variable
-        named like *ramp* (`set pu_ramp = 1e-6`): the supply ramps that the run simulated."""
+        named like *ramp* (`set ramp = 1e-6`): the supply ramps that the run simulated."""
         ramps = []
         for bench, entry in self.cfg["benches"].items():
             deck = self.root / entry.get("deck", "")
@@ -1439,9 +1488,9 @@ class Sheet:
                     ramps.append((bench, float(m.group(1))))
         return sorted(ramps, key=lambda br: br[1])
 
-    def bench_state(self, bench):
-        """'every row met' or the rows of a bench that are not, in words."""
-        rows = [n for n in self.cfg["rows"] if self.bench_of(n) == bench]
+    def bench_state(self, *benches):
+        """'every row met' or the rows of the benches that are not, in words."""
+        rows = [n for n in self.cfg["rows"] if self.bench_of(n) in benches]
         bad = [n for n in rows if state(self.cfg["rows"][n], self.points(n)).startswith(("NOT", NOT_IN_RUN))]
         if not rows:
             return "no row"
@@ -1458,23 +1507,33 @@ class Sheet:
             parts.append(f"`{n}`: {self.span(n)}; worst {self.said(n)}")
         return "; ".join(parts) if parts else "-"
 
+    def verdict(self, name):
+        """A row's worst with where and its limit, and whether the run meets it: '0.40 LSB (ff_hot;
+        limit <= 0.5 LSB)', '... : NOT MET', or 'not in this run'."""
+        if self.worst(name) is None:
+            return NOT_IN_RUN
+        words = self.said(name)
+        return words + (": NOT MET" if state(self.cfg["rows"][name], self.points(name)).startswith("NOT") else "")
+
     def pin_timing(self, ramps, wait_us, sync_us):
         """The pins' timing for a part used without the controller, from the rows that time each event."""
         release = self.rows_like(r"release")
         ready_up = self.rows_like(r"^powerup.*ready")
-        ready_wake = self.rows_like(r"^wake.*ready")
+        ready_wake = self.rows_like(r"^(wake|sleep).*ready")
         pd_off = self.rows_like(PD_OFF_ROW.pattern)
-        ramp_words = self.ramp_words()
+        dip = self.rows_like(r"^brownout_ready_low") + self.rows_like(r"^brownout_error")
+        absent = self.rows_like(r"^vref_absent_")
         self.w("### Pin timing without the controller", "",
                "What a system that drives the pins itself waits for, from the rows that time each event "
                "(least to greatest over the row's corners, and its worst). The controller does the same: it "
                f"synchronises `ready` with two flops ({fmt(sync_us)} us) and counts its settle wait from there.", "",
                "| event at the pins | what holds, what to wait for | figures (row) |", "|---|---|---|",
                f"| `vdd` ramps up (`vref` up, `pd` low) | the benches ramp the supply linearly from 0 V in "
-               f"{ramp_words}; {BETWEEN_RAMPS} | rows of each power-up bench, below |",
-               f"| `vdd` up to `ready` high | wait for `ready`; `d` may change meanwhile | {self.figure_cell(ready_up)} |",
-               f"| `pd` falling to `ready` high | wait for `ready`; `d` may change meanwhile | "
-               f"{self.figure_cell(ready_wake)} |",
+               f"{self.ramp_words()}; {self.between_ramps()} | rows of each power-up bench, below |",
+               f"| `vdd` up to `ready` high, each range | wait for `ready`; `d` may change meanwhile | "
+               f"{self.figure_cell(ready_up)} |",
+               f"| `pd` falling to `ready` high (after 24 us of power-down; after a long sleep) | wait for "
+               f"`ready`; `d` may change meanwhile | {self.figure_cell(ready_wake)} |",
                f"| `ready` high to the output valid | wait {fmt(wait_us)} us from `ready`'s rise (the settle wait, "
                f"SETTLE_CYCLES of rtl/jewdac_ctrl.sv); the release rows judge the output from then on | "
                f"{self.figure_cell(release)} |",
@@ -1482,6 +1541,12 @@ class Sheet:
                "rises; the output follows `d` from `ready`'s rise and is valid only after the settle wait | - |",
                f"| `pd` rising to the output off | {'' if pd_off else PD_OFF_WORDS} | "
                f"{self.figure_cell(pd_off + self.rows_like(r'^pd_out'))} |",
+               "| `vdd` dips below the detector's falling threshold (brown-out) | `ready` falls and every element "
+               "goes to `dump`; once the supply is back `ready` rises and the output is valid a settle wait later "
+               "(the release rows); the error rows are the output while `ready` is still high | "
+               f"{self.figure_cell(dip)} |",
+               "| `vref` absent or late | `ready` stays low and every element sits on `dump`; no row times `ready`'s "
+               f"rise once the reference arrives | {self.figure_cell(absent)} |",
                f"| `d` step, `ready` high | the output settles to 0.5 LSB | "
                f"{self.figure_cell(self.rows_like(r'^settle_(lo|hi)$'))} |",
                f"| `rng` change | wait for the output to settle; from low to high `ready` may fall meanwhile, "
@@ -1489,6 +1554,119 @@ class Sheet:
                f"{self.figure_cell(self.rows_like(r'^range_settle') + self.rows_like(r'^range_ready_low'))} |",
                f"| `t5..t0` change | wait for the output to settle | {self.figure_cell(self.rows_like(r'^trim_settle'))} |",
                "")
+
+    def rows_table(self, rows, words_of, trim):
+        self.w("| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
+               "|---|---|---|---|---|---|---|---|---|---|")
+        for name in rows:
+            self.table_row(name, *words_of(name), trim)
+        self.w("")
+
+    def detector(self):
+        """The supply detector and what ready means, from the rows of DETECTOR_BENCH."""
+        rows = self.detector_rows()
+        benches = list(dict.fromkeys(self.bench_of(n) for n in rows))
+        self.w("## Supply detector and ready", "",
+               "`ready` is high when three things hold: `pd` is low; the supply detector finds the supply above "
+               "its threshold and the reference present; and a replica of one element's path carries 90 % of "
+               "its current, so the bias regulates. The detector compares a divider of the supply with `vref` "
+               "(with hysteresis) and checks `vref` against a fraction of the supply; its output, the internal "
+               "power-down pdi, is high with `pd`, with a supply below its threshold or with `vref` absent, and "
+               "puts the V-to-I and the bias block into power-down. A low supply or a missing reference therefore "
+               "takes the same path as `pd`: `ready` falls, the decoder keeps every element on `dump`, the switch "
+               "cells clamp their element nets and switch sources, and the controller holds `d` at 0; when the "
+               "cause goes, the DAC starts as in a wake-up (design notes \"jewdac: power sequence, ready and "
+               "power-down\", sections \"What `ready` means\" and \"Supply detector\").", "")
+        if not rows:
+            self.w(f"The configuration holds no row of the supply detector or the supply sweeps: {NOT_IN_RUN}.", "")
+            return
+        if not any(self.points(n) for n in rows):
+            self.w("This run holds none of the rows of the benches "
+                   + ", ".join(f"`{b}`" for b in benches) + f": every figure below is {NOT_IN_RUN}.", "")
+        fall, rise = self.spread_words("detector_fall_mc"), self.spread_words("detector_rise_mc")
+        self.w(f"- Thresholds of the detector alone (`detector`, DC sweeps of the supply in 1 mV steps): "
+               f"falling {self.span('detector_fall')} (`detector_fall`, {self.lim('detector_fall')}), rising "
+               f"{self.span('detector_rise')} (`detector_rise`, {self.lim('detector_rise')}) over the corners; "
+               f"hysteresis {self.span('detector_hysteresis')}. Over the mismatch runs at tt: falling {fall} "
+               f"(`detector_fall_mc`), rising {rise} (`detector_rise_mc`).",
+               f"- The DAC's own floor, the highest supply at which the output at code 255 leaves 0.5 LSB of its "
+               f"value with the detector held off (trim 28 and the trimmed code): low range "
+               f"{self.span('supply_floor_lo')}, high range {self.span('supply_floor_hi')} (`supply_floor_lo`, "
+               f"`supply_floor_hi`). In the whole DAC at trim 28 `ready` falls at low range "
+               f"{self.span('supply_fall_lo')}, high range {self.span('supply_fall_hi')}, and rises at low range "
+               f"{self.span('supply_rise_lo')}, high range {self.span('supply_rise_hi')} (`supply_fall_lo`, "
+               f"`supply_fall_hi`, `supply_rise_lo`, `supply_rise_hi`); " + self.margin_words() + ".",
+               f"- Supply sweeps of the whole DAC (`supply_lo`, `supply_hi`: DC, from the corner's supply down to "
+               f"1.0 V and back, code 255, trim 28 and the trimmed code): the largest error while `ready` is high "
+               f"is {self.verdict('supply_error_lo')} in the low range and {self.verdict('supply_error_hi')} in "
+               f"the high range (`supply_error_lo`, `supply_error_hi`); `ready` is high again at the corner's supply after every sweep pair "
+               f"(`supply_ready_lo`, `supply_ready_hi`: {self.joint_state('supply_ready_lo', 'supply_ready_hi')}). "
+               f"At trim codes 0 and 63 (down sweep, reported): low range {self.span('supply_error_t0_lo')} and "
+               f"{self.span('supply_error_t63_lo')}, high range {self.span('supply_error_t0_hi')} and "
+               f"{self.span('supply_error_t63_hi')}.",
+               "- " + self.vref_absent_words(),
+               f"- On a falling supply the detector answers {self.span('detector_lag')} after the supply crosses "
+               f"its threshold (`detector_lag`, the worse of a 0.05 V/us and a 0.5 V/us fall); the brown-out "
+               f"rows under Power-up and power-down show what passes meanwhile. The detector draws "
+               f"{self.span('detector_supply')} running (`detector_supply`); `pd` cuts it.", "")
+        self.w("### Rows", "")
+        self.rows_table(rows, lambda n: (self.cfg["rows"][n].get("about", n).removeprefix("reported: "),),
+                        "see the row")
+
+    def spread_words(self, name):
+        """'mean 1.545 V, sigma 4.3 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V)' for a 3sigma
+        row, its span for another, or not in this run."""
+        mean = spread(self.points(name))
+        if mean is None:
+            return self.span(name)
+        m, sigma, n = mean
+        row = self.cfg["rows"][name]
+        end = "mean - 3 sigma" if row.get("min") is not None else "mean + 3 sigma"
+        value = m - 3 * sigma if row.get("min") is not None else m + 3 * sigma
+        verdict = state(row, self.points(name))
+        return (f"mean {fmt(m)} V, sigma {fmt(sigma * 1000)} mV over {n} runs; {end} {fmt(value)} V "
+                f"({self.lim(name)}: {verdict})")
+
+    def margin_words(self):
+        """The detector's margin in the whole DAC: supply_fall less supply_floor at each corner."""
+        margins = []
+        for rng in ("lo", "hi"):
+            fall = {parse_where(w)[0]: v for w, v, _ in self.points(f"supply_fall_{rng}")}
+            floor = {parse_where(w)[0]: v for w, v, _ in self.points(f"supply_floor_{rng}")}
+            margins += [fall[c] - floor[c] for c in fall if c in floor]
+        if not margins:
+            return f"the margin between them (supply_fall less supply_floor): {NOT_IN_RUN}"
+        return (f"`ready` falls {fmt(min(margins) * 1000)} to {fmt(max(margins) * 1000)} mV above the DAC's floor "
+                "(supply_fall less supply_floor, at each corner and range)")
+
+    def joint_state(self, *names):
+        states = {state(self.cfg["rows"][n], self.points(n)) if n in self.cfg["rows"] else NOT_IN_RUN
+                  for n in names}
+        return states.pop() if len(states) == 1 else ", ".join(
+            f"{n} {state(self.cfg['rows'][n], self.points(n)) if n in self.cfg['rows'] else NOT_IN_RUN}"
+            for n in names)
+
+    def vref_absent_words(self):
+        """The absent reference, as the run's rows vref_absent_ready and vref_absent_out found it."""
+        ready, out = "vref_absent_ready", "vref_absent_out"
+        head = "With `vref` at 0 V (a reference that is absent, or that comes up after the supply)"
+        rows = "(rows vref_absent_ready, vref_absent_out"
+        if self.worst(ready) is None and self.worst(out) is None:
+            return f"{head}: {NOT_IN_RUN} {rows})."
+        parts = []
+        for name, good, bad in ((ready, "`ready` stays low", "`ready` rises"),
+                                (out, "the output stays below {lim} LSB", "the output does not stay below {lim} LSB")):
+            point = self.worst(name)
+            if point is None:
+                parts.append(f"`{name}` is {NOT_IN_RUN}")
+                continue
+            lim = self.cfg["rows"][name].get("max")
+            ok = state(self.cfg["rows"][name], self.points(name)).startswith("met")
+            words = (good if ok else bad).format(lim=f"{lim:g}" if lim is not None else "")
+            parts.append(f"{words} ({'at most' if ok else 'up to'} {fmt(point[1])} "
+                         f"{self.cfg['rows'][name].get('unit', '')}{'' if ok else ', ' + self.lim(name) + ': NOT MET'})")
+        cond = self.corners_of(ready if self.points(ready) else out)
+        return f"{head} {parts[0]} and {parts[1]} {rows}; {cond}, a 1 us supply ramp, code 255, both ranges)."
 
     def power(self):
         logic = self.power_rows_present()
@@ -1504,18 +1682,16 @@ class Sheet:
                "`dump`. The controller (rtl/jewdac_ctrl.sv) synchronises `ready` with two flops and then waits "
                f"SETTLE_CYCLES = {cycles} cycles of its {1000 / period_ns:g} MHz clock ({wait_us:g} us, "
                f"flow/constraint.sdc: {period_ns:g} ns) before it releases the code to `d` (held at 0 until "
-               "then); the release rows are the output from that moment on. The power-up benches hold the code "
-               "at the pins from the start, as a part without the controller sees it.", "")
+               "then); the release rows are the output from 2 us after that moment on. The power-up benches run "
+               "code 255 in the controller's sequence and code 0 held at the pins from the start, as a part "
+               "without the controller sees its reset code.", "")
         self.pin_timing(ramps, wait_us, sync_us)
-        self.w("### Rows", "",
-               "| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |",
-               "|---|---|---|---|---|---|---|---|---|---|")
-        for name in rows:
-            words, what = POWER_WORDS.get(name, (self.cfg["rows"][name].get("about", name), ""))
-            self.table_row(name, f"{what}: {words}" if what else words, "trim 28 (the controller's reset code)")
-        self.w("")
+        self.powerup_curve()
+        self.w("### Rows", "")
+        self.rows_table(rows, lambda n: (lambda words, what: (f"{what}: {words}" if what else words,))(
+            *self.power_words(n)), "trim 28 (the controller's reset code)")
         bullets = []
-        for name in self.rows_like(r"^(powerup|wake).*ready", rows):
+        for name in self.rows_like(r"^(powerup|wake|sleep).*ready", rows):
             point = self.worst(name)
             start = "the end of the ramp" if name.startswith("powerup") else "`pd` falls"
             bullets.append(f"- `{name}`: at the slowest ({self.where(name, point[0])}) the controller releases the "
@@ -1545,6 +1721,133 @@ class Sheet:
                            "output switches' drains, as ngspice computes them, like I(0) under Electrical "
                            "characteristics; not a leakage figure of the devices.")
         self.w(*bullets, "")
+        self.sleep_section(rows)
+        self.brownout_section(rows)
+        self.devices_section(rows)
+
+    def corners_of(self, name):
+        """The corners a row ran at in this run, or those the configuration gives it."""
+        if self.points(name):
+            return conditions(self.points(name))
+        row = self.cfg["rows"].get(name, {})
+        return ", ".join(row.get("corners") or [c["name"] for c in self.cfg["corners"]])
+
+    def edge(self, bench):
+        """A brown-out bench's supply edges from its deck (`set edge = 10e-6`: '10 us'), or words that say
+        the deck does not give them."""
+        entry = self.cfg["benches"].get(bench, {})
+        deck = self.root / entry.get("deck", "")
+        if entry.get("deck") and deck.is_file():
+            m = re.search(r"^\s*set\s+edge\s*=\s*([0-9.eE+-]+)\s*$", deck.read_text(), re.M)
+            if m:
+                return time_words(float(m.group(1)))
+        return f"its deck's ({bench})"
+
+    def sleep_section(self, rows):
+        sleep = self.rows_like(r"^sleep_", rows)
+        self.w("### Wake-up after a long sleep", "")
+        if not sleep:
+            self.w(f"No row of this configuration wakes the DAC after a long sleep: {NOT_IN_RUN}.", "")
+            return
+        self.w(f"The wake-up bench (`wakeup`) enters power-down from the running DAC and wakes it 24 us later, at "
+               f"every corner: `ready` rises {self.span('wake_ready')} after `pd` falls (`wake_ready`). After a "
+               f"long sleep the high-impedance nodes have settled on their clamps and leakages: `wakeup_sleep` "
+               f"starts from the operating point with `pd` high ({self.corners_of('sleep_ready')}). "
+               f"`ready` then rises {self.span('sleep_ready')} after `pd` falls (`sleep_ready`, "
+               f"{self.lim('sleep_ready')}), and from 2 us after the controller's release the output is within "
+               f"{self.verdict('sleep_release')} of its final value (`sleep_release`).", "")
+
+    def brownout_section(self, rows):
+        self.w("### Brown-out", "")
+        if not self.rows_like(r"^brownout_", rows):
+            self.w(f"No row of this configuration dips the supply: {NOT_IN_RUN}.", "")
+            return
+        slow, fast = self.edge("brownout_lo"), self.edge("brownout_fast_lo")
+        runs = []
+        for benches, edge, row in ((("brownout_lo", "brownout_hi"), slow, "brownout_error_lo"),
+                                   (("brownout_fast_lo", "brownout_fast_hi"), fast, "brownout_fast_error_lo")):
+            if row in self.cfg["rows"]:
+                reported = ", reported" if limit_words(self.cfg["rows"][row]) == "reported" else ""
+                runs.append(", ".join(f"`{b}`" for b in benches) + f": {edge} edges, {self.corners_of(row)}{reported}")
+        self.w("From the running DAC (code 255 in the controller's sequence, trim 28) the supply falls from the "
+               "corner's supply to 1.3 V, stays there 20 us and returns (" + "; ".join(runs) + "). The detector "
+               "sends the DAC into power-down and `ready` falls; once the supply is back the DAC wakes as from "
+               "`pd`.", "",
+               "| what | low range | high range |", "|---|---|---|",
+               f"| supply at which `ready` fell, {slow} edges | {self.span('brownout_ready_low_lo')} | "
+               f"{self.span('brownout_ready_low_hi')} |",
+               f"| largest error while `ready` is still high, {slow} edges | "
+               f"{self.verdict('brownout_error_lo')} | {self.verdict('brownout_error_hi')} |",
+               f"| largest error from 2 us after the release, {slow} edges | {self.verdict('brownout_release_lo')} "
+               f"| {self.verdict('brownout_release_hi')} |",
+               f"| largest error while `ready` is still high, {fast} edges | "
+               f"{self.span('brownout_fast_error_lo')} | {self.span('brownout_fast_error_hi')} |",
+               f"| largest error from 2 us after the release, {fast} edges | {self.span('brownout_fast_release_lo')} "
+               f"| {self.span('brownout_fast_release_hi')} |", "",
+               "The error while `ready` is still high is what passes before `ready` falls: the supply's slew "
+               "through the DAC, and on a fast edge the detector's lag on a falling supply "
+               f"({self.span('detector_lag')}, `detector_lag`) (design notes \"jewdac: power sequence, ready and "
+               "power-down\", section \"Supply slew\").", "")
+
+    def devices_section(self, rows):
+        """Device voltages and junctions of every power run: the *_devices and *_junctions rows in pairs."""
+        devices = self.rows_like(r"_devices(_lo|_hi)?$", rows)
+        self.w("### Device voltages and junctions", "")
+        if not devices:
+            self.w(f"No row of this configuration judges device voltages: {NOT_IN_RUN}.", "")
+            return
+        dev_lim = self.lim(devices[0])
+        junctions = [n.replace("_devices", "_junctions") for n in devices]
+        jun_lim = self.lim(junctions[0]) if junctions[0] in self.cfg["rows"] else NOT_IN_RUN
+        self.w("The kit's 1.8 V device models carry no safe-operating-area parameters, so ngspice never warns of "
+               "a gate above the supply: the power benches save the element path's nodes and judge them "
+               "themselves. Devices: the largest |VGS|, |VGD| or |VDS| of the units, cascodes, both switches and "
+               "the x clamps of u1 and b0, the reference unit and cascode, and the replica's unit, cascode and "
+               f"switch ({dev_lim}). Junctions: the largest forward bias of their junctions and of the n-wells not "
+               f"on vdd, whose diodes to the substrate are in the bench fixture ({jun_lim}).", "",
+               "| run | largest device voltage | largest forward bias |", "|---|---|---|")
+        for dev, jun in zip(devices, junctions):
+            what = self.power_words(dev)[1] or f"`{self.bench_of(dev)}`"
+            m = re.search(r"_(lo|hi)$", dev)
+            run = what + (f", {RANGE_WORDS[m.group(1)]}" if m else "")
+            self.w(f"| {cell(run)} (`{dev}`, `{jun}`) | {cell(self.verdict(dev))} | "
+                   f"{cell(self.verdict(jun) if jun in self.cfg['rows'] else NOT_IN_RUN)} |")
+        self.w("")
+
+    def powerup_curve(self):
+        """Supply, ready and output against time in the power-up benches at tt (their devices_powerup_0
+        files: code 255 in the controller's sequence), one panel a supply ramp."""
+        import ds_plots
+        runs, benches = {}, []
+        for bench, ramp in self.supply_ramps():
+            path = self.out / "spec" / bench / "tt" / "devices_powerup_0"
+            if not path.is_file():
+                if (self.out / "spec" / bench).is_dir():
+                    self.lack(bench, "devices_powerup_0", "tt")
+                continue
+            names = path.read_text(errors="replace").split("\n", 1)[0].split()
+            for want in ("time", "v(vdd)", "v(ready)", "v(out)"):
+                if want not in names:
+                    fail(f"{path}: no column {want}")
+            data = number_rows_fast(path, len(names))
+            col = {n: data[:, i] for i, n in enumerate(names)}
+            rng = "hi" if bench.endswith("_hi") else "lo"
+            benches.append(bench)
+            runs.setdefault(ramp, []).append((rng, col["time"], col["v(vdd)"], col["v(ready)"],
+                                              col["v(out)"] / 4000 / core.lsb(rng)))
+        if not runs:
+            self.missing.append("the power-up benches: no devices_powerup_0 at tt: no power-up plot")
+            return
+        p = self.img / "ds_powerup.png"
+        self.img.mkdir(parents=True, exist_ok=True)
+        ds_plots.powerup(p, {time_words(r): v for r, v in runs.items()}, self.plot_run)
+        self.extra_plots.add(p.name)
+        self.w(f"![power-up]({self.rel(p)})", "",
+               "*Power-up at tt, code 255 in the controller's sequence, trim 28: the supply, `ready` and the output "
+               "current in LSB of its range against time from the start of the ramp ("
+               + ", ".join(f"`{b}`" for b in benches) + "; the devices_powerup_0 file of each run at tt). The "
+               "output carries code 0 until the controller releases code 255 a settle wait after `ready`'s "
+               "rise.*", "")
 
     def per_volt(self, name):
         """A row's least to greatest figure per volt of its corner's supply, in words, or ''."""
@@ -1613,7 +1916,7 @@ class Sheet:
                "them a margin.", "",
                f"1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part "
                f"by taking `pd` low. The benches ramp the supply linearly from 0 V in {self.ramp_words()}; "
-               f"{BETWEEN_RAMPS}. Wait for `ready`, then the settle wait of {self.settle[0]} clock cycles "
+               f"{self.between_ramps()}. Wait for `ready`, then the settle wait of {self.settle[0]} clock cycles "
                f"({self.settle[0] * self.settle[1] / 1000:g} us) counted from `ready`'s synchronised rise; the "
                "code is released then (Power-up and power-down: the pin timing, and each ramp's rows).",
                f"2. Select the range (`rng`) with the trim pins at the untrimmed code {core.K0}. A range "
@@ -1812,6 +2115,7 @@ class Sheet:
         self.conditions_section()
         self.table()
         self.bench_figures()
+        self.detector()
         self.power()
         self.procedure()
         self.supply_temp()
@@ -1820,7 +2124,7 @@ class Sheet:
         self.deck()
         made = self.curves()
         # a plot of an earlier generation that this run cannot make must not stay beside the text
-        kept = {v[0].name for v in made.values()}
+        kept = {v[0].name for v in made.values()} | self.extra_plots
         for old in self.img.glob("ds_*.png"):
             if old.name not in kept:
                 old.unlink()

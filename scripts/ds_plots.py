@@ -135,3 +135,27 @@ def trim_walk(path, walks, laws, lsb_percent, run):
         words.append("dots: the codes the trim search simulated; squares: the code kept")
     fig.suptitle("full scale at code 255 (grey: +-1 LSB)\n" + "; ".join(words), fontsize=9)
     _save(fig, path, run)
+
+
+def powerup(path, ramps, run):
+    """Power-up against time, one column a supply ramp: ramps = {ramp words: [(rng, t_s, vdd, ready,
+    out_lsb)]}, the supply and ready (top) and the output current in LSB of its range (bottom)."""
+    fig, axes = plt.subplots(2, len(ramps), figsize=SIZE, sharex="col", squeeze=False)
+    for col, (words, curves) in enumerate(ramps.items()):
+        top, bottom = axes[0][col], axes[1][col]
+        scale, unit = (1e3, "ms") if max(np.max(c[1]) for c in curves) > 1e-3 else (1e6, "us")
+        for i, (rng, t, vdd, ready, out) in enumerate(curves):
+            colour = f"C{i}"
+            if i == 0:
+                top.plot(t * scale, vdd, color="k", lw=1.0, label="vdd")
+            top.plot(t * scale, ready, color=colour, lw=1.0, ls="--", label=f"ready, {RANGE_WORDS[rng]}")
+            bottom.plot(t * scale, out, color=colour, lw=1.0, label=RANGE_WORDS[rng])
+        top.set_title(f"{words} supply ramp from 0 V, tt", fontsize=10)
+        top.set_ylabel("V")
+        bottom.set_ylabel("output current (LSB of the range)")
+        bottom.set_xlabel(f"time ({unit})")
+        for ax in (top, bottom):
+            ax.grid(alpha=0.3)
+            ax.legend(fontsize=7, loc="lower right")
+    fig.suptitle("power-up, code 255 in the controller's sequence, trim 28", fontsize=10)
+    _save(fig, path, run)

@@ -11,7 +11,8 @@ MARK_END). Reads the configuration (signoff/jewdac.toml and the limits file it i
 limit and unit), the run's spec/values.csv (build/signoff/jewdac/spec/values.csv: every row's figure
 at every corner and mismatch run) and signoff/pending, through the datasheet generator's readers. For
 each key row (KEY):
-  typ    its value at tt with nominal devices, or the median of its mismatch runs where it has only those;
+  typ    its value at tt with nominal devices, or the median of its mismatch runs where it has only those
+         (the mean, for a row judged by its 3-sigma spread);
   worst  its worst point (datasheet.WORST_WORDS), with where it was: a drift row's place is the
          temperature at which its figure was taken (the trim bench's trim_walk.txt);
   limit  from the configuration; source: what was simulated (X, S, M, as the datasheet says) and the bench.
@@ -33,7 +34,8 @@ MARK_END = "<!-- end of key figures -->"
 COVER_BEGIN = "<!-- coverage: written by scripts/readme_table.py (make readme-table); do not edit by hand -->"
 COVER_END = "<!-- end of coverage -->"
 
-# The key rows: the specification's binding rows, drift over temperature, and the power sequence.
+# The key rows: the specification's binding rows, drift over temperature, the supply detector's
+# thresholds and the power sequence.
 KEY = [
     ("dnl_lo", "DNL, low range, 20 mismatch runs, unit array extracted"),
     ("dnl_hi", "DNL, high range, 20 mismatch runs, unit array extracted"),
@@ -51,6 +53,8 @@ KEY = [
     ("power", "static supply power less VDD times the array current, worse range"),
     ("rct_lo", "INL rebuilt by rct against the full sweep, low range"),
     ("rct_hi", "INL rebuilt by rct against the full sweep, high range"),
+    ("detector_fall", "supply at which the supply detector powers the DAC down, supply falling"),
+    ("detector_rise", "supply at which the supply detector lets the DAC start, supply rising"),
     ("pd_supply", "supply current in power-down (tt and the slow corners)"),
     ("wake_ready", "pd falling to ready"),
 ]
@@ -119,9 +123,14 @@ def coverage(root, config=ds.CONFIG):
     for name, vals in values.items():
         bench = cfg["rows"][name]["figure"].split(".")[0]
         samples = {ds.parse_where(w)[1] for w, _, _ in vals} - {None}
+        # a statistic row ('tt, 3sigma of 20 samples') names how many runs it took, not which
+        counts = [ds.statistic(w)[1] for w, _, _ in vals if ds.statistic(w)]
+        if counts:
+            samples |= set(range(1, max(counts) + 1))
         if samples:
             runs.setdefault(bench, set()).update(samples)
-            where.update(ds.parse_where(w)[0] for w, _, _ in vals if ds.parse_where(w)[1] is not None)
+            where.update(ds.parse_where(w)[0] for w, _, _ in vals
+                         if ds.parse_where(w)[1] is not None or ds.statistic(w))
     if runs:
         by_count = {}
         for bench, samples in runs.items():

@@ -1,15 +1,19 @@
 """Datasheet and README generators on small runs
 
-The datasheet generator (scripts/datasheet.py) on small runs made here: it refuses a missing run,
-a missing or garbled values.csv, a sweep file that is not the run's, a short trim-law curve, a top
-cell whose pins it does not describe and a run without every row of its power benches; it prints
-another row that the run lacks as "not in this run", takes a new row of a power bench into its power
-section and any other new row under "Other rows", and removes a plot of an earlier generation that
-this run cannot make. It opens with the design and ends with the provenance (the commit checked out
-and its uncommitted changes); its open items are the pending list and the open entries of the failure
-notes, titles over two lines included; a drift row's place is the temperature of its figure. The
-README's generated blocks (scripts/readme_table.py) are checked on the same runs, and the README and
-the datasheet's simulator settings against the benches."""
+The datasheet generator (scripts/datasheet.py) on small runs made here, from the project's own
+configuration: it refuses a missing run, a missing or garbled values.csv, a sweep file that is not the
+run's, a short trim-law curve, a top cell whose pins it does not describe and a run without every row
+of its power benches; it prints another row that the run lacks as "not in this run", takes a new row
+of a power bench into its power section, of a supply detector's bench into that section and any other
+new row under "Other rows", and removes a plot of an earlier generation that this run cannot make. It
+opens with the design (its blocks' ports read from the cells) and ends with the provenance (the commit
+checked out and its uncommitted changes); the supply detector's section reads the thresholds' spread
+from the 3-sigma rows and says what the absent reference did, or that the run lacks it; the power
+section gives ready per range, the brown-out, device voltages and the long sleep; its open items are
+the pending list and the open entries of the failure notes, titles over two lines included; a drift
+row's place is the temperature of its figure. The README's generated blocks (scripts/readme_table.py)
+are checked on the same runs, and the README and the datasheet's simulator settings against the
+benches."""
 
 import json
 import tomllib
@@ -29,53 +33,39 @@ import readme_table as rt  # noqa: E402
 HEADER = "row,where,value,unit,netlist\n"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
-# The power-up and power-down rows as the configuration will hold them (made-up figures); added to the
-# copied configuration where it lacks them.
-POWER_TOML = """
-[[bench]]
-name = "powerup"
-deck = "benches/powerup.sp"
-
-[[bench]]
-name = "powerup_slow"
-deck = "benches/powerup_slow.sp"
-
-[[bench]]
-name = "wakeup"
-deck = "benches/wakeup.sp"
-"""
-POWER_SPEC = [
-    # name, figure, unit, limits, corners
-    ("powerup_overshoot", "powerup.overshoot_lsb", "LSB", {"max": 1}, None),
-    ("powerup_rails", "powerup.rails_v", "V", {"max": 0.1}, None),
-    ("powerup_release", "powerup.release_lsb", "LSB", {"max": 0.5}, None),
-    ("powerup_peak0", "powerup.peak0_lsb", "LSB", {"stretch": True}, None),
-    ("powerup_disp0", "powerup.disp0_lsb", "LSB", {"stretch": True}, None),
-    ("powerup_ready", "powerup.ready_us", "us", {"stretch": True}, None),
-    ("powerup_slow_overshoot", "powerup_slow.overshoot_lsb", "LSB", {"max": 1}, ["tt", "ss_cold"]),
-    ("powerup_slow_rails", "powerup_slow.rails_v", "V", {"max": 0.1}, ["tt", "ss_cold"]),
-    ("powerup_slow_release", "powerup_slow.release_lsb", "LSB", {"max": 0.5}, ["tt", "ss_cold"]),
-    ("powerup_slow_peak0", "powerup_slow.peak0_lsb", "LSB", {"max": 0.5}, ["tt", "ss_cold"]),
-    ("pd_supply", "wakeup.pd_supply_ua", "uA", {"max": 1}, ["tt", "ss_cold", "ss_hot"]),
-    ("pd_supply_ff", "wakeup.pd_supply_ua", "uA", {"max": 10}, ["ff_hot"]),
-    ("pd_out", "wakeup.pd_out_na", "nA", {"max": 1}, None),
-    ("wake_ready", "wakeup.ready_us", "us", {"max": 50}, None),
-    ("wake_release", "wakeup.release_lsb", "LSB", {"max": 0.5}, None),
-]
+PROJECT = tomllib.loads((ROOT / "signoff/jewdac.toml").read_text())
 
 
-def power_toml(have_rows, have_benches):
-    text = "".join(block for block in POWER_TOML.split("\n\n")
-                   if not any(f'name = "{b}"' in block for b in have_benches)) if have_benches else POWER_TOML
-    for name, figure, unit, lim, corners in POWER_SPEC:
-        if name in have_rows:
+def toml_value(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, (int, float)):
+        return repr(v)
+    if isinstance(v, str):
+        return json.dumps(v)
+    if isinstance(v, list):
+        return "[" + ", ".join(toml_value(x) for x in v) + "]"
+    return "{" + ", ".join(f"{k} = {toml_value(x)}" for k, x in v.items()) + "}"
+
+
+def entries_toml(bench_pattern, kinds=("bench", "spec")):
+    """The [[bench]] and [[spec]] entries of the project's configuration whose bench matches the
+    pattern (datasheet.POWER_BENCH, datasheet.DETECTOR_BENCH), as TOML: the rows are the
+    configuration's own, kept in one place."""
+    text = ""
+    for kind, entries, bench in (("bench", PROJECT.get("bench", []), lambda e: e["name"]),
+                                 ("spec", PROJECT.get("spec", []), lambda e: e["figure"].split(".")[0])):
+        if kind not in kinds:
             continue
-        text += f'\n[[spec]]\nname = "{name}"\nfigure = "{figure}"\nunit = "{unit}"\n'
-        for key, value in lim.items():
-            text += f"{key} = {str(value).lower()}\n"
-        if corners:
-            text += "corners = [" + ", ".join(f'"{c}"' for c in corners) + ']\nreason = "test"\n'
+        for entry in entries:
+            if bench_pattern.match(bench(entry)):
+                text += f"\n[[{kind}]]\n" + "".join(f"{k} = {toml_value(v)}\n" for k, v in entry.items())
     return text
+
+
+def power_names():
+    """The configuration's rows of the power benches."""
+    return [r["name"] for r in PROJECT["spec"] if ds.POWER_BENCH.match(r["figure"].split(".")[0])]
 
 
 def power_lines(root, skip=()):
@@ -98,26 +88,40 @@ def power_lines(root, skip=()):
     return out
 
 
-# The power-up benches' decks as the run's root holds them: the supply ramp is all the datasheet reads.
-DECKS = {"benches/powerup.sp": "set pu_ramp = 1e-6\n", "benches/powerup_slow.sp": "set ramp = 1e-3\n"}
+# The supply detector's rows as signoff writes them (made-up figures): a 3sigma row is its two ends,
+# "tt, 3sigma of 20 samples", mean - 3 sigma and mean + 3 sigma.
+DETECTOR_LINES = (
+    "detector_fall,tt,1.542,V,schematic\ndetector_fall,ss_cold,1.541,V,schematic\n"
+    "detector_fall_mc,\"tt, 3sigma of 20 samples\",1.5193,V,schematic\n"
+    "detector_fall_mc,\"tt, 3sigma of 20 samples\",1.5709,V,schematic\n"
+    "detector_rise,tt,1.587,V,schematic\ndetector_rise,ss_cold,1.586,V,schematic\n"
+    "detector_rise_mc,\"tt, 3sigma of 20 samples\",1.5644,V,schematic\n"
+    "detector_rise_mc,\"tt, 3sigma of 20 samples\",1.6176,V,schematic\n"
+    "detector_vref_absent,tt,1,count,schematic\ndetector_ramp,tt,0,count,schematic\n"
+    "detector_hysteresis,tt,45,mV,schematic\ndetector_lag,tt,0.356,us,schematic\n"
+    "detector_supply,tt,3.40,uA,schematic\n"
+    "supply_floor_lo,tt,1.25,V,schematic\nsupply_floor_hi,tt,1.46,V,schematic\n"
+    "supply_fall_lo,tt,1.52,V,schematic\nsupply_fall_hi,tt,1.52,V,schematic\n"
+    "supply_rise_lo,tt,1.58,V,schematic\nsupply_rise_hi,tt,1.58,V,schematic\n"
+    "supply_error_lo,tt,0.07,LSB,schematic\nsupply_error_hi,tt,0.25,LSB,schematic\n"
+    "supply_ready_lo,tt,1,count,schematic\nsupply_ready_hi,tt,1,count,schematic\n"
+    "vref_absent_ready,tt,0.002,V,schematic\nvref_absent_out,tt,0.03,LSB,schematic\n")
 
 
 @pytest.fixture
 def run(tmp_path):
-    """A project root with the configuration, the pending list and the top cell, committed, and an
-    empty sign-off run folder (report.json, no values.csv yet)."""
+    """A project root with the configuration, the pending list, the cells and the power-up decks,
+    committed, and an empty sign-off run folder (report.json, no values.csv yet)."""
     root = tmp_path / "proj"
-    for rel in ("signoff/jewdac.toml", "signoff/jewdac.limits.toml", "signoff/pending", "cells/jewdac.spice",
-                "rtl/jewdac_ctrl.sv", "flow/constraint.sdc", "doc/failures.md"):
+    rels = ["signoff/jewdac.toml", "signoff/jewdac.limits.toml", "signoff/pending", "rtl/jewdac_ctrl.sv",
+            "flow/constraint.sdc", "doc/failures.md"]
+    rels += [str(f.relative_to(ROOT)) for f in sorted((ROOT / "cells").glob("*.spice"))]
+    rels += [str(f.relative_to(ROOT)) for f in sorted((ROOT / "benches").glob("powerup*.sp"))]
+    rels += [str(f.relative_to(ROOT)) for f in sorted((ROOT / "benches").glob("brownout*.sp"))]
+    for rel in rels:
         (root / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, root / rel)
-    cfg = tomllib.loads((root / "signoff/jewdac.toml").read_text())
-    with open(root / "signoff/jewdac.toml", "a") as f:
-        f.write(power_toml({r["name"] for r in cfg.get("spec", [])}, {b["name"] for b in cfg.get("bench", [])}))
     git = ["git", "-C", str(root), "-c", "user.name=test", "-c", "user.email=test@example.org"]
-    for rel, text in DECKS.items():
-        (root / rel).parent.mkdir(parents=True, exist_ok=True)
-        (root / rel).write_text(f"jewdac {Path(rel).stem}\n.control\n{text}.endc\n.end\n")
     subprocess.run(git[:3] + ["init", "-q"], check=True)
     subprocess.run(git + ["add", "-A"], check=True)
     subprocess.run(git + ["commit", "-qm", "test"], check=True)
@@ -187,7 +191,7 @@ def test_garbled_values_fail(run, tmp_path, capsys, text, words):
 def test_missing_rows_are_printed_as_not_in_this_run(run, tmp_path):
     # the specification's rows and the power rows alone: the project's own rows (model_lo_mc among
     # them) are absent
-    (run / "signoff/jewdac.toml").write_text('include = "signoff/jewdac.limits.toml"\n' + power_toml(set(), set()))
+    (run / "signoff/jewdac.toml").write_text('include = "signoff/jewdac.limits.toml"\n' + entries_toml(ds.POWER_BENCH))
     values(run, HEADER + "power,tt,64.3,uW,schematic\n")
     assert generate(run, tmp_path) == 0
     text = (tmp_path / "ds.md").read_text()
@@ -199,6 +203,9 @@ def test_missing_rows_are_printed_as_not_in_this_run(run, tmp_path):
     assert "(`model_lo`) | | | | | LSB | <= 0.15 | not in this run |" in text
     assert "(`model_lo_mc`) | | | | | | | not in this run (no such row in the configuration)" in text
     assert "- row dnl_lo: no figure in values.csv" in text
+    # the detector's section says that the configuration holds none of its rows
+    detector = text.split("\n## Supply detector and ready")[1].split("\n## ")[0]
+    assert "The configuration holds no row of the supply detector or the supply sweeps: not in this run." in detector
 
 
 def test_pins_must_match_the_top_cell(run, tmp_path, capsys):
@@ -287,16 +294,23 @@ def test_power_section_from_the_rows(run, tmp_path):
     assert generate(run, tmp_path) == 0
     text = (tmp_path / "ds.md").read_text()
     sec = text.split("\n## Power-up and power-down")[1].split("\n## ")[0]
-    for name, *_ in POWER_SPEC:
+    names = power_names()
+    assert {"powerup_ready_lo", "powerup_ready_hi", "wake_ready", "sleep_ready", "brownout_error_hi"} <= set(names)
+    for name in names:
         assert f"(`{name}`)" in sec
     assert "SETTLE_CYCLES = 200" in sec and "10 MHz clock (20 us" in sec
     # ready at its slowest (ff_hot, 13 us) + two clock cycles + 20 us
-    assert "`powerup_ready`: at the slowest (ff_hot) the controller releases the code 33.20 us after the end" in sec
+    for name in ("powerup_ready_lo", "powerup_ready_hi"):
+        assert f"`{name}`: at the slowest (ff_hot) the controller releases the code 33.20 us after the end" in sec
     assert "`wake_ready`: at the slowest (ff_hot) the controller releases the code 33.20 us after `pd` falls" in sec
+    assert "`sleep_ready`: at the slowest (ff_hot) the controller releases the code 33.20 us after `pd` falls" in sec
     assert "0.02000 uA (tt), 0.04000 uA (ss_cold), 0.06000 uA (ss_hot), 0.08000 uA (ff_hot)" in sec
-    assert "`powerup_release`: 0.1000 to 0.4000 LSB; worst 0.4000 LSB (ff_hot; limit <= 0.5 LSB)" in sec
+    assert "`powerup_release_lo`: 0.1000 to 0.4000 LSB; worst 0.4000 LSB (ff_hot; limit <= 0.5 LSB)" in sec
     assert "limit <= 50 us" in sec and "limit <= 10 uA" in sec
-    for gone in ("powerup_settle", "powerup_peak`", "powerup_peak_code0"):
+    # the range is said in the row's words, and the rows of a range sit together
+    assert "1 us supply ramp: end of the ramp to ready's rise, low range (`powerup_ready_lo`)" in sec
+    assert names.index("powerup_ready_lo") < names.index("powerup_ready_hi")
+    for gone in ("powerup_settle", "powerup_peak`", "powerup_peak_code0", "`powerup_ready`", "`powerup_rails`"):
         assert gone not in text
 
 
@@ -307,27 +321,186 @@ def test_pin_timing_without_the_controller(run, tmp_path):
     sec = text.split("\n### Pin timing without the controller")[1].split("\n### ")[0]
     rows = {line.split(" | ")[0].lstrip("| "): line for line in sec.splitlines() if line.startswith("| `")}
     # the ramps the power-up decks run, with the state of each bench's rows
-    assert "1 us (`powerup`: every row met), 1 ms (`powerup_slow`: every row met)" in rows["`vdd` ramps up (`vref` up, `pd` low)"]
-    assert ds.BETWEEN_RAMPS in rows["`vdd` ramps up (`vref` up, `pd` low)"]
-    assert "`powerup_ready`: 10.00 to 13.00 us; worst 13.00 us (ff_hot)" in rows["`vdd` up to `ready` high"]
-    assert "`wake_ready`: 10.00 to 13.00 us" in rows["`pd` falling to `ready` high"]
+    ramp = rows["`vdd` ramps up (`vref` up, `pd` low)"]
+    assert ("1 us (`powerup_lo`, `powerup_hi`: every row met), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: "
+            "every row met)") in ramp
+    assert ds.BETWEEN_RAMPS + " (rising threshold not in this run, `detector_rise`; the wake-up rows `wake_ready`, " \
+        "`wake_release`, run at a steady supply)" in ramp
+    up = rows["`vdd` up to `ready` high, each range"]
+    assert "`powerup_ready_lo`: 10.00 to 13.00 us; worst 13.00 us (ff_hot)" in up and "`powerup_ready_hi`: 10.00" in up
+    wake = rows["`pd` falling to `ready` high (after 24 us of power-down; after a long sleep)"]
+    assert "`wake_ready`: 10.00 to 13.00 us" in wake and "`sleep_ready`: 10.00 to 13.00 us" in wake
     valid = rows["`ready` high to the output valid"]
-    assert "wait 20.00 us from `ready`'s rise" in valid and "`powerup_release`" in valid and "`wake_release`" in valid
+    assert "wait 20.00 us from `ready`'s rise" in valid and "`powerup_release_lo`" in valid and "`wake_release`" in valid
+    assert "`sleep_release`" in valid and "`brownout_release_hi`" in valid
+    dip = rows["`vdd` dips below the detector's falling threshold (brown-out)"]
+    assert "`brownout_ready_low_lo`" in dip and "`brownout_error_hi`" in dip
+    assert "`vref_absent_ready`: not in this run" in rows["`vref` absent or late"]
     assert "every element sits on `dump` until `ready` rises" in rows["`d` while `ready` is low"]
     assert ds.PD_OFF_WORDS in rows["`pd` rising to the output off"] and "`pd_out`" in rows["`pd` rising to the output off"]
     assert "`settle_lo`: 15.70 to 16.00 ns" in rows["`d` step, `ready` high"]
     assert "`range_settle_hilo`: not in this run" in rows["`rng` change"]
     # the procedure states the ramps too
     proc = text.split("\n## Power-up and trim procedure")[1].split("\n## ")[0]
-    assert "linearly from 0 V in 1 us (`powerup`: every row met), 1 ms (`powerup_slow`: every row met)" in proc
+    assert "linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: every row met), 1 ms (" in proc
+    assert ds.BETWEEN_RAMPS in proc
 
 
 def test_a_ramp_whose_rows_fail_says_so(run, tmp_path):
     values(run, HEADER + "".join(l.replace(",0.01,V,", ",0.5,V,") + "\n" for l in power_lines(run).splitlines()
-                                 if l.startswith("powerup_slow_rails,ss_cold")), skip=("powerup_slow_rails@ss_cold",))
+                                 if l.startswith("powerup_slow_rails_lo,ss_cold")), skip=("powerup_slow_rails_lo@ss_cold",))
     assert generate(run, tmp_path) == 0
     text = (tmp_path / "ds.md").read_text()
-    assert "1 ms (`powerup_slow`: not met: `powerup_slow_rails`)" in text
+    assert "1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`)" in text
+
+
+# ---- the supply detector and ready ------------------------------------------------------------------
+
+def detector_section(tmp_path):
+    text = (tmp_path / "ds.md").read_text()
+    return text.split("\n## Supply detector and ready")[1].split("\n## ")[0]
+
+
+def test_a_statistic_row_is_read_as_its_two_ends():
+    assert ds.parse_where("tt, 3sigma of 20 samples") == ("tt", None, "3sigma of 20 samples")
+    assert ds.statistic("tt, 3sigma of 20 samples") == ("3sigma", 20) and ds.statistic("tt sample 3") is None
+    vals = [("tt, 3sigma of 20 samples", 1.5193, "schematic"), ("tt, 3sigma of 20 samples", 1.5709, "schematic")]
+    mean, sigma, n = ds.spread(vals)
+    assert abs(mean - 1.5451) < 1e-9 and abs(sigma - 0.0086) < 1e-9 and n == 20
+    assert ds.typical(vals) == (mean, " (mean)")
+    assert ds.conditions(vals) == "20 mismatch runs, tt: mean - 3 sigma and mean + 3 sigma"
+
+
+def test_detector_section_from_the_rows(run, tmp_path):
+    values(run, HEADER + DETECTOR_LINES)
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "ds.md").read_text()
+    heads = sections(text)
+    assert heads.index("Supply detector and ready") < heads.index("Power-up and power-down")
+    sec = detector_section(tmp_path)
+    assert sec.startswith("\n\n`ready` is high when three things hold: `pd` is low; the supply detector finds the "
+                          "supply above its threshold and the reference present; and a replica of one element's "
+                          "path carries 90 % of its current")
+    # thresholds over the corners, and the mismatch runs' spread from the 3sigma rows
+    assert "falling 1.541 to 1.542 V (`detector_fall`, limit >= 1.48 V)" in sec
+    assert "rising 1.586 to 1.587 V (`detector_rise`, limit <= 1.62 V)" in sec
+    assert ("falling mean 1.545 V, sigma 8.600 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V: met) "
+            "(`detector_fall_mc`)") in sec
+    assert "rising mean 1.591 V, sigma 8.867 mV over 20 runs; mean + 3 sigma 1.618 V (limit <= 1.62 V: met)" in sec
+    # the DAC's floor, the margin, the supply sweeps' error while ready is high
+    assert "low range 1.250 V (tt), high range 1.460 V (tt) (`supply_floor_lo`, `supply_floor_hi`)" in sec
+    assert "`ready` falls 60.00 to 270.0 mV above the DAC's floor" in sec
+    assert ("the largest error while `ready` is high is 0.07000 LSB (tt; limit <= 0.5 LSB) in the low range and "
+            "0.2500 LSB (tt; limit <= 0.5 LSB) in the high range") in sec
+    assert "low range not in this run and not in this run" in sec      # trims 0 and 63: not in the run
+    assert ("With `vref` at 0 V (a reference that is absent, or that comes up after the supply) `ready` stays low "
+            "(at most 0.002000 V) and the output stays below 0.5 LSB (at most 0.03000 LSB) (rows vref_absent_ready, "
+            "vref_absent_out; tt, a 1 us supply ramp, code 255, both ranges).") in sec
+    # every row of the section's benches, the detector's first, none of them under Other rows
+    rows = [l.split("(`")[-1].split("`)")[0] for l in sec.splitlines() if l.startswith("| ") and "(`" in l]
+    want = [r["name"] for r in PROJECT["spec"] if ds.DETECTOR_BENCH.match(r["figure"].split(".")[0])]
+    assert sorted(rows) == sorted(want) and rows[0] == "detector_fall"
+    assert "| 20 mismatch runs, tt: mean - 3 sigma and mean + 3 sigma | 1.519 | 1.545 (mean) | 1.571 | V |" in sec
+    other = text.split("\n### Other rows")[1].split("\n## ")[0] if "\n### Other rows" in text else ""
+    assert not any(f"(`{name}`)" in other for name in want)
+
+
+def test_detector_section_without_its_rows_says_so(run, tmp_path):
+    values(run, HEADER)
+    assert generate(run, tmp_path) == 0
+    sec = detector_section(tmp_path)
+    assert ("This run holds none of the rows of the benches `detector`, `supply_lo`, `supply_hi`, `vref_absent`: "
+            "every figure below is not in this run.") in sec
+    assert ("With `vref` at 0 V (a reference that is absent, or that comes up after the supply): not in this run "
+            "(rows vref_absent_ready, vref_absent_out).") in sec
+    assert "| as detector_fall over 20 mismatch runs" in sec and "| not in this run |" in sec
+    assert "mean 1." not in sec
+
+
+def test_an_absent_reference_that_lets_ready_rise_says_so(run, tmp_path):
+    values(run, HEADER + DETECTOR_LINES.replace("vref_absent_ready,tt,0.002", "vref_absent_ready,tt,1.8"))
+    assert generate(run, tmp_path) == 0
+    sec = detector_section(tmp_path)
+    assert "`ready` rises (up to 1.800 V, limit <= 0.1 V: NOT MET) and the output stays below 0.5 LSB" in sec
+    assert "`ready` stays low" not in sec
+
+
+def test_blocks_and_their_ports_from_the_cells(run, tmp_path):
+    values(run, HEADER)
+    assert generate(run, tmp_path) == 0
+    design = (tmp_path / "ds.md").read_text().split("\n## Pins")[0]
+    assert "| `jewdac_detector` | `vdd vss pd vref pdi` |" in design
+    assert "| `jewdac_bias` | `vdd vss pd iref ibc er vbp vbc ready hold` |" in design
+    assert "| `jewdac_swcell` | `vdd vss src vbc sw swb hold out dump` |" in design
+    assert "| `jewdac_opamp` |" in design
+    bias = run / "cells/jewdac_bias.spice"
+    bias.write_text(bias.read_text().replace("vbc ready hold\n", "vbc ready hold extra\n", 1))
+    assert generate(run, tmp_path) == 0
+    assert "`vdd vss pd iref ibc er vbp vbc ready hold extra`" in (tmp_path / "ds.md").read_text()
+
+
+def test_unit_copies_are_read_from_the_configuration(run, tmp_path):
+    values(run, HEADER)
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "ds.md").read_text()
+    about = PROJECT["spec"][[r["name"] for r in PROJECT["spec"]].index("unit_sigma_lo")]["about"]
+    copies = __import__("re").search(r"(\d+) unit copies", about).group(1)
+    line = next(l for l in text.splitlines() if "(`unit_sigma_lo`)" in l)
+    assert f"{copies} unit copies on the low range's vbp" in line and "64 units" not in text
+
+
+def test_brownout_devices_and_sleep_subsections(run, tmp_path):
+    bad = "".join(l.replace(",0.03,V,", ",2.1,V,") + "\n" for l in power_lines(run).splitlines()
+                  if l.startswith("brownout_devices_hi,ff_hot"))
+    values(run, HEADER + bad, skip=("brownout_devices_hi@ff_hot",))
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "ds.md").read_text()
+    power = text.split("\n## Power-up and power-down")[1].split("\n## ")[0]
+    brown = power.split("\n### Brown-out")[1].split("\n### ")[0]
+    assert "| largest error while `ready` is still high, 10 us edges | 0.4000 LSB (ff_hot; limit <= 0.5 LSB) |" in brown
+    assert "(`brownout_lo`, `brownout_hi`: 10 us edges, tt, ss_cold, ss_hot, ff_hot; `brownout_fast_lo`, " in brown
+    assert "| largest error while `ready` is still high, 1 us edges |" in brown
+    devices = power.split("\n### Device voltages and junctions")[1].split("\n### ")[0]
+    line = next(l for l in devices.splitlines() if "(`brownout_devices_hi`, `brownout_junctions_hi`)" in l)
+    assert "| 2.100 V (ff_hot; limit <= 1.98 V): NOT MET |" in line and "brown-out to 1.3 V, 10 us edges, high range" in line
+    for name in power_names():
+        if name.endswith(("_devices", "_devices_lo", "_devices_hi")):
+            assert f"(`{name}`, `{name.replace('_devices', '_junctions')}`)" in devices
+    sleep = power.split("\n### Wake-up after a long sleep")[1].split("\n### ")[0]
+    assert "`wakeup_sleep` starts from the operating point with `pd` high (tt, ff_hot)" in sleep
+    assert "`ready` then rises 10.00 to 13.00 us after `pd` falls (`sleep_ready`, limit <= 50 us)" in sleep
+
+
+def devices_file(root, bench, ramp, ready_at):
+    """A power-up run's devices_powerup_0 at tt: the supply ramps in ramp, ready rises at ready_at and the
+    output steps to 255 LSB 20 us later."""
+    folder = root / "build/signoff/jewdac/spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    lsb = 64e-6 / 255 if bench.endswith("_hi") else 16e-6 / 255
+    t = np.linspace(0, ready_at + 40e-6, 200)
+    vdd = np.minimum(t / ramp, 1) * 1.8
+    ready = np.where(t > ready_at, 1.8, 0.0)
+    out = np.where(t > ready_at + 20e-6, 255 * lsb * 4000, 0.0)
+    names = ["time", "v(vdd)", "v(dump)", "v(out)", "v(ready)"]
+    (folder / "devices_powerup_0").write_text(" ".join(names) + "\n" + "".join(
+        f"{a:.6e} {b:.6e} 0 {c:.6e} {d:.6e}\n" for a, b, c, d in zip(t, vdd, out, ready)))
+
+
+def test_the_power_up_plot_from_the_benches_files(run, tmp_path):
+    values(run, HEADER)
+    assert generate(run, tmp_path) == 0
+    assert not (tmp_path / "img/ds_powerup.png").exists()
+    assert "- the power-up benches: no devices_powerup_0 at tt: no power-up plot" in (tmp_path / "ds.md").read_text()
+    devices_file(run, "powerup_lo", 1e-6, 40e-6)
+    devices_file(run, "powerup_slow_hi", 1e-3, 1.1e-3)
+    (run / "build/signoff/jewdac/spec/powerup_hi/tt").mkdir(parents=True)
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "ds.md").read_text()
+    assert (tmp_path / "img/ds_powerup.png").is_file()
+    power = text.split("\n## Power-up and power-down")[1].split("\n## ")[0]
+    assert "![power-up](img/ds_powerup.png)" in power
+    assert "(`powerup_lo`, `powerup_slow_hi`; the devices_powerup_0 file of each run at tt)" in power
+    assert "- powerup_hi: no devices_powerup_0 in its run folder (tt)" in text
 
 
 def test_power_down_output_is_worded_as_gmin(run, tmp_path):
@@ -343,8 +516,10 @@ def test_power_down_output_is_worded_as_gmin(run, tmp_path):
 
 @pytest.mark.parametrize("skip, words", [
     (("pd_out@ff_hot",), "pd_out (no figure at ff_hot)"),
-    (("powerup_slow_peak0",), "powerup_slow_peak0 (no figure at tt, ss_cold)"),
+    (("powerup_slow_peak0_lo",), "powerup_slow_peak0_lo (no figure at tt, ss_cold)"),
     (("wake_ready",), "wake_ready (no figure at tt, ss_cold, ss_hot, ff_hot)"),
+    (("sleep_junctions@ff_hot",), "sleep_junctions (no figure at ff_hot)"),
+    (("brownout_error_hi@ss_hot",), "brownout_error_hi (no figure at ss_hot)"),
 ])
 def test_a_power_row_missing_from_the_run_fails(run, tmp_path, capsys, skip, words):
     values(run, HEADER, skip=skip)
@@ -355,7 +530,8 @@ def test_a_power_row_missing_from_the_run_fails(run, tmp_path, capsys, skip, wor
 
 
 def test_power_rows_missing_from_the_configuration_fail(run, tmp_path, capsys):
-    (run / "signoff/jewdac.toml").write_text('include = "signoff/jewdac.limits.toml"\n' + POWER_TOML)
+    (run / "signoff/jewdac.toml").write_text('include = "signoff/jewdac.limits.toml"\n'
+                                             + entries_toml(ds.POWER_BENCH, kinds=("bench",)))
     values(run, HEADER, power=False)
     assert generate(run, tmp_path) == 1
     assert "the rows of the power benches (none in the configuration)" in capsys.readouterr().err
@@ -367,22 +543,28 @@ def test_power_rows_missing_from_the_configuration_fail(run, tmp_path, capsys):
 
 def test_a_new_row_of_a_power_bench_is_taken_without_code(run, tmp_path, capsys):
     with open(run / "signoff/jewdac.toml", "a") as f:
-        f.write('\n[[bench]]\nname = "brownout_hi"\ndeck = "benches/brownout_hi.sp"\n'
-                '\n[[spec]]\nname = "brownout_hi_release"\nfigure = "brownout_hi.release_lsb"\nunit = "LSB"\n'
+        f.write('\n[[bench]]\nname = "brownout_slow_hi"\ndeck = "benches/brownout_slow_hi.sp"\n'
+                '\n[[spec]]\nname = "brownout_slow_hi_release"\nfigure = "brownout_slow_hi.release_lsb"\nunit = "LSB"\n'
                 'max = 0.5\ncorners = ["tt"]\nreason = "test"\nabout = "brown-out: output from the release on"\n'
-                '\n[[spec]]\nname = "supply_sweep_error"\nfigure = "supply_hi.error_lsb"\nunit = "LSB"\n'
-                'max = 0.5\ncorners = ["tt"]\nreason = "test"\nabout = "supply sweep: largest error"\n')
-    values(run, HEADER, skip=("brownout_hi_release",))
+                '\n[[spec]]\nname = "supply_sweep_slope"\nfigure = "supply_hi.slope_lsb"\nunit = "LSB"\n'
+                'max = 0.5\ncorners = ["tt"]\nreason = "test"\nabout = "supply sweep: largest slope"\n'
+                '\n[[spec]]\nname = "settle_overshoot_hi"\nfigure = "settle_hi.overshoot_lsb"\nunit = "LSB"\n'
+                'max = 0.5\ncorners = ["tt"]\nreason = "test"\nabout = "code step: overshoot"\n')
+    values(run, HEADER, skip=("brownout_slow_hi_release",))
     assert generate(run, tmp_path) == 1
-    assert "brownout_hi_release (no figure at tt)" in capsys.readouterr().err
-    values(run, HEADER + "supply_sweep_error,tt,0.1,LSB,schematic\n")
+    assert "brownout_slow_hi_release (no figure at tt)" in capsys.readouterr().err
+    # a row of the detector's benches is taken into its section and, missing, printed as not in this run
+    values(run, HEADER + "settle_overshoot_hi,tt,0.1,LSB,schematic\n")
     assert generate(run, tmp_path) == 0
     text = (tmp_path / "ds.md").read_text()
     power = text.split("\n## Power-up and power-down")[1].split("\n## ")[0]
-    assert "| brown-out: output from the release on (`brownout_hi_release`) | tt |" in power
-    assert "`brownout_hi_release`: 0.1000 LSB (tt)" in power      # a release row: the pin-timing table
+    assert "| brown-out: output from the release on (`brownout_slow_hi_release`) | tt |" in power
+    assert "`brownout_slow_hi_release`: 0.1000 LSB (tt)" in power      # a release row: the pin-timing table
+    detector = text.split("\n## Supply detector and ready")[1].split("\n## ")[0]
+    assert "| supply sweep: largest slope (`supply_sweep_slope`) | | | | | LSB | <= 0.5 | not in this run |" in detector
     other = text.split("\n### Other rows")[1].split("\n### ")[0]
-    assert "(`supply_sweep_error`)" in other and "brownout_hi_release" not in other
+    assert "(`settle_overshoot_hi`)" in other and "brownout_slow_hi_release" not in other
+    assert "supply_sweep_slope" not in other
 
 
 def test_the_logic_share_of_the_power_down_current_is_needed(run, tmp_path, capsys):
@@ -477,7 +659,7 @@ def test_worst_of_a_reported_row_is_its_worst_not_its_tt_value(run, tmp_path):
     sheet = ds.Sheet(ds.argparse.Namespace(run=str(run), output=str(tmp_path / "ds.md"), img=str(tmp_path / "img"),
                                            config=ds.CONFIG, argv=[]))
     assert sheet.worst("glitch_charge_lo") == ("ss_cold", -0.18, "schematic")
-    assert sheet.worst("powerup_peak0")[0] == "ff_hot"
+    assert sheet.worst("powerup_peak0_hi")[0] == "ff_hot"
 
 
 
@@ -485,7 +667,7 @@ def key_values(skip=()):
     """Every key row at tt and ff_hot (and two mismatch runs for the sampled rows); the reported drift
     rows are larger in magnitude at ff_hot than at tt."""
     cfg = ds.load_config(ROOT, ds.CONFIG)
-    rows = {**cfg["rows"], **{n: {"unit": u} for n, _, u, _, _ in POWER_SPEC}}
+    rows = cfg["rows"]
     out = ""
     for name, _ in rt.KEY:
         if name in skip:
@@ -495,7 +677,7 @@ def key_values(skip=()):
             out += f"{name},tt sample 1,0.2,{unit},schematic\n{name},tt sample 2,0.3,{unit},schematic\n"
         elif name.startswith("drift"):
             out += f"{name},tt,7.5,{unit},schematic\n{name},ff_hot,-7.9,{unit},schematic\n"
-        elif not name.startswith(("pd_", "wake_")):
+        elif not ds.POWER_BENCH.match(rows[name]["figure"].split(".")[0]):
             out += f"{name},tt,0.1,{unit},schematic\n{name},ss_cold,0.4,{unit},schematic\n"
     return out
 
@@ -536,6 +718,18 @@ def test_readme_coverage_from_the_run(run, tmp_path):
     if "sweep-fast-cold" in keys:
         assert "The fast cold corner (ff, 1.98 V, -40 C) is not one of them: its sweep is open" in cover
     assert "it moves -7.900 to 7.500 LSB from its 27 C value at -40 C or 85 C (rows drift_lo, drift_hi)" in cover
+
+
+def test_readme_coverage_counts_the_runs_of_a_statistic_row(run, tmp_path):
+    values(run, HEADER + key_values(skip=("detector_fall", "detector_rise")) + DETECTOR_LINES)
+    readme = tmp_path / "README.md"
+    readme_with_marks(readme)
+    assert rt.main(["--run", str(run), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    cover = text.split(rt.COVER_BEGIN)[1].split(rt.COVER_END)[0]
+    assert "Mismatch is simulated at tt only: 20 runs for `detector`; 2 runs for `sweep_hi`, `sweep_lo`." in cover
+    line = next(l for l in text.splitlines() if "(`detector_fall`)" in l)
+    assert "| 1.542 | 1.541 | ss_cold | >= 1.48 | V |" in line
 
 
 def trim_walk(root, bench, folder, kept, at27, cold, hot):
@@ -676,7 +870,7 @@ def test_the_stated_simulator_settings_are_the_benches():
     for deck, text in transient.items():
         assert re.search(r"^\.options\b.*\bmethod=gear\b", text, re.M), f"{deck.name}: no method=gear"
     for deck, text in with_fixture.items():
-        if deck.name.startswith(("powerup", "wakeup")):
+        if deck.name.startswith(("powerup", "wakeup", "brownout", "vref_absent")):
             lines = text.splitlines()
             for i, line in enumerate(lines):
                 if re.match(r"^\s*tran\s", line):
@@ -685,10 +879,25 @@ def test_the_stated_simulator_settings_are_the_benches():
             tmax = re.search(r"^\s*set\s+\w*tmax\w*\s*=\s*(\S+)", text, re.M)
             assert tmax, f"{deck.name}: a ramp without its largest time step"
             assert float(tmax.group(1)) == {1e-6: 100e-9, 1e-3: 1e-6}[float(m.group(1))], deck.name
+        if deck.name.startswith("brownout"):
+            assert re.search(r"^\s*set\s+tmax\s*=\s*100e-9\s*$", text, re.M), deck.name
+        if deck.name.startswith(("wakeup", "vref_absent")):
+            for m in re.finditer(r"^\s*tran\s+\S+\s+\S+\s+0\s+(\S+)\s*$", text, re.M):
+                assert m.group(1) == "100e-9", f"{deck.name}: {m.group(0)}"
+    # the detector alone: no bench fixture, ngspice's default reltol, 5 ns steps
+    detector = (benches / "detector.sp").read_text()
+    assert "fixture.inc" not in detector and "reltol" not in detector
+    assert re.search(r"^\s*tran\s", detector, re.M)
+    assert all(m.group(1) == "5n" for m in re.finditer(r"^\s*tran\s+\S+\s+\S+\s+0\s+(\S+)", detector, re.M))
+    # the supply sweeps' one transient operating point, and its return to the rule
+    supply = (benches / "supply.inc").read_text()
+    assert supply.count("optran 1 1 1 100n 20u 0") == 1
+    assert re.search(r"optran 1 1 1 100n 20u 0\n\s*dc vdd 1\.0 \S+ \S+\n\s*optran 1 1 1 0 10u 0", supply)
     assert re.search(r"^tran 0\.2n 2\.7u 0 1n\s*$", (benches / "settle.inc").read_text(), re.M)
     for name in ("range_step.sp", "trim_step.sp"):
         assert re.search(r"^tran \S+ \S+ 0 40n\s*$", (benches / name).read_text(), re.M), name
-    for name in ("fixture.inc", "trim27.inc", "settle.inc", "powerup.inc", "wakeup.sp"):
+    for name in ("fixture.inc", "trim27.inc", "settle.inc", "powerup.inc", "wakeup.sp", "wakeup_sleep.sp",
+                 "brownout.inc", "vref_absent.sp", "supply.inc", "detector.sp"):
         text = (benches / name).read_text()
         if name != "fixture.inc":
             assert "optran 1 1 1 0 10u 0" in text, name

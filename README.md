@@ -7,9 +7,11 @@ a common-centroid array are steered to the output or to a dump node by 12 cascod
 (5 binary LSB elements and 7 unary MSB elements). A 6-bit gain trim for each range is set from a
 reduced-code linearity measurement (rct): 23 codes, one transition per element, MSB transitions
 first, from which DNL and INL of all 255 transitions are rebuilt. A power-down pin `pd` cuts every
-bias current; a `ready` output says when the DAC can run, and while it is low every element sits on
-dump; the controller holds the data code at 0 until `ready` and a settle wait of 20 us have passed,
-at every power-up and wake-up (design notes "jewdac: power sequence, ready and power-down").
+bias current, and a supply detector does the same while the supply is below the DAC's operating range
+or the reference is absent; a `ready` output says when the DAC can run, and while it is low every
+element sits on dump; the controller holds the data code at 0 until `ready` and a settle wait of 20 us
+have passed, at every power-up and wake-up (design notes "jewdac: power sequence, ready and
+power-down").
 
 <!-- coverage: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
 What the sign-off covers (the run in `build/signoff/jewdac`, verdict SIGNOFF OPEN): the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C; high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C; high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C; low resistors and capacitors). Mismatch is simulated at tt only: 20 runs for `sweep_hi`, `sweep_lo`, `unit_mismatch`; 5 runs for `model_hi`, `model_lo`, `rct_hi`, `rct_lo`. The fast cold corner (ff, 1.98 V, -40 C) is not one of them: its sweep is open (`signoff/pending`, row sweep-fast-cold). Full scale is trimmed at 27 C; with that trim code kept it moves 7.394 to 7.979 LSB from its 27 C value at -40 C or 85 C (rows drift_lo, drift_hi).
@@ -22,8 +24,9 @@ Stage 5 compensates the full scale's move over temperature. The datasheet,
  vref 0.400 V --10k--> V-to-I: geometric trim divider --tap tree--> op-amp --> NMOS follower --> R_set (range)
                        follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --iref (32 LSB)--+
                        (an OTA holds the mirror input's drain at the iref pin: no VDS follows vdd)    v
+ supply detector: a divider of vdd against vref, and vref present --> pdi (internal power-down; also pd)
  bias: lvt cascode over the 32 reference units (er); vbp = iref node; vbc for the cascodes (pulled down
-       by ibc, a copy of the V-to-I's fold); ready: the DAC can run
+       by ibc, a copy of the V-to-I's fold); ready: pdi low and a replica of one element's path at 90 %
  unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets
  d[7:0] --> decoder (3->7 thermometer, 5 binary; all off until ready) --> 12 drivers --> 12 switch cells --> out
                                                                                    \--> dump
@@ -136,7 +139,8 @@ budget of 60 s for one sweep (design notes "jewdac: dynamics", section "Budgets"
 row sweep-time). The sweep holds the load node on the straight line and prints the bound on what that
 can move (`hold_error_lsb`, at most 2.2e-4 LSB in the sign-off run). The flow's own `make lvs` fails
 as installed on sky130hd and is not run. `make datasheet` fails with a message where there is no
-sign-off run, or where the run lacks a row of its power-up and wake-up benches at one of its corners.
+sign-off run, or where the run lacks a row of its power-up, wake-up and brown-out benches at one of
+its corners; a row of the supply detector's benches that the run lacks is printed as not in this run.
 
 ### The DAC in your own deck
 
@@ -174,12 +178,17 @@ The benches' simulator settings, which you need to reproduce their figures:
   notes, entry 14).
 - `.options reltol=1e-6` (the bench fixture) for operating points, DC sweeps and the code-step, range
   and trim transients: 0.1 LSB is 4e-4 of full scale.
-- `option reltol=1e-4` set just before the power-up and wake-up transients and 1e-6 again after them
-  (0.03 LSB of full scale, five times fewer time steps); their operating points stay at 1e-6.
+- `option reltol=1e-4` set just before the power-up, wake-up, brown-out and absent-reference
+  transients and 1e-6 again after them (0.03 LSB of full scale, five times fewer time steps); their
+  operating points stay at 1e-6.
 - `optran 1 1 1 0 10u 0` before the first operating point: a DC point that fails Newton, gmin and
-  source stepping fails the run instead of being taken from the end of a short transient.
+  source stepping fails the run instead of being taken from the end of a short transient. The supply
+  sweeps' up sweep alone lets its first point, the DAC in power-down at 1.0 V, come from a transient
+  (`optran 1 1 1 100n 20u 0`; design failure notes, entry 52).
 - Largest time step: 1 ns for the 127 to 128 step (`tran 0.2n 2.7u 0 1n`), 40 ns for range and trim
-  changes, 100 ns for the 1 us supply ramp and the wake-up, 1 us for the 1 ms ramp.
+  changes, 100 ns for the 1 us supply ramp, the wake-ups and the brown-outs, 1 us for the 1 ms ramp.
+- The supply detector's own bench (`detector`) simulates the detector alone, without the bench
+  fixture: ngspice's default reltol and a largest time step of 5 ns.
 
 The models: the sign-off loads the kit's combined models, `$PDK_ROOT/sky130A/libs.tech/combined`;
 `libs.tech/ngspice/sky130.lib.spice` holds the kit's older models, which gave a res_high_po 2.3 % and
@@ -246,7 +255,7 @@ time.
 Every locked row of the specification is in `signoff/jewdac.toml`, which simulates the unit array from
 its extraction (capacitance only) and the other blocks from their schematics; the array's layout checks
 are in `signoff/array.toml`. The same configuration runs the controller's bench and flow (command
-benches that no analog corner bears on, rows at tt) and six planted faults, each a patch under
+benches that no analog corner bears on, rows at tt) and eight planted faults, each a patch under
 `tests/faults/` whose first lines say it is a deliberate test bug:
 
 | fault | what it plants | the row that must fail |
@@ -255,7 +264,9 @@ benches that no analog corner bears on, rows at tt) and six planted faults, each
 | `array_nets_swapped` | the b3 and b4 nets swapped in the drawn array | `function_hi_dnl` |
 | `trim_bit_stuck` | trim bit t2 stuck high | `trim_law` |
 | `rct_skip_code` | the rct sequencer skips a code | `rtl_failures` |
-| `vbc_from_vbp` | vbc's pull-down fed from unit copies on vbp, as before stage 4 | `powerup_overshoot` |
+| `vbc_from_vbp` | vbc's pull-down fed from unit copies on vbp, as before stage 4 | `powerup_junctions_hi` |
+| `detector_tied_ok` | the supply detector's decision tied to "good": a low supply never powers the DAC down | `supply_error_hi` |
+| `x_clamp_removed` | the switch cell's clamp of its switch source x removed: x floats while `ready` is low | `powerup_devices_hi` |
 | `ng_floating` | the V-to-I's sink mirror gate ng left floating in power-down | `pd_supply` |
 
 What is not met or not built yet is listed, with its reason and figure, in `signoff/pending`, which

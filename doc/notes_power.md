@@ -32,6 +32,13 @@ a comparison cannot resolve 0.5 LSB, which is 0.2 % of iref.
 | power-down | the `pd` pin alone opens the string and the bias; never the detector's own output, which would latch the part off | |
 | current | string 1.2 uA, bias and tails ~2.2 uA at 1.8 V | 3.4 uA (tt) |
 
+A second design was built and measured against the same budgets (a 4.8 MOhm string, an lvt pair with
+wells on its common source, a release filter of ~5 us): over 20 mismatch runs at tt its thresholds
+spread by 4.6 and 4.8 mV (this one: 8.6 and 8.9 mV), at 2.24 uA (3.4 uA). It was not taken: its filter
+adds ~5 us to every wake-up, where the low range already needs ~40 us of the 50 us row, and this cell
+was the one wired into the whole DAC's benches when the two were compared. Its figures are the run of
+`detector` with that cell (20 runs, seeds 1 to 20, tt); the cell is not in the repository.
+
 The output `pdi` (internal power-down) is NAND3(pdb, ga, gb): high unless `pd` is low and both
 comparators say "good". It drives the V-to-I's and the bias block's `pd` inputs, so a low supply or a
 missing reference puts the DAC into power-down, and a slow ramp or a brown-out takes the wake-up path.
