@@ -68,12 +68,18 @@ XB3 db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XB4 ob db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB5 gb ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB6 gb pb vsw vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ---- enable: pdb rises ~2 us after the supply or after pd falls (a weak pull-up, W 0.42 / L 20, ~0.4 uA,
-* into ~0.8 pF), and falls at once with pd: the comparators' nodes start at 0 V and lag a fast supply
-* ramp (ga rose with vdd in a 1 us ramp and let pdi fall at 1.4 V: design failure notes, entry 57)
+* ---- enable: pdb rises ~1.5 us after the supply or after pd falls (1 MOhm, res_high_po W 0.35 in four
+* pieces, into 2 pF of MIM) and falls at once with pd: the comparators' nodes start at 0 V and lag a fast
+* supply ramp (design failure notes, entry 57). A W 0.42 / L 20 PMOS as the pull-up was tried first: at
+* the slow corners its model bin has a negative Pclm, and the whole DAC's operating point failed there
+* (entry 62).
 XPI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCEN pdb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XPI2 pe pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRE0 pe pe1 vss sky130_fd_pr__res_high_po w=0.35 l=249.919
+XRE1 pe1 pe2 vss sky130_fd_pr__res_high_po w=0.35 l=249.919
+XRE2 pe2 pe3 vss sky130_fd_pr__res_high_po w=0.35 l=249.919
+XRE3 pe3 pdb vss sky130_fd_pr__res_high_po w=0.35 l=249.919
+XCEN pdb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ---- power-down: ga and gb to vss (not good); W 0.42 / L 1, picoamperes while running
 XGA ga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGB gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

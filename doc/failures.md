@@ -366,7 +366,8 @@ accounts of entries 26 to 41 stand.
     source x (to dump) in the switch cell, gated while ready is low, and 1 pF on ye, which must rise for
     ready: nets at 0 V, ye above -0.01 V; but b0's x went 0.30 V below ground as ready rose: the x clamp
     (W 0.42 / L 1) let its channel charge (~2 fC) into b0's x (~5 fF) as it turned off. Kept: (b) with
-    both clamps at the minimum size (W 0.42 / L 0.15): b0's x -0.09 V, |VGS| at most 1.89 V.
+    both clamps at the minimum size (W 0.42 / L 0.15): b0's x -0.09 V, |VGS| at most 1.89 V; ye's
+    capacitor then went to 0.5 pF, since every 1 pF costs ~4 us of ready in the low range.
 57. **The supply detector let the DAC out at 1.4 V in a 1 us ramp, and lagged a falling supply by 1.3 us**
     (detector bench and powerup_hi at tt). The comparators' nodes start at 0 V and lag a fast ramp; where
     a "good" decision was a node pulled low, the first cut read "good" at 0.9 V. Fixes: every "good" node
@@ -415,3 +416,12 @@ accounts of entries 26 to 41 stand.
     capacitance multipliers (wells.inc sets the typical ones). Once such a well is drawn, Magic's
     extraction carries its area capacitance (0.12 fF/um2), and its diode then needs a capacitance-free
     model card.
+62. **Two long, narrow devices broke the whole DAC's operating point at the slow corners** (stage 4
+    closing; a sign-off run on a clean clone: the 27 C trim walk of sweep_hi, sweep_lo and the other DC
+    benches found no operating point at ss_cold and ss_hot, and in one mismatch run at tt). A W 0.42 /
+    L 20 PMOS (the detector's enable) falls in a model bin whose Pclm is negative at those corners
+    (ngspice run by hand on the failing deck: "Fatal: Pclm ... is not positive"; the sign-off's run shows
+    only the failed gmin and source stepping), and a W 0.42 / L 20 NMOS (the first cut of `hold`'s slow
+    fall) did the same. With a W 1 / L 0.15 device in the enable's place the failing deck converged. Fix:
+    both slow edges are a resistor into a capacitor behind a short device; no W 0.42 device is longer
+    than L 16 now (the V-to-I's XEU, unchanged since stage 4).

@@ -71,7 +71,7 @@ this stage): 1.25 V (low range, tt), 1.455 to 1.475 V (high range). Stage 5's re
 6. While vbp falls the units are below threshold and their drains would float: they followed vbp down
    through the units' gates to -0.5 V (entries 53 and 56). `hold` (high while `ready` is low) clamps each
    element net to vss and each switch source x to dump, in the switch cell; the replica's net ye, which
-   must rise for `ready`, carries 1 pF instead.
+   must rise for `ready`, carries 0.5 pF instead.
 7. `ready` rises when the replica carries 90 % of ibc; `hold` then falls over ~1 us (a W 0.42 / L 20 NMOS
    into 2 pF), so the 24 clamps let go gently: released at `ready`'s edge they kicked the bias and `ready`
    rang for microseconds (entry 58).
