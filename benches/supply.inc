@@ -18,7 +18,7 @@
 * Needs the control variable fsnom (nominal full scale, A).
 .control
 set num_threads=1
-optran 1 1 1 0 10u 0
+optran 1 1 1 100n 100u 0
 let vsup = @vdd[dc]
 set vsup = "$&vsup"
 let lsb = $fsnom / 255
@@ -50,12 +50,9 @@ foreach trim_code $trim_list
     if $direction eq 0
       dc vdd $vsup 1.0 -0.005
     else
-      * The up sweep's first point is the DAC in power-down at 1.0 V, where most nodes sit on leakage
-      * and Newton's ladder can fail (design failure notes, entry 52): that one operating point may come
-      * from a transient (there is no latch to choose from below both of the detector's thresholds).
-      optran 1 1 1 100n 20u 0
+      * the first point is the DAC in power-down at 1.0 V, where most nodes sit on leakage (design failure
+      * notes, entry 52): the transient fallback above is what finds it at the slow corners
       dc vdd 1.0 $vsup 0.005
-      optran 1 1 1 0 10u 0
     end
     let npts = 0
     let npts = length(v(vdd))
