@@ -13,7 +13,7 @@
 * The element path's node voltages go to devices_* files for benches/device_voltages.py (post script).
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
 setplot const
 let lsb = 16e-6 / 255 * (1 + 3 * $range)
 alter vrng dc = $range

@@ -26,5 +26,12 @@ rload outl 0 4k
 cload outl 0 5p
 * Dump held at ground through its own sense source (i(vdump) = dump current).
 vdump dump 0 0
+* The supply detector's output pdi, held at its running value (0 V) through 1 mOhm by the benches that
+* judge the running DAC at the corner's supply from DC operating points (`alter rpdi = 1m`: trim27.inc
+* and the command benches' decks); open (1e15 Ohm) otherwise. Along gmin stepping the detector's
+* 1.5 MOhm string reads "supply low" and the solution must jump from power-down to the running DAC,
+* which failed at random at the slow corners (design failure notes, entry 63). The detector itself is
+* judged by its own benches, the supply sweeps and the power-up, wake-up and brown-out runs, with pdi free.
+rpdi xdut.pdi 0 1e15
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/code_bits.inc

@@ -21,7 +21,7 @@ alter vdd dc = 1.8
 .include $ROOT/benches/trim27.inc
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
 let lsb = $fsnom / 255
 alter vcode dc = 255
 dc vdd 1.62 1.98 0.18 temp 27 27 1

@@ -61,7 +61,7 @@ def deck(title, rng, control, code=0, trim=K0, extra="", hold=False):
         extra,
         fixture_text(),
         hold_text,
-        f".control\nset num_threads=1\nset numdgt=12\noptran 1 1 1 100n 100u 0\nalter vtrim dc = {trim}",
+        f".control\nset num_threads=1\nset numdgt=12\noptran 1 1 1 0 10u 0\nalter rpdi = 1m\nalter vtrim dc = {trim}",
         control,
         ".endc",
         ".end",

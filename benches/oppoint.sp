@@ -95,10 +95,10 @@ xrc_eu7 rx_eu7 rgvbc rd_eu7 rd_eu7 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 a
 xrc_er rx_er rgvbc rd_er rd_er sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
 set num_threads=1
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No op by transient: ngspice falls back to a 10 us transient when Newton, gmin and source stepping
+* fail, and takes its last point as the op; vbp (~45 pF at a few uA) is not settled by then. A step
+* of 0 turns that fallback off, so an op that does not converge fails here.
+optran 1 1 1 0 10u 0
 * running minima over the four points, in mV (V for vbp)
 set fm = 1e6
 set pm = 1e6

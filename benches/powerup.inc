@@ -20,10 +20,8 @@
 * for its figures (the rows fail; the run does not stop), so a planted fault fails a row.
 .control
 set num_threads=1
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No transient fallback for the operating points (tool notes): a failed op fails the run.
+optran 1 1 1 0 10u 0
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -17,10 +17,8 @@
 .control
 let lsbnom = $fsnom / 255
 set band_lsb = "$&lsbnom"
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No transient fallback for the operating points (failure notes, entry 6).
+optran 1 1 1 0 10u 0
 * I127 and I128 are kept as vectors in the const plot (k_i127, k_i128), seen from every later plot at
 * full precision (a number in a variable keeps 6 digits: settle_band.inc).
 alter vcode dc = 127

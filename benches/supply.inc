@@ -13,12 +13,14 @@
 *   supply_err_t0_lsb, supply_err_t63_lsb   as supply_err_lsb, at trim codes 0 and 63 (down sweep only)
 *   supply_floor_v     the DAC's own floor: the highest supply at which the output is more than 0.5 LSB
 *                      from its value at the corner's supply, with the detector's output pdi held low
-*                      (a 1 mOhm short from the bench, against its inverter), trims 28 and the trimmed code;
+*                      (the fixture's rpdi, 1 mOhm, against its NAND), trims 28 and the trimmed code;
 *                      supply_fall_v - supply_floor_v is the detector's margin
 * Needs the control variable fsnom (nominal full scale, A).
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
+* trim27.inc held pdi for the trim walk: the sweeps let it free
+alter rpdi = 1e15
 let vsup = @vdd[dc]
 set vsup = "$&vsup"
 let lsb = $fsnom / 255
@@ -50,9 +52,12 @@ foreach trim_code $trim_list
     if $direction eq 0
       dc vdd $vsup 1.0 -0.005
     else
-      * the first point is the DAC in power-down at 1.0 V, where most nodes sit on leakage (design failure
-      * notes, entry 52): the transient fallback above is what finds it at the slow corners
+      * The up sweep's first point is the DAC in power-down at 1.0 V, where most nodes sit on leakage
+      * and Newton's ladder can fail (design failure notes, entry 52): that one operating point may come
+      * from a transient (there is no latch to choose from below both of the detector's thresholds).
+      optran 1 1 1 100n 20u 0
       dc vdd 1.0 $vsup 0.005
+      optran 1 1 1 0 10u 0
     end
     let npts = 0
     let npts = length(v(vdd))
@@ -110,7 +115,7 @@ foreach trim_code $trim_list
   end
 end
 * the DAC's own floor, pdi held low
-alter rforce = 1m
+alter rpdi = 1m
 foreach trim_code 28 $trimk
   alter vtrim dc = $trim_code
   destroy all
@@ -130,7 +135,7 @@ foreach trim_code 28 $trimk
   end
   setplot const
 end
-alter rforce = 1e15
+alter rpdi = 1e15
 echo "trim_code = $trimk"
 echo "supply_err_lsb = $&supply_err"
 echo "supply_ready = $&supply_ready"

@@ -6,8 +6,6 @@ jewdac supply_lo: supply sweeps of the whole DAC, code 255, 16 uA range (design 
 vcode code 0 255
 .save i(vsense) v(ready) v(vdd)
 .include $ROOT/benches/fixture.inc
-* pdi's hold for the floor sweeps: open (1e15 Ohm) unless the bench shorts it
-rforce xdut.pdi 0 1e15
 .control
 set fsnom = 16e-6
 .endc

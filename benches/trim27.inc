@@ -8,10 +8,12 @@
 * trimk (the code) and trimerr (its 27 C full-scale error in LSB), and the trim source at trimk.
 .control
 set num_threads=1
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No transient fallback: by default a DC point that fails Newton, gmin and source stepping is taken from
+* the end of a 10 us transient and reads as converged (tool notes). A step of 0 turns that off, so such a
+* point fails the run.
+optran 1 1 1 0 10u 0
+* pdi held at its running value (bench fixture)
+alter rpdi = 1m
 alter vcode dc = 255
 dc vtrim 28 28 1 temp 27 27 1
 let fs28 = i(vsense)

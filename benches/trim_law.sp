@@ -20,10 +20,8 @@ vcode code 0 255
 .control
 set num_threads=1
 set numdgt=12
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* no transient fallback for a DC point (tool notes): a point that fails fails the run
+optran 1 1 1 0 10u 0
 let r = 1.5^(1/63)
 * ---- low range
 dc vtrim 0 63 0.125

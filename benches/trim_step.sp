@@ -23,10 +23,8 @@ vcode code 0 255
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No transient fallback for the operating points (failure notes, entry 6).
+optran 1 1 1 0 10u 0
 * Final values: the operating point at each trim code, code 255, kept as vectors in the const plot
 * (k_i28, k_i29), seen from every later plot at full precision (settle_band.inc).
 alter vtrim dc = 29

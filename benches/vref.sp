@@ -16,7 +16,7 @@ vcode code 0 255
 .control
 set num_threads=1
 set numdgt=12
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
 alter vtrim dc = 28
 * Vectors live in the plot of the op that made them; each figure is computed in the last op's plot
 * from the earlier ones by name ({$plot}.vector), at full precision.

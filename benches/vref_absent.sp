@@ -11,7 +11,7 @@ vcode code 0 255
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
 op
 let supply = v(vdd)
 set supply = "$&supply"

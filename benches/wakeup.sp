@@ -44,10 +44,8 @@ xldrv_u6 vlog 0 l_u6 lsw_u6 lswb_u6 jewdac_driver
 xldrv_u7 vlog 0 l_u7 lsw_u7 lswb_u7 jewdac_driver
 .control
 set num_threads=1
-* Operating points: a point that fails Newton, gmin and source stepping comes from the end of a 100 us
-* transient from zero with the supplies at their value, a power-up settled by then (design failure
-* notes, entries 6 and 63).
-optran 1 1 1 100n 100u 0
+* No transient fallback for the operating points (tool notes): a failed op fails the run.
+optran 1 1 1 0 10u 0
 op
 let vh = v(vdd) / 2
 set wake_vhalf = "$&vh"

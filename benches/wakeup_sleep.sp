@@ -14,7 +14,7 @@ vcode code 0 255
 .include $ROOT/benches/power_nodes.inc
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
+optran 1 1 1 0 10u 0
 op
 let vh = v(vdd) / 2
 set sleep_vhalf = "$&vh"

@@ -304,11 +304,10 @@ SIM_SETTINGS = [
     "`option reltol=1e-4` set just before the power-up, wake-up, brown-out and absent-reference transients and "
     "1e-6 again after them (0.03 LSB of full scale, five times fewer time steps); their operating points stay "
     "at 1e-6.",
-"`optran 1 1 1 100n 100u 0` before the first operating point of every bench that runs the whole DAC: a DC "
-    "point that fails Newton, gmin and source stepping comes from the end of a 100 us transient from zero with the "
-    "supplies at their value, a power-up that has settled by then (ready within ~45 us, vbp settled for ~25 time "
-    "constants); the supply detector made gmin and source stepping fail at random (design failure notes, entries 6 "
-    "and 63). The detector's own bench keeps `optran 1 1 1 0 10u 0`: a point that fails fails the run.",
+    "`optran 1 1 1 0 10u 0` before the first operating point: a DC point that fails Newton, gmin and "
+    "source stepping fails the run instead of being taken from the end of a short transient. The supply "
+    "sweeps' up sweep alone lets its first point, the DAC in power-down at 1.0 V, come from a transient "
+    "(`optran 1 1 1 100n 20u 0`; design failure notes, entry 52).",
     "Largest time step: 1 ns for the 127 to 128 step (`tran 0.2n 2.7u 0 1n`), 40 ns for range and trim "
     "changes, 100 ns for the 1 us supply ramp, the wake-ups and the brown-outs, 1 us for the 1 ms ramp.",
     "The supply detector's own bench (`detector`) simulates the detector alone, without the bench fixture: "

@@ -889,14 +889,18 @@ def test_the_stated_simulator_settings_are_the_benches():
     assert "fixture.inc" not in detector and "reltol" not in detector
     assert re.search(r"^\s*tran\s", detector, re.M)
     assert all(m.group(1) == "5n" for m in re.finditer(r"^\s*tran\s+\S+\s+\S+\s+0\s+(\S+)", detector, re.M))
+    # the supply sweeps' one transient operating point, and its return to the rule
+    supply = (benches / "supply.inc").read_text()
+    assert supply.count("optran 1 1 1 100n 20u 0") == 1
+    assert re.search(r"optran 1 1 1 100n 20u 0\n\s*dc vdd 1\.0 \S+ \S+\n\s*optran 1 1 1 0 10u 0", supply)
     assert re.search(r"^tran 0\.2n 2\.7u 0 1n\s*$", (benches / "settle.inc").read_text(), re.M)
     for name in ("range_step.sp", "trim_step.sp"):
         assert re.search(r"^tran \S+ \S+ 0 40n\s*$", (benches / name).read_text(), re.M), name
-    # the whole DAC's operating points fall back to a 100 us transient; the detector alone does not
-    for name in ("trim27.inc", "settle.inc", "powerup.inc", "wakeup.sp", "wakeup_sleep.sp",
-                 "brownout.inc", "vref_absent.sp", "supply.inc"):
-        assert "optran 1 1 1 100n 100u 0" in (benches / name).read_text(), name
-    assert "optran 1 1 1 0 10u 0" in (benches / "detector.sp").read_text()
+    for name in ("fixture.inc", "trim27.inc", "settle.inc", "powerup.inc", "wakeup.sp", "wakeup_sleep.sp",
+                 "brownout.inc", "vref_absent.sp", "supply.inc", "detector.sp"):
+        text = (benches / name).read_text()
+        if name != "fixture.inc":
+            assert "optran 1 1 1 0 10u 0" in text, name
     readme = " ".join((ROOT / "README.md").read_text().split())
     for setting in ds.SIM_SETTINGS:
         words = " ".join(setting.split())

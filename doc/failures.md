@@ -426,14 +426,15 @@ accounts of entries 26 to 41 stand.
     both slow edges are a resistor into a capacitor behind a short device; no W 0.42 device is longer
     than L 16 now (the V-to-I's XEU, unchanged since stage 4).
 63. **With the supply detector in the netlist, gmin and source stepping failed at random in the DC
-    benches** (a `.ci/run` on a clean clone of e4df41e: the 27 C trim walk of sweep_hi found no operating
-    point at ss_cold, ss_hot and in four of 20 mismatch runs at tt; the low range was spared). Cause, by
+    benches** (`.ci/run` on clean clones of e4df41e and cef74f9: the operating points of sweep_hi failed
+    at ss_cold, ss_hot and in four of 20 mismatch runs at tt; the low range was spared). Cause, by
     cutting the failing deck down: with the detector replaced by two inverters (pdi = pd), dynamic gmin
     stepping completed at once; without its enable's resistor, or without its hysteresis, it still
     failed. gmin loads the detector's 1.5 MOhm string, so along the stepping path its tap reads "supply
     low", the DAC sits in power-down, and when the tap recovers the solution has to jump to the running
-    DAC. Fix: the transient fallback that entry 6 turned off comes back with a transient ten times as
-    long (100 us, from zero with the supplies at their value: a power-up, ready within ~45 us, vbp
-    settled for ~25 of its time constants), in every bench that runs the whole DAC; the benches still
-    judge full scale and I(0) on every run (rows f2_*), so a start that went wrong fails a row. The
-    detector's own bench, which converges, keeps the strict setting.
+    DAC. Tried: ngspice's transient fallback with a 100 us transient (`optran 1 1 1 100n 100u 0`, and
+    with a 1 us supply ramp): it "finished successfully" with the DAC dead (full scale -99.999 %), which
+    the sweeps' F2 rows caught. Kept: the benches that judge the running DAC at the corner's supply from
+    DC operating points hold pdi at its running value, 0 V, through 1 mOhm (the fixture's rpdi; trim27.inc
+    and the command benches' decks); the failing deck then converged. The detector is judged with pdi free
+    by its own bench, the supply sweeps and the power-up, wake-up and brown-out runs.
