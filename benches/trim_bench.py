@@ -58,7 +58,10 @@ def main():
         moves = []
         at_temp = {}
         for t in (-40, 85):
-            ft = s.scalar(f"dc vcode 255 255 1 temp {t} {t} 1", "i(vsense)")
+            # a DC sweep of the temperature from 27 C, 1 K a step: a fresh operating point at ff, -40 C
+            # found none (design failure notes, entry 64); each step starts from the last
+            step = 1 if t > 27 else -1
+            ft = s.scalar(f"dc temp 27 {t} {step}", "i(vsense)[length(i(vsense)) - 1]")
             at_temp[t] = ft
             moves.append(abs(ft - result.fs) / one)
     finally:

@@ -438,3 +438,9 @@ accounts of entries 26 to 41 stand.
     DC operating points hold pdi at its running value, 0 V, through 1 mOhm (the fixture's rpdi; trim27.inc
     and the command benches' decks); the failing deck then converged. The detector is judged with pdi free
     by its own bench, the supply sweeps and the power-up, wake-up and brown-out runs.
+64. **The drift step found no operating point at ff, -40 C** (trim_lo at ff_hot in the `.ci/run` of
+    7af4ecf: `dc vcode 255 255 1 temp -40 -40 1` after the 27 C trim walk; gmin and source stepping
+    failed; the same deck by hand with the detector replaced by two inverters, without the clamps,
+    without the wells' diodes or without hold's slow fall failed alike). Fix: the trim bench reaches -40 C
+    and 85 C by a DC sweep of the temperature from 27 C, 1 K a step, each point from the last (68 points
+    to -40 C: converged by hand on the failing deck, 18.72 uA at -40 C).
