@@ -23,6 +23,10 @@ let p_lo = vsup * (-isup - iout - idump) * 1e6
 set p_lo = "$&p_lo"
 set vsup = "$&vsup"
 echo "power_lo_uw = $p_lo"
+* the high range from the circuit's initial state: its first operating point, solved from the low
+* range's running state, found a DAC that did not run (design failure notes, entry 67); reset keeps the
+* run's mismatch draw and drops the alters, which trim27.inc sets again
+reset
 alter vrng dc = 1
 set fsnom = 64e-6
 .endc

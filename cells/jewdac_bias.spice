@@ -76,10 +76,12 @@ XYU1 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58
 XYU2 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYU3 ye vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XYC yx vbc ye ye sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-* ye's 0.5 pF (MIM, 16 x 16 um): while the units are below threshold ye floats and vbp's fall couples
-* into it through their gates (-0.86 V at wake-up without it, -0.01 V with 1 pF: design failure notes,
-* entry 56); the replica's own current (0.25 uA low range) lifts it by 1 V in ~2 us, which ready waits
-XCY ye vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* ye's 0.5 pF (MIM, 16 x 16 um) to vdd: while the units are below threshold ye floats and vbp's fall
+* couples into it through their gates (-0.86 V at wake-up without it, -0.01 V with 1 pF: design failure
+* notes, entry 56); to vdd, not vss, so ye rises with a supply ramp (to vss it held ye while yx rose:
+* 0.42 V forward on XYC's drain junction at ss_cold, entry 65); the replica's own current (0.25 uA low
+* range) moves it by 1 V in ~2 us, which ready waits
+XCY ye vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XYW rc vss yx vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 * 7 fingers always, 2 more while ready is low; their switch XYS sits at the fingers' sources, so its
 * gate's edges couple into a node of the fingers, not into rc (on rc they kicked rc back across the

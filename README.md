@@ -264,10 +264,10 @@ benches that no analog corner bears on, rows at tt) and eight planted faults, ea
 | `array_nets_swapped` | the b3 and b4 nets swapped in the drawn array | `function_hi_dnl` |
 | `trim_bit_stuck` | trim bit t2 stuck high | `trim_law` |
 | `rct_skip_code` | the rct sequencer skips a code | `rtl_failures` |
-| `vbc_from_vbp` | vbc's pull-down fed from unit copies on vbp, as before stage 4 | `powerup_junctions_hi` |
+| `vbc_from_vbp` | vbc's pull-down fed from unit copies on vbp, as before stage 4 | `powerup_junctions_hi`: no longer caught, a listed miss (`signoff/pending`) |
 | `detector_tied_ok` | the supply detector's decision tied to "good": a low supply never powers the DAC down | `supply_error_hi` |
-| `x_clamp_removed` | the switch cell's clamp of its switch source x removed: x floats while `ready` is low | `powerup_devices_hi` |
-| `ng_floating` | the V-to-I's sink mirror gate ng left floating in power-down | `pd_supply` |
+| `x_clamp_removed` | the switch cell's clamp of its switch source x removed: x floats while `ready` is low | `powerup_devices_hi`: the row fails without the fault at ff_hot, a listed miss (`signoff/pending`) |
+| `ng_floating` | the V-to-I's sink mirror gate ng left floating in power-down | `pd_supply_ff` |
 
 What is not met or not built yet is listed, with its reason and figure, in `signoff/pending`, which
 CI prints; the datasheet's open items are every row of it and every open entry of the design failure

@@ -444,3 +444,24 @@ accounts of entries 26 to 41 stand.
     without the wells' diodes or without hold's slow fall failed alike). Fix: the trim bench reaches -40 C
     and 85 C by a DC sweep of the temperature from 27 C, 1 K a step, each point from the last (68 points
     to -40 C: converged by hand on the failing deck, 18.72 uA at -40 C).
+65. **The replica's cascode drain junction went 0.42 V forward during the 1 us ramp at ss_cold** (powerup_lo
+    and powerup_hi at ss_cold in the `.ci/run` of 035c93a; 0.20 V at tt): ye's capacitor of entry 56,
+    to vss, held ye down while yx rose with the supply through the replica switch's well. Fix: the
+    capacitor goes to vdd, which damps vbp's coupling just as well once the supply is up and lets ye
+    rise with a ramp.
+66. **The switch gates rise up to 0.14 V above vdd at the controller's release** (open; rows powerup_rails_*
+    at ss_cold and tt, and the device rows at ff_hot, where a gate 1.98 V + 0.05 V above a drain at 0 V
+    gives 2.03 to 2.04 V; powerup benches of the `.ci/run` of 035c93a). When the code steps from 0 to
+    255, each driver's last inverter turns over while its output is still high, and its gate-to-drain
+    capacitance carries the input's edge onto the output for some tens of picoseconds: 0.137 V on
+    sw_b0 at ss_cold, whose load (one switch finger) is the smallest. Not mended in this stage: a
+    gentler edge of the drivers' last stage, or gate load on the small elements, each changes the code
+    step's timing, glitch and the make-before-break crossing (rows driver_crossing, settle_*, glitch_*),
+    which need their own runs. The rows stay on signoff/pending with their figures.
+67. **The power bench's high range found a DAC that did not run** (power at tt in the `.ci/run` of
+    035c93a: "trim27: out of span: full scale is below nominal at trim code 63"). The bench measures the
+    low range, then changes the range and trims again; the high range's first operating point, solved
+    along gmin stepping from the low range's running state, settled with the output near zero, while a
+    fresh deck in the high range (sweep_hi, trim_hi at tt) converged to the running DAC. Fix: `reset`
+    before the high range, so that its operating point starts from the circuit's initial state (the
+    run's mismatch draw is kept).
