@@ -3,15 +3,15 @@
 * the level at which the DAC regulates, or with vref absent. Cut by the pd pin alone, never by pdi.
 * Thresholds are ratios of one res_high_po string against the vref pin (0.390 V: 0.400 V through the
 * specified 10 kOhm, loaded by the trim divider): falling 1.535 V, rising 1.580 V, set by the string;
-* the comparator's own offset adds ~5 mV (design notes "jewdac: power sequence, ready and power-down",
-* section "Supply detector"). About 3.4 uA at 1.8 V.
+* the comparator's own offset adds ~7 mV (1.542 and 1.587 V at tt). Design notes "jewdac: power
+* sequence, ready and power-down", section "Supply detector". About 3.4 uA at 1.8 V.
 .subckt jewdac_detector vdd vss pd vref pdi
 * ---- power switch: string and bias on while pd is low
 XPS vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- divider, res_high_po W 0.69, 1.5 MOhm (1.2 uA at 1.8 V); pieces near 93 kOhm so the heads'
 * share (and their temperature law) is nearly the same in every piece of the ratio.
 * tap = vdd x (ra + r2 + rh) / total; tap2 = vdd x (r2 + rh) / total; rh is shorted while pdi is
-* high. 1 um of an rt piece moves both thresholds by ~0.65 mV; rh sets the hysteresis (~3.1 mV/um).
+* high: the rt pieces set both thresholds, rh the hysteresis.
 XRT0 vsw nt1 vss sky130_fd_pr__res_high_po w=0.69 l=196.514
 XRT1 nt1 nt2 vss sky130_fd_pr__res_high_po w=0.69 l=196.514
 XRT2 nt2 nt3 vss sky130_fd_pr__res_high_po w=0.69 l=196.514
@@ -43,9 +43,10 @@ XRB6 nb6 nb7 vss sky130_fd_pr__res_high_po w=0.35 l=99.388
 XRB7 nb7 nb8 vss sky130_fd_pr__res_high_po w=0.35 l=99.388
 XRB8 nb8 nb9 vss sky130_fd_pr__res_high_po w=0.35 l=99.388
 XRB9 nb9 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.388
-* ---- supply comparator: lvt pair at 0.39 V, 80 um2 a side (sigma ~0.65 mV each, ~3.5 mV of supply
-* with the load), weak inversion at ~0.5 uA a side; NMOS mirror load L 8 (low gm: its offset counts
-* about half). The mirror's diode is on the vref side, so oa goes LOW when tap > vref (supply good).
+* ---- supply comparator: lvt pair at 0.39 V, 80 um2 a side (sigma ~0.65 mV each), weak inversion at
+* ~0.5 uA a side; NMOS mirror load L 8 (low gm: its offset counts about half). 20 mismatch runs give
+* 8.6 mV of supply, twice the pair's own share (design failure notes, entry 57). The mirror's diode is
+* on the vref side, so oa goes LOW when tap > vref (supply good).
 * The tail at the bias's full current: at a fifth of it pdi lagged the supply by 1.3 us on a 0.05 V/us
 * fall (design failure notes, entry 57).
 * Every "good" in this cell is a node driven up by an active device: at power-up the nodes start at 0 V

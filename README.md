@@ -14,7 +14,7 @@ have passed, at every power-up and wake-up (design notes "jewdac: power sequence
 power-down").
 
 <!-- coverage: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
-What the sign-off covers (the run in `build/signoff/jewdac`, verdict SIGNOFF OPEN): the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C; high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C; high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C; low resistors and capacitors). Mismatch is simulated at tt only: 20 runs for `sweep_hi`, `sweep_lo`, `unit_mismatch`; 5 runs for `model_hi`, `model_lo`, `rct_hi`, `rct_lo`. The fast cold corner (ff, 1.98 V, -40 C) is not one of them: its sweep is open (`signoff/pending`, row sweep-fast-cold). Full scale is trimmed at 27 C; with that trim code kept it moves 7.394 to 7.979 LSB from its 27 C value at -40 C or 85 C (rows drift_lo, drift_hi).
+What the sign-off covers (the run in `build/signoff/jewdac`, verdict SIGNOFF OPEN): the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C; high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C; high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C; low resistors and capacitors). Mismatch is simulated at tt only: 20 runs for `detector`, `sweep_hi`, `sweep_lo`, `unit_mismatch`; 5 runs for `model_hi`, `model_lo`, `rct_hi`, `rct_lo`. The fast cold corner (ff, 1.98 V, -40 C) is not one of them: its sweep is open (`signoff/pending`, row sweep-fast-cold). Full scale is trimmed at 27 C; with that trim code kept it moves 7.397 to 7.979 LSB from its 27 C value at -40 C or 85 C (rows drift_lo, drift_hi).
 <!-- end of coverage -->
 
 Stage 5 compensates the full scale's move over temperature. The datasheet,
@@ -50,38 +50,44 @@ OpenROAD flow on sky130hd in `flow/`.
 ## Key figures
 
 <!-- key figures: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
-Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit b63a96bada50, with no uncommitted change. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
+Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit a1b209a0a060, with uncommitted changes to doc/datasheet.md, doc/img/ds_compliance.png, doc/img/ds_linearity_hi.png, doc/img/ds_linearity_lo.png, doc/img/ds_settle.png, doc/img/ds_trim.png. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
 
 | figure (row) | typ | worst | where | limit | unit | source |
 |---|---|---|---|---|---|---|
-| DNL, low range, 20 mismatch runs, unit array extracted (`dnl_lo`) | 0.1371 (median) | 0.2479 | tt sample 5 | <= 0.6 | LSB | X, `sweep_lo` |
-| DNL, high range, 20 mismatch runs, unit array extracted (`dnl_hi`) | 0.07805 (median) | 0.1413 | tt sample 5 | <= 0.6 | LSB | X, `sweep_hi` |
-| endpoint INL, low range, 20 mismatch runs (`inl_lo`) | 0.1893 (median) | 0.3508 | tt sample 12 | <= 1 | LSB | X, `sweep_lo` |
-| endpoint INL, high range, 20 mismatch runs (`inl_hi`) | 0.1080 (median) | 0.1996 | tt sample 12 | <= 1 | LSB | X, `sweep_hi` |
-| full-scale error after trim at 27 C, low range, each process and supply corner (`fs_trim_lo`) | 0.2555 | 0.8091 | ss_cold at 27 C | -1 to 1 | LSB | X, `trim_lo` |
-| full-scale error after trim at 27 C, high range, each process and supply corner (`fs_trim_hi`) | 0.7861 | 0.7861 | tt at 27 C | -1 to 1 | LSB | X, `trim_hi` |
+| DNL, low range, 20 mismatch runs, unit array extracted (`dnl_lo`) | 0.1770 (median) | 0.2575 | tt sample 18 | <= 0.6 | LSB | X, `sweep_lo` |
+| DNL, high range, 20 mismatch runs, unit array extracted (`dnl_hi`) | 0.1013 (median) | 0.1467 | tt sample 18 | <= 0.6 | LSB | X, `sweep_hi` |
+| endpoint INL, low range, 20 mismatch runs (`inl_lo`) | 0.1799 (median) | 0.3276 | tt sample 19 | <= 1 | LSB | X, `sweep_lo` |
+| endpoint INL, high range, 20 mismatch runs (`inl_hi`) | 0.1023 (median) | 0.1862 | tt sample 19 | <= 1 | LSB | X, `sweep_hi` |
+| full-scale error after trim at 27 C, low range, each process and supply corner (`fs_trim_lo`) | 0.2548 | 0.8084 | ss_cold at 27 C | -1 to 1 | LSB | X, `trim_lo` |
+| full-scale error after trim at 27 C, high range, each process and supply corner (`fs_trim_hi`) | 0.7859 | 0.7859 | tt at 27 C | -1 to 1 | LSB | X, `trim_hi` |
 | full-scale error before trim, low range (inside the +-20 % trim span) (`untrimmed_lo`) | -1.806 | 13.84 | ff_hot at 27 C | -20 to 20 | % | X, `trim_lo` |
 | full-scale error before trim, high range (inside the +-20 % trim span) (`untrimmed_hi`) | -2.235 | 13.30 | ff_hot at 27 C | -20 to 20 | % | X, `trim_hi` |
-| full-scale move at -40 C or 85 C, 27 C trim kept, low range (`drift_lo`) | 7.782 | 7.979 | ss_cold at -40 C or 85 C | reported | LSB | X, `trim_lo` |
-| full-scale move at -40 C or 85 C, 27 C trim kept, high range (`drift_hi`) | 7.795 | 7.911 | ss_cold at -40 C or 85 C | reported | LSB | X, `trim_hi` |
-| output current move, output 0 to 0.7 V, code 255, high range, ss_cold (`compliance_hi`) |  | 0.007403 | ss_cold | <= 0.5 | LSB | X, `compliance` |
-| 127 to 128 settling to 0.5 LSB, low range (`settle_lo`) | 16.03 | 16.03 | tt | <= 2000 | ns | X, `settle_lo` |
-| 127 to 128 settling to 0.5 LSB, high range (`settle_hi`) | 15.94 | 15.94 | tt | <= 2000 | ns | X, `settle_hi` |
-| static supply power less VDD times the array current, worse range (`power`) | 67.94 | 67.94 | tt | <= 150 | uW | X, `power` |
-| INL rebuilt by rct against the full sweep, low range (`rct_lo`) | 1.111e-4 | 1.435e-4 | ss_cold | <= 0.1 | LSB | X, `rct_lo` |
-| INL rebuilt by rct against the full sweep, high range (`rct_hi`) | 2.648e-4 | 3.622e-4 | ss_cold | <= 0.1 | LSB | X, `rct_hi` |
-| supply current in power-down (tt and the slow corners) (`pd_supply`) | 0.03271 | 0.06270 | ss_hot | <= 1 | uA | X, `wakeup` |
-| pd falling to ready (`wake_ready`) | 32.95 | 37.48 | ss_hot | <= 50 | us | X, `wakeup` |
+| full-scale move at -40 C or 85 C, 27 C trim kept, low range (`drift_lo`) | 7.782 | 7.979 | ss_cold at 85 C | reported | LSB | X, `trim_lo` |
+| full-scale move at -40 C or 85 C, 27 C trim kept, high range (`drift_hi`) | 7.795 | 7.911 | ss_cold at 85 C | reported | LSB | X, `trim_hi` |
+| output current move, output 0 to 0.7 V, code 255, high range, ss_cold (`compliance_hi`) |  | 0.007406 | ss_cold | <= 0.5 | LSB | X, `compliance` |
+| 127 to 128 settling to 0.5 LSB, low range (`settle_lo`) | 16.07 | 16.07 | tt | <= 2000 | ns | X, `settle_lo` |
+| 127 to 128 settling to 0.5 LSB, high range (`settle_hi`) | 15.96 | 15.96 | tt | <= 2000 | ns | X, `settle_hi` |
+| static supply power less VDD times the array current, worse range (`power`) | 74.05 | 74.05 | tt | <= 150 | uW | X, `power` |
+| INL rebuilt by rct against the full sweep, low range (`rct_lo`) | 1.135e-4 | 1.440e-4 | ss_cold | <= 0.1 | LSB | X, `rct_lo` |
+| INL rebuilt by rct against the full sweep, high range (`rct_hi`) | 2.652e-4 | 3.626e-4 | ss_cold | <= 0.1 | LSB | X, `rct_hi` |
+| supply at which the supply detector powers the DAC down, supply falling (`detector_fall`) | 1.542 | 1.541 | ss_cold | >= 1.48 | V | S, `detector` |
+| supply at which the supply detector lets the DAC start, supply rising (`detector_rise`) | 1.587 | 1.589 | ff_hot | <= 1.62 | V | S, `detector` |
+| supply current in power-down (tt and the slow corners) (`pd_supply`) | 0.03016 | 0.06005 | ss_hot | <= 1 | uA | X, `wakeup` |
+| pd falling to ready (`wake_ready`) | 39.94 | 44.55 | ss_hot | <= 50 | us | X, `wakeup` |
 <!-- end of key figures -->
 
 ## Results
 
-The run above is the one that `.ci/run` made on a clean clone of commit b63a96b on 2026-12-21
-(`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME): `.ci/run` exited 0 after 3,909 s
-(65 minutes, against the budget of 60: `signoff/pending`, row ci-time), verdict SIGNOFF OPEN: 61 of 66
-rows met; the five unmet rows are on `signoff/pending` with their figures (the rails row of the 1 us
-power-up, the three 1 ms power-up rows, unit_sigma_lo), and the six planted faults were each caught.
-The datasheet was written from that run by `make datasheet` in the CI's checkout.
+The run above is the one that `.ci/run` made on a clean clone of commit a1b209a on 2026-12-22
+(`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME, the steering folder's shared files
+beside it): `.ci/run` exited 0 after 2,591 s (43 minutes, within the CI budget of 50); its spec phase took 2,065 s and ended SIGNOFF OPEN for the rows, 95 of 107 met;
+the twelve unmet rows are on `signoff/pending` with their figures: the brown-out's error while ready is
+high (both ranges, design failure notes, entry 59) and the drivers' overshoot at the controller's code
+step, which fails the rails rows at ss_cold and the device-voltage rows at ff_hot (entry 66).
+Of the eight planted faults six were caught; `x_clamp_removed` and `vbc_from_vbp` are listed misses on
+`signoff/pending` (the first's row fails without the fault, the second is no longer caught by any row).
+The datasheet was written from that run by `make datasheet` in the CI's checkout; the commit
+after a1b209a changes documents and comments only.
 
 What was simulated: every bench that holds the unit array simulates it from the capacitance-only
 extraction of its drawn layout, and the other blocks from their schematics (the datasheet's source X).

@@ -13,8 +13,9 @@ jewdac is an 8-bit segmented current-steering DAC for exciting resistive sensors
 | LSB | 62.75 nA (low range), 251.0 nA (high range): nominal full scale / 255 |
 | elements | b0..b4 (1, 2, 4, 8, 16 units), u1..u7 (32 units each) |
 | gain trim | 6 bits, geometric: 0.646 % a code, codes 0..63 span 0.833 to 1.25 of the untrimmed gain; untrimmed code 28 |
-| blocks | V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |
-| power-down | `pd` high cuts every bias current; `ready` reports the bias up |
+| blocks | supply detector, V-to-I with trim, cascode PMOS bias, unit array (drawn), switch cells, decoder and drivers |
+| power-down | `pd` high cuts every bias current; the supply detector does the same while the supply is below the DAC's operating range or the reference is absent |
+| ready | high when `pd` is low, the supply and the reference are up and the bias regulates |
 
 ### Blocks
 
@@ -22,14 +23,27 @@ jewdac is an 8-bit segmented current-steering DAC for exciting resistive sensors
  vref 0.400 V --10k--> V-to-I: geometric trim divider (t5..t0) --> op-amp --> NMOS follower --> R_set (rng)
                        follower drain --> lvt PMOS mirror --> NMOS mirror, regulated --> iref (32 LSB)
  bias: lvt cascode over the 32 reference units --> vbp (unit gates), vbc (cascodes)
- pd --> cuts the tails and bias currents; defined levels on every high-impedance node
- ready <-- bias up (about 90 % of iref, hysteresis); low: the decoder keeps every element on dump
+ supply detector: vdd divider against vref, and vref present --> pdi (internal power-down), also high with pd
+ pdi --> cuts the tails and bias currents; defined levels on every high-impedance node
+ ready <-- bias up (a replica of one element's path at 90 %, hysteresis) and pdi low;
+           low: the decoder keeps every element on dump, the switch cells clamp their nets
  unit array (drawn): 255 + 32 unit pfet_01v8 sources, gates on vbp, 12 element nets
  d7..d0 --> decoder (3->7 thermometer, 5 binary) --> 12 drivers --> 12 cascoded switch cells --> out (4k || 5p)
                                                                                                \--> dump
 ```
 
-One hand-written SPICE subcircuit a block in `cells/` (jewdac, jewdac_vtoi, jewdac_opamp, jewdac_bias, jewdac_array, jewdac_swcell, jewdac_decoder, jewdac_driver); `cells/jewdac_blocks.spice` includes them all (see Using the DAC in your own deck).
+One hand-written SPICE subcircuit a block in `cells/`, under the top cell `jewdac`; `cells/jewdac_blocks.spice` includes them all (see Using the DAC in your own deck). Ports as each block's file declares them:
+
+| block | ports | function |
+|---|---|---|
+| `jewdac_detector` | `vdd vss pd vref pdi` | supply and reference detector: pdi (the internal power-down) high with `pd`, with the supply below its threshold or with `vref` absent |
+| `jewdac_vtoi` | `vdd vss vref rng pd t5 t4 t3 t2 t1 t0 iref ibc` | V-to-I converter with the geometric gain trim: sinks iref (32 LSB), sources ibc (4 LSB) into the bias block; holds the op-amp `jewdac_opamp` |
+| `jewdac_bias` | `vdd vss pd iref ibc er vbp vbc ready hold` | wide-swing cascode bias over the 32 reference units: vbp, vbc, ready (a replica of one element's path at 90 %) and hold (the switch cells' clamps while ready is low) |
+| `jewdac_array` | `vdd vbp er eb0 eb1 eb2 eb3 eb4 eu1 eu2 eu3 eu4 eu5 eu6 eu7` | 255 element units and 32 reference units, gates on vbp, drains on 13 nets (drawn) |
+| `jewdac_decoder` | `vdd vss en d7 d6 d5 d4 d3 d2 d1 d0 s_b0 s_b1 s_b2 s_b3 s_b4 s_u1 s_u2 s_u3 s_u4 s_u5 s_u6 s_u7` | 3-to-7 thermometer for d7..d5 and five delay-matched binary paths; every output off while ready is low |
+| `jewdac_driver` | `vdd vss in sw swb` | switch driver for one element: sw and swb, crossing low (make before break) |
+| `jewdac_swcell` | `vdd vss src vbc sw swb hold out dump` | cascode and differential switch pair for one element; clamps its element net and switch source while hold is high |
+| `jewdac_opamp` | `vdd vss pd pdb inp inn out` | two-stage Miller op-amp of the V-to-I converter |
 
 ## Pins
 
@@ -39,14 +53,14 @@ The top cell `jewdac` (cells/jewdac.spice), ports in this order: `vdd vss vref r
 |---|---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V | supply of every block; the logic inputs swing 0 to vdd |
 | `vss` | ground | 0 V | ground |
-| `vref` | analog in | 0.400 V | reference voltage; the benches drive it through 10 kOhm (the specified source resistance) |
+| `vref` | analog in | 0.400 V | reference voltage; the benches drive it through a source resistance of 10 kOhm. While it is absent `ready` stays low (Supply detector and ready) |
 | `rng` | logic in | 0 / vdd | range select: high = 64 uA full scale, low = 16 uA |
-| `pd` | logic in | 0 / vdd | power-down: high cuts every bias current and pulls ready low; tie low (or drive from the controller) to run |
+| `pd` | logic in | 0 / vdd | power-down: high cuts every bias current, the supply detector's included, and pulls ready low; tie low (or drive from the controller) to run |
 | `t5 .. t0` | logic in | 0 / vdd | 6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code |
 | `d7 .. d0` | logic in | 0 / vdd | data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones |
 | `out` | analog out | 0 to 0.7 V (compliance row) | output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF) |
 | `dump` | analog out | held at 0 V by the benches | takes the current of the elements that are off; tie to ground |
-| `ready` | logic out | 0 / vdd | bias up: a loose comparison (about 90 % of the reference current, with hysteresis); low in power-down and while the bias comes up, and while it is low every element sits on dump. The controller synchronises it with two flops and counts its settle wait from its rise |
+| `ready` | logic out | 0 / vdd | high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. The output is valid a settle wait after its rise (Power-up and power-down: pin timing); the controller synchronises it with two flops and counts its settle wait from its rise |
 
 ## Operating conditions
 
@@ -55,7 +69,7 @@ The top cell `jewdac` (cells/jewdac.spice), ports in this order: `vdd vss vref r
 | supply vdd | 1.62 to 1.98 V | specification |
 | temperature | -40 to 85 C | specification |
 | load at `out` | 4 kOhm in parallel with 5 pF (sensor model) | specification |
-| reference at `vref` | 0.400 V through 10 kOhm | benches (the architecture's reference source) |
+| reference at `vref` | 0.400 V through 10 kOhm | benches (benches/fixture.inc: the specification's reference through a source resistance) |
 | output voltage | 0 to 0.7 V (compliance row, high range) | specification |
 | logic levels | 0 and vdd | benches |
 
@@ -72,23 +86,23 @@ Mismatch runs are drawn at tt with fixed seeds: 1 to 20 in this run (each row sa
 
 ## Electrical characteristics
 
-From the sign-off run's spec/values.csv. Min and Max are the least and greatest of the row's figure over every corner and mismatch run it was run at; Typ is its value at tt with nominal devices, or the median of the mismatch runs (marked). Trim: whether the figure is taken before the gain trim (at the untrimmed code 28) or after it. Source: what was simulated (X: the unit array from its capacitance-only extraction and every other block from its schematic; S: schematics only; M: the Verilog-A model against the transistors; R: the controller's RTL in Icarus; L: the controller's routed layout, from its flow on sky130hd) and the bench, whose run folders are build/signoff/jewdac/spec/BENCH/. A row that values.csv lacks reads "not in this run". The power-up and power-down rows are in their own section, Power-up and power-down.
+From the sign-off run's spec/values.csv. Min and Max are the least and greatest of the row's figure over every corner and mismatch run it was run at; Typ is its value at tt with nominal devices, or the median of the mismatch runs (marked). Where the text gives a row's worst figure, it is the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Trim: whether the figure is taken before the gain trim (at the untrimmed code 28) or after it. Source: what was simulated (X: the unit array from its capacitance-only extraction and every other block from its schematic; S: schematics only; M: the Verilog-A model against the transistors; R: the controller's RTL in Icarus; L: the controller's routed layout, from its flow on sky130hd) and the bench, whose run folders are build/signoff/jewdac/spec/BENCH/; the letter is read from the bench's run folder. The sign-off's own table (spec/table.md) prints "on the schematic" in its Status column for every analog row: those are its words for a row judged before every block is drawn (only the unit array has a layout), and an X row here did simulate the extracted array. A row that values.csv lacks reads "not in this run". The rows of the supply detector and of the power sequence are in their own sections, Supply detector and ready, and Power-up and power-down.
 
 ### Static linearity
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| DNL, low range, worst of 255 transitions (`dnl_lo`) | 20 mismatch runs, tt | 0.08956 | 0.1371 (median) | 0.2479 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_lo` |
-| DNL, high range, worst of 255 transitions (`dnl_hi`) | 20 mismatch runs, tt | 0.05129 | 0.07805 (median) | 0.1413 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_hi` |
-| endpoint INL, low range, worst \|INL\| (`inl_lo`) | 20 mismatch runs, tt | 0.09294 | 0.1893 (median) | 0.3508 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
-| endpoint INL, high range, worst \|INL\| (`inl_hi`) | 20 mismatch runs, tt | 0.05264 | 0.1080 (median) | 0.1996 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
-| endpoint INL, low range (stretch limit) (`inl_lo_stretch`) | 20 mismatch runs, tt | 0.09294 | 0.1893 (median) | 0.3508 | LSB | <= 0.5 | met (stretch) | after trim (27 C) | X, `sweep_lo` |
-| endpoint INL, low range, nominal devices (`inl_lo_corners`) | tt, ss_cold, ss_hot, ff_hot | 1.013e-4 | 1.130e-4 | 1.373e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
-| endpoint INL, high range, nominal devices (`inl_hi_corners`) | tt, ss_cold, ss_hot, ff_hot | 2.643e-4 | 2.663e-4 | 3.524e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
-| DNL, low range, nominal devices (`function_lo_dnl`) | tt | 2.779e-6 | 2.779e-6 | 2.779e-6 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_lo` |
-| DNL, high range, nominal devices (`function_hi_dnl`) | tt | 5.035e-6 | 5.035e-6 | 5.035e-6 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_hi` |
-| endpoint INL, low range, nominal devices (working-DAC check) (`function_lo`) | tt | 1.130e-4 | 1.130e-4 | 1.130e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
-| endpoint INL, high range, nominal devices (working-DAC check) (`function_hi`) | tt | 2.663e-4 | 2.663e-4 | 2.663e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
+| DNL, low range, worst of 255 transitions (`dnl_lo`) | 20 mismatch runs, tt | 0.08132 | 0.1770 (median) | 0.2575 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_lo` |
+| DNL, high range, worst of 255 transitions (`dnl_hi`) | 20 mismatch runs, tt | 0.04635 | 0.1013 (median) | 0.1467 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_hi` |
+| endpoint INL, low range, worst \|INL\| (`inl_lo`) | 20 mismatch runs, tt | 0.09882 | 0.1799 (median) | 0.3276 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
+| endpoint INL, high range, worst \|INL\| (`inl_hi`) | 20 mismatch runs, tt | 0.05660 | 0.1023 (median) | 0.1862 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
+| endpoint INL, low range (stretch limit) (`inl_lo_stretch`) | 20 mismatch runs, tt | 0.09882 | 0.1799 (median) | 0.3276 | LSB | <= 0.5 | met (stretch) | after trim (27 C) | X, `sweep_lo` |
+| endpoint INL, low range, nominal devices (`inl_lo_corners`) | tt, ss_cold, ss_hot, ff_hot | 2.461e-4 | 2.461e-4 | 0.001202 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
+| endpoint INL, high range, nominal devices (`inl_hi_corners`) | tt, ss_cold, ss_hot, ff_hot | 2.903e-4 | 2.903e-4 | 4.980e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
+| DNL, low range, nominal devices (`function_lo_dnl`) | tt | 2.149e-4 | 2.149e-4 | 2.149e-4 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_lo` |
+| DNL, high range, nominal devices (`function_hi_dnl`) | tt | 5.178e-5 | 5.178e-5 | 5.178e-5 | LSB | <= 0.6 | met | after trim (27 C) | X, `sweep_hi` |
+| endpoint INL, low range, nominal devices (working-DAC check) (`function_lo`) | tt | 2.461e-4 | 2.461e-4 | 2.461e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_lo` |
+| endpoint INL, high range, nominal devices (working-DAC check) (`function_hi`) | tt | 2.903e-4 | 2.903e-4 | 2.903e-4 | LSB | <= 1 | met | after trim (27 C) | X, `sweep_hi` |
 
 ### Full scale, trim, drift and supply
 
@@ -96,32 +110,32 @@ From the sign-off run's spec/values.csv. Min and Max are the least and greatest 
 |---|---|---|---|---|---|---|---|---|---|
 | full-scale error, low range (`untrimmed_lo`) | tt, ss_cold, ss_hot, ff_hot (27 C) | -12.87 | -1.806 | 13.84 | % | -20 to 20 | met | before trim (code 28) | X, `trim_lo` |
 | full-scale error, high range (`untrimmed_hi`) | tt, ss_cold, ss_hot, ff_hot (27 C) | -13.22 | -2.235 | 13.30 | % | -20 to 20 | met | before trim (code 28) | X, `trim_hi` |
-| full-scale error, low range (`fs_trim_lo`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 0.2555 | 0.2555 | 0.8091 | LSB | -1 to 1 | met | after trim (27 C) | X, `trim_lo` |
-| full-scale error, high range (`fs_trim_hi`) | tt, ss_cold, ss_hot, ff_hot (27 C) | -0.1392 | 0.7861 | 0.7861 | LSB | -1 to 1 | met | after trim (27 C) | X, `trim_hi` |
-| full-scale error, high range, in the compliance run (`compliance_fs27`) | ss_cold | -0.1392 |  | -0.1392 | LSB | -1 to 1 | met | after trim (27 C) | X, `compliance` |
-| full-scale error in the 256-code sweep, low range, nominal devices (`f2_fs_lo`) | tt, ss_cold, ss_hot, ff_hot | -2.812 | 0.1002 | 3.220 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_lo` |
-| full-scale error in the 256-code sweep, high range, nominal devices (`f2_fs_hi`) | tt, ss_cold, ss_hot, ff_hot | -3.157 | 0.3083 | 2.795 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_hi` |
-| full-scale error in the 256-code sweep, low range, mismatch runs (`f2_fs_lo_mc`) | 20 mismatch runs, tt | -0.2553 | 0.1035 (median) | 0.3202 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_lo` |
-| full-scale error in the 256-code sweep, high range, mismatch runs (`f2_fs_hi_mc`) | 20 mismatch runs, tt | -0.3109 | 0.04469 (median) | 0.2696 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_hi` |
+| full-scale error, low range (`fs_trim_lo`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 0.2548 | 0.2548 | 0.8084 | LSB | -1 to 1 | met | after trim (27 C) | X, `trim_lo` |
+| full-scale error, high range (`fs_trim_hi`) | tt, ss_cold, ss_hot, ff_hot (27 C) | -0.1393 | 0.7859 | 0.7859 | LSB | -1 to 1 | met | after trim (27 C) | X, `trim_hi` |
+| full-scale error, high range, in the compliance run (`compliance_fs27`) | ss_cold | -0.1393 |  | -0.1393 | LSB | -1 to 1 | met | after trim (27 C) | X, `compliance` |
+| full-scale error in the 256-code sweep, low range, nominal devices (`f2_fs_lo`) | tt, ss_cold, ss_hot, ff_hot | -2.812 | 0.09994 | 3.220 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_lo` |
+| full-scale error in the 256-code sweep, high range, nominal devices (`f2_fs_hi`) | tt, ss_cold, ss_hot, ff_hot | -3.157 | 0.3082 | 2.795 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_hi` |
+| full-scale error in the 256-code sweep, low range, mismatch runs (`f2_fs_lo_mc`) | 20 mismatch runs, tt | -0.2872 | 0.1663 (median) | 0.3240 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_lo` |
+| full-scale error in the 256-code sweep, high range, mismatch runs (`f2_fs_hi_mc`) | 20 mismatch runs, tt | -0.2301 | 0.05585 (median) | 0.2904 | % | -25 to 25 | met | after trim (27 C) | X, `sweep_hi` |
 | zero-code current \|I(0)\| (offset), low range, nominal devices (`f2_i0_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.006584 | 0.007316 | 0.008264 | LSB | <= 0.5 | met | after trim (27 C) | X, `sweep_lo` |
 | zero-code current \|I(0)\| (offset), high range, nominal devices (`f2_i0_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.001646 | 0.001829 | 0.002066 | LSB | <= 0.5 | met | after trim (27 C) | X, `sweep_hi` |
 | zero-code current \|I(0)\| (offset), low range, mismatch runs (`f2_i0_lo_mc`) | 20 mismatch runs, tt | 0.007316 | 0.007316 (median) | 0.007316 | LSB | <= 0.5 | met | after trim (27 C) | X, `sweep_lo` |
 | zero-code current \|I(0)\| (offset), high range, mismatch runs (`f2_i0_hi_mc`) | 20 mismatch runs, tt | 0.001829 | 0.001829 (median) | 0.001829 | LSB | <= 0.5 | met | after trim (27 C) | X, `sweep_hi` |
 | trim search out of span, low range (1 = out of span) (`trim_span_lo`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 0 | 0 | 0 | count | <= 0 | met | the trim search | X, `trim_lo` |
 | trim search out of span, high range (1 = out of span) (`trim_span_hi`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 0 | 0 | 0 | count | <= 0 | met | the trim search | X, `trim_hi` |
-| worst step of full scale between neighbouring trim codes, against the geometric design step, both ranges, code 255 (`trim_law`) | tt | 0.004617 | 0.004617 | 0.004617 | step | <= 0.25 | met | all 64 trim codes | X, `trim_law` |
-| full-scale drift, low range: largest move at -40 C or 85 C from 27 C (`drift_lo`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 7.393 | 7.782 | 7.979 | LSB | reported | reported | after trim (27 C code kept) | X, `trim_lo` |
-| full-scale drift, high range: largest move at -40 C or 85 C from 27 C (`drift_hi`) | tt, ss_cold, ss_hot, ff_hot (27 C) | 7.522 | 7.795 | 7.911 | LSB | reported | reported | after trim (27 C code kept) | X, `trim_hi` |
-| full-scale move at 1.62 V or 1.98 V from 1.80 V, low range (`fs_supply_lo`) | tt, ss_cold, ff_hot (27 C) | 0.01403 | 0.01581 | 0.01750 | LSB | <= 0.5 | met | after one trim at 1.80 V, 27 C | X, `fs_supply_lo` |
-| full-scale move at 1.62 V or 1.98 V from 1.80 V, high range (`fs_supply_hi`) | tt, ss_cold, ff_hot (27 C) | 0.005839 | 0.006453 | 0.007210 | LSB | <= 0.5 | met | after one trim at 1.80 V, 27 C | X, `fs_supply_hi` |
-| full-scale supply coefficient, low range (`fs_supply_coef_lo`) | tt, ss_cold, ff_hot (27 C) | 0.07451 | 0.08372 | 0.09274 | LSB/V | reported | reported | after one trim at 1.80 V, 27 C | X, `fs_supply_lo` |
-| full-scale supply coefficient, high range (`fs_supply_coef_hi`) | tt, ss_cold, ff_hot (27 C) | 0.01182 | 0.01608 | 0.03194 | LSB/V | reported | reported | after one trim at 1.80 V, 27 C | X, `fs_supply_hi` |
+| worst step of full scale between neighbouring trim codes, against the geometric design step, both ranges, code 255 (`trim_law`) | tt | 0.004614 | 0.004614 | 0.004614 | step | <= 0.25 | met | all 64 trim codes | X, `trim_law` |
+| full-scale drift, low range: largest move at -40 C or 85 C from 27 C (`drift_lo`) | tt, ss_cold, ss_hot, ff_hot (trimmed at 27 C, moved to -40 C and 85 C; worst ss_cold at 85 C) | 7.397 | 7.782 | 7.979 | LSB | reported | reported | after trim (27 C code kept) | X, `trim_lo` |
+| full-scale drift, high range: largest move at -40 C or 85 C from 27 C (`drift_hi`) | tt, ss_cold, ss_hot, ff_hot (trimmed at 27 C, moved to -40 C and 85 C; worst ss_cold at 85 C) | 7.522 | 7.795 | 7.911 | LSB | reported | reported | after trim (27 C code kept) | X, `trim_hi` |
+| full-scale move at 1.62 V or 1.98 V from 1.80 V, low range (`fs_supply_lo`) | tt, ss_cold, ff_hot (27 C) | 0.01397 | 0.01576 | 0.01746 | LSB | <= 0.5 | met | after one trim at 1.80 V, 27 C | X, `fs_supply_lo` |
+| full-scale move at 1.62 V or 1.98 V from 1.80 V, high range (`fs_supply_hi`) | tt, ss_cold, ff_hot (27 C) | 0.005824 | 0.006440 | 0.007198 | LSB | <= 0.5 | met | after one trim at 1.80 V, 27 C | X, `fs_supply_hi` |
+| full-scale supply coefficient, low range (`fs_supply_coef_lo`) | tt, ss_cold, ff_hot (27 C) | 0.07417 | 0.08346 | 0.09248 | LSB/V | reported | reported | after one trim at 1.80 V, 27 C | X, `fs_supply_lo` |
+| full-scale supply coefficient, high range (`fs_supply_coef_hi`) | tt, ss_cold, ff_hot (27 C) | 0.01175 | 0.01601 | 0.03186 | LSB/V | reported | reported | after one trim at 1.80 V, 27 C | X, `fs_supply_hi` |
 
 ### Output compliance and headroom
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| output current move, code 255, high range, output 0 to 0.7 V (`compliance_hi`) | ss_cold | 0.007403 |  | 0.007403 | LSB | <= 0.5 | met | after trim (27 C) | X, `compliance` |
+| output current move, code 255, high range, output 0 to 0.7 V (`compliance_hi`) | ss_cold | 0.007406 |  | 0.007406 | LSB | <= 0.5 | met | after trim (27 C) | X, `compliance` |
 | smallest VSD - VDsat of units and cascodes, code 255, out at 0.7 V (`stack_margin`) | ss_cold | 179.3 |  | 179.3 | mV | >= 50 | met | trim codes 0 and 63 | X, `oppoint` |
 | smallest VDS - VDsat in the reference branch (`ref_margin`) | ss_cold | 101.4 |  | 101.4 | mV | >= 50 | met | trim codes 0 and 63 | X, `oppoint` |
 | VDD - V(op-amp output) of the V-to-I, smallest (`opamp_headroom`) | ss_cold | 465.2 |  | 465.2 | mV | >= 200 | met | trim codes 0 and 63 | X, `oppoint` |
@@ -130,21 +144,23 @@ From the sign-off run's spec/values.csv. Min and Max are the least and greatest 
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling to 0.5 LSB, low range (`settle_lo`) | tt, ss_cold, ss_hot, ff_hot | 15.70 | 16.03 | 16.03 | ns | <= 2000 | met | after trim (27 C) | X, `settle_lo` |
-| settling to 0.5 LSB, high range (`settle_hi`) | tt, ss_cold, ss_hot, ff_hot | 15.61 | 15.94 | 15.94 | ns | <= 2000 | met | after trim (27 C) | X, `settle_hi` |
-| glitch area beyond the load's own response, low range (`glitch_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.3783 | 0.6407 | 0.7364 | pV*s | reported | reported | after trim (27 C) | X, `settle_lo` |
-| glitch area beyond the load's own response, high range (`glitch_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.811 | 2.475 | 2.964 | pV*s | reported | reported | after trim (27 C) | X, `settle_hi` |
-| glitch charge beyond an ideal current step (signed), low range (`glitch_charge_lo`) | tt, ss_cold, ss_hot, ff_hot | -0.1554 | -0.1268 | -0.06758 | fC | reported | reported | after trim (27 C) | X, `settle_lo` |
-| glitch charge beyond an ideal current step (signed), high range (`glitch_charge_hi`) | tt, ss_cold, ss_hot, ff_hot | -0.5868 | -0.4667 | -0.3304 | fC | reported | reported | after trim (27 C) | X, `settle_hi` |
+| settling to 0.5 LSB, low range (`settle_lo`) | tt, ss_cold, ss_hot, ff_hot | 15.68 | 16.07 | 16.07 | ns | <= 2000 | met | after trim (27 C) | X, `settle_lo` |
+| settling to 0.5 LSB, high range (`settle_hi`) | tt, ss_cold, ss_hot, ff_hot | 15.66 | 15.96 | 15.96 | ns | <= 2000 | met | after trim (27 C) | X, `settle_hi` |
+| glitch area beyond the load's own response, low range (`glitch_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.3683 | 0.6443 | 0.7381 | pV*s | reported | reported | after trim (27 C) | X, `settle_lo` |
+| glitch area beyond the load's own response, high range (`glitch_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.803 | 2.500 | 2.988 | pV*s | reported | reported | after trim (27 C) | X, `settle_hi` |
+| glitch charge beyond an ideal current step (signed), low range (`glitch_charge_lo`) | tt, ss_cold, ss_hot, ff_hot | -0.1566 | -0.1281 | -0.06520 | fC | reported | reported | after trim (27 C) | X, `settle_lo` |
+| glitch charge beyond an ideal current step (signed), high range (`glitch_charge_hi`) | tt, ss_cold, ss_hot, ff_hot | -0.5935 | -0.4735 | -0.3282 | fC | reported | reported | after trim (27 C) | X, `settle_hi` |
 
 ### Mode changes (design review R2)
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| range change high to low, code 255, to 0.5 LSB (`range_settle_hilo`) | tt, ss_hot, ff_hot | 9.504 | 9.504 | 10.64 | us | reported | reported | 27 C codes of each range | X, `range_step` |
-| range change low to high, code 255, to 0.5 LSB (`range_settle_lohi`) | tt, ss_hot, ff_hot | 5.118 | 5.118 | 6.525 | us | reported | reported | 27 C codes of each range | X, `range_step` |
-| one-code trim step, code 255, low range, to 0.5 LSB (slower direction) (`trim_settle_1`) | tt, ss_hot, ff_hot | 2.259 | 2.259 | 2.542 | us | reported | reported | trim 28 to 29 and back | X, `trim_step` |
-| 32-code trim step 60 to 28, code 255, low range, to 0.5 LSB (`trim_settle_32`) | tt, ss_hot, ff_hot | 7.362 | 7.362 | 8.446 | us | reported | reported | trim 60 to 28 | X, `trim_step` |
+| range change high to low, code 255, to 0.5 LSB (`range_settle_hilo`) | tt, ss_hot, ff_hot | 10.09 | 10.09 | 11.19 | us | reported | reported | 27 C codes of each range | X, `range_step` |
+| range change low to high, code 255, to 0.5 LSB (`range_settle_lohi`) | tt, ss_hot, ff_hot | 5.354 | 5.354 | 5.941 | us | reported | reported | 27 C codes of each range | X, `range_step` |
+| time ready spends low after the range change low to high (`range_ready_low_lohi`) | tt, ss_hot, ff_hot | 0 | 0 | 0 | us | reported | reported | 27 C codes of each range | X, `range_step` |
+| time ready spends low after the range change high to low (0: it stays high) (`range_ready_low_hilo`) | tt, ss_hot, ff_hot | 0 | 0 | 0 | us | reported | reported | 27 C codes of each range | X, `range_step` |
+| one-code trim step, code 255, low range, to 0.5 LSB (slower direction) (`trim_settle_1`) | tt, ss_hot, ff_hot | 2.329 | 2.329 | 2.621 | us | reported | reported | trim 28 to 29 and back | X, `trim_step` |
+| 32-code trim step 60 to 28, code 255, low range, to 0.5 LSB (`trim_settle_32`) | tt, ss_hot, ff_hot | 7.735 | 7.735 | 8.974 | us | reported | reported | trim 60 to 28 | X, `trim_step` |
 | iref 20 us after a 1 us or 100 us supply ramp, V-to-I alone, error (`startup`) | tt, ss_cold, ss_hot, ff_hot | 1.047e-4 | 1.567e-4 | 2.348e-4 | % | <= 0.5 | met | trim codes 0 and 63 | S, `startup` |
 
 ### Reference input
@@ -152,31 +168,31 @@ From the sign-off run's spec/values.csv. Min and Max are the least and greatest 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
 | input resistance of the vref pin (`vref_rin`) | tt, ss_hot, ff_hot | 354.4 | 399.4 | 465.4 | kOhm | reported | reported | before trim (code 28) | X, `vref` |
-| full-scale change with the reference's source resistance, per kOhm (`vref_rs_gain`) | tt, ss_hot, ff_hot | -0.2738 | -0.2438 | -0.2100 | %/kOhm | reported | reported | before trim (code 28) | X, `vref` |
+| full-scale change with the reference's source resistance, per kOhm (`vref_rs_gain`) | tt, ss_hot, ff_hot | -0.2738 | -0.2438 | 4.897 | %/kOhm | reported | reported | before trim (code 28) | X, `vref` |
 
 ### Supply power
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| static supply power less VDD x the array current (worse range) (`power`) | tt | 67.94 | 67.94 | 67.94 | uW | <= 150 | met | after trim (27 C) | X, `power` |
+| static supply power less VDD x the array current (worse range) (`power`) | tt | 74.05 | 74.05 | 74.05 | uW | <= 150 | met | after trim (27 C) | X, `power` |
 
 ### Reduced-code test (rct) against the full sweep
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| largest \|INL by rct - INL of the full sweep\|, low range (`rct_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.065e-4 | 1.111e-4 | 1.435e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_lo` |
-| largest \|INL by rct - INL of the full sweep\|, high range (`rct_hi`) | tt, ss_cold, ss_hot, ff_hot | 2.648e-4 | 2.648e-4 | 3.622e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_hi` |
-| as rct_lo, mismatch runs (`rct_lo_mc`) | 5 mismatch runs, tt | 1.076e-4 | 1.091e-4 (median) | 1.167e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_lo` |
-| as rct_hi, mismatch runs (`rct_hi_mc`) | 5 mismatch runs, tt | 2.553e-4 | 2.570e-4 (median) | 2.722e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_hi` |
+| largest \|INL by rct - INL of the full sweep\|, low range (`rct_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.069e-4 | 1.135e-4 | 1.440e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_lo` |
+| largest \|INL by rct - INL of the full sweep\|, high range (`rct_hi`) | tt, ss_cold, ss_hot, ff_hot | 2.652e-4 | 2.652e-4 | 3.626e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_hi` |
+| as rct_lo, mismatch runs (`rct_lo_mc`) | 5 mismatch runs, tt | 9.764e-5 | 1.134e-4 (median) | 1.164e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_lo` |
+| as rct_hi, mismatch runs (`rct_hi_mc`) | 5 mismatch runs, tt | 2.357e-4 | 2.700e-4 (median) | 2.746e-4 | LSB | <= 0.1 | met | before trim (code 28) | X, `rct_hi` |
 
 ### Behavioural model against the transistors
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| largest \|model INL - transistor INL\|, low range (`model_lo`) | tt, ss_cold, ss_hot, ff_hot | 5.930e-6 | 5.930e-6 | 2.021e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_lo` |
-| largest \|model INL - transistor INL\|, high range (`model_hi`) | tt, ss_cold, ss_hot, ff_hot | 3.194e-5 | 3.194e-5 | 6.638e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_hi` |
-| as model_lo, mismatch runs (`model_lo_mc`) | 5 mismatch runs, tt | 4.131e-6 | 5.509e-6 (median) | 6.459e-6 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_lo` |
-| as model_hi, mismatch runs (`model_hi_mc`) | 5 mismatch runs, tt | 2.977e-5 | 3.151e-5 (median) | 3.376e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_hi` |
+| largest \|model INL - transistor INL\|, low range (`model_lo`) | tt, ss_cold, ss_hot, ff_hot | 6.358e-6 | 6.358e-6 | 1.929e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_lo` |
+| largest \|model INL - transistor INL\|, high range (`model_hi`) | tt, ss_cold, ss_hot, ff_hot | 3.197e-5 | 3.197e-5 | 6.644e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_hi` |
+| as model_lo, mismatch runs (`model_lo_mc`) | 5 mismatch runs, tt | 4.027e-6 | 5.035e-6 (median) | 5.622e-6 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_lo` |
+| as model_hi, mismatch runs (`model_hi_mc`) | 5 mismatch runs, tt | 2.950e-5 | 3.182e-5 (median) | 3.321e-5 | LSB | <= 0.15 | met | before trim (code 28) | M, `model_hi` |
 
 ### Controller (synthesised logic on sky130hd)
 
@@ -195,103 +211,256 @@ From the sign-off run's spec/values.csv. Min and Max are the least and greatest 
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| phase margin, V-to-I main loop and mirror regulator, smallest (`loop_pm`) | tt, ss_cold, ss_hot, ff_hot | 70.24 | 75.21 | 77.78 | deg | >= 60 | met | trim codes 0, 28, 63 | X, `loop` |
-| unit current mismatch sigma(I)/I, 64 units on the low range's vbp (`unit_sigma_lo`) | 20 mismatch runs, tt | 0.9953 | 1.288 (median) | 1.678 | % | <= 1.5 | NOT MET | no trim | X, `unit_mismatch` |
-| unit current mismatch sigma(I)/I, 64 units on the high range's vbp (`unit_sigma_hi`) | 20 mismatch runs, tt | 0.6256 | 0.7180 (median) | 0.9033 | % | reported | reported | no trim | X, `unit_mismatch` |
+| phase margin, V-to-I main loop and mirror regulator, smallest (`loop_pm`) | tt, ss_cold, ss_hot, ff_hot | 70.24 | 75.31 | 77.89 | deg | >= 60 | met | trim codes 0, 28, 63 | X, `loop` |
+| unit current mismatch sigma(I)/I, 256 unit copies on the low range's vbp (`unit_sigma_lo`) | 20 mismatch runs, tt | 1.206 | 1.299 (median) | 1.396 | % | <= 1.5 | met | no trim | X, `unit_mismatch` |
+| unit current mismatch sigma(I)/I, 256 unit copies on the high range's vbp (`unit_sigma_hi`) | 20 mismatch runs, tt | 0.6449 | 0.7379 (median) | 0.7884 | % | reported | reported | no trim | X, `unit_mismatch` |
 | decoder and driver outputs off their logic level, 256 codes (`logic_errors`) | tt, ss_cold, ss_hot, ff_hot | 0 | 0 | 0 | count | <= 0 | met | no trim | S, `logic` |
 | sw / swb crossing, share of vdd (make before break) (`driver_crossing`) | tt, ss_cold, ss_hot, ff_hot | 0.04446 | 0.08189 | 0.1182 | of vdd | <= 0.2 | met | no trim | S, `logic` |
-
-### Other rows
-
-| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
-|---|---|---|---|---|---|---|---|---|---|
-| reported: time ready spends low after the range change low to high of range_settle_lohi (iref jumps four times while vbp lags; every element is on dump meanwhile and the controller waits its settle wait again from ready's next rise) (`range_ready_low_lohi`) | tt, ss_hot, ff_hot | 0 | 0 | 3.682 | us | reported | reported | see the row | X, `range_step` |
-| reported: time ready spends low after the range change high to low of range_settle_hilo (0: it stays high) (`range_ready_low_hilo`) | tt, ss_hot, ff_hot | 0 | 0 | 0 | us | reported | reported | see the row | X, `range_step` |
 
 ### Figures from the benches' own output (no sign-off row)
 
 | figure | range | least | greatest | unit | runs | trim | source |
 |---|---|---|---|---|---|---|---|
 | zero-code current I(0), as ngspice computes it (0.2550 to 0.2634 nA per volt of vdd): it includes the simulator's gmin conductances (1e-12 S across junctions) and is not a leakage figure of the devices | lo | 0.4131 | 0.5185 | nA | 24 (corners and mismatch runs) | after trim (27 C) | X, `sweep_lo` sweep_currents.txt |
-| output resistance at code 255 (10 mV step of the held output) | lo | 1203 | 1543 | MOhm | 24 | after trim (27 C) | X, `sweep_lo` run.log |
+| output resistance at code 255 (10 mV step of the held output) | lo | 1221 | 1541 | MOhm | 24 | after trim (27 C) | X, `sweep_lo` run.log |
 | zero-code current I(0), as ngspice computes it (0.2550 to 0.2634 nA per volt of vdd): it includes the simulator's gmin conductances (1e-12 S across junctions) and is not a leakage figure of the devices | hi | 0.4131 | 0.5185 | nA | 24 (corners and mismatch runs) | after trim (27 C) | X, `sweep_hi` sweep_currents.txt |
-| output resistance at code 255 (10 mV step of the held output) | hi | 494.1 | 731.8 | MOhm | 24 | after trim (27 C) | X, `sweep_hi` run.log |
+| output resistance at code 255 (10 mV step of the held output) | hi | 485.6 | 770.0 | MOhm | 24 | after trim (27 C) | X, `sweep_hi` run.log |
 
-## Power-up and power-down
+## Supply detector and ready
 
-Against the supply and `pd`; the whole DAC on transistors, nominal devices (benches `powerup`, `powerup_slow` and `wakeup`; each row says its corners). `ready` rises once the bias is up; while it is low the decoder keeps every element on `dump`. The controller (rtl/jewdac_ctrl.sv) synchronises `ready` with two flops and then waits SETTLE_CYCLES = 200 cycles of its 10 MHz clock (20 us, flow/constraint.sdc: 100 ns) before it releases the code to `d` (held at 0 until then); the release rows are the output at that moment.
+`ready` is high when three things hold: `pd` is low; the supply detector finds the supply above its threshold and the reference present; and a replica of one element's path carries 90 % of its current, so the bias regulates. The detector compares a divider of the supply with `vref` (with hysteresis) and checks `vref` against a fraction of the supply; its output, the internal power-down pdi, is high with `pd`, with a supply below its threshold or with `vref` absent, and puts the V-to-I and the bias block into power-down. A low supply or a missing reference therefore takes the same path as `pd`: `ready` falls, the decoder keeps every element on `dump`, the switch cells clamp their element nets and switch sources, and the controller holds `d` at 0; when the cause goes, the DAC starts as in a wake-up (design notes "jewdac: power sequence, ready and power-down", sections "What `ready` means" and "Supply detector").
+
+- Thresholds of the detector alone (`detector`, DC sweeps of the supply in 1 mV steps): falling 1.541 to 1.543 V (`detector_fall`, limit >= 1.48 V), rising 1.586 to 1.589 V (`detector_rise`, limit <= 1.62 V) over the corners; hysteresis 45.00 to 46.00 mV. Over the mismatch runs at tt: falling mean 1.545 V, sigma 8.589 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V: met) (`detector_fall_mc`), rising mean 1.591 V, sigma 8.873 mV over 20 runs; mean + 3 sigma 1.618 V (limit <= 1.62 V: met) (`detector_rise_mc`).
+- The DAC's own floor, the highest supply at which the output at code 255 leaves 0.5 LSB of its value with the detector held off (trim 28 and the trimmed code): low range 0 to 1.300 V, high range 1.420 to 1.475 V (`supply_floor_lo`, `supply_floor_hi`). In the whole DAC at trim 28 `ready` falls at low range 1.535 to 1.545 V, high range 1.535 to 1.545 V, and rises at low range 1.585 to 1.595 V, high range 1.585 to 1.595 V (`supply_fall_lo`, `supply_fall_hi`, `supply_rise_lo`, `supply_rise_hi`); `ready` falls 60.00 to 1545 mV above the DAC's floor (supply_fall less supply_floor, at each corner and range).
+- Supply sweeps of the whole DAC (`supply_lo`, `supply_hi`: DC, from the corner's supply down to 1.0 V and back, code 255, trim 28 and the trimmed code): the largest error while `ready` is high is 0.02329 LSB (ff_hot; limit <= 0.5 LSB) in the low range and 0.1332 LSB (ss_cold; limit <= 0.5 LSB) in the high range (`supply_error_lo`, `supply_error_hi`); `ready` is high again at the corner's supply after every sweep pair (`supply_ready_lo`, `supply_ready_hi`: met). At trim codes 0 and 63 (down sweep, reported): low range 0.003497 to 0.02018 LSB and 0.005586 to 0.03162 LSB, high range 7.729e-4 to 0.02220 LSB and 0.008968 to 0.5222 LSB.
+- With `vref` at 0 V (a reference that is absent, or that comes up after the supply) `ready` stays low (at most 5.148e-7 V) and the output stays below 0.5 LSB (at most 0.007316 LSB) (rows vref_absent_ready, vref_absent_out; tt, a 1 us supply ramp, code 255, both ranges).
+- On a falling supply the detector answers 0.2933 to 0.4745 us after the supply crosses its threshold (`detector_lag`, the worse of a 0.05 V/us and a 0.5 V/us fall); the brown-out rows under Power-up and power-down show what passes meanwhile. The detector draws 2.449 to 4.888 uA running (`detector_supply`); `pd` cuts it.
+
+### Rows
 
 | parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 us supply ramp: largest output above its final value, code 255, both ranges (code 0: powerup_peak0) (`powerup_overshoot`) | tt, ss_cold, ss_hot, ff_hot | 0.2533 | 0.3036 | 0.3446 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 us supply ramp: largest excursion of a saved node above vdd or below ground (`powerup_rails`) | tt, ss_cold, ss_hot, ff_hot | 0.3357 | 0.4850 | 0.4850 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 us supply ramp: largest \|output - final value\| from the controller's release (ready's rise plus the settle wait) on (`powerup_release`) | tt, ss_cold, ss_hot, ff_hot | 1.342e-4 | 1.689e-4 | 4.048e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 us supply ramp: largest output at code 0 (the controller's reset code), the worse range (`powerup_peak0`) | tt, ss_cold, ss_hot, ff_hot | 2.169 | 3.356 | 9.746 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 us supply ramp: the same at code 0 with pd held high: the ramp's displacement current alone, low range (`powerup_disp0`) | tt, ss_cold, ss_hot, ff_hot | 2.176 | 3.363 | 9.754 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 us supply ramp: end of the ramp to ready's rise, slowest range and code (`powerup_ready`) | tt, ss_cold, ss_hot, ff_hot | 21.87 | 22.94 | 26.45 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup` |
-| 1 ms supply ramp: largest output above its final value, codes 255 and 0, both ranges (`powerup_slow_overshoot`) | tt, ss_cold | 0.03042 | 0.03042 | 19.87 | LSB | <= 1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow` |
-| 1 ms supply ramp: largest excursion of a saved node above vdd or below ground (`powerup_slow_rails`) | tt, ss_cold | 0.5594 | 0.7071 | 0.7071 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow` |
-| 1 ms supply ramp: largest \|output - final value\| from the controller's release on (`powerup_slow_release`) | tt, ss_cold | 5.808 | 5.808 | 15.39 | LSB | <= 0.5 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow` |
-| 1 ms supply ramp: largest output at code 0, both ranges (`powerup_slow_peak0`) | tt, ss_cold | 0.001476 | 0.007681 | 0.007681 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_slow` |
-| pd high: supply current, code 255, both ranges (`pd_supply`) | tt, ss_cold, ss_hot | 0.006492 | 0.03271 | 0.06270 | uA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| pd high: supply current, code 255, both ranges, fast corner (`pd_supply_ff`) | ff_hot | 6.883 |  | 6.883 | uA | <= 10 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| pd high: \|current out of out\|, code 255, both ranges (`pd_out`) | tt, ss_cold, ss_hot, ff_hot | 0.4131 | 0.4590 | 0.5185 | nA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| wake-up from power-down: pd falling to ready's rise, code 255, both ranges (`wake_ready`) | tt, ss_cold, ss_hot, ff_hot | 30.34 | 32.95 | 37.48 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| wake-up from power-down: largest \|output - final value\| from the controller's release to the end of the run (`wake_release`) | tt, ss_cold, ss_hot, ff_hot | 1.353e-4 | 1.692e-4 | 4.046e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| the supply at which the detector's output pdi rises as the supply falls (DC sweep, 1 mV steps), against the highest floor of the DAC measured at trim 28 and the trimmed codes (1.475 V, high range, ff_hot: rows supply_floor_lo, supply_floor_hi) (`detector_fall`) | tt, ss_cold, ss_hot, ff_hot | 1.541 | 1.542 | 1.543 | V | >= 1.48 | met | see the row | S, `detector` |
+| as detector_fall over 20 mismatch runs: the mean less three sigma of its spread stays above the DAC's floor (`detector_fall_mc`) | 20 mismatch runs, tt: mean - 3 sigma and mean + 3 sigma | 1.519 | 1.545 (mean) | 1.571 | V | >= 1.48 | met | see the row | S, `detector` |
+| the supply at which pdi falls as the supply rises (DC sweep, 1 mV steps): below the specification's lowest supply, 1.62 V (`detector_rise`) | tt, ss_cold, ss_hot, ff_hot | 1.586 | 1.587 | 1.589 | V | <= 1.62 | met | see the row | S, `detector` |
+| as detector_rise over 20 mismatch runs: the mean plus three sigma of its spread stays below 1.62 V (`detector_rise_mc`) | 20 mismatch runs, tt: mean - 3 sigma and mean + 3 sigma | 1.564 | 1.591 (mean) | 1.618 | V | <= 1.62 | met | see the row | S, `detector` |
+| 1 if pdi stays high with the reference's source at 0 V, at the corner's supply and at 1.98 V (design review V1) (`detector_vref_absent`) | tt, ss_cold, ss_hot, ff_hot | 1.000 | 1.000 | 1.000 | count | >= 1 | met | see the row | S, `detector` |
+| 1 if pdi falls before the end of a 1 us supply ramp from 0 V, with the supply above 1.2 V, where the logic works at every corner (the comparators' nodes start at 0 V; design failure notes, entry 57), else 0 (`detector_ramp`) | tt, ss_cold, ss_hot, ff_hot | 0 | 0 | 0 | count | <= 0 | met | see the row | S, `detector` |
+| detector_rise less detector_fall (`detector_hysteresis`) | tt, ss_cold, ss_hot, ff_hot | 45.00 | 45.00 | 46.00 | mV | reported | reported | see the row | S, `detector` |
+| from the supply's crossing of the falling threshold to pdi's rise, the worse of a 0.05 V/us and a 0.5 V/us fall (`detector_lag`) | tt, ss_cold, ss_hot, ff_hot | 0.2933 | 0.3565 | 0.4745 | us | reported | reported | see the row | S, `detector` |
+| the detector's supply current, running, at the corner's supply (det_pd_na beside it: with pd high) (`detector_supply`) | tt, ss_cold, ss_hot, ff_hot | 2.449 | 3.397 | 4.888 | uA | reported | reported | see the row | S, `detector` |
+| DC sweeps of vdd from the corner's supply down to 1.0 V and back, low range, code 255, trim 28 and the code the trim search picks at 27 C for the corner: largest \|output - output at the corner's supply\| while ready is high (design review V1) (`supply_error_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.005679 | 0.02313 | 0.02329 | LSB | <= 0.5 | met | see the row | X, `supply_lo` |
+| the supply sweeps of supply_error_lo: 1 if ready is high at the corner's supply before and after every down-and-back pair, else 0 (design review V1) (`supply_ready_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.000 | 1.000 | 1.000 | count | >= 1 | met | see the row | X, `supply_lo` |
+| the supply at which ready falls in the down sweep, low range, trim 28 (5 mV steps) (`supply_fall_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.535 | 1.540 | 1.545 | V | reported | reported | see the row | X, `supply_lo` |
+| the supply at which ready rises in the up sweep, low range, trim 28 (5 mV steps) (`supply_rise_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.585 | 1.590 | 1.595 | V | reported | reported | see the row | X, `supply_lo` |
+| the DAC's own floor, low range: the highest supply at which the output leaves 0.5 LSB of its value at the corner's supply with the detector's output held low, trims 28 and the trimmed code (the detector's margin is supply_fall_lo - supply_floor_lo) (`supply_floor_lo`) | tt, ss_cold, ss_hot, ff_hot | 0 | 1.250 | 1.300 | V | reported | reported | see the row | X, `supply_lo` |
+| as supply_error_lo at trim code 0 (down sweep) (`supply_error_t0_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.003497 | 0.02018 | 0.02018 | LSB | reported | reported | see the row | X, `supply_lo` |
+| as supply_error_lo at trim code 63 (down sweep) (`supply_error_t63_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.005586 | 0.02595 | 0.03162 | LSB | reported | reported | see the row | X, `supply_lo` |
+| DC sweeps of vdd from the corner's supply down to 1.0 V and back, high range, code 255, trim 28 and the code the trim search picks at 27 C for the corner: largest \|output - output at the corner's supply\| while ready is high (design review V1) (`supply_error_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.005094 | 0.01251 | 0.1332 | LSB | <= 0.5 | met | see the row | X, `supply_hi` |
+| the supply sweeps of supply_error_hi: 1 if ready is high at the corner's supply before and after every down-and-back pair, else 0 (design review V1) (`supply_ready_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.000 | 1.000 | 1.000 | count | >= 1 | met | see the row | X, `supply_hi` |
+| the supply at which ready falls in the down sweep, high range, trim 28 (5 mV steps) (`supply_fall_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.535 | 1.540 | 1.545 | V | reported | reported | see the row | X, `supply_hi` |
+| the supply at which ready rises in the up sweep, high range, trim 28 (5 mV steps) (`supply_rise_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.585 | 1.590 | 1.595 | V | reported | reported | see the row | X, `supply_hi` |
+| the DAC's own floor, high range: the highest supply at which the output leaves 0.5 LSB of its value at the corner's supply with the detector's output held low, trims 28 and the trimmed code (the detector's margin is supply_fall_hi - supply_floor_hi) (`supply_floor_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.420 | 1.455 | 1.475 | V | reported | reported | see the row | X, `supply_hi` |
+| as supply_error_hi at trim code 0 (down sweep) (`supply_error_t0_hi`) | tt, ss_cold, ss_hot, ff_hot | 7.729e-4 | 0.004011 | 0.02220 | LSB | reported | reported | see the row | X, `supply_hi` |
+| as supply_error_hi at trim code 63 (down sweep) (`supply_error_t63_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.008968 | 0.03219 | 0.5222 | LSB | reported | reported | see the row | X, `supply_hi` |
+| vref's source at 0 V (a reference absent or late), supply ramp of 1 us, code 255 at the pins, both ranges: ready's highest voltage from 1 us after the ramp (it stays low) (design review V1) (`vref_absent_ready`) | tt | 5.148e-7 | 5.148e-7 | 5.148e-7 | V | <= 0.1 | met | see the row | X, `vref_absent` |
+| the runs of vref_absent_ready: largest output current from 1 us after the ramp, in nominal LSB of the range (`vref_absent_out`) | tt | 0.007316 | 0.007316 | 0.007316 | LSB | <= 0.5 | met | see the row | X, `vref_absent` |
 
-- Power-up, supply ramped from 0 in 1 us (`powerup`): `ready` rises 21.87 to 26.45 us after the end of the ramp; the code is released 46.65 us after it at the slowest (ss_hot: `ready`, two clock cycles, the settle wait), within 4.048e-4 LSB (ss_hot; limit <= 0.5 LSB) of its final value. On the way up the output rises at most 0.3446 LSB (ff_hot; limit <= 1 LSB) above its final value, and no node leaves the rails by more than 0.4850 V (tt; limit <= 0.1 V). At code 0, the controller's reset code, the output peaks at 2.169 to 9.746 LSB; with `pd` held high (no bias current, nothing steered) the same ramp gives 2.176 to 9.754 LSB (low range): the ramp's displacement current through the output switches alone, which reaches the sensor before the logic is valid.
-- Power-up with a 1 ms ramp (`powerup_slow`, tt, ss_cold): overshoot 19.87 LSB (ss_cold; limit <= 1 LSB), beyond the rails 0.7071 V (tt; limit <= 0.1 V), at the release 15.39 LSB (ss_cold; limit <= 0.5 LSB), code-0 peak 0.007681 LSB (tt; limit <= 0.5 LSB).
-- Power-down (`pd` high, `wakeup`): supply current 0.006492 to 0.06270 uA at tt, ss_cold, ss_hot (limit <= 1 uA) and 6.883 uA (ff_hot; limit <= 10 uA); of it the logic (decoder and drivers) draws 0.02281 uA (tt), 1.886e-4 uA (ss_cold), 0.04655 uA (ss_hot), 6.312 uA (ff_hot) (pd_logic_ua, the wakeup bench's log). Output current 0.5185 nA (ff_hot; limit <= 1 nA).
-- Wake-up (`pd` falling, from the power-down operating point): `ready` within 37.48 us (ss_hot; limit <= 50 us); the code is released 57.68 us after `pd` falls at the slowest (ss_hot), within 4.046e-4 LSB (ss_hot; limit <= 0.5 LSB) of its final value.
+## Power-up and power-down
+
+Against the supply and `pd`; the whole DAC on transistors, nominal devices (benches `powerup_lo`, `powerup_hi`, `powerup_slow_lo`, `powerup_slow_hi`, `wakeup`, `wakeup_sleep`, `brownout_lo`, `brownout_hi`, `brownout_fast_lo`, `brownout_fast_hi`; each row says its corners). While `ready` is low the decoder keeps every element on `dump`. The controller (rtl/jewdac_ctrl.sv) synchronises `ready` with two flops and then waits SETTLE_CYCLES = 200 cycles of its 10 MHz clock (20 us, flow/constraint.sdc: 100 ns) before it releases the code to `d` (held at 0 until then); the release rows are the output from 2 us after that moment on. The power-up benches run code 255 in the controller's sequence and code 0 held at the pins from the start, as a part without the controller sees its reset code.
+
+### Pin timing without the controller
+
+What a system that drives the pins itself waits for, from the rows that time each event (least to greatest over the row's corners, and its worst). The controller does the same: it synchronises `ready` with two flops (0.2000 us) and counts its settle wait from there.
+
+| event at the pins | what holds, what to wait for | figures (row) |
+|---|---|---|
+| `vdd` ramps up (`vref` up, `pd` low) | the benches ramp the supply linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: not met: `powerup_rails_lo`, `powerup_devices_lo`, `powerup_rails_hi`, `powerup_devices_hi`), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`, `powerup_slow_rails_hi`); no other ramp is simulated: the supply detector holds the DAC in power-down until the supply passes its rising threshold, so from that point a ramp between these starts the DAC as a wake-up from power-down does (rising threshold 1.586 to 1.589 V, `detector_rise`; the wake-up rows `wake_ready`, `wake_release`, run at a steady supply) | rows of each power-up bench, below |
+| `vdd` up to `ready` high, each range | wait for `ready`; `d` may change meanwhile | `powerup_ready_lo`: 34.84 to 43.00 us; worst 43.00 us (ss_hot); `powerup_ready_hi`: 10.57 to 13.76 us; worst 13.76 us (ss_hot) |
+| `pd` falling to `ready` high (after 24 us of power-down; after a long sleep) | wait for `ready`; `d` may change meanwhile | `wake_ready`: 36.01 to 44.55 us; worst 44.55 us (ss_hot; limit <= 50 us); `sleep_ready`: 36.03 to 39.95 us; worst 39.95 us (tt; limit <= 50 us) |
+| `ready` high to the output valid | wait 20.00 us from `ready`'s rise (the settle wait, SETTLE_CYCLES of rtl/jewdac_ctrl.sv); the release rows judge the output from then on | `powerup_release_lo`: 1.661e-4 to 0.001463 LSB; worst 0.001463 LSB (ff_hot; limit <= 0.5 LSB); `powerup_release_hi`: 4.296e-4 to 9.350e-4 LSB; worst 9.350e-4 LSB (ff_hot; limit <= 0.5 LSB); `powerup_slow_release_lo`: 0.001157 to 0.1744 LSB; worst 0.1744 LSB (tt; limit <= 0.5 LSB); `powerup_slow_release_hi`: 4.619e-4 to 0.06692 LSB; worst 0.06692 LSB (tt; limit <= 0.5 LSB); `wake_release`: 7.474e-4 to 0.001517 LSB; worst 0.001517 LSB (ff_hot; limit <= 0.5 LSB); `sleep_release`: 0.001391 to 0.001490 LSB; worst 0.001490 LSB (ff_hot; limit <= 0.5 LSB); `brownout_release_lo`: 1.625e-4 to 0.001462 LSB; worst 0.001462 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_lo`: 0.001235 to 0.001424 LSB; worst 0.001424 LSB (tt); `brownout_release_hi`: 4.889e-4 to 8.713e-4 LSB; worst 8.713e-4 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_hi`: 4.761e-4 to 5.770e-4 LSB; worst 5.770e-4 LSB (tt) |
+| `d` while `ready` is low | may change at any time: every element sits on `dump` until `ready` rises; the output follows `d` from `ready`'s rise and is valid only after the settle wait | - |
+| `pd` rising to the output off | not timed by a row of this run: `pd` high pulls `ready` low, which puts every element on `dump`; the wake-up bench checks that `ready` is low and reads its power-down rows 19 to 24 us after `pd` rises | `pd_out`: 0.4131 to 0.5185 nA; worst 0.5185 nA (ff_hot; limit <= 1 nA) |
+| `vdd` dips below the detector's falling threshold (brown-out) | `ready` falls and every element goes to `dump`; once the supply is back `ready` rises and the output is valid a settle wait later (the release rows); the error rows are the output while `ready` is still high | `brownout_ready_low_lo`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_ready_low_hi`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_error_lo`: 1.365 to 2.951 LSB; worst 2.951 LSB (ff_hot; limit <= 0.5 LSB); `brownout_error_hi`: 1.425 to 3.582 LSB; worst 3.582 LSB (ff_hot; limit <= 0.5 LSB) |
+| `vref` absent or late | `ready` stays low and every element sits on `dump`; no row times `ready`'s rise once the reference arrives | `vref_absent_ready`: 5.148e-7 V (tt); worst 5.148e-7 V (tt; limit <= 0.1 V); `vref_absent_out`: 0.007316 LSB (tt); worst 0.007316 LSB (tt; limit <= 0.5 LSB) |
+| `d` step, `ready` high | the output settles to 0.5 LSB | `settle_lo`: 15.68 to 16.07 ns; worst 16.07 ns (tt; limit <= 2000 ns); `settle_hi`: 15.66 to 15.96 ns; worst 15.96 ns (tt; limit <= 2000 ns) |
+| `rng` change | wait for the output to settle; from low to high `ready` may fall meanwhile, and the settle wait counts again from its next rise | `range_settle_hilo`: 10.09 to 11.19 us; worst 11.19 us (ff_hot); `range_settle_lohi`: 5.354 to 5.941 us; worst 5.941 us (ss_hot); `range_ready_low_lohi`: 0 us (tt); worst 0 us (tt); `range_ready_low_hilo`: 0 us (tt); worst 0 us (tt) |
+| `t5..t0` change | wait for the output to settle | `trim_settle_1`: 2.329 to 2.621 us; worst 2.621 us (ss_hot); `trim_settle_32`: 7.735 to 8.974 us; worst 8.974 us (ss_hot) |
+
+![power-up](img/ds_powerup.png)
+
+*Power-up at tt, code 255 in the controller's sequence, trim 28: the supply, `ready` and the output current in LSB of its range against time from the start of the ramp (`powerup_lo`, `powerup_hi`, `powerup_slow_lo`, `powerup_slow_hi`; the devices_powerup_0 file of each run at tt). The output carries code 0 until the controller releases code 255 a settle wait after `ready`'s rise.*
+
+### Rows
+
+| parameter (row) | conditions | Min | Typ | Max | unit | limit | state | trim | source |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 us supply ramp: largest output above its final value, code 255 in the controller's sequence (code 0 at the pins: powerup_peak0), low range (`powerup_overshoot_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.1939 | 0.2337 | 0.2337 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest output above its final value, code 255 in the controller's sequence (code 0 at the pins: powerup_peak0), high range (`powerup_overshoot_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.1814 | 0.2014 | 0.2447 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest excursion of a saved node above vdd or below ground, low range (`powerup_rails_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.05079 | 0.08049 | 0.1358 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest excursion of a saved node above vdd or below ground, high range (`powerup_rails_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.06277 | 0.08158 | 0.1387 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's rise plus the settle wait) on, low range (`powerup_release_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.661e-4 | 0.001396 | 0.001463 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's rise plus the settle wait) on, high range (`powerup_release_hi`) | tt, ss_cold, ss_hot, ff_hot | 4.296e-4 | 5.500e-4 | 9.350e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, low range (`powerup_devices_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.671 | 1.881 | 2.038 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, high range (`powerup_devices_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.701 | 1.882 | 2.043 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest forward bias of their junctions and of the n-wells not on vdd, low range (`powerup_junctions_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.06725 | 0.09725 | 0.1188 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest forward bias of their junctions and of the n-wells not on vdd, high range (`powerup_junctions_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.04777 | 0.09725 | 0.1187 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest output at code 0 (the controller's reset code), low range (`powerup_peak0_lo`) | tt, ss_cold, ss_hot, ff_hot | 2.170 | 3.051 | 8.507 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest output at code 0 (the controller's reset code), high range (`powerup_peak0_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.5425 | 0.7628 | 2.127 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: the same at code 0 with pd held high: the ramp's displacement current alone (`powerup_disp0`) | tt, ss_cold, ss_hot, ff_hot | 2.176 | 3.058 | 8.516 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: end of the ramp to ready's rise, low range (`powerup_ready_lo`) | tt, ss_cold, ss_hot, ff_hot | 34.84 | 38.62 | 43.00 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: end of the ramp to ready's rise, high range (`powerup_ready_hi`) | tt, ss_cold, ss_hot, ff_hot | 10.57 | 11.67 | 13.76 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 ms supply ramp: largest output above its final value, code 255 in the controller's sequence, low range (`powerup_slow_overshoot_lo`) | tt, ss_cold | 0.1126 | 0.1126 | 0.1913 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest output above its final value, code 255 in the controller's sequence, high range (`powerup_slow_overshoot_hi`) | tt, ss_cold | 0.1891 | 0.2910 | 0.2910 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| 1 ms supply ramp: largest excursion of a saved node above vdd or below ground, low range (`powerup_slow_rails_lo`) | tt, ss_cold | 0.08650 | 0.08650 | 0.1361 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest excursion of a saved node above vdd or below ground, high range (`powerup_slow_rails_hi`) | tt, ss_cold | 0.09069 | 0.09069 | 0.1347 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| 1 ms supply ramp: largest \|output - final value\| from 2 us after the controller's release on, low range (`powerup_slow_release_lo`) | tt, ss_cold | 0.001157 | 0.1744 | 0.1744 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest \|output - final value\| from 2 us after the controller's release on, high range (`powerup_slow_release_hi`) | tt, ss_cold | 4.619e-4 | 0.06692 | 0.06692 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| 1 ms supply ramp: largest output at code 0, low range (`powerup_slow_peak0_lo`) | tt, ss_cold | 0.001476 | 0.005698 | 0.005698 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest output at code 0, high range (`powerup_slow_peak0_hi`) | tt, ss_cold | 3.690e-4 | 0.001424 | 0.001424 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| 1 ms supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, low range (`powerup_slow_devices_lo`) | tt, ss_cold | 1.756 | 1.800 | 1.800 | V | <= 1.98 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, high range (`powerup_slow_devices_hi`) | tt, ss_cold | 1.755 | 1.800 | 1.800 | V | <= 1.98 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| 1 ms supply ramp: largest forward bias of their junctions and of the n-wells not on vdd, low range (`powerup_slow_junctions_lo`) | tt, ss_cold | 0.04628 | 0.04628 | 0.07474 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
+| 1 ms supply ramp: largest forward bias of their junctions and of the n-wells not on vdd, high range (`powerup_slow_junctions_hi`) | tt, ss_cold | 0.02116 | 0.02116 | 0.07474 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
+| pd high: supply current, code 255, both ranges (`pd_supply`) | tt, ss_cold, ss_hot | 0.003141 | 0.03016 | 0.06005 | uA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| pd high: supply current, code 255, both ranges, fast corner (`pd_supply_ff`) | ff_hot | 7.007 |  | 7.007 | uA | <= 10 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| pd high: \|current out of out\|, code 255, both ranges: the simulator's gmin across the output switches' drains (see below) (`pd_out`) | tt, ss_cold, ss_hot, ff_hot | 0.4131 | 0.4590 | 0.5185 | nA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after 24 us of power-down: pd falling to ready's rise, code 255, both ranges (`wake_ready`) | tt, ss_cold, ss_hot, ff_hot | 36.01 | 39.94 | 44.55 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after 24 us of power-down: largest \|output - final value\| from 2 us after the controller's release to the end of the run (`wake_release`) | tt, ss_cold, ss_hot, ff_hot | 7.474e-4 | 0.001397 | 0.001517 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after 24 us of power-down: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices (`wake_devices`) | tt, ss_cold, ss_hot, ff_hot | 1.702 | 1.881 | 2.044 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after 24 us of power-down: largest forward bias of their junctions and of the n-wells not on vdd (`wake_junctions`) | tt, ss_cold, ss_hot, ff_hot | 0.06202 | 0.1356 | 0.2376 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after a long sleep: pd falling to ready's rise, code 255, both ranges (`sleep_ready`) | tt, ff_hot | 36.03 | 39.95 | 39.95 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
+| wake-up after a long sleep: largest \|output - final value\| from 2 us after the controller's release to the end of the run (`sleep_release`) | tt, ff_hot | 0.001391 | 0.001391 | 0.001490 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
+| wake-up after a long sleep: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices (`sleep_devices`) | tt, ff_hot | 1.882 | 1.882 | 2.043 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
+| wake-up after a long sleep: largest forward bias of their junctions and of the n-wells not on vdd (`sleep_junctions`) | tt, ff_hot | 0.05959 | 0.05959 | 0.06726 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
+| brown-out to 1.3 V, 10 us edges: largest \|output - final value\| while ready is still high, code 255, low range (`brownout_error_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.365 | 2.337 | 2.951 | LSB | <= 0.5 | NOT MET | trim 28 (the controller's reset code) | X, `brownout_lo` |
+| brown-out to 1.3 V, 10 us edges: largest \|output - final value\| while ready is still high, code 255, high range (`brownout_error_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.425 | 2.367 | 3.582 | LSB | <= 0.5 | NOT MET | trim 28 (the controller's reset code) | X, `brownout_hi` |
+| brown-out to 1.3 V, 10 us edges: largest \|output - final value\| from 2 us after the controller's release after the supply's return, low range (`brownout_release_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.625e-4 | 0.001413 | 0.001462 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `brownout_lo` |
+| brown-out to 1.3 V, 10 us edges: largest \|output - final value\| from 2 us after the controller's release after the supply's return, high range (`brownout_release_hi`) | tt, ss_cold, ss_hot, ff_hot | 4.889e-4 | 5.879e-4 | 8.713e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `brownout_hi` |
+| brown-out to 1.3 V, 10 us edges: the supply at which ready fell, low range (`brownout_ready_low_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.517 | 1.523 | 1.531 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_lo` |
+| brown-out to 1.3 V, 10 us edges: the supply at which ready fell, high range (`brownout_ready_low_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.517 | 1.523 | 1.531 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_hi` |
+| brown-out to 1.3 V, 10 us edges: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, low range (`brownout_devices_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.701 | 1.860 | 2.038 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `brownout_lo` |
+| brown-out to 1.3 V, 10 us edges: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, high range (`brownout_devices_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.702 | 1.881 | 2.043 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `brownout_hi` |
+| brown-out to 1.3 V, 10 us edges: largest forward bias of their junctions and of the n-wells not on vdd, low range (`brownout_junctions_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.04335 | 0.05972 | 0.06726 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `brownout_lo` |
+| brown-out to 1.3 V, 10 us edges: largest forward bias of their junctions and of the n-wells not on vdd, high range (`brownout_junctions_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.02572 | 0.08352 | 0.08352 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `brownout_hi` |
+| brown-out to 1.3 V, 1 us edges: largest \|output - final value\| while ready is still high, code 255, low range (`brownout_fast_error_lo`) | tt, ss_cold | 11.79 | 19.07 | 19.07 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_lo` |
+| brown-out to 1.3 V, 1 us edges: largest \|output - final value\| while ready is still high, code 255, high range (`brownout_fast_error_hi`) | tt, ss_cold | 8.807 | 11.67 | 11.67 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_hi` |
+| brown-out to 1.3 V, 1 us edges: largest \|output - final value\| from 2 us after the controller's release after the supply's return, low range (`brownout_fast_release_lo`) | tt, ss_cold | 0.001235 | 0.001424 | 0.001424 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_lo` |
+| brown-out to 1.3 V, 1 us edges: largest \|output - final value\| from 2 us after the controller's release after the supply's return, high range (`brownout_fast_release_hi`) | tt, ss_cold | 4.761e-4 | 5.770e-4 | 5.770e-4 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_hi` |
+| brown-out to 1.3 V, 1 us edges: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, low range (`brownout_fast_devices_lo`) | tt, ss_cold | 1.754 | 1.860 | 1.860 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_lo` |
+| brown-out to 1.3 V, 1 us edges: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, high range (`brownout_fast_devices_hi`) | tt, ss_cold | 1.752 | 1.801 | 1.801 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_hi` |
+| brown-out to 1.3 V, 1 us edges: largest forward bias of their junctions and of the n-wells not on vdd, low range (`brownout_fast_junctions_lo`) | tt, ss_cold | 0.04318 | 0.05964 | 0.05964 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_lo` |
+| brown-out to 1.3 V, 1 us edges: largest forward bias of their junctions and of the n-wells not on vdd, high range (`brownout_fast_junctions_hi`) | tt, ss_cold | 0.05756 | 0.07137 | 0.07137 | V | reported | reported | trim 28 (the controller's reset code) | X, `brownout_fast_hi` |
+
+- `powerup_ready_lo`: at the slowest (ss_hot) the controller releases the code 63.20 us after the end of the ramp (`ready`, two clock cycles, the settle wait).
+- `powerup_ready_hi`: at the slowest (ss_hot) the controller releases the code 33.96 us after the end of the ramp (`ready`, two clock cycles, the settle wait).
+- `wake_ready`: at the slowest (ss_hot) the controller releases the code 64.75 us after `pd` falls (`ready`, two clock cycles, the settle wait).
+- `sleep_ready`: at the slowest (tt) the controller releases the code 60.15 us after `pd` falls (`ready`, two clock cycles, the settle wait).
+- At code 0, the controller's reset code, the output peaks during the fast ramp at 2.170 to 8.507 LSB (`powerup_peak0_lo`); 0.5425 to 2.127 LSB (`powerup_peak0_hi`); with `pd` held high (no bias current, nothing steered) the same ramp gives 2.176 to 8.516 LSB (`powerup_disp0`): the ramp's displacement current through the output switches alone, which reaches the sensor before the logic is valid.
+- Power-down (`pd` high): supply current 0.003141 to 0.06005 uA at tt, ss_cold, ss_hot (limit <= 1 uA); 7.007 uA (ff_hot) (limit <= 10 uA); of it the logic (decoder and drivers) draws 0.02278 uA (tt), 1.702e-4 uA (ss_cold), 0.04642 uA (ss_hot), 6.311 uA (ff_hot) (pd_logic_ua, the wake-up bench's log).
+- Output current in power-down (`pd_out`): 0.4131 to 0.5185 nA, 0.2550 to 0.2634 nA per volt of vdd: the simulator's gmin conductances (1e-12 S across every junction) across the output switches' drains, as ngspice computes them, like I(0) under Electrical characteristics; not a leakage figure of the devices.
+
+### Wake-up after a long sleep
+
+The wake-up bench (`wakeup`) enters power-down from the running DAC and wakes it 24 us later, at every corner: `ready` rises 36.01 to 44.55 us after `pd` falls (`wake_ready`). After a long sleep the high-impedance nodes have settled on their clamps and leakages: `wakeup_sleep` starts from the operating point with `pd` high (tt, ff_hot). `ready` then rises 36.03 to 39.95 us after `pd` falls (`sleep_ready`, limit <= 50 us), and from 2 us after the controller's release the output is within 0.001490 LSB (ff_hot; limit <= 0.5 LSB) of its final value (`sleep_release`).
+
+### Brown-out
+
+From the running DAC (code 255 in the controller's sequence, trim 28) the supply falls from the corner's supply to 1.3 V, stays there 20 us and returns (`brownout_lo`, `brownout_hi`: 10 us edges, tt, ss_cold, ss_hot, ff_hot; `brownout_fast_lo`, `brownout_fast_hi`: 1 us edges, tt, ss_cold, reported). The detector sends the DAC into power-down and `ready` falls; once the supply is back the DAC wakes as from `pd`.
+
+| what | low range | high range |
+|---|---|---|
+| supply at which `ready` fell, 10 us edges | 1.517 to 1.531 V | 1.517 to 1.531 V |
+| largest error while `ready` is still high, 10 us edges | 2.951 LSB (ff_hot; limit <= 0.5 LSB): NOT MET | 3.582 LSB (ff_hot; limit <= 0.5 LSB): NOT MET |
+| largest error from 2 us after the release, 10 us edges | 0.001462 LSB (ff_hot; limit <= 0.5 LSB) | 8.713e-4 LSB (ff_hot; limit <= 0.5 LSB) |
+| largest error while `ready` is still high, 1 us edges | 11.79 to 19.07 LSB | 8.807 to 11.67 LSB |
+| largest error from 2 us after the release, 1 us edges | 0.001235 to 0.001424 LSB | 4.761e-4 to 5.770e-4 LSB |
+
+The error while `ready` is still high is what passes before `ready` falls: the supply's slew through the DAC, and on a fast edge the detector's lag on a falling supply (0.2933 to 0.4745 us, `detector_lag`) (design notes "jewdac: power sequence, ready and power-down", section "Supply slew").
+
+### Device voltages and junctions
+
+The kit's 1.8 V device models carry no safe-operating-area parameters, so ngspice never warns of a gate above the supply: the power benches save the element path's nodes and judge them themselves. Devices: the largest |VGS|, |VGD| or |VDS| of the units, cascodes, both switches and the x clamps of u1 and b0, the reference unit and cascode, and the replica's unit, cascode and switch (limit <= 1.98 V). Junctions: the largest forward bias of their junctions and of the n-wells not on vdd, whose diodes to the substrate are in the bench fixture (limit <= 0.3 V).
+
+| run | largest device voltage | largest forward bias |
+|---|---|---|
+| 1 us supply ramp, low range (`powerup_devices_lo`, `powerup_junctions_lo`) | 2.038 V (ff_hot; limit <= 1.98 V): NOT MET | 0.1188 V (ss_cold; limit <= 0.3 V) |
+| 1 us supply ramp, high range (`powerup_devices_hi`, `powerup_junctions_hi`) | 2.043 V (ff_hot; limit <= 1.98 V): NOT MET | 0.1187 V (ss_cold; limit <= 0.3 V) |
+| 1 ms supply ramp, low range (`powerup_slow_devices_lo`, `powerup_slow_junctions_lo`) | 1.800 V (tt; limit <= 1.98 V) | 0.07474 V (ss_cold; limit <= 0.3 V) |
+| 1 ms supply ramp, high range (`powerup_slow_devices_hi`, `powerup_slow_junctions_hi`) | 1.800 V (tt; limit <= 1.98 V) | 0.07474 V (ss_cold; limit <= 0.3 V) |
+| wake-up after 24 us of power-down (`wake_devices`, `wake_junctions`) | 2.044 V (ff_hot; limit <= 1.98 V): NOT MET | 0.2376 V (ff_hot; limit <= 0.3 V) |
+| wake-up after a long sleep (`sleep_devices`, `sleep_junctions`) | 2.043 V (ff_hot; limit <= 1.98 V): NOT MET | 0.06726 V (ff_hot; limit <= 0.3 V) |
+| brown-out to 1.3 V, 10 us edges, low range (`brownout_devices_lo`, `brownout_junctions_lo`) | 2.038 V (ff_hot; limit <= 1.98 V): NOT MET | 0.06726 V (ff_hot; limit <= 0.3 V) |
+| brown-out to 1.3 V, 10 us edges, high range (`brownout_devices_hi`, `brownout_junctions_hi`) | 2.043 V (ff_hot; limit <= 1.98 V): NOT MET | 0.08352 V (tt; limit <= 0.3 V) |
+| brown-out to 1.3 V, 1 us edges, low range (`brownout_fast_devices_lo`, `brownout_fast_junctions_lo`) | 1.860 V (tt) | 0.05964 V (tt) |
+| brown-out to 1.3 V, 1 us edges, high range (`brownout_fast_devices_hi`, `brownout_fast_junctions_hi`) | 1.801 V (tt) | 0.07137 V (tt) |
 
 ## Power-up and trim procedure
 
-The cell `jewdac` holds no sequencer: what drives `d`, `rng` and `t` (the controller, rtl/jewdac_ctrl.sv in this checkout, or the system) takes these steps and waits. The waits are the worst corner of each mode-change row of this run (schematic, nominal devices, low range where the row says so); give them a margin.
+The cell `jewdac` holds no sequencer: what drives `d`, `rng` and `t` (the controller, rtl/jewdac_ctrl.sv in this checkout, or the system) takes these steps and waits. The waits are the worst corner of each mode-change row of this run (nominal devices, low range where the row says so); give them a margin.
 
-1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part by taking `pd` low. Wait for `ready`, then the controller's settle wait of 200 clock cycles counted from `ready`'s synchronised rise; the code is released then (see Power-up and power-down for the times and the output on the way).
-2. Select the range (`rng`) with the trim pins at the untrimmed code 28. A range change settles in 10.64 us (ff_hot) (high to low) and 6.525 us (ff_hot) (low to high).
-3. rct: measure the output current at these 23 codes, in this order (MSB transitions first): 223, 224, 191, 192, 159, 160, 127, 128, 95, 96, 63, 64, 31, 32, 15, 16, 7, 8, 3, 4, 1, 2, 0. Each code step settles within 16.03 ns (tt) (low range) and 15.94 ns (tt) (high range). `python3 -m rct FILE --range lo|hi` rebuilds the 12 element weights, DNL and INL of all 255 transitions, the code-to-element map and the full-scale estimate I(255).
-4. Trim search: predict the code k = 28 + round(ln(FS_nominal / I(255)) / ln(1.006457)), clamped to 0..63; write it, set code 255, measure the full scale; step one trim code against the sign of the error until it changes sign between neighbours and keep the code with the smaller |error|. Reaching 0 or 63 without a sign change is an "out of span" failure. A one-code trim step settles in 2.542 us (ss_hot), a 32-code step in 8.446 us (ss_hot).
+1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part by taking `pd` low. The benches ramp the supply linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: not met: `powerup_rails_lo`, `powerup_devices_lo`, `powerup_rails_hi`, `powerup_devices_hi`), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`, `powerup_slow_rails_hi`); no other ramp is simulated: the supply detector holds the DAC in power-down until the supply passes its rising threshold, so from that point a ramp between these starts the DAC as a wake-up from power-down does (rising threshold 1.586 to 1.589 V, `detector_rise`; the wake-up rows `wake_ready`, `wake_release`, run at a steady supply). Wait for `ready`, then the settle wait of 200 clock cycles (20 us) counted from `ready`'s synchronised rise; the code is released then (Power-up and power-down: the pin timing, and each ramp's rows).
+2. Select the range (`rng`) with the trim pins at the untrimmed code 28. A range change settles in 11.19 us (ff_hot) (high to low) and 5.941 us (ss_hot) (low to high).
+3. rct: measure the output current at these 23 codes, in this order (MSB transitions first): 223, 224, 191, 192, 159, 160, 127, 128, 95, 96, 63, 64, 31, 32, 15, 16, 7, 8, 3, 4, 1, 2, 0. Each code step settles within 16.07 ns (tt) (low range) and 15.96 ns (tt) (high range). `python3 -m rct FILE --range lo|hi` rebuilds the 12 element weights, DNL and INL of all 255 transitions, the code-to-element map and the full-scale estimate I(255).
+4. Trim search: predict the code k = 28 + round(ln(FS_nominal / I(255)) / ln(1.006457)), clamped to 0..63; write it, set code 255, measure the full scale; step one trim code against the sign of the error until it changes sign between neighbours and keep the code with the smaller |error|. Reaching 0 or 63 without a sign change is an "out of span" failure. A one-code trim step settles in 2.621 us (ss_hot), a 32-code step in 8.974 us (ss_hot).
 5. Repeat 2 to 4 for the other range and keep each range's code; write it with the range (a range change then moves the trim code on the same edge, as the range-change rows ran).
 
-In the sign-off this procedure is the trim benches (`trim_lo`, `trim_hi`): rct at code 28, the search on full scale simulated at code 255. Before trim: -12.87 to 13.84 % (low range), -13.22 to 13.30 % (high range); after trim at 27 C: 0.2555 to 0.8091 LSB and -0.1392 to 0.7861 LSB.
+In the sign-off this procedure is the trim benches (`trim_lo`, `trim_hi`): rct at code 28, the search on full scale simulated at code 255. Before trim: -12.87 to 13.84 % (low range), -13.22 to 13.30 % (high range); after trim at 27 C: 0.2548 to 0.8084 LSB and -0.1393 to 0.7859 LSB.
 
 ## Supply and temperature after one trim
 
-- Supply (design review R1), trimmed once at 1.80 V and 27 C: full scale moves at most 0.01750 LSB (ss_cold temp=27) (low range) and 0.007210 LSB (ss_cold temp=27) (high range) at 1.62 or 1.98 V; supply coefficient 0.07451 to 0.09274 LSB/V (low) and 0.01182 to 0.03194 LSB/V (high), over each corner's process at 27 C.
+- Supply (design review R1), trimmed once at 1.80 V and 27 C: full scale moves at most 0.01746 LSB (ss_cold at 27 C) (low range) and 0.007198 LSB (ss_cold at 27 C) (high range) at 1.62 or 1.98 V; supply coefficient 0.07417 to 0.09248 LSB/V (low) and 0.01175 to 0.03186 LSB/V (high), over each corner's process at 27 C.
 
   Full-scale error after that one trim, in LSB (the trim's own residual included; from each fs_supply run's log):
 
   | range | run | 1.62 V | 1.80 V | 1.98 V |
   |---|---|---|---|---|
-  | lo | tt_temp_27 | 0.2397 | 0.2555 | 0.2698 |
-  | lo | ss_cold_temp_27 | -0.8250 | -0.8075 | -0.7916 |
-  | lo | ff_hot_temp_27 | 0.2694 | 0.2835 | 0.2963 |
-  | hi | tt_temp_27 | 0.7868 | 0.7861 | 0.7926 |
-  | hi | ss_cold_temp_27 | -0.1392 | -0.1421 | -0.1349 |
-  | hi | ff_hot_temp_27 | 0.6575 | 0.6631 | 0.6690 |
+  | lo | tt_temp_27 | 0.2391 | 0.2548 | 0.2691 |
+  | lo | ss_cold_temp_27 | -0.8257 | -0.8082 | -0.7924 |
+  | lo | ff_hot_temp_27 | 0.2688 | 0.2828 | 0.2955 |
+  | hi | tt_temp_27 | 0.7866 | 0.7859 | 0.7924 |
+  | hi | ss_cold_temp_27 | -0.1393 | -0.1423 | -0.1351 |
+  | hi | ff_hot_temp_27 | 0.6573 | 0.6630 | 0.6688 |
 
-- Temperature, with the 27 C trim code kept: the largest full-scale move at -40 C or 85 C is 7.393 to 7.979 LSB (low range) and 7.522 to 7.911 LSB (high range) over the corners' process and supply (rows drift_lo, drift_hi). That is about 3.1 % (low range) and 3.1 % (high range) of full scale: a system that needs full scale within 1 LSB over temperature re-runs the trim at its temperature.
+- Temperature, with the 27 C trim code kept: the largest full-scale move at -40 C or 85 C is 7.397 to 7.979 LSB (low range; worst 7.979 LSB (ss_cold at 85 C)) and 7.522 to 7.911 LSB (high range; worst 7.911 LSB (ss_cold at 85 C)) over the corners' process and supply (rows drift_lo, drift_hi). That is about 3.1 % (low range) and 3.1 % (high range) of full scale: a system that needs full scale within 1 LSB over temperature re-runs the trim at its temperature.
 
 ## Reference input
 
 From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the op-amp's MOS gate through the tap tree):
 
 - Input resistance of the `vref` pin (`vref_rin`): 354.4 to 465.4 kOhm over the corners (the kit's sheet-resistance spread moves it with process).
-- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): -0.2738 to -0.2100 %/kOhm of full scale per kOhm. Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share out; another source resistance moves the trimmed full scale by this slope times its difference from 10 kOhm.
+- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): -0.2738 to 4.897 %/kOhm of full scale per kOhm. Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share out; another source resistance moves the trimmed full scale by this slope times its difference from 10 kOhm.
 
 ## Behavioural model
 
 The Verilog-A model (OpenVAF) with its parameters from block simulations at the same corner, against the transistor DAC: largest |model INL - transistor INL| over all codes:
 
-- low range, every corner (`model_lo`): 5.930e-6 to 2.021e-5 LSB
-- high range, every corner (`model_hi`): 3.194e-5 to 6.638e-5 LSB
-- low range, mismatch runs (`model_lo_mc`): 4.131e-6 to 6.459e-6 LSB
-- high range, mismatch runs (`model_hi_mc`): 2.977e-5 to 3.376e-5 LSB
+- low range, every corner (`model_lo`): 6.358e-6 to 1.929e-5 LSB
+- high range, every corner (`model_hi`): 3.197e-5 to 6.644e-5 LSB
+- low range, mismatch runs (`model_lo_mc`): 4.027e-6 to 5.622e-6 LSB
+- high range, mismatch runs (`model_hi_mc`): 2.950e-5 to 3.321e-5 LSB
 
 ## Using the DAC in your own deck
 
-`cells/jewdac_blocks.spice` includes every block (its paths are relative to itself, which ngspice resolves from the including file's folder, so it works from any working directory); `doc/user_deck.sp` is a whole deck (`ngspice -b doc/user_deck.sp`: reference 0.400 V through 10 kOhm, 4 kOhm || 5 pF load, codes 0, 1, 127, 128 and 255 at trim 28). The include takes the unit array's schematic; the sign-off simulates its capacitance-only extraction (build/extracted/jewdac_array.spice, `make pex`), which adds the dummies and the wiring capacitance: the same DC currents, and the transients as the sign-off ran them.
+`cells/jewdac_blocks.spice` includes every block (its paths are relative to itself, which ngspice resolves from the including file's folder, so it works from any working directory); `doc/user_deck.sp` is a whole deck (`ngspice -n -b doc/user_deck.sp`: reference 0.400 V through 10 kOhm, 4 kOhm || 5 pF load, codes 0, 1, 127, 128 and 255 at trim 28). The include takes the unit array's schematic; the sign-off simulates its capacitance-only extraction (build/extracted/jewdac_array.spice, written by `make pex`), which adds the dummies and the wiring capacitance: the same DC currents, and the transients as the sign-off ran them. To simulate the extraction, include it on a line before the blocks' include (paths as from doc/user_deck.sp):
+
+```
+.include ../build/extracted/jewdac_array.spice
+.include ../cells/jewdac_blocks.spice
+```
+
+ngspice keeps the first definition of a subcircuit and ignores a later one with the warning "redefinition of .subckt jewdac_array, ignored" (ngspice-45), so the extraction stands in for the schematic without an edit of the include.
+
+The benches' simulator settings, to reproduce their figures:
+
+- `set num_threads=1` in every run.
+- `.options method=gear` in every bench that runs the DAC in a transient: trapezoidal integration rings on the charge of the large gates and leaves a standing offset of ~0.2 % of iref (design failure notes, entry 14).
+- `.options reltol=1e-6` (the bench fixture) for operating points, DC sweeps and the code-step, range and trim transients: 0.1 LSB is 4e-4 of full scale.
+- `option reltol=1e-4` set just before the power-up, wake-up, brown-out and absent-reference transients and 1e-6 again after them (0.03 LSB of full scale, five times fewer time steps); their operating points stay at 1e-6.
+- `optran 1 1 1 0 10u 0` before the first operating point: a DC point that fails Newton, gmin and source stepping fails the run instead of being taken from the end of a short transient. The supply sweeps' up sweep alone lets its first point, the DAC in power-down at 1.0 V, come from a transient (`optran 1 1 1 100n 20u 0`; design failure notes, entry 52).
+- Largest time step: 1 ns for the 127 to 128 step (`tran 0.2n 2.7u 0 1n`), 40 ns for range and trim changes, 100 ns for the 1 us supply ramp, the wake-ups and the brown-outs, 1 us for the 1 ms ramp.
+- The supply detector's own bench (`detector`) simulates the detector alone, without the bench fixture: ngspice's default reltol and a largest time step of 5 ns.
 
 The kit's models for each corner of this datasheet, as the sign-off loads them (from the kit's combined models; `libs.tech/ngspice/sky130.lib.spice` holds other, older models). The kit's `.lib` sections `ss` and `ff` keep typical resistors and capacitors, while the sign-off's slow corners take the high ones and its fast corner the low ones: a deck that loads `.lib ... ss` alone does not reproduce ss_cold or ss_hot. Then the supply at `vdd`:
 
@@ -400,26 +569,26 @@ The sign-off runs ngspice without its HSPICE compatibility mode (`signoff/jewdac
 
 | range | corner | trim code: full-scale error at 27 C (LSB) | kept |
 |---|---|---|---|
-| lo | tt | 28: -4.605, 30: -1.375, 31: 0.2555 | 31 |
-| lo | ss_cold | 28: -32.82, 49: -0.8250, 50: 0.8091 | 50 |
-| lo | ss_hot | 28: -32.82, 49: -0.8250, 50: 0.8091 | 50 |
-| lo | ff_hot | 7: -1.338, 8: 0.2963, 28: 35.28 | 8 |
-| hi | tt | 28: -5.699, 31: -0.8509, 32: 0.7861 | 32 |
-| hi | ss_cold | 28: -33.70, 50: -0.1392, 51: 1.502 | 50 |
-| hi | ss_hot | 28: -33.70, 50: -0.1392, 51: 1.502 | 50 |
-| hi | ff_hot | 8: -0.9713, 9: 0.6690, 28: 33.92 | 9 |
+| lo | tt | 28: -4.606, 30: -1.376, 31: 0.2548 | 31 |
+| lo | ss_cold | 28: -32.82, 49: -0.8257, 50: 0.8084 | 50 |
+| lo | ss_hot | 28: -32.82, 49: -0.8257, 50: 0.8084 | 50 |
+| lo | ff_hot | 7: -1.339, 8: 0.2955, 28: 35.28 | 8 |
+| hi | tt | 28: -5.700, 31: -0.8511, 32: 0.7859 | 32 |
+| hi | ss_cold | 28: -33.70, 50: -0.1393, 51: 1.502 | 50 |
+| hi | ss_hot | 28: -33.70, 50: -0.1393, 51: 1.502 | 50 |
+| hi | ff_hot | 8: -0.9715, 9: 0.6688, 28: 33.92 | 9 |
 
 ### Output current against output voltage
 
 ![compliance](img/ds_compliance.png)
 
-*High range, code 255, trimmed at 27 C, at ss_cold (1.62 V, -40 C, slow): the output held at 15 voltages from 0 to 0.7 V (`compliance`; X). Compliance row: 0.007403 LSB (ss_cold).*
+*High range, code 255, trimmed at 27 C, at ss_cold (1.62 V, -40 C, slow): the output held at 15 voltages from 0 to 0.7 V (`compliance`; X). Compliance row: 0.007406 LSB (ss_cold).*
 
 ### The 127 to 128 step
 
 ![settling](img/ds_settle.png)
 
-*Output current less its value at code 128 after the input edge (`settle_lo`, `settle_hi`; X; corners: lo: tt, ss_cold, ss_hot, ff_hot; hi: tt, ss_cold, ss_hot, ff_hot). Dotted: the load's own response to an ideal current step; the difference is the glitch. Settling rows: low 15.70 to 16.03 ns, high 15.61 to 15.94 ns.*
+*Output current less its value at code 128 after the input edge (`settle_lo`, `settle_hi`; X; corners: lo: tt, ss_cold, ss_hot, ff_hot; hi: tt, ss_cold, ss_hot, ff_hot). Dotted: the load's own response to an ideal current step; the difference is the glitch. Settling rows: low 15.68 to 16.07 ns, high 15.66 to 15.96 ns.*
 
 ### Layout
 
@@ -437,16 +606,27 @@ The sign-off runs ngspice without its HSPICE compatibility mode (`signoff/jewdac
 
 Every row of `signoff/pending` at generation (each is still run and printed by the sign-off), then every open entry of the design failure notes.
 
-- **sweep-time**: the architecture's budget of 60 s on one thread for one 256-code sweep at tt is met in the high range and missed in the low: the .dc of the sweep took 56.5 s (sweep_hi) and 79 s (sweep_lo, three gmin fall-backs) on a machine otherwise idle but for one other ngspice run (plain ngspice runs of the benches' decks from `make sim`, 2026-12-21); the whole bench takes about 2 minutes (netlist load 24 s, the 27 C trim walk 20 to 32 s, the output-conductance step 7 to 12 s; `make sim CORNER=tt RANGE=hi` 132 s with the array's extraction). The load node is held during the sweep (design failure notes, entry 1 (o)); attempts (a) to (o) are recorded there; every sweep row still runs
+- **sweep-time**: the design notes' budget of 60 s on one thread ("jewdac: dynamics", section "Budgets") for one 256-code sweep at tt is met in the high range and missed in the low: the .dc of the sweep took 56.5 s (sweep_hi) and 79 s (sweep_lo, three gmin fall-backs) on a machine otherwise idle but for one other ngspice run (plain ngspice runs of the benches' decks from `make sim`, 2026-12-21); the whole bench takes about 2 minutes (netlist load 24 s, the 27 C trim walk 20 to 32 s, the output-conductance step 7 to 12 s; `make sim CORNER=tt RANGE=hi` 132 s with the array's extraction). The load node is held during the sweep (design failure notes, entry 1 (o)); attempts (a) to (o) are recorded there; every sweep row still runs
 - **sweep-fast-cold**: the design review's R6: a sweep at ff, 1.98 V, -40 C within 5 minutes is out of reach: on a scratch corner (a copy of signoff/jewdac.toml with that corner added) the high-range sweep bench, load node held, had not finished when its 30 minutes ran out (261 gmin fall-backs; 2026-12-21, one thread); the free sweep of the previous V-to-I fell back 143 times in 33 minutes without finishing; attempts in the design failure notes, entry 1 (n); the corner is not one of the sign-off's
-- **jewdac:spec:powerup_rails**: a saved node beyond the rails by more than 0.1 V at power-up (1 us ramp): the switch source x of u1 goes 0.12 to 0.48 V below ground at every corner (worst tt, high range, 0.485 V; signoff sim of the powerup bench at each corner, this stage's last design); x is a p+ diffusion in wells at vdd and at its element net, so nothing forward-biases, but the row judges every saved node alike; three attempts in the design failure notes, entries 50 and 53 (start strength and its detector); every other saved node stays within 0.1 V
-- **jewdac:spec:powerup_slow_overshoot**: 1 ms supply ramp: at ss_cold, low range, code 255 the output rises 19.9 LSB above its final value while the supply climbs after ready (tt 0.03 LSB, met); ready rises at ~1.2 V, before the DAC regulates; attempts (a) to (c) and the analysis in the design failure notes, entry 55
-- **jewdac:spec:powerup_slow_rails**: 1 ms supply ramp: the element net eu1 goes 0.48 V (tt, low range) to 0.71 V (tt, high range) below ground while the supply climbs and vbp falls with the units below threshold (ss_cold 0.56 V); design failure notes, entries 53 and 55
-- **jewdac:spec:powerup_slow_release**: 1 ms supply ramp: the controller's release (ready plus 20 us) falls mid-ramp at ~1.2 V, and the output is up to 1.65 LSB (tt, low range), 5.8 LSB (tt, high range) and 15.4 LSB (ss_cold, low range) from its final value afterwards; attempts (a) to (c) in the design failure notes, entry 55
-- **jewdac:spec:unit_sigma_lo**: one of the 20 mismatch runs gives 1.68 % (limit 1.5) since stage 4 added devices to the bias block and every run's draws fell on other devices; the 20 estimates are 1.00 to 1.68 % (mean 1.28 %) against 1.15 to 1.48 % (mean 1.31 %) before, and an estimate from 64 copies spreads by ~0.115 %-points by itself; design failure notes, entry 54
-- **design failure notes, entry 1**: The 256-code sweep takes minutes, not the 60 s of the architecture's budget (open).
+- **jewdac:spec:brownout_error_lo**: a supply slewing at 0.05 V/us (the brown-out's 10 us edges) moves the low range's output by 1.49 to 2.94 LSB while ready is still high (limit 0.5; tt 2.32, ff_hot 2.94); the regulator's Miller capacitor sits on a node that follows vdd and its displacement current reaches the sink; attempts (a) to (c) and what a fix needs in the design failure notes, entry 59 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:brownout_error_hi**: as brownout_error_lo, high range: 1.43 to 3.58 LSB (limit 0.5; ff_hot worst); design failure notes, entry 59 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_rails_lo**: the switch gate sw_b0 rises 0.137 V above vdd at ss_cold (limit 0.1) for some tens of picoseconds when the controller steps the code from 0 to 255: the driver's last inverter carries its input's edge onto its output through its gate-to-drain capacitance; every other saved node stays within 0.08 V; design failure notes, entry 66, not yet attempted (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_rails_hi**: as powerup_rails_lo, high range: 0.138 V at ss_cold (sw_b0); design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_slow_rails_lo**: as powerup_rails_lo, in the 1 ms ramp's runs: 0.137 V at ss_cold (sw_b0 at the release); design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_slow_rails_hi**: as powerup_slow_rails_lo, high range: 0.136 V at ss_cold; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_devices_lo**: at ff_hot (1.98 V) the off out-side switch of b0 sees 2.043 V from gate to drain (limit 1.98) for tens of picoseconds at the controller's code step: the same driver overshoot as powerup_rails_lo, over a supply already at the limit; every other device and corner stays at or below 1.88 V; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:powerup_devices_hi**: as powerup_devices_lo, high range: 2.043 V at ff_hot; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:wake_devices**: as powerup_devices_lo, in the wake-up runs: 2.044 V at ff_hot; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:sleep_devices**: as powerup_devices_lo, in the long-sleep wake-up: 2.043 V at ff_hot; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:brownout_devices_lo**: as powerup_devices_lo, at the release after the brown-out: 2.043 V at ff_hot; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:spec:brownout_devices_hi**: as brownout_devices_lo, high range: 2.043 V at ff_hot; design failure notes, entry 66 (the `.ci/run` of 035c93a on a clean clone)
+- **jewdac:faults:x_clamp_removed**: the planted fault's row, powerup_devices_hi, fails without the fault at ff_hot (2.043 V: the drivers' overshoot, design failure notes, entry 66), so the sign-off counts the fault as uncaught; with the fault the switch source x of u1 and b0 floats below ground at every power-up and the row reads 2.04 V at tt, where the design reads 1.88 V (signoff sim of powerup_hi on a patched copy at tt)
+- **jewdac:faults:vbc_from_vbp**: the planted fault (vbc's pull-down from unit copies on vbp, as before stage 4) is no longer caught: with the supply detector holding the bias in power-down until the supply is up, the switch cells' clamps while ready is low and er held to the iref node in power-down, the power-up it once spoiled runs clean (signoff sim of powerup_hi on a patched copy at tt: overshoot 0.225 LSB, junctions 0.097 V, devices 1.88 V, all within their rows); no row of this stage catches it, and it stays listed as a miss
+- **design failure notes, entry 1**: The 256-code sweep takes minutes, not the 60 s of the design notes' budget (open).
 - **design failure notes, entry 38**: A 32-code trim step costs about 4,000 time points: a source that switches only the bits that differ would make it one edge (open)
-- **design failure notes, entry 54**: unit_sigma_lo moved with the draws, not with the units (open; rows powerup_slow_overshoot, powerup_slow_rails, powerup_slow_release on signoff/pending)
+- **design failure notes, entry 55**: With a 1 ms supply ramp `ready` rises at about 1.2 V, and the controller would release the code mid-ramp (open; rows powerup_slow_overshoot, powerup_slow_rails, powerup_slow_release on signoff/pending)
+- **design failure notes, entry 59**: A supply that moves at 0.05 V/us moves the output by several LSB while ready is high (open; rows brownout_error_lo, brownout_error_hi on signoff/pending; brownout benches at tt, 10 us edges)
+- **design failure notes, entry 66**: The switch gates rise up to 0.14 V above vdd at the controller's release (open; rows powerup_rails_* at ss_cold and tt, and the device rows at ff_hot, where a gate 1.98 V + 0.05 V above a drain at 0 V gives 2.03 to 2.04 V; powerup benches of the `.ci/run` of 035c93a)
 
 ## What this run lacks
 
@@ -455,9 +635,9 @@ Nothing: every row and every curve named above is in this run.
 ## Provenance
 
 - Written by `python3 scripts/datasheet.py --run . -o doc/datasheet.md --img doc/img`.
-- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-21 17:01 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
-- The commit: b63a96bada50 (2026-12-21 15:56 +0000) of the checkout in which it ran.
-- Each of the 43 committed input files whose sha256 report.json records is the file of commit b63a96bada50.
+- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-22 02:00 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
+- The checkout: commit a1b209a0a060, with no uncommitted change (2026-12-22 01:17 +0000), the commit checked out in the run's root (`.`) when this text was written. A datasheet committed after its run names the commit of the run's checkout, not the later commit that holds the datasheet.
+- Each of the 62 committed input files whose sha256 report.json records is the file of commit a1b209a0a060.
 - Inputs built, not committed: build/layout/jewdac_array.gds; each is on disk as the run read it.
-- The tools: signoff 1.6c (report.json); ngspice (its version is not in the run's logs); device models: the kit's `/opt/pdk/sky130A/libs.tech/combined/continuous` (as signoff writes them into each run's deck); this text and its plots: Python 3.11.7, numpy 2.4.6, matplotlib 3.11.2.
+- The tools: signoff 1.6c (report.json); ngspice 45 (the run's logs); device models: the kit's `$PDK_ROOT/sky130A/libs.tech/combined/continuous` (as signoff writes them into each run's deck); this text and its plots: Python 3.11.7, numpy 2.4.6, matplotlib 3.11.2.
 - Open items: `signoff/pending` and the design failure notes as they stood at generation.

@@ -71,7 +71,8 @@ this stage): 1.25 V (low range, tt), 1.455 to 1.475 V (high range). Stage 5's re
 6. While vbp falls the units are below threshold and their drains would float: they followed vbp down
    through the units' gates to -0.5 V (entries 53 and 56). `hold` (high while `ready` is low) clamps each
    element net to vss and each switch source x to dump, in the switch cell; the replica's net ye, which
-   must rise for `ready`, carries 0.5 pF instead.
+   must rise for `ready`, carries 0.5 pF to vdd instead (to vss it held ye while the replica's cascode
+   drain rose in a fast ramp: entry 65).
 7. `ready` rises when the replica carries 90 % of ibc; `hold` then falls over ~1 us (a W 0.42 / L 20 NMOS
    into 2 pF), so the 24 clamps let go gently: released at `ready`'s edge they kicked the bias and `ready`
    rang for microseconds (entry 58).
@@ -109,6 +110,11 @@ share that reaches the sink follows the regulator's tail, which follows iref. Fi
 design failure notes, entry 59; rows `brownout_error_lo` and `brownout_error_hi` on `signoff/pending`.
 
 ## Device voltages (design review V3, V4)
+
+Open (design failure notes, entry 66): at the controller's code step the drivers' last inverters carry
+their input's edge onto the switch gates for some tens of picoseconds, up to 0.14 V above vdd at
+ss_cold; at ff_hot, 1.98 V, that puts 2.04 V across the off out-side switch of b0. The rails and device
+rows that it fails are on `signoff/pending`.
 
 The kit's 1.8 V device models carry no safe-operating-area parameters, so the benches judge device
 voltages themselves: the power-up, wake-up and brown-out runs write the element path's node voltages

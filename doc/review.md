@@ -56,9 +56,9 @@ the datasheet.
 | N17 open items against the failure notes and the pending list | titles over two lines; every pending row | `datasheet.failure_entries` takes a title to its closing `**`; tests `test_an_entry_title_over_two_lines`, `test_every_entry_of_the_failure_notes_is_read`, `test_open_items_equal_the_pending_list` | done |
 | N18 one meaning of worst; drift's place | worst by the limit, largest magnitude for a reported row, in README and datasheet; drift at the temperature of its figure | `datasheet.WORST_WORDS` in both; `datasheet.place` reads the temperature from the trim run's `trim_walk.txt`; the README no longer copies the sign-off's table; test `test_drift_place_is_the_temperature_of_its_figure` | done |
 | N19 pd_out is gmin | worded as the simulator's gmin across the output switches' drains | the datasheet's power section (with its figure per volt of vdd) and the pd_out row's words; the README states no pd_out figure | done |
-| V1 ready rises short of full scale | `ready` also says the supply is high enough and the reference is there: a supply detector, its low output an internal power-down | `cells/jewdac_detector.spice` (string against vref, hysteresis, reference check, enable); benches `supply_lo`, `supply_hi` (DC sweeps down to 1.0 V and back, trim 28 and the trimmed code; rows `supply_error_*`, `supply_ready_*`; reported thresholds, floor, trims 0 and 63), `detector` (every corner and 20 mismatch runs: `detector_fall`, `detector_rise`, their `_mc` rows at three sigma, `detector_vref_absent`, `detector_ramp`), `vref_absent` (`vref_absent_ready`, `vref_absent_out`), `powerup_slow_lo`, `powerup_slow_hi` (1 ms ramp); planted fault `detector_tied_ok` | see results |
+| V1 ready rises short of full scale | `ready` also says the supply is high enough and the reference is there: a supply detector, its low output an internal power-down | `cells/jewdac_detector.spice` (string against vref, hysteresis, reference check, enable); benches `supply_lo`, `supply_hi` (DC sweeps down to 1.0 V and back, trim 28 and the trimmed code; rows `supply_error_*`, `supply_ready_*`; reported thresholds, floor, trims 0 and 63), `detector` (every corner and 20 mismatch runs: `detector_fall`, `detector_rise`, their `_mc` rows at three sigma, `detector_vref_absent`, `detector_ramp`), `vref_absent` (`vref_absent_ready`, `vref_absent_out`), `powerup_slow_lo`, `powerup_slow_hi` (1 ms ramp); planted fault `detector_tied_ok` | done |
 | V2 brown-out leaves ready high | the detector drops ready in a dip; error while ready is high, release after the return | benches `brownout_lo`, `brownout_hi` (10 us edges, every corner: `brownout_error_*`, `brownout_release_*`), `brownout_fast_lo`, `brownout_fast_hi` (1 us edges, reported); the error during the fall stays open: design failure notes, entry 59 | open (pending) |
-| V3 gate oxide beyond its rating at power-up | x clamped while ready is low; device voltages judged | x clamp and element-net clamp in `cells/jewdac_swcell.spice` (gate `hold` from `cells/jewdac_bias.spice`); `benches/device_voltages.py` (post script of the power-up, wake-up and brown-out benches): rows `*_devices` (<= 1.98 V) in `powerup_*`, `powerup_slow_*`, `wakeup`, `wakeup_sleep`, `brownout_*`; planted fault `x_clamp_removed` | see results |
+| V3 gate oxide beyond its rating at power-up | x clamped while ready is low; device voltages judged | x clamp and element-net clamp in `cells/jewdac_swcell.spice` (gate `hold` from `cells/jewdac_bias.spice`); `benches/device_voltages.py` (post script of the power-up, wake-up and brown-out benches): rows `*_devices` (<= 1.98 V) in `powerup_*`, `powerup_slow_*`, `wakeup`, `wakeup_sleep`, `brownout_*`; planted fault `x_clamp_removed` (a listed miss: its row fails without it); the drivers' overshoot at the code step fails the device rows at ff_hot (design failure notes, entry 66) | open (pending) |
 | V4 wells forward-biased in a slow ramp | the bias in power-down until the detector trips; the wells' diodes in the bench fixture | pdi into the bias and the V-to-I; `benches/wells.inc` (written by `scripts/gen_wells.py`, kept equal to the cells by `tests/test_wells.py`, the kit's diode model from the configuration's `[spice] include`); rows `*_junctions` (<= 0.3 V) beside the device rows; er held to the iref node in power-down | see results |
 | V5 benches that do not judge their rows | release with the controller's sequence; long sleep; saved nodes; unit sigma from enough copies; faults on short benches; CI in budget | `benches/controller.inc` (d held at 0 until ready plus 20 us, restarted when ready falls; `tests/test_settle_wait.py` keeps it equal to the controller's count); release rows from 2 us after the release; `wakeup_sleep` (tt, ff_hot); every power bench saves ye, yx, rc, the switch gates and sources; `unit_mismatch` with 256 copies (`scripts/gen_unit_mismatch.py`); faults aimed at one-range benches; CI time on `signoff/pending` (ci-time) | see results |
 | N20 provenance | the commit checked out and whether the tree had uncommitted changes | `datasheet.checkout` (git rev-parse HEAD, git diff --name-only HEAD) in the datasheet's provenance, its plots and the README's key figures; test `test_provenance_names_the_checkout_and_its_changes` | done |
