@@ -2,8 +2,9 @@
 * Ports: vdd vss pd iref ibc er vbp vbc ready hold. pd: the internal power-down (the supply
 * detector's pdi); ibc: 4 LSB sourced by the V-to-I (a copy of its fold), taken in here by an NMOS
 * diode for the vbc generator and the ready comparison; ready (out): high once a replica of one
-* element's path carries 90 % of ibc and pd is low; hold (out): high while ready is low, falling over
-* ~1 us after ready rises, for the switch cells' clamps.
+* element's path carries 90 % of ibc and pd is low (in the low range it falls back briefly a few times
+* after its first rise: see hold, below); hold (out): high while ready is low, falling over ~1 us after
+* ready rises, for the switch cells' clamps.
 * The V-to-I sinks iref = 32 LSB (8.03 uA high range, 2.008 uA low) out of node iref. That
 * current comes from the array's 32 reference units (drains on er) through XMC, an exact copy
 * of the n = 32 switch-cell cascode. The units' gate vbp is the iref node, so the reference
@@ -120,9 +121,12 @@ XYI3P ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.69
 * low. It rises at once when ready falls (P W 1) and falls over ~1 us after ready rises: 360 kOhm
 * (res_high_po, two pieces of W 0.35) into 2 pF (MIM, 32 x 32 um). Released at ready's edge, the 24
 * clamps kicked vbc and vbp, the replica's rc dipped back across the inverter's threshold and ready
-* rang for ~4 us (design failure notes, entry 58); released slowly, the kick is spread and rc has risen
-* past the threshold on the hysteresis meanwhile. A resistor, not a long NMOS: with W 0.42 / L 20 the
-* operating point at ss_hot and ss_cold no longer converged (entry 58).
+* rang for ~4 us, 285 toggles (design failure notes, entry 58). The slow release spreads the kick and
+* shortens the ringing; it does not end it: in the low range ready still falls back two or three
+* times, for up to 31 ns each, within ~4 us of its first rise, at power-up, wake-up and after a
+* brown-out, and each fall puts hold back up and starts its release again (entry 68); the high range
+* rises once. A settle wait counts from ready's last rise. A resistor, not a long NMOS: with W 0.42 /
+* L 20 the operating point at ss_hot and ss_cold no longer converged (entry 58).
 XHP hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN hold ready hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHR0 hs hr vss sky130_fd_pr__res_high_po w=0.35 l=179.671

@@ -3,8 +3,10 @@
 * the level at which the DAC regulates, or with vref absent. Cut by the pd pin alone, never by pdi.
 * Thresholds are ratios of one res_high_po string against the vref pin (0.390 V: 0.400 V through the
 * specified 10 kOhm, loaded by the trim divider): falling 1.535 V, rising 1.580 V, set by the string;
-* the comparator's own offset adds ~7 mV (1.542 and 1.587 V at tt). Design notes "jewdac: power
-* sequence, ready and power-down", section "Supply detector". About 3.4 uA at 1.8 V.
+* the comparator's own offset adds ~7 mV (1.542 and 1.587 V at tt). Both follow the pin's voltage: a
+* stiff 0.400 V source raises them by 2.5 %, the rising one above 1.62 V (the datasheet's reference
+* tolerance, Operating conditions). Design notes "jewdac: power sequence, ready and power-down",
+* section "Supply detector". About 3.4 uA at 1.8 V.
 .subckt jewdac_detector vdd vss pd vref pdi
 * ---- power switch: string and bias on while pd is low
 XPS vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

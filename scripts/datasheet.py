@@ -21,7 +21,11 @@ generation:
     git: the commit checked out in ROOT and its uncommitted changes;
   - the wake-up benches' logs (run.log, or command.log for a command bench): pd_logic_ua, the
     logic's share of the power-down current; the power-up benches' devices_powerup_0 files (supply,
-    ready and output against time, for the power-up plot).
+    ready and output against time, for the power-up plot); the vref bench's log at a corner whose
+    vref_rs_gain is positive (gain_rs10_*_pct: how far the output fell at Rs = 0).
+The reference's pin voltage and tolerance are derived from the rows: vref_rin gives the pin's
+voltage, detector_rise_mc and detector_fall_mc (three sigma) the tolerance, detector_rise,
+detector_fall and supply_rise / supply_fall (the whole DAC) the nominal margins.
 The datasheet opens with the design (what it is, its blocks, its pins) and ends with its provenance
 (the run, the commit, the tools). A figure that values.csv lacks is printed as "not in this run".
 The section on the supply detector and ready takes every row of its benches (DETECTOR_BENCH:
@@ -179,18 +183,24 @@ SECTIONS = [
     ]),
 ]
 
+# The reference as every bench drives it (benches/fixture.inc: 0.400 V through 10 kOhm) and the vref
+# pin's load in the supply detector's own bench (benches/detector.sp: an ideal 400 kOhm in the trim
+# divider's place); tests/test_datasheet.py checks the three against the decks. The detector's
+# thresholds are ratios of the supply to the pin's voltage, REF_V * Rin / (Rin + Rs).
+REF_V, REF_RS_KOHM, DETECTOR_LOAD_KOHM = 0.400, 10.0, 400.0
+
 # The top cell's pins, as cells/jewdac.spice orders them (checked against it at every run).
 PINS = [
     ("vdd", "supply", "1.62 to 1.98 V", "supply of every block; the logic inputs swing 0 to vdd"),
     ("vss", "ground", "0 V", "ground"),
-    ("vref", "analog in", "0.400 V", "reference voltage; the benches drive it through a source resistance of 10 kOhm. While it is absent `ready` stays low (Supply detector and ready)"),
+    ("vref", "analog in", "0.400 V through 10 kOhm ({pin_v} at the pin)", "reference voltage. The part is specified with 0.400 V through a source resistance of 10 kOhm, within the tolerance under Operating conditions. The supply detector compares a divider of the supply with this pin, so its thresholds follow the pin's voltage: a lower source resistance or a higher reference raises them, and a stiff 0.400 V source puts the rising threshold at {stiff_rise}, above the lowest supply of {low_supply} V, where the part can then stay off. While the reference is absent `ready` stays low (Supply detector and ready)"),
     ("rng", "logic in", "0 / vdd", "range select: high = 64 uA full scale, low = 16 uA"),
     ("pd", "logic in", "0 / vdd", "power-down: high cuts every bias current, the supply detector's included, and pulls ready low; tie low (or drive from the controller) to run"),
     ("t5 .. t0", "logic in", "0 / vdd", "6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code"),
     ("d7 .. d0", "logic in", "0 / vdd", "data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones"),
     ("out", "analog out", "0 to 0.7 V (compliance row)", "output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF)"),
     ("dump", "analog out", "held at 0 V by the benches", "takes the current of the elements that are off; tie to ground"),
-    ("ready", "logic out", "0 / vdd", "high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. The output is valid a settle wait after its rise (Power-up and power-down: pin timing); the controller synchronises it with two flops and counts its settle wait from its rise"),
+    ("ready", "logic out", "0 / vdd", "high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. In the low range it can fall back briefly (for tens of nanoseconds) a few times within microseconds of its first rise, at power-up, at wake-up and after a brown-out; the high range rises once, much sooner. The output is valid a settle wait after its last rise, and the rows time that last rise (Power-up and power-down: pin timing). The controller synchronises it with two flops and starts its settle wait again on every fall that a clock edge samples"),
 ]
 PIN_ORDER = ["vdd", "vss", "vref", "rng", "pd", "t5", "t4", "t3", "t2", "t1", "t0",
              "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "out", "dump", "ready"]
@@ -237,14 +247,14 @@ POWER_WORDS = {
     "powerup_overshoot": ("largest output above its final value, code 255 in the controller's sequence "
                           "(code 0 at the pins: powerup_peak0)", RAMP_1US),
     "powerup_rails": ("largest excursion of a saved node above vdd or below ground", RAMP_1US),
-    "powerup_release": ("largest |output - final value| from 2 us after the controller's release (ready's rise "
-                        "plus the settle wait) on", RAMP_1US),
+    "powerup_release": ("largest |output - final value| from 2 us after the controller's release (ready's last "
+                        "rise plus the settle wait) on", RAMP_1US),
     "powerup_devices": (DEVICES, RAMP_1US),
     "powerup_junctions": (JUNCTIONS, RAMP_1US),
     "powerup_peak0": ("largest output at code 0 (the controller's reset code)", RAMP_1US),
     "powerup_disp0": ("the same at code 0 with pd held high: the ramp's displacement current alone",
                       RAMP_1US),
-    "powerup_ready": ("end of the ramp to ready's rise", RAMP_1US),
+    "powerup_ready": ("end of the ramp to ready's last rise", RAMP_1US),
     "powerup_slow_overshoot": ("largest output above its final value, code 255 in the controller's sequence",
                                RAMP_1MS),
     "powerup_slow_rails": ("largest excursion of a saved node above vdd or below ground", RAMP_1MS),
@@ -257,12 +267,12 @@ POWER_WORDS = {
     "pd_supply_ff": ("supply current, code 255, both ranges, fast corner", "pd high"),
     "pd_out": ("|current out of out|, code 255, both ranges: the simulator's gmin across the output switches' "
                "drains (see below)", "pd high"),
-    "wake_ready": ("pd falling to ready's rise, code 255, both ranges", WAKE),
+    "wake_ready": ("pd falling to ready's last rise, code 255, both ranges", WAKE),
     "wake_release": ("largest |output - final value| from 2 us after the controller's release to the end of "
                      "the run", WAKE),
     "wake_devices": (DEVICES, WAKE),
     "wake_junctions": (JUNCTIONS, WAKE),
-    "sleep_ready": ("pd falling to ready's rise, code 255, both ranges", SLEEP),
+    "sleep_ready": ("pd falling to ready's last rise, code 255, both ranges", SLEEP),
     "sleep_release": ("largest |output - final value| from 2 us after the controller's release to the end of "
                       "the run", SLEEP),
     "sleep_devices": (DEVICES, SLEEP),
@@ -286,6 +296,11 @@ PD_OFF_ROW = re.compile(r"^pd_.*(off|_us)$")
 PD_OFF_WORDS = ("not timed by a row of this run: `pd` high pulls `ready` low, which puts every element on "
                 "`dump`; the wake-up bench checks that `ready` is low and reads its power-down rows 19 to 24 us "
                 "after `pd` rises")
+
+# What ready does in the first microseconds after it rises, as the power-up and wake-up runs show it
+# (design notes "jewdac: power sequence, ready and power-down", order at power-up, step 7).
+READY_REPEATS = ("in the low range it can fall back briefly (for tens of nanoseconds) a few times within "
+                 "microseconds of its first rise; the high range rises once, much sooner")
 
 # The supply ramps between those that the power-up benches run: what the benches show and what the
 # design says of them.
@@ -1096,20 +1111,146 @@ class Sheet:
         self.w("## Pins", "",
                f"The top cell `jewdac` (cells/jewdac.spice), ports in this order: `{' '.join(ports)}`.", "",
                "| pin | direction | level | function |", "|---|---|---|---|")
+        ref = self.reference_figures()
         for pin, d, level, what in PINS:
+            if pin == "vref":
+                level, what = level.format(**ref), what.format(**ref)
             self.w(f"| `{pin}` | {d} | {level} | {what} |")
         self.w("")
 
+    # ---- the reference: the pin's voltage and the tolerance that the detector's rows leave
+    def pin_volts(self):
+        """{corner: the vref pin's voltage with the specified source}, REF_V Rin / (Rin + Rs), from the
+        pin's input resistance (vref_rin) at each corner of the run."""
+        return {parse_where(w)[0]: REF_V * r / (r + REF_RS_KOHM)
+                for w, r, _ in self.points("vref_rin") if parse_where(w)[1] is None}
+
+    def margin_pct(self, value, name, upward):
+        """How far, in % of the pin's voltage, the reference can move before a threshold at `value`
+        reaches the limit of row `name` (upward: a rising threshold against its maximum; else a
+        falling one against its minimum), rounded down to 0.1 %; None where the row has no limit."""
+        row = self.cfg["rows"].get(name, {})
+        lim = row.get("max") if upward else row.get("min")
+        if lim is None or not value:
+            return None
+        pct = (lim / value - 1) * 100 if upward else (1 - lim / value) * 100
+        return math.floor(pct * 10 + 1e-9) / 10
+
+    def reference_figures(self):
+        """Words and figures of the reference (pins, Operating conditions, Reference input, the
+        detector's section), each from the run's rows, or 'not in this run'."""
+        f = {k: NOT_IN_RUN for k in ("pin_v", "stiff_rise", "per_kohm", "tol", "rs_window")}
+        f.update(low_supply=f"{self.cfg['rows'].get('detector_rise', {}).get('max', 1.62):g}",
+                 tol_hi=None, tol_lo=None, nom_hi=None, nom_lo=None)
+        pins = self.pin_volts()
+        rins = [r for w, r, _ in self.points("vref_rin") if parse_where(w)[1] is None]
+        if pins:
+            f["pin_v"] = f"{fmt(min(pins.values()))} to {fmt(max(pins.values()))} V"
+            f["per_kohm"] = f"{fmt(100 / (max(rins) + REF_RS_KOHM))} to {fmt(100 / (min(rins) + REF_RS_KOHM))} %"
+        bench_pin = REF_V * DETECTOR_LOAD_KOHM / (DETECTOR_LOAD_KOHM + REF_RS_KOHM)
+        rise = [v for w, v, _ in self.points("detector_rise")]
+        fall = [v for w, v, _ in self.points("detector_fall")]
+        if rise:
+            f["stiff_rise"] = f"{fmt(min(rise) * REF_V / bench_pin)} to {fmt(max(rise) * REF_V / bench_pin)} V"
+            f["nom_hi"] = self.margin_pct(max(rise), "detector_rise", True)
+        if fall:
+            f["nom_lo"] = self.margin_pct(min(fall), "detector_fall", False)
+        up, down = spread(self.points("detector_rise_mc")), spread(self.points("detector_fall_mc"))
+        if up:
+            f["tol_hi"] = self.margin_pct(up[0] + 3 * up[1], "detector_rise_mc", True)
+        if down:
+            f["tol_lo"] = self.margin_pct(down[0] - 3 * down[1], "detector_fall_mc", False)
+        if f["tol_hi"] is not None and f["tol_lo"] is not None:
+            f["tol"] = f"+{f['tol_hi']:.1f} % / -{f['tol_lo']:.1f} %"
+            if rins and f["tol_hi"] >= 0 and f["tol_lo"] >= 0:
+                # the pin moves by (Rin + 10) / (Rin + Rs): the source resistances that keep it inside
+                lo = max((r + REF_RS_KOHM) / (1 + f["tol_hi"] / 100) - r for r in rins)
+                hi = min((r + REF_RS_KOHM) / (1 - f["tol_lo"] / 100) - r for r in rins)
+                f["rs_window"] = f"{math.ceil(lo * 10 - 1e-9) / 10:.1f} to {math.floor(hi * 10 + 1e-9) / 10:.1f} kOhm"
+        return f
+
+    def tolerance_words(self):
+        """The reference's tolerance, in words, from the detector's rows and the whole DAC's."""
+        f = self.reference_figures()
+        rise_lim = self.cfg["rows"].get("detector_rise", {}).get("max")
+        fall_lim = self.cfg["rows"].get("detector_fall", {}).get("min")
+        up, down = spread(self.points("detector_rise_mc")), spread(self.points("detector_fall_mc"))
+        if f["tol"] == NOT_IN_RUN or not up or not down:
+            return (f"The reference's tolerance is taken from the supply detector's mismatch rows "
+                    f"(`detector_rise_mc`, `detector_fall_mc`): {NOT_IN_RUN}.")
+        words = [
+            "The reference's tolerance. The supply detector compares a divider of the supply with the `vref` pin, "
+            f"so both of its thresholds follow the pin's voltage, {REF_V:.3f} V Rin / (Rin + Rs): a higher reference "
+            f"or a lower source resistance raises them (each kOhm below {REF_RS_KOHM:g} kOhm raises the pin by "
+            f"{f['per_kohm']}, from `vref_rin`). From a stiff {REF_V:.3f} V source the rising threshold is "
+            f"{f['stiff_rise']} (`detector_rise` scaled by the pin's voltage: the detector's bench loads the pin with "
+            f"{DETECTOR_LOAD_KOHM:g} kOhm through {REF_RS_KOHM:g} kOhm), above the lowest supply, {f['low_supply']} V, "
+            "so a part on that supply can stay off.",
+            f"The stated tolerance, {f['tol']} of the pin's voltage, is what the mismatch rows leave at three sigma "
+            f"(tt): `detector_rise_mc` (mean + 3 sigma {fmt(up[0] + 3 * up[1])} V) leaves {f['tol_hi']:.1f} % below "
+            f"its limit of {rise_lim:g} V, and `detector_fall_mc` (mean - 3 sigma {fmt(down[0] - 3 * down[1])} V) "
+            f"leaves {f['tol_lo']:.1f} % above its limit of {fall_lim:g} V, set above the DAC's highest floor. "
+            + (f"With nominal devices the detector alone leaves +{f['nom_hi']:.1f} % / -{f['nom_lo']:.1f} % over "
+               "the corners (`detector_rise`, `detector_fall`); " if f["nom_hi"] is not None and f["nom_lo"] is not None
+               else f"The detector's corner rows (`detector_rise`, `detector_fall`) are {NOT_IN_RUN}; "),
+        ]
+        def whole(prefix):
+            """{corner: the worse of the two ranges} of the whole DAC's supply_rise or supply_fall rows."""
+            pick = max if prefix == "supply_rise" else min
+            out = {}
+            for n in (f"{prefix}_lo", f"{prefix}_hi"):
+                for w, v, _ in self.points(n):
+                    c, sample, _ = parse_where(w)
+                    if sample is None:
+                        out[c] = pick(out.get(c, v), v)
+            return out
+        rises, falls = whole("supply_rise"), whole("supply_fall")
+        if not rises:
+            words[-1] += f"the whole DAC's rising threshold (`supply_rise_lo`, `supply_rise_hi`) is {NOT_IN_RUN}."
+        else:
+            corner, top = max(rises.items(), key=lambda x: x[1])
+            words[-1] += (f"in the whole DAC `ready` rises at up to {fmt(top)} V ({corner}; `supply_rise_lo`, "
+                          f"`supply_rise_hi`, 5 mV steps), which leaves {self.margin_pct(top, 'detector_rise', True):.1f} %: "
+                          "the pin sits higher where the trim divider's resistance is higher.")
+        shifts = []
+        left = (rise_lim - (up[0] + 3 * up[1])) * 1000
+        if "tt" in rises:
+            corner, top = max(rises.items(), key=lambda x: x[1])
+            if top > rises["tt"]:
+                step = (top - rises["tt"]) * 1000
+                shifts.append(f"`ready` rises at {corner} {fmt(step)} mV above tt (`supply_rise_*`), "
+                              + (f"more than the {fmt(left)} mV left at three sigma: no run shows a part at {corner} "
+                                 f"with mismatch at three sigma starting at {f['low_supply']} V, even with the "
+                                 "reference at its nominal value" if step > left
+                                 else f"within the {fmt(left)} mV left at three sigma"))
+        if "tt" in falls:
+            corner, low = min(falls.items(), key=lambda x: x[1])
+            if low < falls["tt"]:
+                step = (falls["tt"] - low) * 1000
+                shifts.append(f"it falls at {corner} {fmt(step)} mV below tt (`supply_fall_*`), which takes about "
+                              f"{fmt(step / 1000 / low * 100)} % off the low side of the tolerance there")
+        if shifts:
+            words[-1] += " The mismatch runs are at tt only; in the whole DAC, with nominal devices, " + \
+                "; ".join(shifts) + "."
+        if f["rs_window"] != NOT_IN_RUN:
+            words[-1] += (f" With an exact {REF_V:.3f} V the tolerance allows a source resistance of {f['rs_window']} "
+                          "(over the corners of `vref_rin`).")
+        return " ".join(words)
+
     def conditions_section(self):
+        ref = self.reference_figures()
         self.w("## Operating conditions", "",
                "| condition | value | source |", "|---|---|---|",
                "| supply vdd | 1.62 to 1.98 V | specification |",
                "| temperature | -40 to 85 C | specification |",
                "| load at `out` | 4 kOhm in parallel with 5 pF (sensor model) | specification |",
-               "| reference at `vref` | 0.400 V through 10 kOhm | benches (benches/fixture.inc: the specification's reference through a source resistance) |",
+               f"| reference at `vref` | 0.400 V through 10 kOhm: {ref['pin_v']} at the pin over the corners "
+               f"(`vref_rin`); the pin's voltage within {ref['tol']} of that (below) | the specification's "
+               "reference through the benches' source resistance (benches/fixture.inc); the tolerance from the "
+               "supply detector's rows |",
                "| output voltage | 0 to 0.7 V (compliance row, high range) | specification |",
                "| logic levels | 0 and vdd | benches |",
-               "")
+               "", self.tolerance_words(), "")
         self.w("Corners of the sign-off (each row says which it was run at):", "",
                "| corner | process | vdd (V) | temperature (C) | resistors, capacitors |", "|---|---|---|---|---|")
         for c in self.cfg["corners"]:
@@ -1530,20 +1671,22 @@ class Sheet:
                "| event at the pins | what holds, what to wait for | figures (row) |", "|---|---|---|",
                f"| `vdd` ramps up (`vref` up, `pd` low) | the benches ramp the supply linearly from 0 V in "
                f"{self.ramp_words()}; {self.between_ramps()} | rows of each power-up bench, below |",
-               f"| `vdd` up to `ready` high, each range | wait for `ready`; `d` may change meanwhile | "
-               f"{self.figure_cell(ready_up)} |",
+               f"| `vdd` up to `ready` high, each range | wait for `ready`'s last rise: {READY_REPEATS}; the rows "
+               f"time the last rise; `d` may change meanwhile | {self.figure_cell(ready_up)} |",
                f"| `pd` falling to `ready` high (after 24 us of power-down; after a long sleep) | wait for "
-               f"`ready`; `d` may change meanwhile | {self.figure_cell(ready_wake)} |",
-               f"| `ready` high to the output valid | wait {fmt(wait_us)} us from `ready`'s rise (the settle wait, "
-               f"SETTLE_CYCLES of rtl/jewdac_ctrl.sv); the release rows judge the output from then on | "
-               f"{self.figure_cell(release)} |",
+               f"`ready`'s last rise, as at power-up (`wake_ready` and `sleep_ready` are the low range's last rise; "
+               f"the high range rises once, much sooner); `d` may change meanwhile | {self.figure_cell(ready_wake)} |",
+               f"| `ready` high to the output valid | wait {fmt(wait_us)} us from `ready`'s last rise (the settle "
+               f"wait, SETTLE_CYCLES of rtl/jewdac_ctrl.sv): a fall of `ready` starts the wait again; the release "
+               f"rows judge the output from then on | {self.figure_cell(release)} |",
                "| `d` while `ready` is low | may change at any time: every element sits on `dump` until `ready` "
                "rises; the output follows `d` from `ready`'s rise and is valid only after the settle wait | - |",
                f"| `pd` rising to the output off | {'' if pd_off else PD_OFF_WORDS} | "
                f"{self.figure_cell(pd_off + self.rows_like(r'^pd_out'))} |",
                "| `vdd` dips below the detector's falling threshold (brown-out) | `ready` falls and every element "
-               "goes to `dump`; once the supply is back `ready` rises and the output is valid a settle wait later "
-               "(the release rows); the error rows are the output while `ready` is still high | "
+               "goes to `dump`; once the supply is back `ready` rises (in the low range falling back briefly as at "
+               "power-up) and the output is valid a settle wait after its last rise (the release rows); the error "
+               "rows are the output while `ready` is still high | "
                f"{self.figure_cell(dip)} |",
                "| `vref` absent or late | `ready` stays low and every element sits on `dump`; no row times `ready`'s "
                f"rise once the reference arrives | {self.figure_cell(absent)} |",
@@ -1588,7 +1731,7 @@ class Sheet:
                f"falling {self.span('detector_fall')} (`detector_fall`, {self.lim('detector_fall')}), rising "
                f"{self.span('detector_rise')} (`detector_rise`, {self.lim('detector_rise')}) over the corners; "
                f"hysteresis {self.span('detector_hysteresis')}. Over the mismatch runs at tt: falling {fall} "
-               f"(`detector_fall_mc`), rising {rise} (`detector_rise_mc`).",
+               f"(`detector_fall_mc`), rising {rise} (`detector_rise_mc`). " + self.tolerance_brief(),
                f"- The DAC's own floor, the highest supply at which the output at code 255 leaves 0.5 LSB of its "
                f"value with the detector held off (trim 28 and the trimmed code): low range "
                f"{self.span('supply_floor_lo')}, high range {self.span('supply_floor_hi')} (`supply_floor_lo`, "
@@ -1612,6 +1755,17 @@ class Sheet:
         self.w("### Rows", "")
         self.rows_table(rows, lambda n: (self.cfg["rows"][n].get("about", n).removeprefix("reported: "),),
                         "see the row")
+
+    def tolerance_brief(self):
+        """The reference's tolerance where the detector's thresholds are given (Operating conditions has
+        the whole of it)."""
+        f = self.reference_figures()
+        nominal = (f"; `detector_rise` over the corners, with nominal devices, would leave +{f['nom_hi']:.1f} %"
+                   if f["nom_hi"] is not None else "")
+        return ("Both thresholds are taken with 0.400 V through 10 kOhm and scale with the `vref` pin's voltage, "
+                f"which gives the reference its tolerance, {f['tol']} of the pin's voltage (Operating conditions): "
+                f"the stated tolerance takes the three-sigma rows{nominal}. A stiff 0.400 V source puts the rising "
+                f"threshold at {f['stiff_rise']}.")
 
     def spread_words(self, name):
         """'mean 1.545 V, sigma 4.3 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V)' for a 3sigma
@@ -1847,7 +2001,8 @@ class Sheet:
                "current in LSB of its range against time from the start of the ramp ("
                + ", ".join(f"`{b}`" for b in benches) + "; the devices_powerup_0 file of each run at tt). The "
                "output carries code 0 until the controller releases code 255 a settle wait after `ready`'s "
-               "rise.*", "")
+               "last rise (in the low range `ready` falls back for tens of nanoseconds a few times first, too "
+               "briefly to show at this scale).*", "")
 
     def per_volt(self, name):
         """A row's least to greatest figure per volt of its corner's supply, in words, or ''."""
@@ -1914,11 +2069,13 @@ class Sheet:
                + "or the system) takes these steps and waits. The waits are the worst corner of "
                "each mode-change row of this run (nominal devices, low range where the row says so); give "
                "them a margin.", "",
-               f"1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part "
+               f"1. Ramp vdd with the reference already up (0.400 V through 10 kOhm, within its tolerance: "
+               f"Operating conditions) and `pd` low (as the benches do), or wake the part "
                f"by taking `pd` low. The benches ramp the supply linearly from 0 V in {self.ramp_words()}; "
                f"{self.between_ramps()}. Wait for `ready`, then the settle wait of {self.settle[0]} clock cycles "
-               f"({self.settle[0] * self.settle[1] / 1000:g} us) counted from `ready`'s synchronised rise; the "
-               "code is released then (Power-up and power-down: the pin timing, and each ramp's rows).",
+               f"({self.settle[0] * self.settle[1] / 1000:g} us) counted from `ready`'s last synchronised rise "
+               f"({READY_REPEATS}); the code is released then (Power-up and power-down: the pin timing, and each "
+               "ramp's rows).",
                f"2. Select the range (`rng`) with the trim pins at the untrimmed code {core.K0}. A range "
                f"change settles in {self.say('range_settle_hilo')} (high to low) and "
                f"{self.say('range_settle_lohi')} (low to high).",
@@ -1988,16 +2145,61 @@ class Sheet:
                    *["  " + l for l in lines], "")
 
     def reference(self):
+        ref = self.reference_figures()
         self.w("## Reference input", "",
                "From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded "
                "circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the "
-               "op-amp's MOS gate through the tap tree):", "",
+               "op-amp's MOS gate through the tap tree; the supply detector runs free):", "",
                f"- Input resistance of the `vref` pin (`vref_rin`): {self.span('vref_rin')} over the corners "
-               "(the kit's sheet-resistance spread moves it with process).",
-               f"- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): "
-               f"{self.span('vref_rs_gain')} of full scale per kOhm. Every bench drives vref through the "
-               "specified 10 kOhm, so the trim at 27 C takes that share out; another source resistance "
-               "moves the trimmed full scale by this slope times its difference from 10 kOhm.", "")
+               "(the kit's sheet-resistance spread moves it with process); with the specified 0.400 V through "
+               f"10 kOhm the pin sits at {ref['pin_v']}.",
+               "- " + self.rs_gain_words(ref), "")
+
+    def rs_gain_words(self, ref):
+        """vref_rs_gain in words: the slope where the DAC ran at every source resistance; a positive
+        figure is no slope (the point at Rs = 0 found the output near zero), with its corners and the
+        output's share read from the bench's log (gain_rs10_*_pct: full scale at 10 kOhm against Rs = 0)."""
+        name = "vref_rs_gain"
+        pts = [(parse_where(w)[0], v) for w, v, _ in self.points(name) if parse_where(w)[1] is None]
+        head = "Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): "
+        if not pts:
+            return head + NOT_IN_RUN + "."
+        unit = self.cfg["rows"][name].get("unit", "")
+        slopes = [(c, v) for c, v in pts if v <= 0]
+        off = [(c, v) for c, v in pts if v > 0]
+        text = head
+        if slopes:
+            lo, hi = min(v for _, v in slopes), max(v for _, v in slopes)
+            text += (f"{fmt(lo)} to {fmt(hi)} {unit}" if lo != hi else f"{fmt(lo)} {unit}") + \
+                f" of full scale per kOhm ({', '.join(c for c, _ in slopes)})."
+        if off:
+            shares = []
+            for c, _ in off:
+                log = self.out / "spec" / "vref" / c / "run.log"
+                if not log.is_file():
+                    self.lack("vref", "run.log", c)
+                    continue
+                found = re.findall(r"^gain_rs10_(?:lo|hi)_pct = (\S+)\s*$", log.read_text(), re.M)
+                if not found:
+                    fail(f"{log}: no gain_rs10_lo_pct or gain_rs10_hi_pct line")
+                try:
+                    shares += [1 / (1 + float(g) / 100) for g in found]
+                except ValueError:
+                    fail(f"{log}: unparsed gain_rs10 figures {found}")
+            text += (f" At {', '.join(c for c, _ in off)} the row reads "
+                     f"{' to '.join(dict.fromkeys(fmt(v) for v in sorted(v for _, v in off)))} {unit}, which is no "
+                     "slope: there the operating point at Rs = 0 found the output "
+                     + (f"at or below {fmt(max(shares))} of its value at 10 kOhm (the bench's log, gain_rs10_*_pct)"
+                        if shares else "near zero (the bench's log is missing)")
+                     + ": with the pin at 0.400 V the supply detector's rising threshold lies above that corner's "
+                     "supply and holds the DAC off (Operating conditions).")
+        text += (" Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share "
+                 "out. Within the source resistances that the reference's tolerance allows ("
+                 f"{ref['rs_window']} with an exact 0.400 V: Operating conditions), another source resistance moves "
+                 "the trimmed full scale by this slope times its difference from 10 kOhm; a lower one raises the "
+                 "detector's thresholds, and may keep the part off at the lowest supply, and a higher one lowers "
+                 "them towards the DAC's floor.")
+        return text
 
     def model(self):
         self.w("## Behavioural model", "",

@@ -8,7 +8,9 @@ of a power bench into its power section, of a supply detector's bench into that 
 new row under "Other rows", and removes a plot of an earlier generation that this run cannot make. It
 opens with the design (its blocks' ports read from the cells) and ends with the provenance (the commit
 checked out and its uncommitted changes); the supply detector's section reads the thresholds' spread
-from the 3-sigma rows and says what the absent reference did, or that the run lacks it; the power
+from the 3-sigma rows and says what the absent reference did, or that the run lacks it; the
+reference's pin voltage, its tolerance and the source resistances it allows are derived from the
+rows, and a slope row whose point at Rs = 0 found the DAC off is said to be no slope; the power
 section gives ready per range, the brown-out, device voltages and the long sleep; its open items are
 the pending list and the open entries of the failure notes, titles over two lines included; a drift
 row's place is the temperature of its figure. The README's generated blocks (scripts/readme_table.py)
@@ -16,6 +18,7 @@ are checked on the same runs, and the README and the datasheet's simulator setti
 benches."""
 
 import json
+import re
 import tomllib
 import shutil
 import subprocess
@@ -308,7 +311,7 @@ def test_power_section_from_the_rows(run, tmp_path):
     assert "`powerup_release_lo`: 0.1000 to 0.4000 LSB; worst 0.4000 LSB (ff_hot; limit <= 0.5 LSB)" in sec
     assert "limit <= 50 us" in sec and "limit <= 10 uA" in sec
     # the range is said in the row's words, and the rows of a range sit together
-    assert "1 us supply ramp: end of the ramp to ready's rise, low range (`powerup_ready_lo`)" in sec
+    assert "1 us supply ramp: end of the ramp to ready's last rise, low range (`powerup_ready_lo`)" in sec
     assert names.index("powerup_ready_lo") < names.index("powerup_ready_hi")
     for gone in ("powerup_settle", "powerup_peak`", "powerup_peak_code0", "`powerup_ready`", "`powerup_rails`"):
         assert gone not in text
@@ -328,10 +331,13 @@ def test_pin_timing_without_the_controller(run, tmp_path):
         "`wake_release`, run at a steady supply)" in ramp
     up = rows["`vdd` up to `ready` high, each range"]
     assert "`powerup_ready_lo`: 10.00 to 13.00 us; worst 13.00 us (ff_hot)" in up and "`powerup_ready_hi`: 10.00" in up
+    # ready can fall back in the low range: every row of its rise times the last rise
+    assert "wait for `ready`'s last rise: " + ds.READY_REPEATS + "; the rows time the last rise" in up
     wake = rows["`pd` falling to `ready` high (after 24 us of power-down; after a long sleep)"]
     assert "`wake_ready`: 10.00 to 13.00 us" in wake and "`sleep_ready`: 10.00 to 13.00 us" in wake
+    assert "`wake_ready` and `sleep_ready` are the low range's last rise" in wake
     valid = rows["`ready` high to the output valid"]
-    assert "wait 20.00 us from `ready`'s rise" in valid and "`powerup_release_lo`" in valid and "`wake_release`" in valid
+    assert "wait 20.00 us from `ready`'s last rise" in valid and "a fall of `ready` starts the wait again" in valid and "`powerup_release_lo`" in valid and "`wake_release`" in valid
     assert "`sleep_release`" in valid and "`brownout_release_hi`" in valid
     dip = rows["`vdd` dips below the detector's falling threshold (brown-out)"]
     assert "`brownout_ready_low_lo`" in dip and "`brownout_error_hi`" in dip
@@ -403,6 +409,65 @@ def test_detector_section_from_the_rows(run, tmp_path):
     assert "| 20 mismatch runs, tt: mean - 3 sigma and mean + 3 sigma | 1.519 | 1.545 (mean) | 1.571 | V |" in sec
     other = text.split("\n### Other rows")[1].split("\n## ")[0] if "\n### Other rows" in text else ""
     assert not any(f"(`{name}`)" in other for name in want)
+
+
+# The vref pin's input resistance and the gain's slope at three corners (made-up figures near the
+# design's); at ss_hot the slope's point at Rs = 0 found the DAC off, as the bench's log says.
+VREF_LINES = ("vref_rin,tt,399.386,kOhm,schematic\nvref_rin,ss_hot,465.395,kOhm,schematic\n"
+              "vref_rin,ff_hot,354.443,kOhm,schematic\n"
+              "vref_rs_gain,tt,-0.2438,%/kOhm,schematic\nvref_rs_gain,ss_hot,4.897,%/kOhm,schematic\n"
+              "vref_rs_gain,ff_hot,-0.2738,%/kOhm,schematic\n"
+              "supply_rise_lo,ss_hot,1.595,V,schematic\nsupply_rise_hi,ss_hot,1.595,V,schematic\n"
+              "supply_fall_hi,ff_hot,1.515,V,schematic\n")
+
+
+def test_reference_tolerance_from_the_detector_rows(run, tmp_path):
+    values(run, HEADER + DETECTOR_LINES + VREF_LINES)
+    log = run / "build/signoff/jewdac/spec/vref/ss_hot/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("gain_rs10_lo_pct = 3.16576E+06\ngain_rs10_hi_pct = 1.26156E+07\n")
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "ds.md").read_text()
+    pins = [l for l in text.splitlines() if l.startswith("| `vref` |")][0]
+    cond = text.split("\n## Operating conditions")[1].split("\n## ")[0]
+    ref = text.split("\n## Reference input")[1].split("\n## ")[0]
+    det = detector_section(tmp_path)
+    # the pin's voltage from its input resistance: 0.400 V Rin / (Rin + 10 kOhm)
+    assert "0.400 V through 10 kOhm (0.3890 to 0.3916 V at the pin)" in pins
+    assert "0.400 V through 10 kOhm: 0.3890 to 0.3916 V at the pin over the corners (`vref_rin`)" in cond
+    # a stiff source: detector_rise (1.586, 1.587 V, the bench's pin at 0.390 V) scaled to 0.400 V
+    assert "a stiff 0.400 V source puts the rising threshold at 1.626 to 1.627 V, above the lowest supply of 1.62 V" in pins
+    assert "From a stiff 0.400 V source the rising threshold is 1.626 to 1.627 V" in cond
+    # the tolerance takes the three-sigma rows (1.6176 V against 1.62 V; 1.5193 V against 1.48 V)
+    assert "the pin's voltage within +0.1 % / -2.5 % of that" in cond
+    assert "The stated tolerance, +0.1 % / -2.5 % of the pin's voltage, is what the mismatch rows leave" in cond
+    assert "With nominal devices the detector alone leaves +2.0 % / -3.9 %" in cond
+    assert "`ready` rises at up to 1.595 V (ss_hot;" in cond and "which leaves 1.5 %" in cond
+    # mismatch runs at tt only: the whole DAC's thresholds at the other corners, against what is left
+    assert ("`ready` rises at ss_hot 15.00 mV above tt (`supply_rise_*`), more than the 2.400 mV left at three "
+            "sigma: no run shows a part at ss_hot with mismatch at three sigma starting at 1.62 V") in cond
+    assert "it falls at ff_hot 5.000 mV below tt (`supply_fall_*`), which takes about 0.3300 % off" in cond
+    # (364.443 / 1.001 - 354.443 = 9.63 kOhm; 364.443 / 0.975 - 354.443 = 19.34 kOhm)
+    assert "a source resistance of 9.7 to 19.3 kOhm" in cond
+    assert "which gives the reference its tolerance, +0.1 % / -2.5 % of the pin's voltage" in det
+    # the slope where the DAC ran, and the corner where the point at Rs = 0 found it off
+    assert "-0.2738 to -0.2438 %/kOhm of full scale per kOhm (tt, ff_hot)" in ref
+    assert f"At ss_hot the row reads 4.897 %/kOhm, which is no slope" in ref
+    assert f"found the output at or below {ds.fmt(1 / (1 + 3.16576e4))} of its value at 10 kOhm" in ref
+    # a log without the figures fails
+    log.write_text("ngspice-45 done\n")
+    assert generate(run, tmp_path) == 1
+    assert "(9.7 to 19.3 kOhm with an exact 0.400 V" in ref
+
+
+def test_reference_constants_are_the_benches():
+    fixture = (ROOT / "benches/fixture.inc").read_text()
+    detector = (ROOT / "benches/detector.sp").read_text()
+    assert re.search(rf"^vrefs vrefs 0 {ds.REF_V:g}$", fixture, re.M)
+    assert re.search(rf"^rrefs vrefs vref {ds.REF_RS_KOHM:g}k$", fixture, re.M)
+    assert re.search(rf"^vrefs vrefs 0 {ds.REF_V:g}$", detector, re.M)
+    assert re.search(rf"^rrefs vrefs vref {ds.REF_RS_KOHM:g}k$", detector, re.M)
+    assert re.search(rf"^rdiv vref 0 {ds.DETECTOR_LOAD_KOHM:g}k$", detector, re.M)
 
 
 def test_detector_section_without_its_rows_says_so(run, tmp_path):

@@ -382,8 +382,9 @@ accounts of entries 26 to 41 stand.
     tt; the run took 6 minutes for 70 us). At ready's edge the 24 clamps of entry 56 let go at once and
     kicked vbc and vbp; the replica's comparison node rc, at the first inverter's threshold, dipped back
     and ready toggled 285 times (thousands of time steps). Fix: the clamps take `hold`, which rises with
-    ready's fall at once and falls over ~1 us after ready's rise, so the kick is spread and rc has risen
-    past the threshold on the hysteresis meanwhile. First cut: a W 0.42 / L 20 NMOS into 2 pF; with it
+    ready's fall at once and falls over ~1 us after ready's rise, so the kick is spread. It shortens the
+    ringing and does not end it: ready still falls back two or three times (entry 68). First cut: a
+    W 0.42 / L 20 NMOS into 2 pF; with it
     the operating point at ss_hot and ss_cold failed (gmin and source stepping; the same deck with L 1
     converged): kept a 360 kOhm resistor into 2 pF.
 59. **A supply that moves at 0.05 V/us moves the output by several LSB while ready is high** (open; rows
@@ -465,3 +466,28 @@ accounts of entries 26 to 41 stand.
     fresh deck in the high range (sweep_hi, trim_hi at tt) converged to the running DAC. Fix: `reset`
     before the high range, so that its operating point starts from the circuit's initial state (the
     run's mismatch draw is kept).
+68. **The documents claimed more than the rows showed: a stiff reference, the reference's tolerance and
+    ready's single rise** (documents and comments mended; the margin at three sigma is open, below).
+    (a) `vref` was given as 0.400 V with no tolerance, and another source resistance was said only to
+    move the trimmed full scale. The detector's thresholds are ratios to the pin's voltage, 0.390 V
+    through the specified 10 kOhm: from a stiff 0.400 V source the rising threshold is 1.626 to 1.629 V
+    (detector_rise scaled by 0.400 / 0.390), above 1.62 V. The vref bench showed it: at ss_cold and
+    ss_hot its point at Rs = 0 found the output below 4e-5 of its value at 10 kOhm (vref_rs_gain
+    4.89 and 4.90 %/kOhm, no slope); that deck run by hand at ss_hot with pdi printed gave pdi at vdd and
+    ready at 0 V. Cause: every detector and power row runs 10 kOhm, and the datasheet printed the
+    row's span as a slope. (b) The bias cell, the power notes and entry 58 said that hold's slow release
+    ended ready's ringing. With a 1 us ramp in the low range ready falls back three times at tt
+    (15 to 17 ns each) and ff_hot (12 to 13 ns), twice at ss_cold (30 to 31 ns) and ss_hot (21 to 26
+    ns), its last rise 3.1 to 4.1 us after its first; likewise at wake-up, after a long sleep, in the
+    1 ms ramp and after a brown-out; the high range rises once. Cause: the rows time the last rise
+    (`meas ... rise=last`), so nothing counted the falls. Runs: `signoff sim signoff/jewdac.toml` of
+    powerup_lo, powerup_hi, wakeup, wakeup_sleep, brownout_lo, brownout_hi, powerup_slow_lo and
+    powerup_slow_hi at the four corners, and of detector, vref, supply_lo and supply_hi (no mismatch
+    runs), on 6c8b0dd; ready's crossings of half the supply read from the runs' devices files. Fix: the
+    datasheet states the reference's condition and its tolerance from the rows (+0.1 % / -2.5 % of the
+    pin's voltage at three sigma), the slope only where the DAC ran, and ready's last rise in the pins
+    and their timing; the power notes, the bias and detector cells say the same. (open: the rising
+    threshold's room at three sigma is 2.4 mV at tt, and the whole DAC's rise at ss_hot is 5 mV above
+    tt's (supply_rise), so no run shows a part at ss_hot with mismatch at three sigma starting at 1.62 V;
+    a fix lowers the string's rising tap or narrows its spread, and a reference buffer that puts 0.400 V
+    on the pin must move the taps with it.)

@@ -16,14 +16,16 @@ reason is given below. The figures of the rows are in the datasheet, from the si
 enough for the DAC to regulate and the reference is there, and a replica of one element's path carries
 90 % of its current. While it is low, the decoder holds every element on dump, the switch cells clamp
 their element nets to vss and their switch sources to dump, and the controller holds `d` at 0. The
-output is within 0.5 LSB only at the end of the controller's settle wait (20 us) after `ready`'s rise:
-a comparison cannot resolve 0.5 LSB, which is 0.2 % of iref.
+output is within 0.5 LSB only at the end of the controller's settle wait (20 us) after `ready`'s last
+rise (in the low range it falls back briefly a few times first: order at power-up, step 7): a comparison
+cannot resolve 0.5 LSB, which is 0.2 % of iref.
 
 ## Supply detector (design review V1, V2)
 
 | what | how | figure (run) |
 |---|---|---|
 | thresholds | one res_high_po string from vdd (1.5 MOhm, W 0.69, pieces near 93 kOhm so that every piece has the same share of head) against the vref pin (0.390 V: 0.400 V through 10 kOhm, loaded by the trim divider); falling 1.535 V and rising 1.580 V by the string, about 5 mV higher with the comparator's own offset | `detector` at tt: 1.542 V and 1.587 V |
+| the reference | both thresholds are ratios to the pin's voltage, 0.400 V Rin / (Rin + Rs): a higher reference or a lower source resistance raises them. From a stiff 0.400 V source the rising threshold is 2.5 % higher, above 1.62 V, and the part can stay off at the lowest supply. The specified condition is 0.400 V through 10 kOhm; the tolerance on the pin's voltage is what the rows at three sigma leave: +0.1 % (`detector_rise_mc`) and -2.5 % (`detector_fall_mc`). With nominal devices the detector alone leaves +1.9 % | the datasheet, Operating conditions, derives each figure from the rows of its run |
 | hysteresis | a 14.4 kOhm piece at the foot of the string, shorted (W 10 NMOS, ~60 Ohm) while pdi is high | 45 mV |
 | comparator | lvt pair, 80 um2 a side, at the bias's full current (~1 uA), NMOS mirror load of L 8; an NMOS gain stage on the output against a quarter of the bias | 0.36 us from the supply's crossing to pdi (0.05 V/us) |
 | reference check | a second, small pair: vref against a tap at 0.12 vdd; a missing or late reference keeps pdi high | `vref_absent`, `detector` |
@@ -73,13 +75,22 @@ this stage): 1.25 V (low range, tt), 1.455 to 1.475 V (high range). Stage 5's re
    element net to vss and each switch source x to dump, in the switch cell; the replica's net ye, which
    must rise for `ready`, carries 0.5 pF to vdd instead (to vss it held ye while the replica's cascode
    drain rose in a fast ramp: entry 65).
-7. `ready` rises when the replica carries 90 % of ibc; `hold` then falls over ~1 us (a W 0.42 / L 20 NMOS
-   into 2 pF), so the 24 clamps let go gently: released at `ready`'s edge they kicked the bias and `ready`
-   rang for microseconds (entry 58).
+7. `ready` rises when the replica carries 90 % of ibc; `hold` then falls over ~1 us (360 kOhm of
+   res_high_po into 2 pF), so the 24 clamps let go gently: released at `ready`'s edge they kicked the bias
+   and `ready` rang for ~4 us, 285 toggles (entry 58). The slow release shortens the ringing; it does not
+   end it. In the low range `ready` still falls back two or three times, for up to 31 ns each, within
+   about 4 us of its first rise, at power-up, at wake-up and after a brown-out: the clamps' release lifts
+   vbc, the comparison node rc dips back across the inverter's threshold, `ready` falls, and `hold` goes
+   back up at once and starts its release again. The high range rises once, 10.6 to 13.8 us after the end
+   of a 1 us ramp, much sooner. Every row that times `ready` times its last rise, and a settle wait counts from
+   there (design failure notes, entry 68).
 8. The controller synchronises `ready` with two flops and holds `d` at 0 until its settle wait
    (SETTLE_CYCLES, 200 cycles, 20 us at 10 MHz) has passed from the synchronised rise; a code written
    meanwhile is applied then. The benches model this (benches/controller.inc) and judge the output from
-   2 us (the code-step settling row's time) after the release.
+   2 us (the code-step settling row's time) after the release. The model restarts the wait on every fall
+   of `ready`, however brief, so the benches release 20 us after the last rise. The controller restarts
+   it only on a fall that one of its clock edges samples (every 100 ns), so it may count from an earlier
+   rise of step 7's, up to about 4 us sooner. No row judges the output in that case.
 
 ## Power-down (design review P4)
 

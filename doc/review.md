@@ -66,3 +66,4 @@ the datasheet.
 | N22 notes, generator and citations | the start sink as built (32 LSB, 1:4); XCB's entry; no citation of a document outside the repository | design notes of the V-to-I (ports, start sink, clamps), array, layout, logic, dynamics (budgets) and model; the generator's comments; the power notes and the cells' comments are listed for the lead | done in these files; power notes and cells open |
 | N23 progress lines | which step of how many, and the code reached | `scripts/sim_report.py` (ngspice's reference values in the bench's log); tests in `tests/test_sim_report.py` | done |
 | N24 file openings, comments, names, the README's table | title lines, short labels, whole words, no second table, `$PDK_ROOT` | README, `doc/user_deck.sp`, `scripts/gen_vtoi.py` (the cell's comments as labels, derivations in the V-to-I notes), the datasheet's and README's generators and plots | done in these files |
+| V1, N15: reference and `ready` as documented | the reference's tolerance; `ready` falling back after its first rise | datasheet (`scripts/datasheet.py`): pins, operating conditions, reference input, pin timing; power notes, step 7; failure notes, entry 68 | done; three-sigma margin open |
