@@ -2001,8 +2001,8 @@ class Sheet:
                "current in LSB of its range against time from the start of the ramp ("
                + ", ".join(f"`{b}`" for b in benches) + "; the devices_powerup_0 file of each run at tt). The "
                "output carries code 0 until the controller releases code 255 a settle wait after `ready`'s "
-               "last rise (in the low range `ready` falls back for tens of nanoseconds a few times first, too "
-               "briefly to show at this scale).*", "")
+               "last rise; in the low range `ready` first falls back a few times, for tens of nanoseconds "
+               "each (the close vertical lines at its rise).*", "")
 
     def per_volt(self, name):
         """A row's least to greatest figure per volt of its corner's supply, in words, or ''."""
