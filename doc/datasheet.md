@@ -53,14 +53,14 @@ The top cell `jewdac` (cells/jewdac.spice), ports in this order: `vdd vss vref r
 |---|---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V | supply of every block; the logic inputs swing 0 to vdd |
 | `vss` | ground | 0 V | ground |
-| `vref` | analog in | 0.400 V | reference voltage; the benches drive it through a source resistance of 10 kOhm. While it is absent `ready` stays low (Supply detector and ready) |
+| `vref` | analog in | 0.400 V through 10 kOhm (0.3890 to 0.3916 V at the pin) | reference voltage. The part is specified with 0.400 V through a source resistance of 10 kOhm, within the tolerance under Operating conditions. The supply detector compares a divider of the supply with this pin, so its thresholds follow the pin's voltage: a lower source resistance or a higher reference raises them, and a stiff 0.400 V source puts the rising threshold at 1.626 to 1.629 V, above the lowest supply of 1.62 V, where the part can then stay off. While the reference is absent `ready` stays low (Supply detector and ready) |
 | `rng` | logic in | 0 / vdd | range select: high = 64 uA full scale, low = 16 uA |
 | `pd` | logic in | 0 / vdd | power-down: high cuts every bias current, the supply detector's included, and pulls ready low; tie low (or drive from the controller) to run |
 | `t5 .. t0` | logic in | 0 / vdd | 6-bit gain trim code, t5 the MSB; 28 = untrimmed (unity-gain) code; span about +-20 % of full scale, 0.646 % a code |
 | `d7 .. d0` | logic in | 0 / vdd | data code, d7 the MSB; d7..d5 drive the 7 unary elements (thermometer), d4..d0 the 5 binary ones |
 | `out` | analog out | 0 to 0.7 V (compliance row) | output current, 0 to full scale in 256 steps, into the sensor (4 kOhm || 5 pF) |
 | `dump` | analog out | held at 0 V by the benches | takes the current of the elements that are off; tie to ground |
-| `ready` | logic out | 0 / vdd | high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. The output is valid a settle wait after its rise (Power-up and power-down: pin timing); the controller synchronises it with two flops and counts its settle wait from its rise |
+| `ready` | logic out | 0 / vdd | high when `pd` is low, the supply is above the supply detector's threshold with the reference present, and a replica of one element's path carries 90 % of its current (Supply detector and ready); while it is low every element sits on dump. In the low range it can fall back briefly (for tens of nanoseconds) a few times within microseconds of its first rise, at power-up, at wake-up and after a brown-out; the high range rises once, much sooner. The output is valid a settle wait after its last rise, and the rows time that last rise (Power-up and power-down: pin timing). The controller synchronises it with two flops and starts its settle wait again on every fall that a clock edge samples |
 
 ## Operating conditions
 
@@ -69,9 +69,11 @@ The top cell `jewdac` (cells/jewdac.spice), ports in this order: `vdd vss vref r
 | supply vdd | 1.62 to 1.98 V | specification |
 | temperature | -40 to 85 C | specification |
 | load at `out` | 4 kOhm in parallel with 5 pF (sensor model) | specification |
-| reference at `vref` | 0.400 V through 10 kOhm | benches (benches/fixture.inc: the specification's reference through a source resistance) |
+| reference at `vref` | 0.400 V through 10 kOhm: 0.3890 to 0.3916 V at the pin over the corners (`vref_rin`); the pin's voltage within +0.1 % / -2.5 % of that (below) | the specification's reference through the benches' source resistance (benches/fixture.inc); the tolerance from the supply detector's rows |
 | output voltage | 0 to 0.7 V (compliance row, high range) | specification |
 | logic levels | 0 and vdd | benches |
+
+The reference's tolerance. The supply detector compares a divider of the supply with the `vref` pin, so both of its thresholds follow the pin's voltage, 0.400 V Rin / (Rin + Rs): a higher reference or a lower source resistance raises them (each kOhm below 10 kOhm raises the pin by 0.2104 to 0.2744 %, from `vref_rin`). From a stiff 0.400 V source the rising threshold is 1.626 to 1.629 V (`detector_rise` scaled by the pin's voltage: the detector's bench loads the pin with 400 kOhm through 10 kOhm), above the lowest supply, 1.62 V, so a part on that supply can stay off. The stated tolerance, +0.1 % / -2.5 % of the pin's voltage, is what the mismatch rows leave at three sigma (tt): `detector_rise_mc` (mean + 3 sigma 1.618 V) leaves 0.1 % below its limit of 1.62 V, and `detector_fall_mc` (mean - 3 sigma 1.519 V) leaves 2.5 % above its limit of 1.48 V, set above the DAC's highest floor. With nominal devices the detector alone leaves +1.9 % / -3.9 % over the corners (`detector_rise`, `detector_fall`); in the whole DAC `ready` rises at up to 1.595 V (ss_hot; `supply_rise_lo`, `supply_rise_hi`, 5 mV steps), which leaves 1.5 %: the pin sits higher where the trim divider's resistance is higher. The mismatch runs are at tt only; in the whole DAC, with nominal devices, `ready` rises at ss_hot 5.000 mV above tt (`supply_rise_*`), more than the 2.380 mV left at three sigma: no run shows a part at ss_hot with mismatch at three sigma starting at 1.62 V, even with the reference at its nominal value; it falls at ff_hot 5.000 mV below tt (`supply_fall_*`), which takes about 0.3257 % off the low side of the tolerance there. With an exact 0.400 V the tolerance allows a source resistance of 9.7 to 19.3 kOhm (over the corners of `vref_rin`).
 
 Corners of the sign-off (each row says which it was run at):
 
@@ -230,7 +232,7 @@ From the sign-off run's spec/values.csv. Min and Max are the least and greatest 
 
 `ready` is high when three things hold: `pd` is low; the supply detector finds the supply above its threshold and the reference present; and a replica of one element's path carries 90 % of its current, so the bias regulates. The detector compares a divider of the supply with `vref` (with hysteresis) and checks `vref` against a fraction of the supply; its output, the internal power-down pdi, is high with `pd`, with a supply below its threshold or with `vref` absent, and puts the V-to-I and the bias block into power-down. A low supply or a missing reference therefore takes the same path as `pd`: `ready` falls, the decoder keeps every element on `dump`, the switch cells clamp their element nets and switch sources, and the controller holds `d` at 0; when the cause goes, the DAC starts as in a wake-up (design notes "jewdac: power sequence, ready and power-down", sections "What `ready` means" and "Supply detector").
 
-- Thresholds of the detector alone (`detector`, DC sweeps of the supply in 1 mV steps): falling 1.541 to 1.543 V (`detector_fall`, limit >= 1.48 V), rising 1.586 to 1.589 V (`detector_rise`, limit <= 1.62 V) over the corners; hysteresis 45.00 to 46.00 mV. Over the mismatch runs at tt: falling mean 1.545 V, sigma 8.589 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V: met) (`detector_fall_mc`), rising mean 1.591 V, sigma 8.873 mV over 20 runs; mean + 3 sigma 1.618 V (limit <= 1.62 V: met) (`detector_rise_mc`).
+- Thresholds of the detector alone (`detector`, DC sweeps of the supply in 1 mV steps): falling 1.541 to 1.543 V (`detector_fall`, limit >= 1.48 V), rising 1.586 to 1.589 V (`detector_rise`, limit <= 1.62 V) over the corners; hysteresis 45.00 to 46.00 mV. Over the mismatch runs at tt: falling mean 1.545 V, sigma 8.589 mV over 20 runs; mean - 3 sigma 1.519 V (limit >= 1.48 V: met) (`detector_fall_mc`), rising mean 1.591 V, sigma 8.873 mV over 20 runs; mean + 3 sigma 1.618 V (limit <= 1.62 V: met) (`detector_rise_mc`). Both thresholds are taken with 0.400 V through 10 kOhm and scale with the `vref` pin's voltage, which gives the reference its tolerance, +0.1 % / -2.5 % of the pin's voltage (Operating conditions): the stated tolerance takes the three-sigma rows; `detector_rise` over the corners, with nominal devices, would leave +1.9 %. A stiff 0.400 V source puts the rising threshold at 1.626 to 1.629 V.
 - The DAC's own floor, the highest supply at which the output at code 255 leaves 0.5 LSB of its value with the detector held off (trim 28 and the trimmed code): low range 0 to 1.300 V, high range 1.420 to 1.475 V (`supply_floor_lo`, `supply_floor_hi`). In the whole DAC at trim 28 `ready` falls at low range 1.535 to 1.545 V, high range 1.535 to 1.545 V, and rises at low range 1.585 to 1.595 V, high range 1.585 to 1.595 V (`supply_fall_lo`, `supply_fall_hi`, `supply_rise_lo`, `supply_rise_hi`); `ready` falls 60.00 to 1545 mV above the DAC's floor (supply_fall less supply_floor, at each corner and range).
 - Supply sweeps of the whole DAC (`supply_lo`, `supply_hi`: DC, from the corner's supply down to 1.0 V and back, code 255, trim 28 and the trimmed code): the largest error while `ready` is high is 0.02329 LSB (ff_hot; limit <= 0.5 LSB) in the low range and 0.1332 LSB (ss_cold; limit <= 0.5 LSB) in the high range (`supply_error_lo`, `supply_error_hi`); `ready` is high again at the corner's supply after every sweep pair (`supply_ready_lo`, `supply_ready_hi`: met). At trim codes 0 and 63 (down sweep, reported): low range 0.003497 to 0.02018 LSB and 0.005586 to 0.03162 LSB, high range 7.729e-4 to 0.02220 LSB and 0.008968 to 0.5222 LSB.
 - With `vref` at 0 V (a reference that is absent, or that comes up after the supply) `ready` stays low (at most 5.148e-7 V) and the output stays below 0.5 LSB (at most 0.007316 LSB) (rows vref_absent_ready, vref_absent_out; tt, a 1 us supply ramp, code 255, both ranges).
@@ -277,12 +279,12 @@ What a system that drives the pins itself waits for, from the rows that time eac
 | event at the pins | what holds, what to wait for | figures (row) |
 |---|---|---|
 | `vdd` ramps up (`vref` up, `pd` low) | the benches ramp the supply linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: not met: `powerup_rails_lo`, `powerup_devices_lo`, `powerup_rails_hi`, `powerup_devices_hi`), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`, `powerup_slow_rails_hi`); no other ramp is simulated: the supply detector holds the DAC in power-down until the supply passes its rising threshold, so from that point a ramp between these starts the DAC as a wake-up from power-down does (rising threshold 1.586 to 1.589 V, `detector_rise`; the wake-up rows `wake_ready`, `wake_release`, run at a steady supply) | rows of each power-up bench, below |
-| `vdd` up to `ready` high, each range | wait for `ready`; `d` may change meanwhile | `powerup_ready_lo`: 34.84 to 43.00 us; worst 43.00 us (ss_hot); `powerup_ready_hi`: 10.57 to 13.76 us; worst 13.76 us (ss_hot) |
-| `pd` falling to `ready` high (after 24 us of power-down; after a long sleep) | wait for `ready`; `d` may change meanwhile | `wake_ready`: 36.01 to 44.55 us; worst 44.55 us (ss_hot; limit <= 50 us); `sleep_ready`: 36.03 to 39.95 us; worst 39.95 us (tt; limit <= 50 us) |
-| `ready` high to the output valid | wait 20.00 us from `ready`'s rise (the settle wait, SETTLE_CYCLES of rtl/jewdac_ctrl.sv); the release rows judge the output from then on | `powerup_release_lo`: 1.661e-4 to 0.001463 LSB; worst 0.001463 LSB (ff_hot; limit <= 0.5 LSB); `powerup_release_hi`: 4.296e-4 to 9.350e-4 LSB; worst 9.350e-4 LSB (ff_hot; limit <= 0.5 LSB); `powerup_slow_release_lo`: 0.001157 to 0.1744 LSB; worst 0.1744 LSB (tt; limit <= 0.5 LSB); `powerup_slow_release_hi`: 4.619e-4 to 0.06692 LSB; worst 0.06692 LSB (tt; limit <= 0.5 LSB); `wake_release`: 7.474e-4 to 0.001517 LSB; worst 0.001517 LSB (ff_hot; limit <= 0.5 LSB); `sleep_release`: 0.001391 to 0.001490 LSB; worst 0.001490 LSB (ff_hot; limit <= 0.5 LSB); `brownout_release_lo`: 1.625e-4 to 0.001462 LSB; worst 0.001462 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_lo`: 0.001235 to 0.001424 LSB; worst 0.001424 LSB (tt); `brownout_release_hi`: 4.889e-4 to 8.713e-4 LSB; worst 8.713e-4 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_hi`: 4.761e-4 to 5.770e-4 LSB; worst 5.770e-4 LSB (tt) |
+| `vdd` up to `ready` high, each range | wait for `ready`'s last rise: in the low range it can fall back briefly (for tens of nanoseconds) a few times within microseconds of its first rise; the high range rises once, much sooner; the rows time the last rise; `d` may change meanwhile | `powerup_ready_lo`: 34.84 to 43.00 us; worst 43.00 us (ss_hot); `powerup_ready_hi`: 10.57 to 13.76 us; worst 13.76 us (ss_hot) |
+| `pd` falling to `ready` high (after 24 us of power-down; after a long sleep) | wait for `ready`'s last rise, as at power-up (`wake_ready` and `sleep_ready` are the low range's last rise; the high range rises once, much sooner); `d` may change meanwhile | `wake_ready`: 36.01 to 44.55 us; worst 44.55 us (ss_hot; limit <= 50 us); `sleep_ready`: 36.03 to 39.95 us; worst 39.95 us (tt; limit <= 50 us) |
+| `ready` high to the output valid | wait 20.00 us from `ready`'s last rise (the settle wait, SETTLE_CYCLES of rtl/jewdac_ctrl.sv): a fall of `ready` starts the wait again; the release rows judge the output from then on | `powerup_release_lo`: 1.661e-4 to 0.001463 LSB; worst 0.001463 LSB (ff_hot; limit <= 0.5 LSB); `powerup_release_hi`: 4.296e-4 to 9.350e-4 LSB; worst 9.350e-4 LSB (ff_hot; limit <= 0.5 LSB); `powerup_slow_release_lo`: 0.001157 to 0.1744 LSB; worst 0.1744 LSB (tt; limit <= 0.5 LSB); `powerup_slow_release_hi`: 4.619e-4 to 0.06692 LSB; worst 0.06692 LSB (tt; limit <= 0.5 LSB); `wake_release`: 7.474e-4 to 0.001517 LSB; worst 0.001517 LSB (ff_hot; limit <= 0.5 LSB); `sleep_release`: 0.001391 to 0.001490 LSB; worst 0.001490 LSB (ff_hot; limit <= 0.5 LSB); `brownout_release_lo`: 1.625e-4 to 0.001462 LSB; worst 0.001462 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_lo`: 0.001235 to 0.001424 LSB; worst 0.001424 LSB (tt); `brownout_release_hi`: 4.889e-4 to 8.713e-4 LSB; worst 8.713e-4 LSB (ff_hot; limit <= 0.5 LSB); `brownout_fast_release_hi`: 4.761e-4 to 5.770e-4 LSB; worst 5.770e-4 LSB (tt) |
 | `d` while `ready` is low | may change at any time: every element sits on `dump` until `ready` rises; the output follows `d` from `ready`'s rise and is valid only after the settle wait | - |
 | `pd` rising to the output off | not timed by a row of this run: `pd` high pulls `ready` low, which puts every element on `dump`; the wake-up bench checks that `ready` is low and reads its power-down rows 19 to 24 us after `pd` rises | `pd_out`: 0.4131 to 0.5185 nA; worst 0.5185 nA (ff_hot; limit <= 1 nA) |
-| `vdd` dips below the detector's falling threshold (brown-out) | `ready` falls and every element goes to `dump`; once the supply is back `ready` rises and the output is valid a settle wait later (the release rows); the error rows are the output while `ready` is still high | `brownout_ready_low_lo`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_ready_low_hi`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_error_lo`: 1.365 to 2.951 LSB; worst 2.951 LSB (ff_hot; limit <= 0.5 LSB); `brownout_error_hi`: 1.425 to 3.582 LSB; worst 3.582 LSB (ff_hot; limit <= 0.5 LSB) |
+| `vdd` dips below the detector's falling threshold (brown-out) | `ready` falls and every element goes to `dump`; once the supply is back `ready` rises (in the low range falling back briefly as at power-up) and the output is valid a settle wait after its last rise (the release rows); the error rows are the output while `ready` is still high | `brownout_ready_low_lo`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_ready_low_hi`: 1.517 to 1.531 V; worst 1.531 V (ss_hot); `brownout_error_lo`: 1.365 to 2.951 LSB; worst 2.951 LSB (ff_hot; limit <= 0.5 LSB); `brownout_error_hi`: 1.425 to 3.582 LSB; worst 3.582 LSB (ff_hot; limit <= 0.5 LSB) |
 | `vref` absent or late | `ready` stays low and every element sits on `dump`; no row times `ready`'s rise once the reference arrives | `vref_absent_ready`: 5.148e-7 V (tt); worst 5.148e-7 V (tt; limit <= 0.1 V); `vref_absent_out`: 0.007316 LSB (tt); worst 0.007316 LSB (tt; limit <= 0.5 LSB) |
 | `d` step, `ready` high | the output settles to 0.5 LSB | `settle_lo`: 15.68 to 16.07 ns; worst 16.07 ns (tt; limit <= 2000 ns); `settle_hi`: 15.66 to 15.96 ns; worst 15.96 ns (tt; limit <= 2000 ns) |
 | `rng` change | wait for the output to settle; from low to high `ready` may fall meanwhile, and the settle wait counts again from its next rise | `range_settle_hilo`: 10.09 to 11.19 us; worst 11.19 us (ff_hot); `range_settle_lohi`: 5.354 to 5.941 us; worst 5.941 us (ss_hot); `range_ready_low_lohi`: 0 us (tt); worst 0 us (tt); `range_ready_low_hilo`: 0 us (tt); worst 0 us (tt) |
@@ -290,7 +292,7 @@ What a system that drives the pins itself waits for, from the rows that time eac
 
 ![power-up](img/ds_powerup.png)
 
-*Power-up at tt, code 255 in the controller's sequence, trim 28: the supply, `ready` and the output current in LSB of its range against time from the start of the ramp (`powerup_lo`, `powerup_hi`, `powerup_slow_lo`, `powerup_slow_hi`; the devices_powerup_0 file of each run at tt). The output carries code 0 until the controller releases code 255 a settle wait after `ready`'s rise.*
+*Power-up at tt, code 255 in the controller's sequence, trim 28: the supply, `ready` and the output current in LSB of its range against time from the start of the ramp (`powerup_lo`, `powerup_hi`, `powerup_slow_lo`, `powerup_slow_hi`; the devices_powerup_0 file of each run at tt). The output carries code 0 until the controller releases code 255 a settle wait after `ready`'s last rise; in the low range `ready` first falls back a few times, for tens of nanoseconds each (the close vertical lines at its rise).*
 
 ### Rows
 
@@ -300,8 +302,8 @@ What a system that drives the pins itself waits for, from the rows that time eac
 | 1 us supply ramp: largest output above its final value, code 255 in the controller's sequence (code 0 at the pins: powerup_peak0), high range (`powerup_overshoot_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.1814 | 0.2014 | 0.2447 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
 | 1 us supply ramp: largest excursion of a saved node above vdd or below ground, low range (`powerup_rails_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.05079 | 0.08049 | 0.1358 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_lo` |
 | 1 us supply ramp: largest excursion of a saved node above vdd or below ground, high range (`powerup_rails_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.06277 | 0.08158 | 0.1387 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_hi` |
-| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's rise plus the settle wait) on, low range (`powerup_release_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.661e-4 | 0.001396 | 0.001463 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
-| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's rise plus the settle wait) on, high range (`powerup_release_hi`) | tt, ss_cold, ss_hot, ff_hot | 4.296e-4 | 5.500e-4 | 9.350e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's last rise plus the settle wait) on, low range (`powerup_release_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.661e-4 | 0.001396 | 0.001463 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: largest \|output - final value\| from 2 us after the controller's release (ready's last rise plus the settle wait) on, high range (`powerup_release_hi`) | tt, ss_cold, ss_hot, ff_hot | 4.296e-4 | 5.500e-4 | 9.350e-4 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `powerup_hi` |
 | 1 us supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, low range (`powerup_devices_lo`) | tt, ss_cold, ss_hot, ff_hot | 1.671 | 1.881 | 2.038 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_lo` |
 | 1 us supply ramp: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices, high range (`powerup_devices_hi`) | tt, ss_cold, ss_hot, ff_hot | 1.701 | 1.882 | 2.043 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_hi` |
 | 1 us supply ramp: largest forward bias of their junctions and of the n-wells not on vdd, low range (`powerup_junctions_lo`) | tt, ss_cold, ss_hot, ff_hot | 0.06725 | 0.09725 | 0.1188 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `powerup_lo` |
@@ -309,8 +311,8 @@ What a system that drives the pins itself waits for, from the rows that time eac
 | 1 us supply ramp: largest output at code 0 (the controller's reset code), low range (`powerup_peak0_lo`) | tt, ss_cold, ss_hot, ff_hot | 2.170 | 3.051 | 8.507 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
 | 1 us supply ramp: largest output at code 0 (the controller's reset code), high range (`powerup_peak0_hi`) | tt, ss_cold, ss_hot, ff_hot | 0.5425 | 0.7628 | 2.127 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_hi` |
 | 1 us supply ramp: the same at code 0 with pd held high: the ramp's displacement current alone (`powerup_disp0`) | tt, ss_cold, ss_hot, ff_hot | 2.176 | 3.058 | 8.516 | LSB | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
-| 1 us supply ramp: end of the ramp to ready's rise, low range (`powerup_ready_lo`) | tt, ss_cold, ss_hot, ff_hot | 34.84 | 38.62 | 43.00 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
-| 1 us supply ramp: end of the ramp to ready's rise, high range (`powerup_ready_hi`) | tt, ss_cold, ss_hot, ff_hot | 10.57 | 11.67 | 13.76 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_hi` |
+| 1 us supply ramp: end of the ramp to ready's last rise, low range (`powerup_ready_lo`) | tt, ss_cold, ss_hot, ff_hot | 34.84 | 38.62 | 43.00 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_lo` |
+| 1 us supply ramp: end of the ramp to ready's last rise, high range (`powerup_ready_hi`) | tt, ss_cold, ss_hot, ff_hot | 10.57 | 11.67 | 13.76 | us | reported | reported | trim 28 (the controller's reset code) | X, `powerup_hi` |
 | 1 ms supply ramp: largest output above its final value, code 255 in the controller's sequence, low range (`powerup_slow_overshoot_lo`) | tt, ss_cold | 0.1126 | 0.1126 | 0.1913 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
 | 1 ms supply ramp: largest output above its final value, code 255 in the controller's sequence, high range (`powerup_slow_overshoot_hi`) | tt, ss_cold | 0.1891 | 0.2910 | 0.2910 | LSB | <= 1 | met | trim 28 (the controller's reset code) | X, `powerup_slow_hi` |
 | 1 ms supply ramp: largest excursion of a saved node above vdd or below ground, low range (`powerup_slow_rails_lo`) | tt, ss_cold | 0.08650 | 0.08650 | 0.1361 | V | <= 0.1 | NOT MET | trim 28 (the controller's reset code) | X, `powerup_slow_lo` |
@@ -326,11 +328,11 @@ What a system that drives the pins itself waits for, from the rows that time eac
 | pd high: supply current, code 255, both ranges (`pd_supply`) | tt, ss_cold, ss_hot | 0.003141 | 0.03016 | 0.06005 | uA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
 | pd high: supply current, code 255, both ranges, fast corner (`pd_supply_ff`) | ff_hot | 7.007 |  | 7.007 | uA | <= 10 | met | trim 28 (the controller's reset code) | X, `wakeup` |
 | pd high: \|current out of out\|, code 255, both ranges: the simulator's gmin across the output switches' drains (see below) (`pd_out`) | tt, ss_cold, ss_hot, ff_hot | 0.4131 | 0.4590 | 0.5185 | nA | <= 1 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| wake-up after 24 us of power-down: pd falling to ready's rise, code 255, both ranges (`wake_ready`) | tt, ss_cold, ss_hot, ff_hot | 36.01 | 39.94 | 44.55 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup` |
+| wake-up after 24 us of power-down: pd falling to ready's last rise, code 255, both ranges (`wake_ready`) | tt, ss_cold, ss_hot, ff_hot | 36.01 | 39.94 | 44.55 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup` |
 | wake-up after 24 us of power-down: largest \|output - final value\| from 2 us after the controller's release to the end of the run (`wake_release`) | tt, ss_cold, ss_hot, ff_hot | 7.474e-4 | 0.001397 | 0.001517 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `wakeup` |
 | wake-up after 24 us of power-down: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices (`wake_devices`) | tt, ss_cold, ss_hot, ff_hot | 1.702 | 1.881 | 2.044 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `wakeup` |
 | wake-up after 24 us of power-down: largest forward bias of their junctions and of the n-wells not on vdd (`wake_junctions`) | tt, ss_cold, ss_hot, ff_hot | 0.06202 | 0.1356 | 0.2376 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `wakeup` |
-| wake-up after a long sleep: pd falling to ready's rise, code 255, both ranges (`sleep_ready`) | tt, ff_hot | 36.03 | 39.95 | 39.95 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
+| wake-up after a long sleep: pd falling to ready's last rise, code 255, both ranges (`sleep_ready`) | tt, ff_hot | 36.03 | 39.95 | 39.95 | us | <= 50 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
 | wake-up after a long sleep: largest \|output - final value\| from 2 us after the controller's release to the end of the run (`sleep_release`) | tt, ff_hot | 0.001391 | 0.001391 | 0.001490 | LSB | <= 0.5 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
 | wake-up after a long sleep: largest \|VGS\|, \|VGD\| or \|VDS\| of the element path's devices (`sleep_devices`) | tt, ff_hot | 1.882 | 1.882 | 2.043 | V | <= 1.98 | NOT MET | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
 | wake-up after a long sleep: largest forward bias of their junctions and of the n-wells not on vdd (`sleep_junctions`) | tt, ff_hot | 0.05959 | 0.05959 | 0.06726 | V | <= 0.3 | met | trim 28 (the controller's reset code) | X, `wakeup_sleep` |
@@ -400,7 +402,7 @@ The kit's 1.8 V device models carry no safe-operating-area parameters, so ngspic
 
 The cell `jewdac` holds no sequencer: what drives `d`, `rng` and `t` (the controller, rtl/jewdac_ctrl.sv in this checkout, or the system) takes these steps and waits. The waits are the worst corner of each mode-change row of this run (nominal devices, low range where the row says so); give them a margin.
 
-1. Ramp vdd with the reference already up and `pd` low (as the benches do), or wake the part by taking `pd` low. The benches ramp the supply linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: not met: `powerup_rails_lo`, `powerup_devices_lo`, `powerup_rails_hi`, `powerup_devices_hi`), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`, `powerup_slow_rails_hi`); no other ramp is simulated: the supply detector holds the DAC in power-down until the supply passes its rising threshold, so from that point a ramp between these starts the DAC as a wake-up from power-down does (rising threshold 1.586 to 1.589 V, `detector_rise`; the wake-up rows `wake_ready`, `wake_release`, run at a steady supply). Wait for `ready`, then the settle wait of 200 clock cycles (20 us) counted from `ready`'s synchronised rise; the code is released then (Power-up and power-down: the pin timing, and each ramp's rows).
+1. Ramp vdd with the reference already up (0.400 V through 10 kOhm, within its tolerance: Operating conditions) and `pd` low (as the benches do), or wake the part by taking `pd` low. The benches ramp the supply linearly from 0 V in 1 us (`powerup_lo`, `powerup_hi`: not met: `powerup_rails_lo`, `powerup_devices_lo`, `powerup_rails_hi`, `powerup_devices_hi`), 1 ms (`powerup_slow_lo`, `powerup_slow_hi`: not met: `powerup_slow_rails_lo`, `powerup_slow_rails_hi`); no other ramp is simulated: the supply detector holds the DAC in power-down until the supply passes its rising threshold, so from that point a ramp between these starts the DAC as a wake-up from power-down does (rising threshold 1.586 to 1.589 V, `detector_rise`; the wake-up rows `wake_ready`, `wake_release`, run at a steady supply). Wait for `ready`, then the settle wait of 200 clock cycles (20 us) counted from `ready`'s last synchronised rise (in the low range it can fall back briefly (for tens of nanoseconds) a few times within microseconds of its first rise; the high range rises once, much sooner); the code is released then (Power-up and power-down: the pin timing, and each ramp's rows).
 2. Select the range (`rng`) with the trim pins at the untrimmed code 28. A range change settles in 11.19 us (ff_hot) (high to low) and 5.941 us (ss_hot) (low to high).
 3. rct: measure the output current at these 23 codes, in this order (MSB transitions first): 223, 224, 191, 192, 159, 160, 127, 128, 95, 96, 63, 64, 31, 32, 15, 16, 7, 8, 3, 4, 1, 2, 0. Each code step settles within 16.07 ns (tt) (low range) and 15.96 ns (tt) (high range). `python3 -m rct FILE --range lo|hi` rebuilds the 12 element weights, DNL and INL of all 255 transitions, the code-to-element map and the full-scale estimate I(255).
 4. Trim search: predict the code k = 28 + round(ln(FS_nominal / I(255)) / ln(1.006457)), clamped to 0..63; write it, set code 255, measure the full scale; step one trim code against the sign of the error until it changes sign between neighbours and keep the code with the smaller |error|. Reaching 0 or 63 without a sign change is an "out of span" failure. A one-code trim step settles in 2.621 us (ss_hot), a 32-code step in 8.974 us (ss_hot).
@@ -427,10 +429,10 @@ In the sign-off this procedure is the trim benches (`trim_lo`, `trim_hi`): rct a
 
 ## Reference input
 
-From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the op-amp's MOS gate through the tap tree):
+From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the op-amp's MOS gate through the tap tree; the supply detector runs free):
 
-- Input resistance of the `vref` pin (`vref_rin`): 354.4 to 465.4 kOhm over the corners (the kit's sheet-resistance spread moves it with process).
-- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): -0.2738 to 4.897 %/kOhm of full scale per kOhm. Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share out; another source resistance moves the trimmed full scale by this slope times its difference from 10 kOhm.
+- Input resistance of the `vref` pin (`vref_rin`): 354.4 to 465.4 kOhm over the corners (the kit's sheet-resistance spread moves it with process); with the specified 0.400 V through 10 kOhm the pin sits at 0.3890 to 0.3916 V.
+- Gain against the reference's source resistance Rs, 0 to 20 kOhm (`vref_rs_gain`): -0.2738 to -0.2438 %/kOhm of full scale per kOhm (tt, ff_hot). At ss_hot the row reads 4.897 %/kOhm, which is no slope: there the operating point at Rs = 0 found the output at or below 3.159e-5 of its value at 10 kOhm (the bench's log, gain_rs10_*_pct): with the pin at 0.400 V the supply detector's rising threshold lies above that corner's supply and holds the DAC off (Operating conditions). Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share out. Within the source resistances that the reference's tolerance allows (9.7 to 19.3 kOhm with an exact 0.400 V: Operating conditions), another source resistance moves the trimmed full scale by this slope times its difference from 10 kOhm; a lower one raises the detector's thresholds, and may keep the part off at the lowest supply, and a higher one lowers them towards the DAC's floor.
 
 ## Behavioural model
 
@@ -627,6 +629,7 @@ Every row of `signoff/pending` at generation (each is still run and printed by t
 - **design failure notes, entry 55**: With a 1 ms supply ramp `ready` rises at about 1.2 V, and the controller would release the code mid-ramp (open; rows powerup_slow_overshoot, powerup_slow_rails, powerup_slow_release on signoff/pending)
 - **design failure notes, entry 59**: A supply that moves at 0.05 V/us moves the output by several LSB while ready is high (open; rows brownout_error_lo, brownout_error_hi on signoff/pending; brownout benches at tt, 10 us edges)
 - **design failure notes, entry 66**: The switch gates rise up to 0.14 V above vdd at the controller's release (open; rows powerup_rails_* at ss_cold and tt, and the device rows at ff_hot, where a gate 1.98 V + 0.05 V above a drain at 0 V gives 2.03 to 2.04 V; powerup benches of the `.ci/run` of 035c93a)
+- **design failure notes, entry 68**: The documents claimed more than the rows showed: a stiff reference, the reference's tolerance and ready's single rise (open: the rising threshold's room at three sigma is 2.4 mV at tt, and the whole DAC's rise at ss_hot is 5 mV above tt's (supply_rise), so no run shows a part at ss_hot with mismatch at three sigma starting at 1.62 V; a fix lowers the string's rising tap or narrows its spread, and a reference buffer that puts 0.400 V on the pin must move the taps with it.)
 
 ## What this run lacks
 
@@ -635,9 +638,9 @@ Nothing: every row and every curve named above is in this run.
 ## Provenance
 
 - Written by `python3 scripts/datasheet.py --run . -o doc/datasheet.md --img doc/img`.
-- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-22 02:00 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
-- The checkout: commit a1b209a0a060, with no uncommitted change (2026-12-22 01:17 +0000), the commit checked out in the run's root (`.`) when this text was written. A datasheet committed after its run names the commit of the run's checkout, not the later commit that holds the datasheet.
-- Each of the 62 committed input files whose sha256 report.json records is the file of commit a1b209a0a060.
+- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-22 21:20 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
+- The checkout: commit 8b57f15e5c6c, with no uncommitted change (2026-12-22 21:21 +0000), the commit checked out in the run's root (`.`) when this text was written. A datasheet committed after its run names the commit of the run's checkout, not the later commit that holds the datasheet.
+- Each of the 62 committed input files whose sha256 report.json records is the file of commit 8b57f15e5c6c.
 - Inputs built, not committed: build/layout/jewdac_array.gds; each is on disk as the run read it.
 - The tools: signoff 1.6c (report.json); ngspice 45 (the run's logs); device models: the kit's `$PDK_ROOT/sky130A/libs.tech/combined/continuous` (as signoff writes them into each run's deck); this text and its plots: Python 3.11.7, numpy 2.4.6, matplotlib 3.11.2.
 - Open items: `signoff/pending` and the design failure notes as they stood at generation.
