@@ -42,6 +42,7 @@ script prints why and exits 1.
 import argparse
 import csv
 import datetime
+import functools
 import hashlib
 import json
 import math
@@ -1111,20 +1112,13 @@ class Sheet:
         self.w("## Pins", "",
                f"The top cell `jewdac` (cells/jewdac.spice), ports in this order: `{' '.join(ports)}`.", "",
                "| pin | direction | level | function |", "|---|---|---|---|")
-        ref = self.reference_figures()
         for pin, d, level, what in PINS:
             if pin == "vref":
-                level, what = level.format(**ref), what.format(**ref)
+                level, what = level.format(**self.ref), what.format(**self.ref)
             self.w(f"| `{pin}` | {d} | {level} | {what} |")
         self.w("")
 
     # ---- the reference: the pin's voltage and the tolerance that the detector's rows leave
-    def pin_volts(self):
-        """{corner: the vref pin's voltage with the specified source}, REF_V Rin / (Rin + Rs), from the
-        pin's input resistance (vref_rin) at each corner of the run."""
-        return {parse_where(w)[0]: REF_V * r / (r + REF_RS_KOHM)
-                for w, r, _ in self.points("vref_rin") if parse_where(w)[1] is None}
-
     def margin_pct(self, value, name, upward):
         """How far, in % of the pin's voltage, the reference can move before a threshold at `value`
         reaches the limit of row `name` (upward: a rising threshold against its maximum; else a
@@ -1136,16 +1130,20 @@ class Sheet:
         pct = (lim / value - 1) * 100 if upward else (1 - lim / value) * 100
         return math.floor(pct * 10 + 1e-9) / 10
 
-    def reference_figures(self):
+    @functools.cached_property
+    def ref(self):
         """Words and figures of the reference (pins, Operating conditions, Reference input, the
-        detector's section), each from the run's rows, or 'not in this run'."""
+        detector's section), each from the run's rows, or 'not in this run'; computed once. The pin's
+        voltage with the specified source is REF_V Rin / (Rin + Rs), Rin from vref_rin at each corner."""
         f = {k: NOT_IN_RUN for k in ("pin_v", "stiff_rise", "per_kohm", "tol", "rs_window")}
-        f.update(low_supply=f"{self.cfg['rows'].get('detector_rise', {}).get('max', 1.62):g}",
-                 tol_hi=None, tol_lo=None, nom_hi=None, nom_lo=None)
-        pins = self.pin_volts()
+        f.update(rise_lim=self.cfg["rows"].get("detector_rise", {}).get("max"),
+                 fall_lim=self.cfg["rows"].get("detector_fall", {}).get("min"),
+                 low_supply=f"{self.cfg['rows'].get('detector_rise', {}).get('max', 1.62):g}",
+                 tol_hi=None, tol_lo=None, nom_hi=None, nom_lo=None, rise_3s=None, fall_3s=None)
         rins = [r for w, r, _ in self.points("vref_rin") if parse_where(w)[1] is None]
-        if pins:
-            f["pin_v"] = f"{fmt(min(pins.values()))} to {fmt(max(pins.values()))} V"
+        if rins:
+            f["pin_v"] = (f"{fmt(REF_V * min(rins) / (min(rins) + REF_RS_KOHM))} to "
+                          f"{fmt(REF_V * max(rins) / (max(rins) + REF_RS_KOHM))} V")
             f["per_kohm"] = f"{fmt(100 / (max(rins) + REF_RS_KOHM))} to {fmt(100 / (min(rins) + REF_RS_KOHM))} %"
         bench_pin = REF_V * DETECTOR_LOAD_KOHM / (DETECTOR_LOAD_KOHM + REF_RS_KOHM)
         rise = [v for w, v, _ in self.points("detector_rise")]
@@ -1157,9 +1155,11 @@ class Sheet:
             f["nom_lo"] = self.margin_pct(min(fall), "detector_fall", False)
         up, down = spread(self.points("detector_rise_mc")), spread(self.points("detector_fall_mc"))
         if up:
-            f["tol_hi"] = self.margin_pct(up[0] + 3 * up[1], "detector_rise_mc", True)
+            f["rise_3s"] = up[0] + 3 * up[1]
+            f["tol_hi"] = self.margin_pct(f["rise_3s"], "detector_rise_mc", True)
         if down:
-            f["tol_lo"] = self.margin_pct(down[0] - 3 * down[1], "detector_fall_mc", False)
+            f["fall_3s"] = down[0] - 3 * down[1]
+            f["tol_lo"] = self.margin_pct(f["fall_3s"], "detector_fall_mc", False)
         if f["tol_hi"] is not None and f["tol_lo"] is not None:
             f["tol"] = f"+{f['tol_hi']:.1f} % / -{f['tol_lo']:.1f} %"
             if rins and f["tol_hi"] >= 0 and f["tol_lo"] >= 0:
@@ -1169,13 +1169,21 @@ class Sheet:
                 f["rs_window"] = f"{math.ceil(lo * 10 - 1e-9) / 10:.1f} to {math.floor(hi * 10 + 1e-9) / 10:.1f} kOhm"
         return f
 
+    def whole_dac(self, prefix):
+        """{corner: the worse of the two ranges} of the whole DAC's supply_rise or supply_fall rows."""
+        pick = max if prefix == "supply_rise" else min
+        out = {}
+        for n in (f"{prefix}_lo", f"{prefix}_hi"):
+            for w, v, _ in self.points(n):
+                c, sample, _ = parse_where(w)
+                if sample is None:
+                    out[c] = pick(out.get(c, v), v)
+        return out
+
     def tolerance_words(self):
         """The reference's tolerance, in words, from the detector's rows and the whole DAC's."""
-        f = self.reference_figures()
-        rise_lim = self.cfg["rows"].get("detector_rise", {}).get("max")
-        fall_lim = self.cfg["rows"].get("detector_fall", {}).get("min")
-        up, down = spread(self.points("detector_rise_mc")), spread(self.points("detector_fall_mc"))
-        if f["tol"] == NOT_IN_RUN or not up or not down:
+        f = self.ref
+        if f["tol"] == NOT_IN_RUN:
             return (f"The reference's tolerance is taken from the supply detector's mismatch rows "
                     f"(`detector_rise_mc`, `detector_fall_mc`): {NOT_IN_RUN}.")
         words = [
@@ -1187,24 +1195,15 @@ class Sheet:
             f"{DETECTOR_LOAD_KOHM:g} kOhm through {REF_RS_KOHM:g} kOhm), above the lowest supply, {f['low_supply']} V, "
             "so a part on that supply can stay off.",
             f"The stated tolerance, {f['tol']} of the pin's voltage, is what the mismatch rows leave at three sigma "
-            f"(tt): `detector_rise_mc` (mean + 3 sigma {fmt(up[0] + 3 * up[1])} V) leaves {f['tol_hi']:.1f} % below "
-            f"its limit of {rise_lim:g} V, and `detector_fall_mc` (mean - 3 sigma {fmt(down[0] - 3 * down[1])} V) "
-            f"leaves {f['tol_lo']:.1f} % above its limit of {fall_lim:g} V, set above the DAC's highest floor. "
+            f"(tt): `detector_rise_mc` (mean + 3 sigma {fmt(f['rise_3s'])} V) leaves {f['tol_hi']:.1f} % below "
+            f"its limit of {f['rise_lim']:g} V, and `detector_fall_mc` (mean - 3 sigma {fmt(f['fall_3s'])} V) "
+            f"leaves {f['tol_lo']:.1f} % above its limit of {f['fall_lim']:g} V, set above the DAC's highest floor. "
             + (f"With nominal devices the detector alone leaves +{f['nom_hi']:.1f} % / -{f['nom_lo']:.1f} % over "
                "the corners (`detector_rise`, `detector_fall`); " if f["nom_hi"] is not None and f["nom_lo"] is not None
                else f"The detector's corner rows (`detector_rise`, `detector_fall`) are {NOT_IN_RUN}; "),
         ]
-        def whole(prefix):
-            """{corner: the worse of the two ranges} of the whole DAC's supply_rise or supply_fall rows."""
-            pick = max if prefix == "supply_rise" else min
-            out = {}
-            for n in (f"{prefix}_lo", f"{prefix}_hi"):
-                for w, v, _ in self.points(n):
-                    c, sample, _ = parse_where(w)
-                    if sample is None:
-                        out[c] = pick(out.get(c, v), v)
-            return out
-        rises, falls = whole("supply_rise"), whole("supply_fall")
+        rises, falls = self.whole_dac("supply_rise"), self.whole_dac("supply_fall")
+        shifts = []
         if not rises:
             words[-1] += f"the whole DAC's rising threshold (`supply_rise_lo`, `supply_rise_hi`) is {NOT_IN_RUN}."
         else:
@@ -1212,11 +1211,8 @@ class Sheet:
             words[-1] += (f"in the whole DAC `ready` rises at up to {fmt(top)} V ({corner}; `supply_rise_lo`, "
                           f"`supply_rise_hi`, 5 mV steps), which leaves {self.margin_pct(top, 'detector_rise', True):.1f} %: "
                           "the pin sits higher where the trim divider's resistance is higher.")
-        shifts = []
-        left = (rise_lim - (up[0] + 3 * up[1])) * 1000
-        if "tt" in rises:
-            corner, top = max(rises.items(), key=lambda x: x[1])
-            if top > rises["tt"]:
+            left = (f["rise_lim"] - f["rise_3s"]) * 1000
+            if "tt" in rises and top > rises["tt"]:
                 step = (top - rises["tt"]) * 1000
                 shifts.append(f"`ready` rises at {corner} {fmt(step)} mV above tt (`supply_rise_*`), "
                               + (f"more than the {fmt(left)} mV left at three sigma: no run shows a part at {corner} "
@@ -1238,7 +1234,7 @@ class Sheet:
         return " ".join(words)
 
     def conditions_section(self):
-        ref = self.reference_figures()
+        ref = self.ref
         self.w("## Operating conditions", "",
                "| condition | value | source |", "|---|---|---|",
                "| supply vdd | 1.62 to 1.98 V | specification |",
@@ -1759,7 +1755,7 @@ class Sheet:
     def tolerance_brief(self):
         """The reference's tolerance where the detector's thresholds are given (Operating conditions has
         the whole of it)."""
-        f = self.reference_figures()
+        f = self.ref
         nominal = (f"; `detector_rise` over the corners, with nominal devices, would leave +{f['nom_hi']:.1f} %"
                    if f["nom_hi"] is not None else "")
         return ("Both thresholds are taken with 0.400 V through 10 kOhm and scale with the `vref` pin's voltage, "
@@ -2145,7 +2141,7 @@ class Sheet:
                    *["  " + l for l in lines], "")
 
     def reference(self):
-        ref = self.reference_figures()
+        ref = self.ref
         self.w("## Reference input", "",
                "From the `vref` bench (code 255, trim code 28, both ranges, operating points on one loaded "
                "circuit; the pin sees the trim divider, 400 kOhm of res_high_po to vss by design, and the "
@@ -2153,9 +2149,9 @@ class Sheet:
                f"- Input resistance of the `vref` pin (`vref_rin`): {self.span('vref_rin')} over the corners "
                "(the kit's sheet-resistance spread moves it with process); with the specified 0.400 V through "
                f"10 kOhm the pin sits at {ref['pin_v']}.",
-               "- " + self.rs_gain_words(ref), "")
+               "- " + self.rs_gain_words(), "")
 
-    def rs_gain_words(self, ref):
+    def rs_gain_words(self):
         """vref_rs_gain in words: the slope where the DAC ran at every source resistance; a positive
         figure is no slope (the point at Rs = 0 found the output near zero), with its corners and the
         output's share read from the bench's log (gain_rs10_*_pct: full scale at 10 kOhm against Rs = 0)."""
@@ -2195,7 +2191,7 @@ class Sheet:
                      "supply and holds the DAC off (Operating conditions).")
         text += (" Every bench drives vref through the specified 10 kOhm, so the trim at 27 C takes that share "
                  "out. Within the source resistances that the reference's tolerance allows ("
-                 f"{ref['rs_window']} with an exact 0.400 V: Operating conditions), another source resistance moves "
+                 f"{self.ref['rs_window']} with an exact 0.400 V: Operating conditions), another source resistance moves "
                  "the trimmed full scale by this slope times its difference from 10 kOhm; a lower one raises the "
                  "detector's thresholds, and may keep the part off at the lowest supply, and a higher one lowers "
                  "them towards the DAC's floor.")

@@ -454,10 +454,10 @@ def test_reference_tolerance_from_the_detector_rows(run, tmp_path):
     assert "-0.2738 to -0.2438 %/kOhm of full scale per kOhm (tt, ff_hot)" in ref
     assert f"At ss_hot the row reads 4.897 %/kOhm, which is no slope" in ref
     assert f"found the output at or below {ds.fmt(1 / (1 + 3.16576e4))} of its value at 10 kOhm" in ref
+    assert "(9.7 to 19.3 kOhm with an exact 0.400 V" in ref
     # a log without the figures fails
     log.write_text("ngspice-45 done\n")
     assert generate(run, tmp_path) == 1
-    assert "(9.7 to 19.3 kOhm with an exact 0.400 V" in ref
 
 
 def test_reference_constants_are_the_benches():
