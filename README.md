@@ -50,7 +50,7 @@ OpenROAD flow on sky130hd in `flow/`.
 ## Key figures
 
 <!-- key figures: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
-Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit 8b57f15e5c6c, with uncommitted changes to doc/datasheet.md, doc/img/ds_compliance.png, doc/img/ds_linearity_hi.png, doc/img/ds_linearity_lo.png, doc/img/ds_powerup.png, doc/img/ds_settle.png, doc/img/ds_trim.png. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
+Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit 3a8ea9ec9e64, with uncommitted changes to doc/datasheet.md, doc/img/ds_compliance.png, doc/img/ds_linearity_hi.png, doc/img/ds_linearity_lo.png, doc/img/ds_powerup.png, doc/img/ds_settle.png, doc/img/ds_trim.png. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
 
 | figure (row) | typ | worst | where | limit | unit | source |
 |---|---|---|---|---|---|---|
@@ -78,17 +78,20 @@ Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/
 
 ## Results
 
-The run above is the one that `.ci/run` made on a clean clone of commit 39a2413 on 2026-12-22
+The run above is the one that `.ci/run` made on a clean clone of commit 3a8ea9e on 2026-12-22
 (`signoff run signoff/jewdac.toml`, 8 cores, an empty HOME, the steering folder's shared files
-beside it): `.ci/run` exited 0 after 2,416 s (40 minutes, within the CI budget of 50); its spec phase took 1,973 s and ended SIGNOFF OPEN for the rows, 95 of 107 met;
+beside it): `.ci/run` exited 0 after 3,260 s (54 minutes, over the CI budget of 50: `signoff/pending`,
+row ci-time); its spec phase took 2,602 s and its faults 630 s, and it ended SIGNOFF OPEN for the rows, 95 of 107 met.
+An hour earlier, `.ci/run` on a clean clone of 39a2413 (the same benches, decks and cells) exited 0 after 2,416 s
+(40 minutes; spec 1,973 s, faults 418 s) with the same figures;
 the twelve unmet rows are on `signoff/pending` with their figures: the brown-out's error while ready is
 high (both ranges, design failure notes, entry 59) and the drivers' overshoot at the controller's code
 step, which fails the rails rows at ss_cold and the device-voltage rows at ff_hot (entry 66).
 Of the eight planted faults six were caught; `x_clamp_removed` and `vbc_from_vbp` are listed misses on
 `signoff/pending` (the first's row fails without the fault, the second is no longer caught by any row).
-The datasheet was written from that run by `make datasheet` in the CI's checkout after it moved
-to 8b57f15, which changes only the power-up plot's caption in scripts/datasheet.py; the commit after
-8b57f15 changes only the README's results and key figures, the datasheet and its plots.
+The datasheet was written from the run of 3a8ea9e by its own `make datasheet` in the CI's checkout;
+the commit after 3a8ea9e changes only the README's results and key figures, the datasheet and its
+plots, and the pending list's ci-time row.
 
 What was simulated: every bench that holds the unit array simulates it from the capacitance-only
 extraction of its drawn layout, and the other blocks from their schematics (the datasheet's source X).
