@@ -50,7 +50,7 @@ OpenROAD flow on sky130hd in `flow/`.
 ## Key figures
 
 <!-- key figures: written by scripts/readme_table.py (make readme-table); do not edit by hand -->
-Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit 3a8ea9ec9e64, with uncommitted changes to doc/datasheet.md, doc/img/ds_compliance.png, doc/img/ds_linearity_hi.png, doc/img/ds_linearity_lo.png, doc/img/ds_powerup.png, doc/img/ds_settle.png, doc/img/ds_trim.png. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
+Key figures of the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`, verdict SIGNOFF OPEN), made in a checkout of commit a6aa1c5a1b86, with uncommitted changes to doc/datasheet.md, doc/img/ds_compliance.png, doc/img/ds_linearity_hi.png, doc/img/ds_linearity_lo.png, doc/img/ds_powerup.png, doc/img/ds_settle.png, doc/img/ds_trim.png. Typ: at tt with nominal devices, or the median of the mismatch runs where the row has only those. Worst, and where it was: the worst point over every corner and mismatch run that the row ran at, by its limit (the least against a lone minimum, the farthest from the middle of a window, the greatest against a lone maximum); for a reported row, which has no limit, the point largest in magnitude; a drift row's place names the temperature at which its figure was taken. Source: X the unit array simulated from its capacitance-only extraction and the other blocks from their schematics, S schematics only. Every row, with its conditions and its least and greatest: the datasheet, [doc/datasheet.md](doc/datasheet.md), section "Electrical characteristics".
 
 | figure (row) | typ | worst | where | limit | unit | source |
 |---|---|---|---|---|---|---|
@@ -89,9 +89,9 @@ high (both ranges, design failure notes, entry 59) and the drivers' overshoot at
 step, which fails the rails rows at ss_cold and the device-voltage rows at ff_hot (entry 66).
 Of the eight planted faults six were caught; `x_clamp_removed` and `vbc_from_vbp` are listed misses on
 `signoff/pending` (the first's row fails without the fault, the second is no longer caught by any row).
-The datasheet was written from the run of 3a8ea9e by its own `make datasheet` in the CI's checkout;
-the commit after 3a8ea9e changes only the README's results and key figures, the datasheet and its
-plots, and the pending list's ci-time row.
+The datasheet was written from the run of 3a8ea9e by `make datasheet` in the CI's checkout after it
+moved to a6aa1c5, which adds the pending list's ci-time row and these results; the commit after
+a6aa1c5 changes only the README's key figures and this sentence, the datasheet and its plots.
 
 What was simulated: every bench that holds the unit array simulates it from the capacitance-only
 extraction of its drawn layout, and the other blocks from their schematics (the datasheet's source X).

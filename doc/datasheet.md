@@ -608,6 +608,7 @@ The sign-off runs ngspice without its HSPICE compatibility mode (`signoff/jewdac
 
 Every row of `signoff/pending` at generation (each is still run and printed by the sign-off), then every open entry of the design failure notes.
 
+- **ci-time**: the brief's budget of 50 minutes for .ci/run on 8 cores is missed in one of two runs: .ci/run on a clean clone of 3a8ea9e took 3,260 s (54 minutes; the sign-off's spec phase 2,602 s, its faults 630 s), where a clean clone of 39a2413, an hour earlier on the same machine with the same cells, benches and decks, took 2,416 s (40 minutes; spec 1,973 s, faults 418 s); the figures of the two runs are equal, and every bench's logs span 41.6 minutes against 31.5, so the machine ran about a third slower; 40 minutes leaves too little room, and the next step is to measure each bench's run time and shorten the longest benches and the fault reruns; it stays within CI's 120 minutes
 - **sweep-time**: the design notes' budget of 60 s on one thread ("jewdac: dynamics", section "Budgets") for one 256-code sweep at tt is met in the high range and missed in the low: the .dc of the sweep took 56.5 s (sweep_hi) and 79 s (sweep_lo, three gmin fall-backs) on a machine otherwise idle but for one other ngspice run (plain ngspice runs of the benches' decks from `make sim`, 2026-12-21); the whole bench takes about 2 minutes (netlist load 24 s, the 27 C trim walk 20 to 32 s, the output-conductance step 7 to 12 s; `make sim CORNER=tt RANGE=hi` 132 s with the array's extraction). The load node is held during the sweep (design failure notes, entry 1 (o)); attempts (a) to (o) are recorded there; every sweep row still runs
 - **sweep-fast-cold**: the design review's R6: a sweep at ff, 1.98 V, -40 C within 5 minutes is out of reach: on a scratch corner (a copy of signoff/jewdac.toml with that corner added) the high-range sweep bench, load node held, had not finished when its 30 minutes ran out (261 gmin fall-backs; 2026-12-21, one thread); the free sweep of the previous V-to-I fell back 143 times in 33 minutes without finishing; attempts in the design failure notes, entry 1 (n); the corner is not one of the sign-off's
 - **jewdac:spec:brownout_error_lo**: a supply slewing at 0.05 V/us (the brown-out's 10 us edges) moves the low range's output by 1.49 to 2.94 LSB while ready is still high (limit 0.5; tt 2.32, ff_hot 2.94); the regulator's Miller capacitor sits on a node that follows vdd and its displacement current reaches the sink; attempts (a) to (c) and what a fix needs in the design failure notes, entry 59 (the `.ci/run` of 035c93a on a clean clone)
@@ -638,9 +639,9 @@ Nothing: every row and every curve named above is in this run.
 ## Provenance
 
 - Written by `python3 scripts/datasheet.py --run . -o doc/datasheet.md --img doc/img`.
-- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-22 21:20 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
-- The checkout: commit 8b57f15e5c6c, with no uncommitted change (2026-12-22 21:21 +0000), the commit checked out in the run's root (`.`) when this text was written. A datasheet committed after its run names the commit of the run's checkout, not the later commit that holds the datasheet.
-- Each of the 62 committed input files whose sha256 report.json records is the file of commit 8b57f15e5c6c.
+- The run: the sign-off run in `build/signoff/jewdac` (`signoff run signoff/jewdac.toml`; report.json written 2026-12-22 22:21 UTC, verdict SIGNOFF OPEN); figures from `build/signoff/jewdac/spec/values.csv`, curves from the benches' own files in the run's folders.
+- The checkout: commit a6aa1c5a1b86, with no uncommitted change (2026-12-22 22:26 +0000), the commit checked out in the run's root (`.`) when this text was written. A datasheet committed after its run names the commit of the run's checkout, not the later commit that holds the datasheet.
+- Each of the 62 committed input files whose sha256 report.json records is the file of commit a6aa1c5a1b86.
 - Inputs built, not committed: build/layout/jewdac_array.gds; each is on disk as the run read it.
 - The tools: signoff 1.6c (report.json); ngspice 45 (the run's logs); device models: the kit's `$PDK_ROOT/sky130A/libs.tech/combined/continuous` (as signoff writes them into each run's deck); this text and its plots: Python 3.11.7, numpy 2.4.6, matplotlib 3.11.2.
 - Open items: `signoff/pending` and the design failure notes as they stood at generation.
